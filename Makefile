@@ -21,7 +21,7 @@ PYTHON  ?= python3
 corner_of = $(strip $(if $(filter ss ff,$(1)),$(1)_$(if $(2),$(shell awk 'BEGIN { print ($(2) < 30) ? "cold" : "hot" }'),hot),$(1)))
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 
-.PHONY: sim twotone mc test check-zin
+.PHONY: sim twotone mc test
 sim:
 	signoff sim $(CONFIG) ac noise --corner $(call corner_of,$(CORNER),$(T)) $(AT)
 
@@ -34,7 +34,3 @@ mc:
 test:
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
-
-# Own check of DR1 (the feedback mirrors' cross-coupling): input impedance at tt.
-check-zin:
-	$(PYTHON) tests/check_zin.py

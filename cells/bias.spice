@@ -1,10 +1,4 @@
-* bias -- constant-gm bias generator for the dilnac LNA (IHP SG13G2, sg13_lv)
-* Ports: vdd vss vbcg vb5 vbp vcmref
-*   vbcg   gate of the common-gate pair M1 (W=500u L=0.2u ng=100, 1.6 mA, drain ~0.42 V)
-*   vb5    gate of the common-source device M5 (3 x 216u / 0.13u, about 6 mA), via Rb outside
-*   vbp    gate line of the OTA's PMOS tail (one W=4u L=0.5u unit = 20 uA)
-*   vcmref 0.45*vdd output common-mode reference
-* Iref = 32 uA at tt (= 1.6 mA/50): the unit NMOS is a 1/50 replica of M1.
+* bias: constant-gm beta-multiplier bias with start-up, dilnac
 .subckt bias vdd vss vbcg vb5 vbp vcmref
 
 *** Beta multiplier, K = 4, regulated by current comparison at vbcg.

@@ -1,10 +1,7 @@
-* cs_pair: noise-cancelling common-source pair with its coupling, bias,
-* neutralisation and common-mode current sources (dilnac).
-* Ports: vdd vss inp inn outp outn vb5 vctl.
-*
-* Built as slices: M5 and M6 are three slices a half, matching the three M4
-* slices of ng_mirror (DR9), each a separate instance (own mismatch draw).
+* cs_pair: noise-cancelling common-source pair with coupling, bias and CM sources, dilnac
 .subckt cs_pair vdd vss inp inn outp outn vb5 vctl
+* Three slices of M5 and M6 a half, matching ng_mirror's (DR9), each a
+* separate instance.
 * C5: 7.35 pF, couples the pin to M5's gate; with C_N cancelling Cgd5's
 * Miller part the divider v(g5)/v(in) must stay >= 0.9 at 860 MHz (DR3).
 xc5p inp g5p cap_cmim w=70u l=70u

@@ -1,12 +1,7 @@
-* ng_mirror: the N_G = 3 current mirrors from the CG pair's diodes to the
-* outputs, with the rppd loads and the output common-mode capacitor (dilnac).
-* Ports: vdd vss gp gn outp outn cmo.
-*
-* Built as slices: each half has three slices, each slice four M2 units
-* (28 um / 0.13 um, each with its own 400 ohm rppd source resistor, as in
-* cg_pair), so N_G = 12 units / 4 units = 3 and later gain steps switch whole
-* slices. Each unit is a separate instance, so each draws its own mismatch.
+* ng_mirror: N_G = 3 output mirrors, rppd loads and output common-mode capacitor, dilnac
 .subckt ng_mirror vdd vss gp gn outp outn cmo
+* Three slices a half, each four units like M2 (N_G = 12/4 = 3), each unit a
+* separate instance with its own mismatch draw; gain steps switch slices (DR9).
 * M4p: I4 = N_G I1, about 4.8 mA into outp.
 xm4p_s1_1 outp gp s4p_s1_1 vdd sg13_lv_pmos w=28u l=0.13u ng=10
 xr4p_s1_1 s4p_s1_1 vdd vss rppd w=2u l=2.9u

@@ -71,6 +71,7 @@ def ac(folder: Path) -> dict:
     z_cm = [R_HALF * cm.get(pin) / (cm.get("v(emfc)") - cm.get(pin)) for pin in ("v(inp)", "v(inn)")]
     return {
         "gain_min_db": gain.min(), "gain_max_db": gain.max(),
+        "gain_droop_db": gain.max() - gain.min(),
         "gain_860_db": _at(f, gain, 860e6),
         "s11_max_db": s11.max(),
         "zin_dm_ohm": abs(z_dm[0]) / 2,                 # a half, pin to virtual ground
