@@ -39,7 +39,7 @@ core, the behavioural model and the IIP2 figures are still to come
 | lna (top) | cells/lna.spice | vdd vss inp inn outp outn |
 
 Each device's size and its reason stand beside it in the cell files; design
-failures met on the way are in `docs/notes/`, the review findings and their
+failures met on the way are in `doc/notes/`, the review findings and their
 tests in `docs/review.md` and `doc/design_review.rst`.
 
 ## Results
