@@ -1,8 +1,4 @@
-* dilnac ac bench: gain and S11 over 48-860 MHz, input impedance at 100 MHz
-* (DR1), C5 divider and pin capacitance at 860 MHz (DR3).
-* Figures (printed by rfmeas after the operating-point check): gain_min_db,
-* gain_max_db, s11_max_db, zin_dm_ohm, zin_cm_ohm, g5_divider_min,
-* pin_cap_pf.
+* dilnac ac bench: gain, S11, input impedance, C5 divider and pin capacitance
 .include ../cells/lna.spice
 .include fixtures.spice
 .param vdd=1.2
@@ -20,6 +16,7 @@ xload outp outn vpga 0 pgaload
 .include opcheck.inc
 ac lin 301 48e6 860e6
 write ac.raw v(emfd) v(inp) v(inn) v(outp) v(outn) v(xdut.xcs.g5p) v(xdut.xcs.g5n)
+* input impedance at 100 MHz (DR1): differential drive, then common mode
 ac lin 1 100e6 100e6
 write acdm100.raw v(emfd) v(inp) v(inn)
 alter vsd ac = 0

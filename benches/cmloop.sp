@@ -1,9 +1,4 @@
-* dilnac cmloop bench: the output common-mode loop's gain, broken at vctl
-* by Tian's (Middlebrook's) method: a series voltage probe vx and a shunt
-* current probe ix at the break, two AC runs; rfmeas combines them,
-* T = (Tv Ti - 1) / (Tv + Ti + 2).
-* Figures (after the operating-point check): phase_margin_deg, ugf_hz,
-* gain_margin_db, dc_loop_gain_db.
+* dilnac cmloop bench: output common-mode loop gain, broken at vctl (Tian's method)
 .include ../cells/lna.spice
 .include fixtures.spice
 .param vdd=1.2
@@ -31,6 +26,7 @@ xload outp outn vpga 0 pgaload
 .option method=gear reltol=1e-4
 .control
 .include opcheck.inc
+* run 1, voltage probe vx: Tv; run 2, current probe ix: Ti (combined in rfmeas)
 alter v.xdut.vx ac = 1
 ac dec 40 1e3 10e9
 let vtv_i = v(xdut.vctl)

@@ -1,7 +1,4 @@
-* Operating-point check, included inside each bench's .control block
-* (rfmeas opcheck, DR4). It runs .op and writes the quantities that
-* benches/opcheck.toml judges to op.raw; the post script refuses to print any
-* figure when a rule fails or the log shows a failed or fallen-back op.
+* dilnac operating-point check (DR4), included in each bench's .control block
 op
 let i_m2p = @n.xdut.xcg.xm2p_1.nsg13_lv_pmos[ids] + @n.xdut.xcg.xm2p_2.nsg13_lv_pmos[ids] + @n.xdut.xcg.xm2p_3.nsg13_lv_pmos[ids] + @n.xdut.xcg.xm2p_4.nsg13_lv_pmos[ids]
 let i_m2n = @n.xdut.xcg.xm2n_1.nsg13_lv_pmos[ids] + @n.xdut.xcg.xm2n_2.nsg13_lv_pmos[ids] + @n.xdut.xcg.xm2n_3.nsg13_lv_pmos[ids] + @n.xdut.xcg.xm2n_4.nsg13_lv_pmos[ids]
@@ -17,4 +14,5 @@ let v_vcmref = v(xdut.vcmref)
 let v_gp = v(xdut.gp)
 let i_vdd = -i(vdd)
 settype notype v_cmo v_vcmref v_gp i_vdd
+* judged by benches/opcheck.toml; rfmeas prints no figure when a rule fails
 write op.raw i_m2p i_m2n i_m4p i_m4n i_m5p i_m5n i_m6p i_m6n i_start v_cmo v_vcmref v_gp i_vdd

@@ -1,12 +1,4 @@
-* dilnac startup bench: bias settling after a supply ramp (DR4), and power.
-* vdd ramps 0 -> {vdd} in 1 us; 20 us are simulated from the ramp's start
-* with every node at 0 V (uic). A second run ramps over 1 ms.
-* Figures (after the operating-point check): settle_us, the last exit from
-* +-1 % of the final value of the bias reference current or of the output
-* common mode, counted from the ramp's start (the time simulated, 20 us,
-* when a final value does not match the operating point: a bias that never
-* started); settle_slow_us, the same for the 1 ms ramp (also from its start);
-* power_mw over the last microsecond, without the PGA load's supply.
+* dilnac startup bench: bias settling after a supply ramp (DR4), and power
 .include ../cells/lna.spice
 .include fixtures.spice
 .param vdd=1.2
@@ -23,17 +15,20 @@ xload outp outn vpga 0 pgaload
 .option method=gear reltol=1e-4
 .control
 .include opcheck.inc
+* the operating point that the final state must match
 let op_iref = @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids]
 let op_vcm = 0.5*(v(outp)+v(outn))
 settype notype op_iref op_vcm
 write startop.raw op_iref op_vcm
 save v(vdd) i(vdd) v(outp) v(outn) @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids]
+* vdd 0 -> {vdd} in 1 us, 20 us from every node at 0 V
 tran 2n 20u 0 10n uic
 let iref = "@n.xdut.xbias.xmn1.nsg13_lv_nmos[ids]"
 let vcm = 0.5*(v(outp)+v(outn))
 let pdd = -v(vdd)*i(vdd)
 settype notype iref vcm pdd
 write startfast.raw iref vcm pdd
+* the same from a 1 ms ramp
 alterparam tramp = 1m
 reset
 save v(outp) v(outn) @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids]

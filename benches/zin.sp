@@ -1,15 +1,12 @@
-* dilnac zin bench: real part of the input port's impedance, differential
-* and common mode, 1 MHz to 10 GHz, no source, chokes in.
-* Figure (after the operating-point check): re_min_ohm, the least of
-* Re(Z_dm) and Re(Z_cm) (half-circuit values, each pin to vss).
+* dilnac zin bench: real part of the input impedance, differential and common mode
 .include ../cells/lna.spice
 .include fixtures.spice
 .param vdd=1.2
 vdd vdd 0 {vdd}
 vpga vpga 0 {vdd}
 xdut vdd 0 inp inn outp outn lna
-* test currents: differential (+1 into inp, 1 out of inn), then common mode
-* (the second run turns iinn round: 1 into each pin).
+* 1 A test currents, no source: differential (into inp, out of inn), then
+* common mode (the second run turns iinn round); v(pin) is each pin's Z to vss
 iinp 0 inp dc 0 ac 1
 iinn inn 0 dc 0 ac 1
 xchp inp 0 choke

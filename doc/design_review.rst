@@ -1,52 +1,159 @@
-dilnac: second review of the plan
-=================================
+dilnac: design review table
+===========================
 
-Cases found by reading the plan and the specification (issue 4), each
-checked against the plan as it stands. All three held for the plan. None of
-the parts they concern (the model, the ``iip2`` and ``iip2_tran`` benches,
-the ``model`` bench) is built yet, so each rule below is the description
-those parts must be built to, and each case stands on ``signoff/pending``
-until its part and test exist. The first review's findings (DR1-DR9) and
-their tests are in ``docs/review.md``.
+One row for each finding (DR1-DR16) of the plan's design review ("dilnac
+plan: design review", all three of its rounds), and one for its lesser
+points: the failing case, its severity (serious when the case lets a row pass
+or fail wrongly or stops a run; lesser otherwise), the fix or the reason for
+none, the test or run that covers it, and its result. Every figure names the
+run that made it: "signoff run" is ``signoff run signoff/dilnac.toml`` (its
+table under build/signoff/dilnac/spec/); "first-cut signoff run" is the one
+made before the wire-load estimates of DR16 went into cells/lna.spice, so its
+figures are on the schematic without wire loads; "ad-hoc core deck" is a
+design-time deck kept in its note. Design notes are under doc/notes/. A part
+not built yet stands on signoff/pending.
 
-Case 1: the IIP2 row rests on a model whose IIP2 error has no limit
--------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 16 6 26 26 26
 
-The plan's ``iip2`` row reads the model alone. Its transistor check,
-``iip2_tran``, prints ``iip2_error_db`` with no pass limit, runs at tt and
-ff_cold only, and only on the seeds that the model itself ranks worst. The
-model's currents are polynomials in the pin voltage, while each output swings
-about eight times its pin, so output-voltage terms of M4 and M5 (channel-length
-modulation) are not modelled on their own. A model 4 dB optimistic at one
-corner would pass the row with no bench to see it; ``model_iip3`` cannot, as
-it judges odd order without mismatch.
-
-Rule for the parts to come: ``iip2_tran`` becomes a row of the project's own
-configuration that fails when ``abs(iip2_error_db)`` exceeds 1.5 dB or the
-transistor IIP2 falls below +35 dBm, at all five corners, on the model's
-three worst seeds plus fixed seeds the model did not choose.
-
-Case 2: IIP2 is shown only for a source grounded at its centre
---------------------------------------------------------------
-
-The fixture's 100 ohm source has its centre at vss, so each pin sees 50 ohm
-to ground in common mode. A balun secondary without a centre tap is also a
-100 ohm differential source but open in common mode. M1's second-order
-current, equal in both halves, then moves the pins more and reaches the
-outputs about four times larger (an estimate from the half-circuit, not a
-simulation), where R_L and gm5 mismatch turn it differential.
-
-Rule for the parts to come: ``iip2`` and ``iip2_tran`` also run with a
-floating 100 ohm source (a second fixture), and the worse of the two results
-is the one held to the row.
-
-Case 3: the model_iip3 row passes any large negative error
-----------------------------------------------------------
-
-The locked row ``model_iip3`` has only ``max = 1.5``. Written like its sibling
-``iip2_error_db`` (model minus transistor), a model 6 dB too low would print
--6 dB and pass.
-
-Rule for the part to come: the ``model`` bench prints ``iip3_error_db`` as
-``abs(iip3_model_dbm - iip3_tran_dbm)``, and a test in which the model is
-6 dB too low must fail.
+   * - finding
+     - severity
+     - fix or reason for none
+     - test or run
+     - result
+   * - DR1: positive feedback wired with the wrong sign (M3's drain on its
+       own input)
+     - serious
+     - M3p to inn, M3n to inp: Zin,dm = 1/(gm1(1-N_PF)) = 50 ohm,
+       Zin,cm about 30 ohm
+     - ``[[spec]]`` rows zin_dm (ac.zin_dm_ohm, 45-55 ohm) and zin_cm
+       (ac.zin_cm_ohm, 25-40 ohm) at tt, 100 MHz; ``[[fault]]`` m3_uncrossed
+       (tests/faults/m3_uncrossed.patch) must fail spec:zin_dm
+     - pending the next signoff run. First-cut signoff run: 48.4 and
+       36.4 ohm, 31.3 ohm with the fault planted; zin_cm is above 30 ohm
+       through the choke and M1's r_o (doc/notes/m1-output-resistance.md)
+   * - DR2: mirror noise budgeted three times too low
+     - serious
+     - gm2 about 9 mS, M6 a PMOS source of I5 - I4, every mirror unit
+       source-degenerated (doc/notes/mirror-noise.md)
+     - ``noise`` prints each device group's share of F-1 (nfc_*) at every
+       corner
+     - undegenerated mirror: share 1.15 at 454 MHz, gamma about 1.7
+       (ad-hoc core deck). First-cut signoff run, tt: mirror 0.55 of
+       F-1 = 1.04, nf_avg 3.10 dB. The 1.44 gamma gm2 Rs formula does not
+       hold for a degenerated mirror and is not compared
+   * - DR3: M5's Miller capacitance loads C5, gain and S11
+     - serious
+     - cross-coupled C_N about Cgd5
+     - ``ac`` prints g5_divider_min (48-860 MHz) and pin_cap_860_pf; S11
+       at ss_hot and ff_cold on the extracted core
+     - first-cut signoff run: divider at least 0.91 at every corner (0.94
+       tt); pin capacitance 2.1-2.5 pF, over the 2 pF budget
+       (pin_cap_budget), S11 at most -10.3 dB on the schematic. Extracted
+       core: pending
+   * - DR4: a dead or half-started circuit passes the benches
+     - serious
+     - every bench runs the operating-point check and prints no figure when
+       it fails; the start-up device held below 100 nA at every corner
+     - benches/opcheck.inc with benches/opcheck.toml (tests/test_opcheck.py);
+       ``startup`` compares its final state with an operating point and runs
+       a 1 ms ramp; ``[[fault]]`` start_up_removed must fail spec:settle
+     - first-cut signoff run: every bench passed its check at every corner;
+       start-up device 3.7 nA at ff_hot; settle_us 2.7 at tt; with the
+       fault 17.2 us at tt, never settled at ss_cold
+       (doc/notes/bias-dead-state.md)
+   * - DR5: a model without the input node reads IIP3 3 dB low
+     - serious
+     - each half as three polynomials in its pin voltage, solved with Rs and
+       the feedback in both modes
+     - unit test with a synthetic cubic M1; model against transistor IIP2 on
+       the same seeds (stage 3)
+     - not built; pending (dilnac:spec:model_iip3, iip2)
+   * - DR6: R_L mismatch and CM conversion set IIP2
+     - serious
+     - R_L 10 um wide, budget 4 %; model carries R_L, r_o and both CM
+       impedances
+     - ``iip2`` at five corners, 40 draws (stage 3); a forced 1 % R_L offset
+       moving model and transistor IIP2 alike
+     - the 1 % offset run on the transistors is being made; ``iip2`` not
+       built; pending (dilnac:spec:iip2)
+   * - DR7: mismatch drawn per block is another circuit
+     - serious
+     - the mismatch benches probe the full ``lna`` netlist at each seed
+     - model against transistor IIP2 on the same seeds (stage 3)
+     - not built; pending
+   * - DR8: two-tone benches may read ngspice's numerical floor
+     - serious
+     - gear, reltol 1e-5, tmax 10 ps, windows of whole periods of the tone
+       spacing, slope checks that fail the run
+     - ``twotone``: three levels, IM3 slope outside 3 +- 0.3 fails
+       (rfmeas.twotone.SlopeError); tests/test_twotone_linear.py: a linear
+       RC network through the same code
+     - floor -110.8 dBc IM3, -149.6 dBc IM2 (the test). First-cut signoff
+       run (400 ns window): IM3 slopes 3.18-3.30, IIP3 +1.4 dBm at tt; at
+       200 MHz (tt) the slope is 3.31 and no IIP3 is printed
+       (doc/notes/im3-slope.md, pending)
+   * - DR9: gain steps would starve the CS pair
+     - serious
+     - N_G mirror, M5 and M6 built as three slices a half, switched together
+     - I6/I4 and cmo at every slice count and corner, with the gain-step
+       mode
+     - later mode; pending
+   * - DR10: the IIP2 row rests on a model whose IIP2 error had no limit
+     - serious
+     - transistor IIP2 held on its own rows
+     - ``iip2_tran`` command bench: transistor two-tone at 200/250 MHz on
+       the full ``lna`` netlist; rows iip2_transistors (6 draws a corner),
+       iip2_transistors_typical (16 at tt), at least +35 dBm; model_iip2
+       (abs error at most 1.5 dB) waits for the model
+     - bench being built; pending
+   * - DR11: IIP2 shown only for a source grounded at its centre
+     - serious
+     - both sources, the worse result is the figure
+     - ``iip2_tran`` with the grounded-centre and the floating 100 ohm
+       source; ``iip2`` likewise (stage 3)
+     - bench being built; pending
+   * - DR12: model_iip3 passed any large negative error
+     - serious
+     - every model error figure is the absolute difference
+     - ``model`` bench; a test with the model 6 dB low must fail
+     - not built; pending (dilnac:spec:model_iip3)
+   * - DR13: CI time with mismatch and extraction
+     - serious
+     - IIP2 draws 6 a corner and 16 at tt; two tone levels (-40, -30 dBm);
+       windows of whole 20 ns periods after the chokes' settling;
+       ``twotone`` shortened to whole periods of its spacing; the extracted
+       core merged to the schematic's instances and order (drawn core, not
+       built)
+     - the signoff run's time; one seed's currents alike on both netlists
+     - pending
+   * - DR14: benches reach into the core by device names that extraction
+       drops
+     - serious
+     - read the core through its ports and named nets; ``cmloop`` breaks the
+       loop at vctl
+     - every bench on the extracted core (drawn core)
+     - not built; pending. The operating-point check still reads device
+       currents by name and ``cmloop`` still copies the top level
+   * - DR15: seed k on the extracted core is another circuit
+     - serious
+     - the merged, order-keeping netlist of DR13; model parameters measured
+       on it
+     - one seed gives the same I4/I2 of each half on both netlists (drawn
+       core)
+     - not built; pending
+   * - DR16: wire-load estimates inside a drawn cell fail its LVS
+     - serious
+     - estimates in cells/lna.spice on the nets between blocks (gp, gn,
+       outp, outn, inp, inn, cmo), to vss and between coupling nets; none
+       inside a cell LVS compares
+     - every bench at every corner with the loads; LVS of the drawn core
+     - pending the next signoff run
+   * - lesser points: channel-length modulation of M3 moves N_PF; the vbcg
+       replica must copy M1's Vds
+     - lesser
+     - M3 has a PMOS cascode (gate on vss); the bias replica copies M1's Vds
+       (doc/notes/bias-vds-tracking.md)
+     - ``ac`` prints zin_dm_ohm at every corner
+     - pending the next signoff run (ff_cold, ff_hot)

@@ -39,8 +39,27 @@ core, the behavioural model and the IIP2 figures are still to come
 | lna (top) | cells/lna.spice | vdd vss inp inn outp outn |
 
 Each device's size and its reason stand beside it in the cell files; design
-failures met on the way are in `doc/notes/`, the review findings and their
-tests in `docs/review.md` and `doc/design_review.rst`.
+failures met on the way are in `doc/notes/`, the review findings with their
+fixes, tests and results in `doc/design_review.rst`.
+
+## Benches
+
+Plain ngspice decks in `benches/`, run by `signoff sim` or `signoff run` at
+each corner. Each first runs the operating-point check (`opcheck.inc`, judged
+by `opcheck.toml`) and prints no figure when it fails; then `rfmeas.post`
+prints each figure as `name = value`. The fixtures (`fixtures.spice`): the
+100 Ω differential source (two 50 Ω, centre at vss, noiseless), a 1 µH choke
+with 9.05 kΩ on each input pin, and the PGA's common-source input as load.
+
+| bench | analysis | figures |
+|---|---|---|
+| `ac` | AC, 48–860 MHz, 301 points; 100 MHz differential and common mode | gain_min_db, gain_max_db, gain_droop_db, gain_860_db, s11_max_db; zin_dm_ohm (a half) and zin_cm_ohm (a pin) at 100 MHz (DR1); g5_divider_min, g5_divider_860 and pin_cap_860_pf (DR3) |
+| `noise` | .noise, 48–860 MHz, 301 points, referred to the differential EMF | nf_avg_db (10·log₁₀ of the mean F, F = 1 + S_in/(4k·290 K·100 Ω)), nf_min_db, nf_max_db; nfc_*: each device group's band-averaged share of F−1 (DR2), nfc_rest, nfc_all |
+| `twotone` | transient, tones at F and F + 5 MHz at −35, −30, −25 dBm a tone, windows of whole periods of the 5 MHz spacing, tmax 10 ps | iip3_dbm, iip3_lower_dbm, iip3_upper_dbm, im3_slope_lower, im3_slope_upper, im3_dbc; a slope outside 3 ± 0.3 prints no IIP3 (DR8) |
+| `zin` | AC, 1 MHz–10 GHz, 60 points a decade, test currents, no source, chokes in | re_min_ohm (the least Re of Z_dm and Z_cm, each pin to vss) and re_min_freq_hz, re_min_dm_ohm, re_min_cm_ohm |
+| `cmloop` | AC, 1 kHz–10 GHz, the CM loop broken at vctl, Tian's method: T = (Tv·Ti − 1)/(Tv + Ti + 2) | phase_margin_deg, ugf_hz, dc_loop_gain_db, gain_margin_db (gain_margin_floor_db when the phase never reaches −180°) |
+| `startup` | transient, vdd 0 → the corner's supply in 1 µs, 20 µs from every node at 0 V; again with a 1 ms ramp | settle_us: last exit from ±1 % of final of the bias reference current or the output CM, from the ramp's start (the whole 20 µs when a final value misses the operating point, DR4); settle_slow_us for the 1 ms ramp; power_mw over the last µs, without the PGA load's supply |
+| `iip2_tran` (being built) | command, one seed: transistor two-tone at 200/250 MHz (product at 450 MHz) on the full `lna` netlist, −40 and −30 dBm a tone, grounded-centre and floating 100 Ω source (DR10, DR11) | iip2_dbm (the worse source), iip2_grounded_dbm, iip2_floating_dbm, im2_slope_grounded, im2_slope_floating (outside 2 ± 0.2 the run fails), im2_dbc_grounded, im2_dbc_floating; iip2_error_db once the model exists |
 
 ## Results
 
@@ -80,8 +99,7 @@ under `PDK_ROOT` and `signoff`; `.ci/run` installs the Python packages of
     make test     # the measurement tests (pytest), then `signoff run signoff/dilnac.toml`
 
 Also: `make twotone F=450e6` (two-tone IIP3 at F and F + 5 MHz), `make mc
-SEED=7` (ac and noise on one fixed mismatch draw), `make check-zin` (the own
-check of the input match's sign, DR1).
+SEED=7` (ac and noise on one fixed mismatch draw).
 
 ## Sign-off
 
@@ -97,6 +115,6 @@ failed is on `signoff/pending`, which CI prints.
 - `cells/` the blocks, hand-written SPICE subcircuits
 - `benches/` plain ngspice decks, `fixtures.spice`, the operating-point check (`opcheck.inc`, `opcheck.toml`)
 - `rfmeas/` measurement code: raw files, intercepts, noise factor, operating-point check, each bench's figures (`post.py`)
-- `tests/` pytest tests of rfmeas, the own zin check, the planted faults
+- `tests/` pytest tests of rfmeas, the planted faults (`tests/faults/`)
 - `signoff/` the sign-off configuration, the locked limits, the pending list
-- `docs/` review table and design notes; `doc/design_review.rst` the second review's cases
+- `doc/` the review table (`doc/design_review.rst`) and the design notes (`doc/notes/`)
