@@ -21,3 +21,13 @@ xmn dn outn vss vss sg13_lv_nmos w=20u l=0.13u ng=10
 rdp vpga dp 300
 rdn vpga dn 300
 .ends pgaload
+*
+* srcfloat: the same 100 ohm differential source with its centre open, as a
+* balun secondary without a centre tap (DR11): common-mode current has only
+* the chokes to ground. emfc and vss are unused; the ports match srcdiff's.
+.subckt srcfloat emfd emfc inp inn vss
+esp sp ctr vol='0.5*v(emfd,vss)'
+esn sn ctr vol='-0.5*v(emfd,vss)'
+rsp sp inp 50 noisy=0
+rsn sn inn 50 noisy=0
+.ends srcfloat

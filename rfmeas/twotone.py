@@ -64,11 +64,14 @@ def _check_window(freqs, t_start: float, t_stop: float, rel: float = 1e-6) -> No
                          f"common divisor {f0:.9g} Hz; it must be a whole number")
 
 
-def tone_amplitudes(t, v, freqs, t_start: float, t_stop: float) -> np.ndarray:
+def tone_amplitudes(t, v, freqs, t_start: float, t_stop: float, drift: int = 0) -> np.ndarray:
     """Complex peak amplitude a of each frequency, v ~ sum Re{a exp(j 2 pi f t)}.
 
     The basis holds DC and every listed frequency; an entry 0 in freqs returns the DC
-    value. Phases refer to t = 0 of the simulation.
+    value. Phases refer to t = 0 of the simulation. drift > 0 adds a polynomial of
+    that order in time across the window: a slow decay still running in it (a coupling
+    capacitor's or a choke's start-up, time constants well above the window) then
+    does not leak into the tones' estimates.
     """
     t, v = np.asarray(t, float), np.asarray(v)
     if np.iscomplexobj(v):
@@ -82,12 +85,18 @@ def tone_amplitudes(t, v, freqs, t_start: float, t_stop: float) -> np.ndarray:
     sel = (t >= t_start) & (t <= t_stop)
     ts, vs = t[sel], v[sel]
     basis_f = np.array(sorted({f for f in freqs if f > 0}))
-    ncol = 1 + 2 * len(basis_f)
+    if drift < 0:
+        raise ValueError(f"drift order must be >= 0: {drift}")
+    ncol = 1 + 2 * len(basis_f) + drift
     if len(ts) < 2 * ncol:
         raise ValueError(f"{len(ts)} samples in the window for {ncol} unknowns")
     w = 2 * np.pi * np.outer(ts, basis_f)
     a = np.empty((len(ts), ncol))
-    a[:, 0], a[:, 1::2], a[:, 2::2] = 1.0, np.cos(w), np.sin(w)
+    nt = 1 + 2 * len(basis_f)
+    a[:, 0], a[:, 1:nt:2], a[:, 2:nt:2] = 1.0, np.cos(w), np.sin(w)
+    x = 2 * (ts - t_start) / (t_stop - t_start) - 1          # -1 .. 1 across the window
+    for k in range(1, drift + 1):
+        a[:, nt + k - 1] = x ** k
     # normal equations: over whole periods the columns are near orthogonal, the
     # Gram matrix near diagonal; its condition number is checked, not assumed
     gram = a.T @ a
@@ -135,7 +144,7 @@ def _products(f1, f2, order):
     return {"f1+f2": (1, 1), "f2-f1": (-1, 1)}
 
 
-def _two_tone(pins_dbm, runs, f1, f2, t_start, t_stop, order, fit_order, tol, checked):
+def _two_tone(pins_dbm, runs, f1, f2, t_start, t_stop, order, fit_order, tol, checked, drift=0):
     if len(pins_dbm) != len(runs) or len(runs) < 2:
         raise ValueError("need one (t, v) run per input power, at least two powers")
     if f1 == f2 or min(f1, f2) <= 0:
@@ -161,7 +170,7 @@ def _two_tone(pins_dbm, runs, f1, f2, t_start, t_stop, order, fit_order, tol, ch
     pins = np.asarray(pins_dbm, float)[order_ix]
     if len(set(pins)) != len(pins):
         raise ValueError(f"input powers repeat: {list(pins)}")
-    amps = np.array([tone_amplitudes(*runs[i], freqs, t_start, t_stop) for i in order_ix])
+    amps = np.array([tone_amplitudes(*runs[i], freqs, t_start, t_stop, drift) for i in order_ix])
     fund1, fund2 = amps[:, idx["f1"]], amps[:, idx["f2"]]
     # the fundamental each product is referred to: 2f1-f2 grows with f1, 2f2-f1 with f2,
     # second-order products equally with both (geometric mean)
@@ -200,11 +209,11 @@ def two_tone_iip3(pins_dbm, runs, f1, f2, t_start, t_stop, fit_order=5, tol=0.3)
                      ("2f1-f2", "2f2-f1"))
 
 
-def two_tone_iip2(pins_dbm, runs, f1, f2, t_start, t_stop, fit_order=5, tol=0.2):
+def two_tone_iip2(pins_dbm, runs, f1, f2, t_start, t_stop, fit_order=5, tol=0.2, drift=0):
     """IIP2 from the f1+f2 product, referred to sqrt(|out(f1)| |out(f2)|).
 
     The f2-f1 product's intercept and slope are reported alongside but not checked
     (a coupling capacitor or a band filter shapes it). The f1+f2 slope over all powers
-    must be 2 +/- tol, else SlopeError.
+    must be 2 +/- tol, else SlopeError. drift: see tone_amplitudes.
     """
-    return _two_tone(pins_dbm, runs, f1, f2, t_start, t_stop, 2, fit_order, tol, ("f1+f2",))
+    return _two_tone(pins_dbm, runs, f1, f2, t_start, t_stop, 2, fit_order, tol, ("f1+f2",), drift)

@@ -1,0 +1,126 @@
+"""Transistor IIP2 of one mismatch draw: `python3 -m rfmeas.iip2_tran`.
+
+The signoff command bench `iip2_tran` (its `cell` lists the five blocks). In
+$SIGNOFF_DIR it writes benches/iip2_tran.sp twice, once with the grounded-centre
+source and once with the floating one (DR11), each after $SIGNOFF_HEADER (corner,
+seed, mismatch libraries) and $SIGNOFF_NETLIST (the cells), and runs ngspice on
+each. Both decks hold the same devices in the same order, so the kit draws the
+same mismatch in both; their operating points must agree, which shows it. Each
+run passes its operating-point check (benches/opcheck.toml, DR4) or nothing is
+printed and the exit code is 1.
+
+Figures, tones at 200 and 250 MHz, product f1 + f2 = 450 MHz, per-tone power
+available from the 100 ohm source, intercept at -30 dBm:
+    iip2_grounded_dbm, iip2_floating_dbm, iip2_dbm (the worse of the two),
+    im2_slope_grounded, im2_slope_floating (from -40 to -30 dBm: outside
+    2 +- 0.2 fails the run, DR8), im2_dbc_grounded, im2_dbc_floating (at -30 dBm).
+"""
+
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import opcheck, twotone
+from .raw import RawFileError, find_plot, read_raw
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "iip2_tran.sp"
+RULES = ROOT / "benches" / "opcheck.toml"
+F1, F2 = 200e6, 250e6
+PINS = (-40.0, -30.0)                    # per-tone available power, dBm
+WINDOW = (150e-9, 170e-9)                # one 20 ns period of the spacing, after the chokes settle
+SOURCES = {"grounded": 0, "floating": 1}
+# The C5-Rb coupling (about 0.3 us) and the chokes (about 40 ns) still settle in
+# the window: a quadratic drift in the fit keeps them out of the 450 MHz product
+# (without it, IM2 at -40 dBm moved by up to 11 dB between windows 10 ns apart).
+DRIFT = 2
+SAME_DRAW = 1e-6                         # relative agreement of the two runs' operating points
+
+
+class BenchError(Exception):
+    """A run failed or what it wrote does not give the figure."""
+
+
+def compose(source_flag: int, header: Path, netlist: Path) -> str:
+    """The bench deck for one source: the corner's header and cells first, the
+    deck's relative includes made absolute, its own vdd dropped (the header's holds)."""
+    lines = DECK.read_text().splitlines()
+    out = [lines[0], f".include {header}", f".include {netlist}"]
+    for line in lines[1:]:
+        m = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+        if m:
+            line = f".include {(DECK.parent / m.group(1)).resolve()}"
+        elif re.match(r"\s*\.param\s+vdd\s*=", line, re.I):
+            continue
+        elif re.match(r"\s*\.param\s+floating\s*=", line, re.I):
+            line = f".param floating={source_flag}"
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def run_source(name: str, flag: int, folder: Path, header: Path, netlist: Path) -> dict:
+    run = folder / name
+    run.mkdir(parents=True, exist_ok=True)
+    (run / "run.sp").write_text(compose(flag, header, netlist))
+    with open(run / "run.log", "w") as log:
+        proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
+    problems = opcheck.run_checks(run / "op.raw", run / "run.log", RULES)
+    if proc.returncode != 0:
+        problems.append(f"ngspice exit {proc.returncode}")
+    if problems:
+        raise BenchError("; ".join(f"{name} source: {p}" for p in problems))
+    op = find_plot(read_raw(run / "op.raw"), "")
+    runs = []
+    for pin in PINS:
+        p = find_plot(read_raw(run / f"tone_m{int(-pin)}.raw"), "Transient")
+        runs.append((p.scale.real, (p.get("v(outp)") - p.get("v(outn)")).real))
+    r = twotone.two_tone_iip2(PINS, runs, F1, F2, *WINDOW, drift=DRIFT)
+    k = list(r.pins_dbm).index(-30.0)
+    return {"iip2": r.iip_dbm, "slope": r.slopes["f1+f2"], "dbc": float(r.spur_dbc["f1+f2"][k]),
+            "op": {v: complex(op.get(v)[0]).real for v in ("i_m2p", "i_m2n", "i_m4p", "i_m4n", "i_m5p", "i_m5n")}}
+
+
+def measure(folder: Path, header: Path, netlist: Path) -> dict:
+    res = {name: run_source(name, flag, folder, header, netlist) for name, flag in SOURCES.items()}
+    g, f = res["grounded"]["op"], res["floating"]["op"]
+    for key in g:
+        if abs(g[key] - f[key]) > SAME_DRAW * abs(g[key]):
+            raise BenchError(f"the two sources' runs drew different circuits: {key} "
+                             f"{g[key]:.6g} against {f[key]:.6g}")
+    out = {"iip2_dbm": min(r["iip2"] for r in res.values())}
+    for name, r in res.items():
+        out[f"iip2_{name}_dbm"] = r["iip2"]
+    for name, r in res.items():
+        out[f"im2_slope_{name}"] = r["slope"]
+        out[f"im2_dbc_{name}"] = r["dbc"]
+    return out
+
+
+def main() -> int:
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    except KeyError as missing:
+        print(f"iip2_tran: no figure: {missing} is not set (run it through signoff)")
+        return 1
+    try:
+        figures = measure(folder, header, netlist)
+    except (BenchError, RawFileError, KeyError, ValueError) as error:
+        print(f"iip2_tran: no figure: {error}")
+        return 1
+    if not all(np.isfinite(v) for v in figures.values()):
+        print(f"iip2_tran: no figure: not finite: {figures}")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,122 @@
+"""The transistor IIP2 bench's code (rfmeas.iip2_tran) and its tone plan (DR8, DR11).
+
+A linear network at the bench's tones, tolerances, step and window shows the
+numerical floor of the 450 MHz product; the drift terms of the fit are shown to
+take out a slow start-up decay; the deck is composed for each source; the worse
+source is picked in either order; two runs that drew different circuits fail.
+"""
+
+import numpy as np
+import pytest
+
+from ngspice_helper import run_ngspice
+from rfmeas import iip2_tran
+from rfmeas.raw import find_plot, read_raw
+from rfmeas.twotone import SlopeError, mixing_products, tone_amplitudes, two_tone_iip2
+
+F1, F2 = iip2_tran.F1, iip2_tran.F2
+T0, T1 = iip2_tran.WINDOW
+
+
+def deck(amp):
+    # the bench's options and step; a 0.3 us coupling corner like C5-Rb's starts up in the window
+    return f"""* two tones through a linear network with a slow coupling capacitor
+v1 a 0 sin(0 {amp:g} {F1:g})
+v2 in a sin(0 {amp:g} {F2:g})
+rs in mid 50
+c1 mid 0 2p
+cc mid g 7p
+rb g 0 40k
+r2 g out 100
+c2 out 0 1p
+rl out 0 1k
+.options method=gear reltol=1e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-17
+.control
+set num_threads=1
+tran 10p {T1:g} 140n 10p
+write lin.raw v(out)
+quit
+.endc
+.end
+"""
+
+
+def simulate(tmp_path, amp):
+    d = tmp_path / f"a{amp:g}"
+    d.mkdir()
+    rc, log = run_ngspice(d, deck(amp))
+    assert rc == 0, log
+    p = find_plot(read_raw(d / "lin.raw"), "Transient")
+    return p.scale.real, p.get("v(out)").real
+
+
+def test_linear_network_product_below_minus_100_dbc(tmp_path):
+    t, v = simulate(tmp_path, 0.01)
+    freqs = mixing_products(F1, F2, 5)
+    a = dict(zip(freqs, np.abs(tone_amplitudes(t, v, freqs, T0, T1, iip2_tran.DRIFT))))
+    fund = np.sqrt(a[F1] * a[F2])
+    assert fund > 0.005                     # the tones came through
+    dbc = 20 * np.log10(a[F1 + F2] / fund)
+    assert dbc < -100, f"f1+f2: {dbc:.1f} dBc"
+
+
+def test_linear_network_has_no_iip2(tmp_path):
+    """A floor does not grow 2 dB/dB: the slope check refuses it."""
+    pins = [-40.0, -30.0]
+    runs = [simulate(tmp_path, 0.01 * 10 ** ((p + 30) / 20)) for p in pins]
+    with pytest.raises(SlopeError, match="grows"):
+        two_tone_iip2(pins, runs, F1, F2, T0, T1, drift=iip2_tran.DRIFT)
+
+
+def test_drift_terms_take_out_a_slow_decay():
+    t = np.linspace(0, 200e-9, 40001)
+    tones = 0.1 * np.cos(2 * np.pi * F1 * t) + 0.1 * np.sin(2 * np.pi * F2 * t)
+    product = 1e-5 * np.cos(2 * np.pi * (F1 + F2) * t + 0.3)
+    decay = 3e-3 * np.exp(-t / 300e-9) + 1e-3 * np.exp(-t / 40e-9)
+    freqs = mixing_products(F1, F2, 5)
+    k = freqs.index(F1 + F2)
+    plain = abs(tone_amplitudes(t, tones + product + decay, freqs, T0, T1)[k])
+    fitted = abs(tone_amplitudes(t, tones + product + decay, freqs, T0, T1, 2)[k])
+    assert abs(plain / 1e-5 - 1) > 0.05        # the decay leaks into the product without drift terms
+    assert abs(fitted / 1e-5 - 1) < 0.01
+
+
+def test_drift_order_must_not_be_negative():
+    t = np.linspace(0, 200e-9, 4001)
+    with pytest.raises(ValueError, match="drift"):
+        tone_amplitudes(t, np.cos(2 * np.pi * F1 * t), [F1], T0, T1, -1)
+
+
+def test_deck_composed_for_each_source(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    for flag in (0, 1):
+        text = iip2_tran.compose(flag, header, netlist)
+        lines = text.splitlines()
+        assert lines[1:3] == [f".include {header}", f".include {netlist}"]
+        assert f".param floating={flag}" in lines
+        assert not any(line.replace(" ", "").startswith(".paramvdd=") for line in lines)
+        includes = [line.split()[1] for line in lines[3:] if line.startswith(".include")]
+        assert includes and all(iip2_tran.Path(p).is_file() for p in includes)
+
+
+def _fake(values, ops=None):
+    def run_source(name, flag, folder, header, netlist):
+        op = (ops or {}).get(name, {"i_m2p": 1.6e-3})
+        return {"iip2": values[name], "slope": 2.0, "dbc": -70.0, "op": op}
+    return run_source
+
+
+@pytest.mark.parametrize("values,worse", [({"grounded": 41.0, "floating": 37.5}, 37.5),
+                                          ({"grounded": 36.0, "floating": 44.0}, 36.0)])
+def test_worse_source_is_the_figure(monkeypatch, tmp_path, values, worse):
+    monkeypatch.setattr(iip2_tran, "run_source", _fake(values))
+    out = iip2_tran.measure(tmp_path, tmp_path / "h", tmp_path / "n")
+    assert out["iip2_dbm"] == worse
+    assert out["iip2_grounded_dbm"] == values["grounded"] and out["iip2_floating_dbm"] == values["floating"]
+
+
+def test_different_draws_fail(monkeypatch, tmp_path):
+    ops = {"grounded": {"i_m2p": 1.60e-3}, "floating": {"i_m2p": 1.61e-3}}
+    monkeypatch.setattr(iip2_tran, "run_source", _fake({"grounded": 40.0, "floating": 40.0}, ops))
+    with pytest.raises(iip2_tran.BenchError, match="different circuits"):
+        iip2_tran.measure(tmp_path, tmp_path / "h", tmp_path / "n")
