@@ -34,3 +34,15 @@ mc:
 test:
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
+
+# make crossings: the supply and temperature crossings beyond the locked
+# corners (signoff/crossings.toml), run once outside CI and written to
+# doc/crossings.md. A missed row or a refused operating point is recorded, not
+# judged: the table is written whatever the verdict; the script fails when a
+# figure is lost without a refusal to explain it.
+CROSSINGS := ff_hot_lv,ss_cold_hv,sf_lv_cold,sf_lv_hot,sf_hv_cold,sf_hv_hot,fs_lv_cold,fs_lv_hot,fs_hv_cold,fs_hv_hot,ss_bcs_hot_lv,ff_wcs_cold_hv,tt_bcs,tt_wcs
+
+.PHONY: crossings
+crossings:
+	-signoff sim signoff/crossings.toml ac cmloop startup --corner $(CROSSINGS) -j 3 --out build/crossings
+	$(PYTHON) doc/crossings.py build/crossings doc/crossings.md
