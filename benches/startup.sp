@@ -16,14 +16,14 @@ xload outp outn vpga 0 pgaload
 .control
 .include opcheck.inc
 * the operating point that the final state must match
-let op_iref = @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids]
+let op_iref = @n.xdut.xbias.xmn1_1.nsg13_lv_nmos[ids]
 let op_vcm = 0.5*(v(outp)+v(outn))
 settype notype op_iref op_vcm
 write startop.raw op_iref op_vcm
-save v(vdd) i(vdd) v(outp) v(outn) @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids]
+save v(vdd) i(vdd) v(outp) v(outn) @n.xdut.xbias.xmn1_1.nsg13_lv_nmos[ids]
 * vdd 0 -> {vdd} in 1 us, 20 us from every node at 0 V
 tran 2n 20u 0 10n uic
-let iref = "@n.xdut.xbias.xmn1.nsg13_lv_nmos[ids]"
+let iref = "@n.xdut.xbias.xmn1_1.nsg13_lv_nmos[ids]"
 let vcm = 0.5*(v(outp)+v(outn))
 let pdd = -v(vdd)*i(vdd)
 settype notype iref vcm pdd
@@ -31,9 +31,9 @@ write startfast.raw iref vcm pdd
 * the same from a 1 ms ramp
 alterparam tramp = 1m
 reset
-save v(outp) v(outn) @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids]
+save v(outp) v(outn) @n.xdut.xbias.xmn1_1.nsg13_lv_nmos[ids]
 tran 100n 1.02m 0 1u uic
-let iref = "@n.xdut.xbias.xmn1.nsg13_lv_nmos[ids]"
+let iref = "@n.xdut.xbias.xmn1_1.nsg13_lv_nmos[ids]"
 let vcm = 0.5*(v(outp)+v(outn))
 settype notype iref vcm
 write startslow.raw iref vcm

@@ -2,39 +2,48 @@
 .subckt bias vdd vss vbcg vb5 vbp vcmref
 
 *** Beta multiplier, K = 4, regulated by current comparison at vbcg.
-* A: unit NMOS = 1/50 replica of M1 (5u fingers as M1) under a 1/50 replica of
-*    M1's degenerated PMOS diode load (4 x 28u with 400 ohm each -> 2.24u with
-*    5 kohm), so its Vds copies M1's drain at every supply and corner.
-xpu   pu pu spu vdd sg13_lv_pmos w=2.24u l=0.13u ng=1
-xrpu  spu vdd vss rppd w=1u l=19u
-xmn1  pu vbcg vss vss sg13_lv_nmos w=10u l=0.2u ng=2
-* B: K = 4 separate unit instances (separate mismatch draws) with source resistor;
-*    same PMOS load, so both NMOS drains follow vdd together.
-*    R = 13.6u/2u rppd (about 1.8 k at tt) puts the unit at 34 uA at tt (M1 1.69 mA).
-xpk   pk pk spk vdd sg13_lv_pmos w=2.24u l=0.13u ng=1
-xrpk  spk vdd vss rppd w=1u l=19u
-xmn2a pk vbcg ns  vss sg13_lv_nmos w=10u l=0.2u ng=2
-xmn2b pk vbcg ns  vss sg13_lv_nmos w=10u l=0.2u ng=2
-xmn2c pk vbcg ns  vss sg13_lv_nmos w=10u l=0.2u ng=2
-xmn2d pk vbcg ns  vss sg13_lv_nmos w=10u l=0.2u ng=2
-xrs   ns vss vss rppd w=2u l=13.6u
+* Scaled to 1/12.5 of M1 (136 uA a branch): at 1/50 the reference's own
+* mismatch spread M1's current by 12.6 % (sigma, tt; the unit NMOS and the
+* small PMOS loads most), past the operating point's +-30 % at the fast
+* corners; four times the area halves it (doc/notes/bias-mismatch.md).
+* A: unit NMOS = four instances of a 1/50 replica of M1 (5u fingers as M1;
+*    dL is drawn per instance) under a 1/12.5 replica of M1's degenerated
+*    PMOS diode load (4 x 28u with 400 ohm each -> 8.96u with 1.25 kohm), so
+*    its Vds copies M1's drain at every supply and corner.
+xpu   pu pu spu vdd sg13_lv_pmos w=8.96u l=0.13u ng=4
+xrpu  spu vdd vss rppd w=4u l=19u
+xmn1_1 pu vbcg vss vss sg13_lv_nmos w=10u l=0.2u ng=2
+xmn1_2 pu vbcg vss vss sg13_lv_nmos w=10u l=0.2u ng=2
+xmn1_3 pu vbcg vss vss sg13_lv_nmos w=10u l=0.2u ng=2
+xmn1_4 pu vbcg vss vss sg13_lv_nmos w=10u l=0.2u ng=2
+* B: K = 4 times the unit, four separate instances of 40u with source
+*    resistor; same PMOS load, so both NMOS drains follow vdd together.
+*    R = 14u/8u rppd (about 460 ohm at tt) puts M1 at 1.6 mA at tt, which
+*    centres the corners' currents in the operating point's +-30 %.
+xpk   pk pk spk vdd sg13_lv_pmos w=8.96u l=0.13u ng=4
+xrpk  spk vdd vss rppd w=4u l=19u
+xmn2a pk vbcg ns  vss sg13_lv_nmos w=40u l=0.2u ng=8
+xmn2b pk vbcg ns  vss sg13_lv_nmos w=40u l=0.2u ng=8
+xmn2c pk vbcg ns  vss sg13_lv_nmos w=40u l=0.2u ng=8
+xmn2d pk vbcg ns  vss sg13_lv_nmos w=40u l=0.2u ng=8
+xrs   ns vss vss rppd w=8u l=14u
 * C/D: vbcg is the comparison node: I_K is sourced into it (xpc), I_u is sunk from
 *    it (xpd -> nm -> xnk). Above the operating point I_u > I_K pulls vbcg down,
 *    below it I_K > I_u pushes it up. C and D are alike and their outputs (vbcg, nm)
 *    sit within 0.12 V of each other, so their Vsd errors largely cancel.
-xpc   vbcg pk spc vdd sg13_lv_pmos w=2.24u l=0.13u ng=1
-xrpc  spc vdd vss rppd w=1u l=19u
-xpd   nm pu spd vdd sg13_lv_pmos w=2.24u l=0.13u ng=1
-xrpd  spd vdd vss rppd w=1u l=19u
-xnm   nm nm vss vss sg13_lv_nmos w=3.75u l=1u ng=1
-xnk   vbcg nm vss vss sg13_lv_nmos w=3.75u l=1u ng=1
+xpc   vbcg pk spc vdd sg13_lv_pmos w=8.96u l=0.13u ng=4
+xrpc  spc vdd vss rppd w=4u l=19u
+xpd   nm pu spd vdd sg13_lv_pmos w=8.96u l=0.13u ng=4
+xrpd  spd vdd vss rppd w=4u l=19u
+xnm   nm nm vss vss sg13_lv_nmos w=15u l=1u ng=2
+xnk   vbcg nm vss vss sg13_lv_nmos w=15u l=1u ng=2
 
 *** vbcg: the loop node itself (gate of the replica that sits at M1's Vds).
 * 10 pF to vss: holds it against M1's gates (~1 pF) and CG common-mode current;
 * it is also the loop's dominant pole.
 xccg  vbcg vss cap_cmim w=81.6u l=81.6u
 
-*** Output reference: a second unit replica at vbcg, drain on a long-L PMOS diode
+*** Output reference: a 1/50 replica of M1 at vbcg (a quarter of the unit), drain on a long-L PMOS diode
 * sized so pl sits near pu (0.51 vs 0.50 V at tt): carries Iref, mirrors with L=1u.
 xnout pl vbcg vss vss sg13_lv_nmos w=10u l=0.2u ng=2
 xpl   pl pl vdd vdd sg13_lv_pmos w=8u l=1u ng=2
