@@ -4,7 +4,8 @@
 #   make sim                               ac and noise at the typical corner
 #   make sim CORNER=ss VDD=1.08 T=85       ac and noise at that process, supply and temperature
 #   make twotone F=450e6                   two-tone IIP3, tones at F and F + 5 MHz
-#   make mc SEED=7                         ac and noise on one fixed mismatch draw
+#   make mc SEED=7                         iip2_tran, ac and noise over 40 mismatch draws from that seed,
+#                                          recorded in doc/mc/ (CORNER as for make sim)
 #   make test                              the measurement tests, then `signoff run`
 
 CONFIG  := signoff/dilnac.toml
@@ -29,7 +30,8 @@ twotone:
 	signoff sim $(CONFIG) twotone --corner $(call corner_of,$(CORNER),$(T)) $(AT) --at f=$(F)
 
 mc:
-	signoff sim $(CONFIG) ac noise --corner $(call corner_of,$(CORNER),$(T)) $(AT) --seed $(SEED)
+	-signoff sim $(CONFIG) iip2_tran ac noise --corner $(call corner_of,$(CORNER),$(T)) $(AT) --samples 40 --seed $(SEED) --out build/mc
+	$(PYTHON) doc/mc.py build/mc $(call corner_of,$(CORNER),$(T)) $(SEED) doc/mc/$(call corner_of,$(CORNER),$(T))-seed$(SEED).md
 
 test:
 	$(PYTHON) -m pytest -q tests

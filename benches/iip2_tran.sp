@@ -4,9 +4,13 @@
 .param vdd=1.2
 * floating = 1: the centre-open source (srcfloat), else the grounded centre
 .param floating=0
-.param pin=-40
+* run krun: 1 and 2 at -40 dBm a tone, 3 and 4 at -30 dBm; the even one of each
+* pair with both tones turned round (one parameter: alterparam takes one a reset)
+.param krun=1
+.param pin='krun < 2.5 ? -40 : -30'
+.param pol='(krun == 2 || krun == 4) ? -1 : 1'
 * tone EMF amplitude (peak) for pin dBm available from 100 ohm: sqrt(8 R P)
-.param amp='sqrt(8*100*1e-3*pow(10, pin/10))'
+.param amp='pol*sqrt(8*100*1e-3*pow(10, pin/10))'
 vdd vdd 0 {vdd}
 vpga vpga 0 {vdd}
 xdut vdd 0 inp inn outp outn lna
@@ -26,15 +30,25 @@ xload outp outn vpga 0 pgaload
 .control
 .include opcheck.inc
 save v(outp) v(outn)
-* window: one 20 ns period of the 50 MHz spacing after 150 ns, when the
-* chokes (L/R about 40 ns in common mode) have settled (DR13)
-alterparam pin = -40
+* window: one 20 ns period of the 50 MHz spacing from 60 ns. Each level runs
+* twice, the second with the input inverted: the product is taken from the
+* pair's even part, which the chokes' linear start-up (L/R 20-40 ns) does not
+* reach, so 1.5 time constants suffice (doc/notes/iip2-bench.md, DR13)
+alterparam krun = 1
 reset
-tran 10p 170n 140n 10p
-write tone_m40.raw v(outp) v(outn)
-alterparam pin = -30
+tran 10p 80n 50n 10p
+write tone_m40p.raw v(outp) v(outn)
+alterparam krun = 2
 reset
-tran 10p 170n 140n 10p
-write tone_m30.raw v(outp) v(outn)
+tran 10p 80n 50n 10p
+write tone_m40n.raw v(outp) v(outn)
+alterparam krun = 3
+reset
+tran 10p 80n 50n 10p
+write tone_m30p.raw v(outp) v(outn)
+alterparam krun = 4
+reset
+tran 10p 80n 50n 10p
+write tone_m30n.raw v(outp) v(outn)
 .endc
 .end

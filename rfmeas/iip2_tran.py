@@ -34,11 +34,13 @@ DECK = ROOT / "benches" / "iip2_tran.sp"
 RULES = ROOT / "benches" / "opcheck.toml"
 F1, F2 = 200e6, 250e6
 PINS = (-40.0, -30.0)                    # per-tone available power, dBm
-WINDOW = (150e-9, 170e-9)                # one 20 ns period of the spacing, after the chokes settle
+WINDOW = (60e-9, 80e-9)                  # one 20 ns period of the spacing, 1.5 to 3 choke time constants in
 SOURCES = {"grounded": 0, "floating": 1}
 # The C5-Rb coupling (about 0.3 us) and the chokes (about 40 ns) still settle in
-# the window: a quadratic drift in the fit keeps them out of the 450 MHz product
-# (without it, IM2 at -40 dBm moved by up to 11 dB between windows 10 ns apart).
+# the window: a quadratic drift in the fit keeps them out of the tones' estimates.
+# Each level is run twice, the second time with the input inverted, and the
+# product comes from the pair's even part (twotone.two_tone_iip2, inverted=):
+# what is odd in the drive, the linear start-up among it, leaves the figure.
 DRIFT = 2
 SAME_DRAW = 1e-6                         # relative agreement of the two runs' operating points
 
@@ -76,11 +78,12 @@ def run_source(name: str, flag: int, folder: Path, header: Path, netlist: Path) 
     if problems:
         raise BenchError("; ".join(f"{name} source: {p}" for p in problems))
     op = find_plot(read_raw(run / "op.raw"), "")
-    runs = []
+    runs = {"p": [], "n": []}
     for pin in PINS:
-        p = find_plot(read_raw(run / f"tone_m{int(-pin)}.raw"), "Transient")
-        runs.append((p.scale.real, (p.get("v(outp)") - p.get("v(outn)")).real))
-    r = twotone.two_tone_iip2(PINS, runs, F1, F2, *WINDOW, drift=DRIFT)
+        for sign in runs:
+            p = find_plot(read_raw(run / f"tone_m{int(-pin)}{sign}.raw"), "Transient")
+            runs[sign].append((p.scale.real, (p.get("v(outp)") - p.get("v(outn)")).real))
+    r = twotone.two_tone_iip2(PINS, runs["p"], F1, F2, *WINDOW, drift=DRIFT, inverted=runs["n"])
     k = list(r.pins_dbm).index(-30.0)
     return {"iip2": r.iip_dbm, "slope": r.slopes["f1+f2"], "dbc": float(r.spur_dbc["f1+f2"][k]),
             "op": {v: complex(op.get(v)[0]).real for v in ("i_m2p", "i_m2n", "i_m4p", "i_m4n", "i_m5p", "i_m5n")}}

@@ -138,15 +138,26 @@ class TwoToneResult:
     mid: int                        # index of the middle power
 
 
+def _order_of(f, f1, f2, fit_order):
+    """The lowest order |m| + |n| of a mixing product at f (0 for DC)."""
+    tol = 1e-9 * max(f1, f2)
+    return min(abs(m) + abs(n) for m in range(-fit_order, fit_order + 1)
+               for n in range(-fit_order + abs(m), fit_order - abs(m) + 1)
+               if abs(abs(m * f1 + n * f2) - f) < tol)
+
+
 def _products(f1, f2, order):
     if order == 3:
         return {"2f1-f2": (2, -1), "2f2-f1": (-1, 2)}
     return {"f1+f2": (1, 1), "f2-f1": (-1, 1)}
 
 
-def _two_tone(pins_dbm, runs, f1, f2, t_start, t_stop, order, fit_order, tol, checked, drift=0):
+def _two_tone(pins_dbm, runs, f1, f2, t_start, t_stop, order, fit_order, tol, checked, drift=0,
+              inverted=None):
     if len(pins_dbm) != len(runs) or len(runs) < 2:
         raise ValueError("need one (t, v) run per input power, at least two powers")
+    if inverted is not None and len(inverted) != len(runs):
+        raise ValueError("need one inverted run for each run")
     if f1 == f2 or min(f1, f2) <= 0:
         raise ValueError(f"tones must be distinct and positive: {f1}, {f2}")
     if fit_order < order:
@@ -171,6 +182,12 @@ def _two_tone(pins_dbm, runs, f1, f2, t_start, t_stop, order, fit_order, tol, ch
     if len(set(pins)) != len(pins):
         raise ValueError(f"input powers repeat: {list(pins)}")
     amps = np.array([tone_amplitudes(*runs[i], freqs, t_start, t_stop, drift) for i in order_ix])
+    if inverted is not None:
+        # with the input inverted, odd-order terms change sign and even-order ones do not:
+        # half the sum keeps the even products, half the difference the odd ones
+        neg = np.array([tone_amplitudes(*inverted[i], freqs, t_start, t_stop, drift) for i in order_ix])
+        even = np.array([_order_of(f, f1, f2, fit_order) % 2 == 0 for f in freqs])
+        amps = np.where(even, (amps + neg) / 2, (amps - neg) / 2)
     fund1, fund2 = amps[:, idx["f1"]], amps[:, idx["f2"]]
     # the fundamental each product is referred to: 2f1-f2 grows with f1, 2f2-f1 with f2,
     # second-order products equally with both (geometric mean)
@@ -197,23 +214,29 @@ def _two_tone(pins_dbm, runs, f1, f2, t_start, t_stop, order, fit_order, tol, ch
     return TwoToneResult(order, f1, f2, pins, fund1, fund2, spurs, dbc, slopes, iips, iip, mid)
 
 
-def two_tone_iip3(pins_dbm, runs, f1, f2, t_start, t_stop, fit_order=5, tol=0.3):
+def two_tone_iip3(pins_dbm, runs, f1, f2, t_start, t_stop, fit_order=5, tol=0.3, drift=0):
     """IIP3 from runs [(t, v), ...] at per-tone input powers pins_dbm.
 
     IM3 at 2f1-f2 is referred to the output at f1, at 2f2-f1 to f2 (f1 < f2 after
     ordering). Reported: the lower of the two sidebands' intercepts at the middle
     power (the lower middle one for an even count). Each sideband's slope over all
     powers must be 3 +/- tol, else SlopeError. All products to fit_order are fitted.
+    drift: see tone_amplitudes.
     """
     return _two_tone(pins_dbm, runs, f1, f2, t_start, t_stop, 3, fit_order, tol,
-                     ("2f1-f2", "2f2-f1"))
+                     ("2f1-f2", "2f2-f1"), drift)
 
 
-def two_tone_iip2(pins_dbm, runs, f1, f2, t_start, t_stop, fit_order=5, tol=0.2, drift=0):
+def two_tone_iip2(pins_dbm, runs, f1, f2, t_start, t_stop, fit_order=5, tol=0.2, drift=0, inverted=None):
     """IIP2 from the f1+f2 product, referred to sqrt(|out(f1)| |out(f2)|).
 
     The f2-f1 product's intercept and slope are reported alongside but not checked
     (a coupling capacitor or a band filter shapes it). The f1+f2 slope over all powers
-    must be 2 +/- tol, else SlopeError. drift: see tone_amplitudes.
+    must be 2 +/- tol, else SlopeError. drift: see tone_amplitudes. inverted: for each
+    run, the same run with both tones' signs turned round; the even-order products are
+    then taken from half the sum of the pair and the tones from half the difference,
+    so that whatever is odd in the input (the linear start-up, odd-order products and
+    any simulator error odd in the drive) leaves the IM2 figure.
     """
-    return _two_tone(pins_dbm, runs, f1, f2, t_start, t_stop, 2, fit_order, tol, ("f1+f2",), drift)
+    return _two_tone(pins_dbm, runs, f1, f2, t_start, t_stop, 2, fit_order, tol, ("f1+f2",), drift,
+                     inverted)

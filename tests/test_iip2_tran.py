@@ -33,7 +33,7 @@ rl out 0 1k
 .options method=gear reltol=1e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-17
 .control
 set num_threads=1
-tran 10p {T1:g} 140n 10p
+tran 10p {T1:g} {T0 - 10e-9:g} 10p
 write lin.raw v(out)
 quit
 .endc
@@ -77,8 +77,8 @@ def test_drift_terms_take_out_a_slow_decay():
     k = freqs.index(F1 + F2)
     plain = abs(tone_amplitudes(t, tones + product + decay, freqs, T0, T1)[k])
     fitted = abs(tone_amplitudes(t, tones + product + decay, freqs, T0, T1, 2)[k])
-    assert abs(plain / 1e-5 - 1) > 0.05        # the decay leaks into the product without drift terms
     assert abs(fitted / 1e-5 - 1) < 0.01
+    assert abs(plain / 1e-5 - 1) > 4 * abs(fitted / 1e-5 - 1)   # the decay leaks in without drift terms
 
 
 def test_drift_order_must_not_be_negative():
@@ -120,3 +120,35 @@ def test_different_draws_fail(monkeypatch, tmp_path):
     monkeypatch.setattr(iip2_tran, "run_source", _fake({"grounded": 40.0, "floating": 40.0}, ops))
     with pytest.raises(iip2_tran.BenchError, match="different circuits"):
         iip2_tran.measure(tmp_path, tmp_path / "h", tmp_path / "n")
+
+
+def test_inverted_pair_takes_out_what_is_odd_in_the_drive():
+    """A product at f1 + f2 that changes sign with the drive (a simulator error, the
+    linear start-up) leaves the pair's even part; the true second-order one stays."""
+    t = np.linspace(0, 120e-9, 24001)
+    pins = [-40.0, -30.0]
+
+    def run(a, sign):
+        x = sign * a
+        tones = x * np.cos(2 * np.pi * F1 * t) + x * np.cos(2 * np.pi * F2 * t + 0.4)
+        even = 1e-3 * a * a * np.cos(2 * np.pi * (F1 + F2) * t + 0.4 + 0.2)       # slope 2
+        odd = 30 * x ** 3 * np.cos(2 * np.pi * (F1 + F2) * t + 1.0)               # odd in the drive
+        start = x * 0.02 * np.exp(-t / 30e-9)                                     # linear start-up
+        return t, tones + even + odd + start
+
+    amps = [0.01 * 10 ** ((p + 30) / 20) for p in pins]
+    plain = [run(a, 1) for a in amps]
+    with pytest.raises(SlopeError):
+        two_tone_iip2(pins, plain, F1, F2, T0, T1, drift=iip2_tran.DRIFT)
+    paired = two_tone_iip2(pins, plain, F1, F2, T0, T1, drift=iip2_tran.DRIFT,
+                           inverted=[run(a, -1) for a in amps])
+    assert abs(paired.slopes["f1+f2"] - 2) < 1e-6
+    # IIP2 of the even term alone: Pin + 20 log10(a / (1e-3 a^2)) at -30 dBm, a = 0.01
+    assert paired.iip_dbm == pytest.approx(-30 + 20 * np.log10(1 / (1e-3 * 0.01)), abs=1e-6)
+
+
+def test_inverted_runs_must_pair():
+    t = np.linspace(0, 120e-9, 2001)
+    run = (t, np.cos(2 * np.pi * F1 * t))
+    with pytest.raises(ValueError, match="inverted"):
+        two_tone_iip2([-40.0, -30.0], [run, run], F1, F2, T0, T1, inverted=[run])

@@ -67,7 +67,35 @@ The mirror-noise fix (`mirror-noise.md`) caused both halves of the pole. The
 400 ohm degeneration lowered gm2,eff, and widening the units from 13 to 28 um
 more than doubled the overlap that M4's Miller factor multiplies.
 
-**Proposed fix (not applied yet).** Make the mirror units narrower with
+**Fix.** Pole-zero compensation in the mirror: each M3 and M4 unit's
+400 ohm source resistor is bypassed by a 0.54 pF MIM (19 um square), a
+zero at 1/(2 pi R Cb) near 0.75 GHz with its pole at (1 + gm R) times
+that. The copied current then rises where gp falls, and both the zero and
+the gp pole move with R (gm2,eff is about 1/R). M2, the diode, keeps its
+full degeneration, so the noise that the budget counts at the diode is
+unchanged; M3's and M4's own noise is less degenerated near the band's
+top. Swept at tt (ac bench on copies of the cells, 10 to 25 um squares):
+droop 2.87 -> 2.32 (10 um), 1.44 (15), 0.77 (18), 0.53 (20), 1.32 dB
+(25 um, gain peaking at the band's top); S11 best near 18-20 um. M3's
+bypass alone gives the S11 (the fed-back current no longer lags), M4's
+the gain. Taken: 19 um. Five corners, `signoff sim signoff/dilnac.toml ac
+noise zin cmloop startup --corner tt,ss_hot,ss_cold,ff_cold,ff_hot`,
+cells with M1 and M5 split (iip2-mismatch.md) and this fix:
+
+| corner | gain_min dB | droop dB | S11 max dB | NF dB | least Re(Zin) ohm | CM PM deg |
+|---|---|---|---|---|---|---|
+| tt | 16.91 | 0.64 | -11.11 | 2.95 | 0.79 | 76.3 |
+| ss_hot | 17.00 | 0.68 | -10.81 | 3.30 | 0.68 | 77.9 |
+| ss_cold | 15.63 | 1.00 | -10.50 | 2.74 | 0.83 | 75.6 |
+| ff_cold | 16.52 | 0.76 | -10.71 | 2.66 | 0.91 | 74.7 |
+| ff_hot | 18.35 | 0.47 | -11.85 | 3.17 | 0.77 | 76.1 |
+
+NF fell at every corner (tt 3.14 -> 2.95 dB): the CG path no longer lags
+the CS path, so M1's noise cancels at the band's top too.
+
+**Considered, not taken: narrower mirror units** (figures on the cells of
+6976dae, before the fix above).
+ Make the mirror units narrower with
 shorter degeneration, keeping M1's headroom at least where it is:
 - every PMOS mirror unit (M2, M3 in `cg_pair`, M4 in `ng_mirror`) from
   w=28u to w=20u, ng=10, L 0.13u. Their rppd goes from w=2u l=2.9u to w=2u
