@@ -8,10 +8,10 @@
 * corners; four times the area halves it (doc/notes/bias-mismatch.md).
 * A: unit NMOS = four instances of a 1/50 replica of M1 (5u fingers as M1;
 *    dL is drawn per instance) under a 1/12.5 replica of M1's degenerated
-*    PMOS diode load (4 x 28u with 400 ohm each -> 8.96u with 1.25 kohm), so
+*    PMOS diode load (4 x 28u with 300 ohm each -> 8.96u with 0.94 kohm), so
 *    its Vds copies M1's drain at every supply and corner.
 xpu   pu pu spu vdd sg13_lv_pmos w=8.96u l=0.13u ng=4
-xrpu  spu vdd vss rppd w=4u l=19u
+xrpu  spu vdd vss rppd w=4u l=14.4u
 xmn1_1 pu vbcg vss vss sg13_lv_nmos w=10u l=0.2u ng=2
 xmn1_2 pu vbcg vss vss sg13_lv_nmos w=10u l=0.2u ng=2
 xmn1_3 pu vbcg vss vss sg13_lv_nmos w=10u l=0.2u ng=2
@@ -21,7 +21,7 @@ xmn1_4 pu vbcg vss vss sg13_lv_nmos w=10u l=0.2u ng=2
 *    R = 14u/8u rppd (about 460 ohm at tt) puts M1 at 1.6 mA at tt, which
 *    centres the corners' currents in the operating point's +-30 %.
 xpk   pk pk spk vdd sg13_lv_pmos w=8.96u l=0.13u ng=4
-xrpk  spk vdd vss rppd w=4u l=19u
+xrpk  spk vdd vss rppd w=4u l=14.4u
 xmn2a pk vbcg ns  vss sg13_lv_nmos w=40u l=0.2u ng=8
 xmn2b pk vbcg ns  vss sg13_lv_nmos w=40u l=0.2u ng=8
 xmn2c pk vbcg ns  vss sg13_lv_nmos w=40u l=0.2u ng=8
@@ -32,9 +32,9 @@ xrs   ns vss vss rppd w=8u l=14u
 *    below it I_K > I_u pushes it up. C and D are alike and their outputs (vbcg, nm)
 *    sit within 0.12 V of each other, so their Vsd errors largely cancel.
 xpc   vbcg pk spc vdd sg13_lv_pmos w=8.96u l=0.13u ng=4
-xrpc  spc vdd vss rppd w=4u l=19u
+xrpc  spc vdd vss rppd w=4u l=14.4u
 xpd   nm pu spd vdd sg13_lv_pmos w=8.96u l=0.13u ng=4
-xrpd  spd vdd vss rppd w=4u l=19u
+xrpd  spd vdd vss rppd w=4u l=14.4u
 xnm   nm nm vss vss sg13_lv_nmos w=15u l=1u ng=2
 xnk   vbcg nm vss vss sg13_lv_nmos w=15u l=1u ng=2
 
@@ -43,15 +43,20 @@ xnk   vbcg nm vss vss sg13_lv_nmos w=15u l=1u ng=2
 * it is also the loop's dominant pole.
 xccg  vbcg vss cap_cmim w=81.6u l=81.6u
 
-*** Output reference: a 1/50 replica of M1 at vbcg (a quarter of the unit), drain on a long-L PMOS diode
-* sized so pl sits near pu (0.51 vs 0.50 V at tt): carries Iref, mirrors with L=1u.
-xnout pl vbcg vss vss sg13_lv_nmos w=10u l=0.2u ng=2
-xpl   pl pl vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+*** Output reference: a 1/12.5 replica of M1 at vbcg (four instances like the
+* unit, dL drawn per instance), drain on a long-L PMOS diode sized so pl sits
+* near pu: carries 4 Iref, mirrors with L=1u. One 1/50 instance spread M5's
+* current, and so I6 = I5 - I4, by half its range (doc/notes/bias-mismatch.md).
+xnout_1 pl vbcg vss vss sg13_lv_nmos w=10u l=0.2u ng=2
+xnout_2 pl vbcg vss vss sg13_lv_nmos w=10u l=0.2u ng=2
+xnout_3 pl vbcg vss vss sg13_lv_nmos w=10u l=0.2u ng=2
+xnout_4 pl vbcg vss vss sg13_lv_nmos w=10u l=0.2u ng=2
+xpl   pl pl vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 
-*** vb5: 1/48 replica of M5 as a diode, fed 3.875 x Iref (31u/8u), about 130 uA.
-* Departs from M5 by Vds: diode at Vgs (0.50 V tt), M5 at 0.53 V, about 4 % more
-* in M5: 6.9 mA at tt with the core (gm5 above gm1 N_G by about the C5 divider).
-xmp4  vb5 pl vdd vdd sg13_lv_pmos w=26u l=1u ng=6
+*** vb5: 1/48 replica of M5 as a diode, fed about 115 uA (27u/32u of 4 Iref).
+* Departs from M5 by Vds: diode at Vgs, M5 at the output CM (0.45 vdd), which
+* lifts I6 = I5 - I4 with the supply: 0.5 mA at ss_cold, 1.6 mA at ff_hot.
+xmp4  vb5 pl vdd vdd sg13_lv_pmos w=27u l=1u ng=6
 xm5r  vb5 vb5 vss vss sg13_lv_nmos w=13.5u l=0.13u ng=2
 xc5   vb5 vss cap_cmim w=44.7u l=44.7u
 

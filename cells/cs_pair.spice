@@ -17,35 +17,59 @@ xrbn g5n vb5 vss rppd w=1u l=150u
 xcnp g5p outn cap_cmim w=16u l=16u
 xcnn g5n outp cap_cmim w=16u l=16u
 * M5: gm5 = gm1 N_G = 80 mS (noise and distortion cancelling), I5 about
-* 6 mA, gm/I about 13; three slices of 216 um / 0.13 um, each slice four
-* instances of 54 um: the kit draws dL once per instance, and a 2 nm dL on
+* 6 mA, gm/I about 13; three slices of 216 um / 0.13 um, each slice eight
+* instances of 27 um: the kit draws dL once per instance, and a 2 nm dL on
 * a whole slice alone held IIP2 to +51 dBm (doc/notes/iip2-mismatch.md).
 * L stays minimal: a longer M5 needs more width and gate capacitance,
 * which C5 puts on the pin (S11).
-xm5p_s1_1 outp g5p vss vss sg13_lv_nmos w=54u l=0.13u ng=9
-xm5p_s1_2 outp g5p vss vss sg13_lv_nmos w=54u l=0.13u ng=9
-xm5p_s1_3 outp g5p vss vss sg13_lv_nmos w=54u l=0.13u ng=9
-xm5p_s1_4 outp g5p vss vss sg13_lv_nmos w=54u l=0.13u ng=9
-xm5p_s2_1 outp g5p vss vss sg13_lv_nmos w=54u l=0.13u ng=9
-xm5p_s2_2 outp g5p vss vss sg13_lv_nmos w=54u l=0.13u ng=9
-xm5p_s2_3 outp g5p vss vss sg13_lv_nmos w=54u l=0.13u ng=9
-xm5p_s2_4 outp g5p vss vss sg13_lv_nmos w=54u l=0.13u ng=9
-xm5p_s3_1 outp g5p vss vss sg13_lv_nmos w=54u l=0.13u ng=9
-xm5p_s3_2 outp g5p vss vss sg13_lv_nmos w=54u l=0.13u ng=9
-xm5p_s3_3 outp g5p vss vss sg13_lv_nmos w=54u l=0.13u ng=9
-xm5p_s3_4 outp g5p vss vss sg13_lv_nmos w=54u l=0.13u ng=9
-xm5n_s1_1 outn g5n vss vss sg13_lv_nmos w=54u l=0.13u ng=9
-xm5n_s1_2 outn g5n vss vss sg13_lv_nmos w=54u l=0.13u ng=9
-xm5n_s1_3 outn g5n vss vss sg13_lv_nmos w=54u l=0.13u ng=9
-xm5n_s1_4 outn g5n vss vss sg13_lv_nmos w=54u l=0.13u ng=9
-xm5n_s2_1 outn g5n vss vss sg13_lv_nmos w=54u l=0.13u ng=9
-xm5n_s2_2 outn g5n vss vss sg13_lv_nmos w=54u l=0.13u ng=9
-xm5n_s2_3 outn g5n vss vss sg13_lv_nmos w=54u l=0.13u ng=9
-xm5n_s2_4 outn g5n vss vss sg13_lv_nmos w=54u l=0.13u ng=9
-xm5n_s3_1 outn g5n vss vss sg13_lv_nmos w=54u l=0.13u ng=9
-xm5n_s3_2 outn g5n vss vss sg13_lv_nmos w=54u l=0.13u ng=9
-xm5n_s3_3 outn g5n vss vss sg13_lv_nmos w=54u l=0.13u ng=9
-xm5n_s3_4 outn g5n vss vss sg13_lv_nmos w=54u l=0.13u ng=9
+xm5p_s1_1 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=5
+xm5p_s1_2 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=5
+xm5p_s1_3 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=5
+xm5p_s1_4 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=5
+xm5p_s1_5 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=5
+xm5p_s1_6 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=5
+xm5p_s1_7 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=5
+xm5p_s1_8 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=5
+xm5p_s2_1 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=5
+xm5p_s2_2 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=5
+xm5p_s2_3 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=5
+xm5p_s2_4 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=5
+xm5p_s2_5 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=5
+xm5p_s2_6 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=5
+xm5p_s2_7 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=5
+xm5p_s2_8 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=5
+xm5p_s3_1 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=5
+xm5p_s3_2 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=5
+xm5p_s3_3 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=5
+xm5p_s3_4 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=5
+xm5p_s3_5 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=5
+xm5p_s3_6 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=5
+xm5p_s3_7 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=5
+xm5p_s3_8 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=5
+xm5n_s1_1 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=5
+xm5n_s1_2 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=5
+xm5n_s1_3 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=5
+xm5n_s1_4 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=5
+xm5n_s1_5 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=5
+xm5n_s1_6 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=5
+xm5n_s1_7 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=5
+xm5n_s1_8 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=5
+xm5n_s2_1 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=5
+xm5n_s2_2 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=5
+xm5n_s2_3 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=5
+xm5n_s2_4 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=5
+xm5n_s2_5 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=5
+xm5n_s2_6 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=5
+xm5n_s2_7 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=5
+xm5n_s2_8 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=5
+xm5n_s3_1 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=5
+xm5n_s3_2 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=5
+xm5n_s3_3 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=5
+xm5n_s3_4 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=5
+xm5n_s3_5 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=5
+xm5n_s3_6 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=5
+xm5n_s3_7 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=5
+xm5n_s3_8 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=5
 * M6: PMOS source supplying I5 - I4 (about 1 mA, DR2), the CM loop's
 * actuator; 36 um / 0.3 um a slice, low gm/I (Vsg about 0.75 V at 1.2 V)
 * so its noise and load stay small and vctl sits mid-range: 0.2 V (ss_cold)
