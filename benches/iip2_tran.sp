@@ -25,30 +25,32 @@ vsc emfc 0 dc 0
 xchp inp 0 choke
 xchn inn 0 choke
 xload outp outn vpga 0 pgaload
-* tight tolerances and a 10 ps step: the integrator's floor below -100 dBc (DR8)
-.option method=gear reltol=1e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-17
+* tight tolerances and a 10 ps step: the integrator's floor below -100 dBc (DR8);
+* at these tolerances one draw's operating point (ss_cold) needed more
+* iterations and gmin steps than the defaults, else it fell back to a transient
+.option method=gear reltol=1e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-17 itl1=500 gminsteps=20
 .control
 .include opcheck.inc
 save v(outp) v(outn)
-* window: one 20 ns period of the 50 MHz spacing from 60 ns. Each level runs
+* window: one 20 ns period of the 50 MHz spacing from 40 ns. Each level runs
 * twice, the second with the input inverted: the product is taken from the
 * pair's even part, which the chokes' linear start-up (L/R 20-40 ns) does not
-* reach, so 1.5 time constants suffice (doc/notes/iip2-bench.md, DR13)
+* reach, so one time constant suffices (doc/notes/iip2-bench.md, DR13)
 alterparam krun = 1
 reset
-tran 10p 80n 50n 10p
+tran 10p 60n 30n 10p
 write tone_m40p.raw v(outp) v(outn)
 alterparam krun = 2
 reset
-tran 10p 80n 50n 10p
+tran 10p 60n 30n 10p
 write tone_m40n.raw v(outp) v(outn)
 alterparam krun = 3
 reset
-tran 10p 80n 50n 10p
+tran 10p 60n 30n 10p
 write tone_m30p.raw v(outp) v(outn)
 alterparam krun = 4
 reset
-tran 10p 80n 50n 10p
+tran 10p 60n 30n 10p
 write tone_m30n.raw v(outp) v(outn)
 .endc
 .end

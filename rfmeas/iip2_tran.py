@@ -34,7 +34,7 @@ DECK = ROOT / "benches" / "iip2_tran.sp"
 RULES = ROOT / "benches" / "opcheck.toml"
 F1, F2 = 200e6, 250e6
 PINS = (-40.0, -30.0)                    # per-tone available power, dBm
-WINDOW = (60e-9, 80e-9)                  # one 20 ns period of the spacing, 1.5 to 3 choke time constants in
+WINDOW = (40e-9, 60e-9)                  # one 20 ns period of the spacing, 1 to 2 choke time constants in
 SOURCES = {"grounded": 0, "floating": 1}
 # The C5-Rb coupling (about 0.3 us) and the chokes (about 40 ns) still settle in
 # the window: a quadratic drift in the fit keeps them out of the tones' estimates.

@@ -31,9 +31,12 @@ in the drive, the simulator's error above and the linear start-up of the
 chokes and C5, then leaves the product. On the draw run from 0 the paired
 product read -77.93 to -77.94 dBc at -30 dBm and its slope 2.053 for every
 window from 40 to 150 ns, where the single runs read -80.5 to -78.0 dBc.
-The window moved to 60-80 ns (1.5 time constants of the floating source's
-common mode, 3 of the grounded one) and each run to 80 ns, so four runs
-of 80 ns a source cost less CPU than the former two of 170 ns; on the six
-draws at tt the paired bench (window 80-100 ns) gave the former IIP2 figures
-within 0.1 dB. This departs from the plan's window after at least 150 ns,
-which assumed single runs.
+The window moved to 40-60 ns (one time constant of the floating source's
+common mode, two of the grounded one) and each run to 60 ns, so four runs
+of 60 ns a source cost less CPU than the former two of 170 ns. On the six
+draws at tt the paired bench (window 80-100 ns) gave the former IIP2
+figures within 0.1 dB; on one draw at tt (`signoff sim ... --samples 6`,
+sample 3) windows 40-60 and 60-80 ns, at reltol 1e-5 and 1e-4, all gave
+45.56 dBm, and the nominal circuit's paired product lies near -220 dBc.
+Each draw takes about 90 s of CPU for both sources. This departs from the
+plan's window after at least 150 ns, which assumed single runs.
