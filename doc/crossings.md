@@ -10,8 +10,8 @@ A record, not a sign-off: the locked corners stay those of
 
 Every figure below was printed by `make crossings`, that is
 `signoff sim signoff/crossings.toml ac cmloop startup --corner <the 14 crossings> -j 3 --out build/crossings`
-(ac: cg_pair, ng_mirror, cs_pair; cmloop: cmfb; startup: bias), run 2026-12-23 06:22 UTC
-on the schematic with wire-load estimates; tree when written: commit 6976dae.
+(ac: cg_pair, ng_mirror, cs_pair; cmloop: cmfb; startup: bias), run 2026-12-23 07:29 UTC
+on the schematic with wire-load estimates; tree when written: commit dd35154, with uncommitted changes in benches/twotone.sp, rfmeas/post.py.
 
 Marks: **ROW** misses a row of `signoff/dilnac.toml` (gain >= 12 dB, S11 <= -8 dB,
 CM phase margin >= 45 deg, settling <= 5 us, power <= 40 mW; Zin dm 45-55 ohm is a
@@ -22,37 +22,35 @@ check failed and it printed no figure (lines below the table).
 
 | crossing | process, supply, temperature, rppd/MIM | gain min dB | S11 max dB | droop dB | Zin dm ohm | CM PM deg | settle us | power mW |
 |---|---|---|---|---|---|---|---|---|
-| ff_hot_lv | ff, 1.08 V, 85 C, res/cap/hbt wcs | 14.79 | -10.76 | 2.87 | 52.5 | 77.6 | 2.85 | 19.5 |
-| ss_cold_hv | ss, 1.32 V, -20 C, res/cap/hbt bcs | 14.70 | -10.43 | 2.66 | **43.7 ROW** | 74.6 | 2.62 | 20.3 |
-| sf_lv_cold | sf, 1.08 V, -20 C, res/cap/hbt typ | 14.38 | -10.75 | 3.00 | 49.4 | 78.7 | **3.26 margin** | 13.8 |
-| sf_lv_hot | sf, 1.08 V, 85 C, res/cap/hbt typ | 14.31 | -10.44 | 2.70 | 49.8 | 78.6 | 2.88 | 19.8 |
-| sf_hv_cold | sf, 1.32 V, -20 C, res/cap/hbt typ | 15.05 | -11.21 | 2.93 | 47.0 | 76.7 | 2.84 | 18.4 |
-| sf_hv_hot | sf, 1.32 V, 85 C, res/cap/hbt typ | 15.14 | -10.95 | 2.65 | 47.6 | 77.2 | 2.66 | 26.6 |
-| fs_lv_cold | fs, 1.08 V, -20 C, res/cap/hbt typ | 14.33 | -10.53 | 2.91 | 49.2 | 75.4 | 2.86 | 14.7 |
-| fs_lv_hot | fs, 1.08 V, 85 C, res/cap/hbt typ | 14.22 | -10.15 | 2.61 | 50.5 | 76.1 | 2.73 | 21.0 |
-| fs_hv_cold | fs, 1.32 V, -20 C, res/cap/hbt typ | 15.04 | -10.95 | 2.85 | 46.9 | 73.9 | 2.60 | 19.8 |
-| fs_hv_hot | fs, 1.32 V, 85 C, res/cap/hbt typ | 15.10 | -10.67 | 2.60 | 47.4 | 75.0 | 2.44 | 28.3 |
-| ss_bcs_hot_lv | ss, 1.08 V, 85 C, res/cap/hbt bcs | refused | refused | refused | refused | refused | refused | refused |
-| ff_wcs_cold_hv | ff, 1.32 V, -20 C, res/cap/hbt wcs | 15.44 | -11.66 | 3.11 | 49.6 | 74.9 | 2.80 | 18.0 |
-| tt_bcs | tt, 1.20 V, 27 C, res/cap/hbt bcs | 14.27 | **-9.96 margin** | 2.60 | **44.0 ROW** | 75.6 | 2.42 | 22.4 |
-| tt_wcs | tt, 1.20 V, 27 C, res/cap/hbt wcs | 15.13 | -11.32 | 2.94 | 52.8 | 76.8 | **3.07 margin** | 17.6 |
+| ff_hot_lv | ff, 1.08 V, 85 C, res/cap/hbt wcs | 17.35 | -11.11 | 0.58 | 51.9 | 78.7 | 2.67 | 18.7 |
+| ss_cold_hv | ss, 1.32 V, -20 C, res/cap/hbt bcs | 16.34 | -11.17 | 0.75 | **44.3 ROW** | 75.4 | 2.64 | 19.2 |
+| sf_lv_cold | sf, 1.08 V, -20 C, res/cap/hbt typ | refused | refused | refused | refused | refused | refused | refused |
+| sf_lv_hot | sf, 1.08 V, 85 C, res/cap/hbt typ | 16.43 | -11.02 | 0.59 | 49.3 | 80.8 | 2.87 | 18.9 |
+| sf_hv_cold | sf, 1.32 V, -20 C, res/cap/hbt typ | 17.19 | -11.80 | 0.68 | 47.7 | 78.2 | 2.90 | 17.4 |
+| sf_hv_hot | sf, 1.32 V, 85 C, res/cap/hbt typ | 17.35 | -11.75 | 0.46 | 47.4 | 79.1 | 2.65 | 25.4 |
+| fs_lv_cold | fs, 1.08 V, -20 C, res/cap/hbt typ | 16.28 | -10.89 | 0.80 | 49.5 | 76.3 | 2.86 | 13.9 |
+| fs_lv_hot | fs, 1.08 V, 85 C, res/cap/hbt typ | 16.21 | -10.72 | 0.62 | 49.0 | 76.9 | 2.58 | 20.0 |
+| fs_hv_cold | fs, 1.32 V, -20 C, res/cap/hbt typ | 17.13 | -11.53 | 0.65 | 47.3 | 74.6 | 2.58 | 18.8 |
+| fs_hv_hot | fs, 1.32 V, 85 C, res/cap/hbt typ | 17.23 | -11.42 | 0.47 | 46.9 | 75.6 | 2.22 | 27.1 |
+| ss_bcs_hot_lv | ss, 1.08 V, 85 C, res/cap/hbt bcs | 15.31 | -10.41 | 0.77 | 45.8 | 77.2 | 2.67 | 20.4 |
+| ff_wcs_cold_hv | ff, 1.32 V, -20 C, res/cap/hbt wcs | 18.04 | -11.83 | 0.70 | 50.2 | 76.0 | 2.81 | 17.2 |
+| tt_bcs | tt, 1.20 V, 27 C, res/cap/hbt bcs | 15.98 | -10.70 | 0.67 | **44.0 ROW** | 76.5 | 2.38 | 21.4 |
+| tt_wcs | tt, 1.20 V, 27 C, res/cap/hbt wcs | 17.55 | -11.44 | 0.66 | 52.8 | 77.8 | 2.95 | 16.7 |
 
 ## Crossings that miss a row or a margin
 
-- ss_cold_hv: zin_dm_ohm 43.7 (zin_dm row)
-- sf_lv_cold: settle_us 3.26 (margin)
-- ss_bcs_hot_lv: opcheck refused
-- tt_bcs: s11_max_db -9.96 (margin); zin_dm_ohm 44.0 (zin_dm row)
-- tt_wcs: settle_us 3.07 (margin)
+- ss_cold_hv: zin_dm_ohm 44.3 (zin_dm row)
+- sf_lv_cold: opcheck refused
+- tt_bcs: zin_dm_ohm 44.0 (zin_dm row)
 
 ## Operating-point refusals
 
-- ss_bcs_hot_lv, ac:
-  - M2p current within 30 % of 1.6 mA: i_m2p = 0.00214947 > max 0.00208
-  - M2n current within 30 % of 1.6 mA: i_m2n = 0.00214947 > max 0.00208
-- ss_bcs_hot_lv, cmloop:
-  - M2p current within 30 % of 1.6 mA: i_m2p = 0.00214947 > max 0.00208
-  - M2n current within 30 % of 1.6 mA: i_m2n = 0.00214947 > max 0.00208
-- ss_bcs_hot_lv, startup:
-  - M2p current within 30 % of 1.6 mA: i_m2p = 0.00214947 > max 0.00208
-  - M2n current within 30 % of 1.6 mA: i_m2n = 0.00214947 > max 0.00208
+- sf_lv_cold, ac:
+  - M6p current (I5 - I4) within its range 0.3-2 mA: i_m6p = 0.000284639 < min 0.0003
+  - M6n current (I5 - I4) within its range 0.3-2 mA: i_m6n = 0.000284639 < min 0.0003
+- sf_lv_cold, cmloop:
+  - M6p current (I5 - I4) within its range 0.3-2 mA: i_m6p = 0.000284639 < min 0.0003
+  - M6n current (I5 - I4) within its range 0.3-2 mA: i_m6n = 0.000284639 < min 0.0003
+- sf_lv_cold, startup:
+  - M6p current (I5 - I4) within its range 0.3-2 mA: i_m6p = 0.000284639 < min 0.0003
+  - M6n current (I5 - I4) within its range 0.3-2 mA: i_m6n = 0.000284639 < min 0.0003

@@ -47,3 +47,51 @@ signoff/dilnac.toml iip2_tran --corner tt --samples 6`): IIP2 +47.6 to
 at -30 dBm, -116.5 dBc at -40 dBm, IIP2 near +71 dBm) whose IM2 slope was
 2.56, and the bench refused it. Pin capacitance rose from 2.39 to 2.46 pF
 (more drain and source edges), S11 at tt from -10.72 to -10.49 dB.
+
+Between the attempts the bench changed (input-inverted run pairs,
+iip2-bench.md), the gp pole was cancelled (gain-droop.md) and the bias
+reference was enlarged (bias-mismatch.md); cells added before the core's
+devices move every later instance's draw, so a seed is not the same circuit
+from one attempt to the next.
+
+Attempt 1 at the five corners, six draws each (`signoff sim
+signoff/dilnac.toml iip2_tran --corner ss_hot,ss_cold,ff_cold,ff_hot
+--samples 6` and the same at tt): tt 40.2-49.9, ss_hot 29.5-47.0 dBm;
+ss_cold and ff_cold lost three of twelve draws to the operating-point
+check (cm-source-range.md). One error at a time again (paired bench,
+nominal ss_hot against tt): dL on one M1 instance 49.7 against 57.6 dBm,
+on one M5 instance 57.9 against 64.9, on one M2 unit 59.7 against 65.8:
+every path about 7 dB more sensitive at ss_hot, where M1's Vds - Vdsat is
+0.06 V and its even-order current grows as it nears triode.
+
+Attempt 2: M1 as eight instances a half (62.5/0.2 um, 13 fingers), each M5
+slice as eight (27/0.13 um, 5 fingers), and the mirror units' degeneration
+from 400 to 300 ohm (bypass 0.73 pF), which lifts gp by 40 mV and gives M1
+that much more room (one M1 instance's dL at ss_hot: 49.7 -> 52.3 dBm, one
+M5 instance's 57.9 -> 60.0). Six draws a corner (`signoff sim
+signoff/dilnac.toml iip2_tran --corner tt,ss_hot,ss_cold,ff_cold,ff_hot
+--samples 6`), worse of the two sources:
+
+| corner | IIP2, dBm, six draws | worst (grounded / floating) |
+|---|---|---|
+| tt | 43.7 to 49.8 | 43.7 / 44.3 |
+| ss_hot | 35.2 to 50.0 | 35.2 / 35.3 |
+| ss_cold | 41.0 to 47.3 (five; one draw's operating point fell back to a transient at the bench's tight tolerances, since mended with more op iterations) | 41.0 / 41.7 |
+| ff_cold | 44.8 to 53.9 | 45.1 / 44.8 |
+| ff_hot | 40.9 to 51.9 | 40.9 / 41.2 |
+
+Every draw meets +35 dBm; ss_hot keeps 0.2 dB. NF rose 0.2-0.3 dB (tt
+3.19, ss_hot 3.56 dB).
+
+Attempt 3: degeneration 220 ohm (bypass 25 um). ss_hot, six draws:
+37.7-49.2 dBm, but one draw with IIP2 near +50 dBm grew 2.38 dB/dB and was
+refused: where its second-order terms nearly cancel, the fourth-order ones
+bend the slope between -40 and -30 dBm. NF at tt 3.45 dB (stretch 3.5), and
+I6 at ss_cold fell to 0.27 mA, out of its range. Taken back: attempt 2
+stands.
+
+Left: the worst of six at ss_hot is 0.2 dB above the row, so the typical
+corner's sixteen draws and the next seeds may fall below it; the remaining
+terms are M1's and M5's threshold mismatch, which more instances do not
+average (only more area does, which costs pin capacitance), and M1's room at
+ss_hot. A good draw can still be refused by the slope check (attempt 3).
