@@ -22,54 +22,57 @@ xcnn g5n outp cap_cmim w=16u l=16u
 * a whole slice alone held IIP2 to +51 dBm (doc/notes/iip2-mismatch.md).
 * L stays minimal: a longer M5 needs more width and gate capacitance,
 * which C5 puts on the pin (S11).
-xm5p_s1_1 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=5
-xm5p_s1_2 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=5
-xm5p_s1_3 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=5
-xm5p_s1_4 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=5
-xm5p_s1_5 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=5
-xm5p_s1_6 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=5
-xm5p_s1_7 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=5
-xm5p_s1_8 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=5
-xm5p_s2_1 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=5
-xm5p_s2_2 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=5
-xm5p_s2_3 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=5
-xm5p_s2_4 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=5
-xm5p_s2_5 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=5
-xm5p_s2_6 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=5
-xm5p_s2_7 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=5
-xm5p_s2_8 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=5
-xm5p_s3_1 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=5
-xm5p_s3_2 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=5
-xm5p_s3_3 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=5
-xm5p_s3_4 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=5
-xm5p_s3_5 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=5
-xm5p_s3_6 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=5
-xm5p_s3_7 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=5
-xm5p_s3_8 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=5
-xm5n_s1_1 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=5
-xm5n_s1_2 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=5
-xm5n_s1_3 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=5
-xm5n_s1_4 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=5
-xm5n_s1_5 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=5
-xm5n_s1_6 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=5
-xm5n_s1_7 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=5
-xm5n_s1_8 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=5
-xm5n_s2_1 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=5
-xm5n_s2_2 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=5
-xm5n_s2_3 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=5
-xm5n_s2_4 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=5
-xm5n_s2_5 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=5
-xm5n_s2_6 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=5
-xm5n_s2_7 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=5
-xm5n_s2_8 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=5
-xm5n_s3_1 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=5
-xm5n_s3_2 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=5
-xm5n_s3_3 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=5
-xm5n_s3_4 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=5
-xm5n_s3_5 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=5
-xm5n_s3_6 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=5
-xm5n_s3_7 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=5
-xm5n_s3_8 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=5
+* Fingers of 6.75 um, as in the bias block's replica xm5r (13.5 um, 2 fingers),
+* so that I5 follows the replica at every corner; 5.4 um fingers lowered I5 by
+* 6 % and I6 = I5 - I4 with it (doc/notes/cm-source-range.md).
+xm5p_s1_1 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=4
+xm5p_s1_2 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=4
+xm5p_s1_3 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=4
+xm5p_s1_4 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=4
+xm5p_s1_5 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=4
+xm5p_s1_6 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=4
+xm5p_s1_7 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=4
+xm5p_s1_8 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=4
+xm5p_s2_1 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=4
+xm5p_s2_2 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=4
+xm5p_s2_3 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=4
+xm5p_s2_4 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=4
+xm5p_s2_5 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=4
+xm5p_s2_6 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=4
+xm5p_s2_7 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=4
+xm5p_s2_8 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=4
+xm5p_s3_1 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=4
+xm5p_s3_2 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=4
+xm5p_s3_3 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=4
+xm5p_s3_4 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=4
+xm5p_s3_5 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=4
+xm5p_s3_6 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=4
+xm5p_s3_7 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=4
+xm5p_s3_8 outp g5p vss vss sg13_lv_nmos w=27u l=0.13u ng=4
+xm5n_s1_1 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=4
+xm5n_s1_2 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=4
+xm5n_s1_3 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=4
+xm5n_s1_4 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=4
+xm5n_s1_5 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=4
+xm5n_s1_6 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=4
+xm5n_s1_7 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=4
+xm5n_s1_8 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=4
+xm5n_s2_1 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=4
+xm5n_s2_2 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=4
+xm5n_s2_3 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=4
+xm5n_s2_4 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=4
+xm5n_s2_5 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=4
+xm5n_s2_6 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=4
+xm5n_s2_7 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=4
+xm5n_s2_8 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=4
+xm5n_s3_1 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=4
+xm5n_s3_2 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=4
+xm5n_s3_3 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=4
+xm5n_s3_4 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=4
+xm5n_s3_5 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=4
+xm5n_s3_6 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=4
+xm5n_s3_7 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=4
+xm5n_s3_8 outn g5n vss vss sg13_lv_nmos w=27u l=0.13u ng=4
 * M6: PMOS source supplying I5 - I4 (about 1 mA, DR2), the CM loop's
 * actuator; 36 um / 0.3 um a slice, low gm/I (Vsg about 0.75 V at 1.2 V)
 * so its noise and load stay small and vctl sits mid-range: 0.2 V (ss_cold)

@@ -8,9 +8,11 @@ sets the 100 Ω differential match without tying gm1 to it, N_G = 3 mirrors
 copy its current into rppd loads, and a common-source pair fed through C5
 cancels the input device's noise and distortion (gm5 = gm1·N_G). A
 constant-gm bias and an output common-mode loop complete it. Its main
-figure is IIP2 under mismatch. This is the first cut: every block on
-transistors, every transistor bench running at every corner; the drawn
-core, the behavioural model and the IIP2 figures are still to come
+figure is IIP2 under mismatch. Every block is on transistors with
+estimated wire loads between the blocks, every bench runs at every corner,
+and the transistor IIP2 is measured over fixed mismatch draws with a
+grounded-centre and a floating source; the drawn core and the behavioural
+model (with the model's 40-draw IIP2 row) are still to come
 (`signoff/pending`).
 
 ## Block diagram
@@ -59,7 +61,7 @@ with 9.05 kΩ on each input pin, and the PGA's common-source input as load.
 | `zin` | AC, 1 MHz–10 GHz, 60 points a decade, test currents, no source, chokes in | re_min_ohm (the least Re of Z_dm and Z_cm, each pin to vss) and re_min_freq_hz, re_min_dm_ohm, re_min_cm_ohm |
 | `cmloop` | AC, 1 kHz–10 GHz, the CM loop broken at vctl, Tian's method: T = (Tv·Ti − 1)/(Tv + Ti + 2) | phase_margin_deg, ugf_hz, dc_loop_gain_db, gain_margin_db (gain_margin_floor_db when the phase never reaches −180°) |
 | `startup` | transient, vdd 0 → the corner's supply in 1 µs, 20 µs from every node at 0 V; again with a 1 ms ramp | settle_us: last exit from ±1 % of final of the bias reference current or the output CM, from the ramp's start (the whole 20 µs when a final value misses the operating point, DR4); settle_slow_us for the 1 ms ramp; power_mw over the last µs, without the PGA load's supply |
-| `iip2_tran` (being built) | command, one seed: transistor two-tone at 200/250 MHz (product at 450 MHz) on the full `lna` netlist, −40 and −30 dBm a tone, grounded-centre and floating 100 Ω source (DR10, DR11) | iip2_dbm (the worse source), iip2_grounded_dbm, iip2_floating_dbm, im2_slope_grounded, im2_slope_floating (outside 2 ± 0.2 the run fails), im2_dbc_grounded, im2_dbc_floating; iip2_error_db once the model exists |
+| `iip2_tran` | command, one mismatch draw: transistor two-tone at 200/250 MHz (product at 450 MHz) on the full `lna` netlist, −40 and −30 dBm a tone, each level also with the input inverted (the product from the pair's even part), window 40–60 ns, grounded-centre and floating 100 Ω source (`srcfloat`) on the same draw (DR10, DR11) | iip2_dbm (the worse source), iip2_grounded_dbm, iip2_floating_dbm, im2_slope_grounded, im2_slope_floating (outside 2 ± 0.2 the run fails), im2_dbc_grounded, im2_dbc_floating; iip2_error_db once the model exists |
 
 ## Results
 
@@ -98,8 +100,11 @@ under `PDK_ROOT` and `signoff`; `.ci/run` installs the Python packages of
                   # (make sim CORNER=ss VDD=1.08 T=85 for another process, supply, temperature)
     make test     # the measurement tests (pytest), then `signoff run signoff/dilnac.toml`
 
-Also: `make twotone F=450e6` (two-tone IIP3 at F and F + 5 MHz), `make mc
-SEED=7` (ac and noise on one fixed mismatch draw).
+Also: `make twotone F=450e6` (two-tone IIP3 at F and F + 5 MHz); `make mc
+SEED=7` (iip2_tran, ac and noise over 40 mismatch draws from seed 7 at the
+corner CORNER, the table written to `doc/mc/`); `make crossings` (ac,
+cmloop and startup at 14 supply, temperature and process crossings beyond
+the locked corners, outside CI, written to `doc/crossings.md`).
 
 ## Sign-off
 
