@@ -4,10 +4,10 @@
 .param vdd=1.2
 * floating = 1: the centre-open source (srcfloat), else the grounded centre
 .param floating=0
-* run krun: 1 and 2 at -40 dBm a tone, 3 and 4 at -30 dBm; the even one of each
+* run krun: 1 and 2 at -50 dBm a tone, 3 and 4 at -40 dBm; the even one of each
 * pair with both tones turned round (one parameter: alterparam takes one a reset)
 .param krun=1
-.param pin='krun < 2.5 ? -40 : -30'
+.param pin='krun < 2.5 ? -50 : -40'
 .param pol='(krun == 2 || krun == 4) ? -1 : 1'
 * tone EMF amplitude (peak) for pin dBm available from 100 ohm: sqrt(8 R P)
 .param amp='pol*sqrt(8*100*1e-3*pow(10, pin/10))'
@@ -25,10 +25,11 @@ vsc emfc 0 dc 0
 xchp inp 0 choke
 xchn inn 0 choke
 xload outp outn vpga 0 pgaload
-* tight tolerances and a 10 ps step: the integrator's floor below -100 dBc (DR8);
-* at these tolerances one draw's operating point (ss_cold) needed more
-* iterations and gmin steps than the defaults, else it fell back to a transient
-.option method=gear reltol=1e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-17 itl1=500 gminsteps=20
+* reltol 1e-5 and a 10 ps step (DR8); the pairs take the simulator's odd error out
+* and leave the product's floor near -220 dBc (doc/notes/iip2-bench.md), so abstol
+* and vntol stay at their defaults: at 1e-14 A and 1e-8 V some draws' operating
+* points at ss_cold fell back to a transient, even with more iterations
+.option method=gear reltol=1e-5 itl1=500 gminsteps=20
 .control
 .include opcheck.inc
 save v(outp) v(outn)
@@ -39,18 +40,18 @@ save v(outp) v(outn)
 alterparam krun = 1
 reset
 tran 10p 60n 30n 10p
-write tone_m40p.raw v(outp) v(outn)
+write tone_m50p.raw v(outp) v(outn)
 alterparam krun = 2
 reset
 tran 10p 60n 30n 10p
-write tone_m40n.raw v(outp) v(outn)
+write tone_m50n.raw v(outp) v(outn)
 alterparam krun = 3
 reset
 tran 10p 60n 30n 10p
-write tone_m30p.raw v(outp) v(outn)
+write tone_m40p.raw v(outp) v(outn)
 alterparam krun = 4
 reset
 tran 10p 60n 30n 10p
-write tone_m30n.raw v(outp) v(outn)
+write tone_m40n.raw v(outp) v(outn)
 .endc
 .end

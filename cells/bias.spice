@@ -53,10 +53,10 @@ xnout_3 pl vbcg vss vss sg13_lv_nmos w=10u l=0.2u ng=2
 xnout_4 pl vbcg vss vss sg13_lv_nmos w=10u l=0.2u ng=2
 xpl   pl pl vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 
-*** vb5: 1/48 replica of M5 as a diode, fed about 115 uA (27u/32u of 4 Iref).
+*** vb5: 1/48 replica of M5 as a diode, fed about 112 uA (26.3u/32u of 4 Iref).
 * Departs from M5 by Vds: diode at Vgs, M5 at the output CM (0.45 vdd), which
 * lifts I6 = I5 - I4 with the supply: 0.5 mA at ss_cold, 1.6 mA at ff_hot.
-xmp4  vb5 pl vdd vdd sg13_lv_pmos w=27u l=1u ng=6
+xmp4  vb5 pl vdd vdd sg13_lv_pmos w=26.3u l=1u ng=6
 xm5r  vb5 vb5 vss vss sg13_lv_nmos w=13.5u l=0.13u ng=2
 xc5   vb5 vss cap_cmim w=44.7u l=44.7u
 

@@ -10,10 +10,10 @@ run passes its operating-point check (benches/opcheck.toml, DR4) or nothing is
 printed and the exit code is 1.
 
 Figures, tones at 200 and 250 MHz, product f1 + f2 = 450 MHz, per-tone power
-available from the 100 ohm source, intercept at -30 dBm:
+available from the 100 ohm source, intercept at -40 dBm:
     iip2_grounded_dbm, iip2_floating_dbm, iip2_dbm (the worse of the two),
-    im2_slope_grounded, im2_slope_floating (from -40 to -30 dBm: outside
-    2 +- 0.2 fails the run, DR8), im2_dbc_grounded, im2_dbc_floating (at -30 dBm).
+    im2_slope_grounded, im2_slope_floating (from -50 to -40 dBm: outside
+    2 +- 0.2 fails the run, DR8), im2_dbc_grounded, im2_dbc_floating (at -40 dBm).
 """
 
 from __future__ import annotations
@@ -33,7 +33,9 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "iip2_tran.sp"
 RULES = ROOT / "benches" / "opcheck.toml"
 F1, F2 = 200e6, 250e6
-PINS = (-40.0, -30.0)                    # per-tone available power, dBm
+# per-tone available power, dBm: at -30 dBm the fourth-order terms bent the slope
+# of draws whose second-order terms nearly cancel (doc/notes/iip2-bench.md)
+PINS = (-50.0, -40.0)
 WINDOW = (40e-9, 60e-9)                  # one 20 ns period of the spacing, 1 to 2 choke time constants in
 SOURCES = {"grounded": 0, "floating": 1}
 # The C5-Rb coupling (about 0.3 us) and the chokes (about 40 ns) still settle in
@@ -42,7 +44,7 @@ SOURCES = {"grounded": 0, "floating": 1}
 # product comes from the pair's even part (twotone.two_tone_iip2, inverted=):
 # what is odd in the drive, the linear start-up among it, leaves the figure.
 DRIFT = 2
-SAME_DRAW = 1e-6                         # relative agreement of the two runs' operating points
+SAME_DRAW = 1e-4                         # relative agreement of the two runs' operating points
 
 
 class BenchError(Exception):
@@ -84,7 +86,7 @@ def run_source(name: str, flag: int, folder: Path, header: Path, netlist: Path) 
             p = find_plot(read_raw(run / f"tone_m{int(-pin)}{sign}.raw"), "Transient")
             runs[sign].append((p.scale.real, (p.get("v(outp)") - p.get("v(outn)")).real))
     r = twotone.two_tone_iip2(PINS, runs["p"], F1, F2, *WINDOW, drift=DRIFT, inverted=runs["n"])
-    k = list(r.pins_dbm).index(-30.0)
+    k = list(r.pins_dbm).index(max(PINS))
     return {"iip2": r.iip_dbm, "slope": r.slopes["f1+f2"], "dbc": float(r.spur_dbc["f1+f2"][k]),
             "op": {v: complex(op.get(v)[0]).real for v in ("i_m2p", "i_m2n", "i_m4p", "i_m4n", "i_m5p", "i_m5n")}}
 

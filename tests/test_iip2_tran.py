@@ -30,7 +30,7 @@ rb g 0 40k
 r2 g out 100
 c2 out 0 1p
 rl out 0 1k
-.options method=gear reltol=1e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-17
+.options method=gear reltol=1e-5 itl1=500 gminsteps=20
 .control
 set num_threads=1
 tran 10p {T1:g} {T0 - 10e-9:g} 10p
@@ -62,8 +62,8 @@ def test_linear_network_product_below_minus_100_dbc(tmp_path):
 
 def test_linear_network_has_no_iip2(tmp_path):
     """A floor does not grow 2 dB/dB: the slope check refuses it."""
-    pins = [-40.0, -30.0]
-    runs = [simulate(tmp_path, 0.01 * 10 ** ((p + 30) / 20)) for p in pins]
+    pins = list(iip2_tran.PINS)
+    runs = [simulate(tmp_path, 0.01 * 10 ** ((p - max(pins)) / 20)) for p in pins]
     with pytest.raises(SlopeError, match="grows"):
         two_tone_iip2(pins, runs, F1, F2, T0, T1, drift=iip2_tran.DRIFT)
 

@@ -40,3 +40,30 @@ sample 3) windows 40-60 and 60-80 ns, at reltol 1e-5 and 1e-4, all gave
 45.56 dBm, and the nominal circuit's paired product lies near -220 dBc.
 Each draw takes about 90 s of CPU for both sources. This departs from the
 plan's window after at least 150 ns, which assumed single runs.
+
+## Levels -50 and -40 dBm, not -40 and -30
+
+Runs: six draws at tt and ss_hot after attempt 2 of iip2-mismatch.md
+(`signoff sim signoff/dilnac.toml iip2_tran --corner ss_hot,tt --samples 6`),
+`make mc SEED=7` (40 draws at tt), and one refused draw (ss_hot, sample 4)
+rerun at -45/-35 and -50/-40 dBm (a copy of its deck with the levels
+changed).
+
+Seen: with the pairs the simulator's error was gone, but draws whose
+second-order terms nearly cancel (IIP2 above about +55 dBm) still grew
+1.75, 2.38 and 2.69 dB/dB between -40 and -30 dBm and were refused; the
+refused ss_hot draw grew 1.92 dB/dB from -45 to -35 dBm and 1.98 from -50
+to -40 dBm, IIP2 +63.8 dBm both times.
+
+Cause: the fourth-order terms at f1 + f2 (they grow 4 dB/dB) are not
+small beside a second-order product that nearly cancels, at -30 dBm a tone.
+The plan's premise that the slope is 2 at -40 to -30 dBm holds for the
+draws that set the row, not for the best ones; a refused run fails the row
+all the same.
+
+Fix: the levels moved 10 dB down, to -50 and -40 dBm a tone; the intercept
+is taken at -40 dBm. The paired runs put the floor near -220 dBc, so the
+product (about -90 dBc at -50 dBm for a +40 dBm draw) stays far above it,
+and the linear network through the same code still shows no product above
+-100 dBc (tests/test_iip2_tran.py). This departs from the plan's -40 and
+-30 dBm.
