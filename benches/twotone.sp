@@ -1,22 +1,17 @@
-* dilnac twotone bench: IIP3 from a two-tone transient, tones at F and
-* F + 5 MHz from the 100 ohm differential source, at -35, -30 and -25 dBm a
-* tone (available power), so that the IM3 slope is checked (DR8).
-* A window of 400 ns (two periods of the 5 MHz spacing) after 200 ns of
-* settling; maximum step 10 ps and tight tolerances.
-* Figures (after the operating-point check): iip3_dbm (the lower sideband of
-* the two at -30 dBm), iip3_lower_dbm, iip3_upper_dbm, im3_slope; a slope
-* outside 3 +- 0.3 fails the run.
+* dilnac twotone bench: IIP3 from a two-tone transient, tones at F and F + 5 MHz
 .include ../cells/lna.spice
 .include fixtures.spice
 .param vdd=1.2
 .param f=450e6
-.param pin=-30
+* per-tone power available from the 100 ohm source, dBm; set for each run below
+.param pin=-35
 * tone EMF amplitude (peak) for pin dBm available from 100 ohm: sqrt(8 R P)
 .param amp='sqrt(8*100*1e-3*pow(10, pin/10))'
 vdd vdd 0 {vdd}
 vpga vpga 0 {vdd}
 xdut vdd 0 inp inn outp outn lna
 xsrc emfd emfc inp inn 0 srcdiff
+* sine phase: the tones start from 0 V at the operating point
 vt1 emfd emf2 dc 0 sin(0 {amp} {f})
 vt2 emf2 0 dc 0 sin(0 {amp} {f+5e6})
 vsc emfc 0 dc 0
@@ -25,24 +20,35 @@ vfref fref 0 dc {f}
 xchp inp 0 choke
 xchn inn 0 choke
 xload outp outn vpga 0 pgaload
+* tight tolerances and a 10 ps step: the integrator's floor -105 to -110 dBc (DR8)
 .option method=gear reltol=1e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-17
 .control
 .include opcheck.inc
 let ftone = v(fref)
-settype notype ftone
-write tonef.raw ftone
+* window: whole periods of every mixing product, 200 ns (one period of the
+* spacing) when F is a multiple of 5 MHz, else 1 us (F on a 1 MHz grid)
+let twindow = 200n + 800n * (abs(ftone/5e6 - floor(ftone/5e6 + 0.5)) gt 1e-6)
+* settling before it (DR13): the chokes' start-up (L/R about 40 ns) mostly
+* gone, its rest and C5-Rb's 0.3 us tail taken up by the fit's drift terms;
+* 200 ns before a 1 us window, which those terms follow less closely
+let tsettle = 100n + 100n * (twindow gt 500n)
+let tstop = tsettle + twindow
+set tstop = $&tstop
+settype notype ftone tsettle twindow
+write tonef.raw ftone tsettle twindow
 save v(outp) v(outn)
+* three powers 5 dB apart, where IM3 grows 3 dB/dB (doc/notes/im3-slope.md)
+alterparam pin = -40
+reset
+tran 10p $tstop 0 10p
+write tone_m40.raw v(outp) v(outn)
 alterparam pin = -35
 reset
-tran 10p 600n 0 10p
+tran 10p $tstop 0 10p
 write tone_m35.raw v(outp) v(outn)
 alterparam pin = -30
 reset
-tran 10p 600n 0 10p
+tran 10p $tstop 0 10p
 write tone_m30.raw v(outp) v(outn)
-alterparam pin = -25
-reset
-tran 10p 600n 0 10p
-write tone_m25.raw v(outp) v(outn)
 .endc
 .end

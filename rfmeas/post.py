@@ -116,18 +116,34 @@ def _group(device: str) -> str:
     return "bench_" + (path[0][1:] if path else device.split(".")[-1])
 
 
+# twotone: per-tone available power, dBm (the deck writes tone_m40.raw, ...), low
+# enough that the cubic term rules IM3 (fifth order bent it at -25 dBm), high enough
+# that IM3 stays well above the integrator's floor (DR8); doc/notes/im3-slope.md
+TWOTONE_PINS = (-40.0, -35.0, -30.0)
+TWOTONE_DRIFT = 3          # order of the polynomial that takes up the slow settling in the window
+
+
 def twotone_(folder: Path) -> dict:
-    f1 = float(_plot(folder, "tonef.raw").get("ftone")[0].real)
+    plan = _plot(folder, "tonef.raw")
+    f1 = float(plan.get("ftone")[0].real)
     f2 = f1 + 5e6
-    runs, pins = [], (-35.0, -30.0, -25.0)
-    for pin in pins:
+    # the deck's window: whole periods of every product's spacing, after its settling
+    t_start = float(plan.get("tsettle")[0].real)
+    t_stop = t_start + float(plan.get("twindow")[0].real)
+    runs = []
+    for pin in TWOTONE_PINS:
         p = _plot(folder, f"tone_m{int(-pin)}.raw")
-        runs.append((p.scale.real, (p.get("v(outp)") - p.get("v(outn)")).real))
-    t_stop = runs[0][0][-1]
-    r = twotone.two_tone_iip3(pins, runs, f1, f2, t_stop - 400e-9, t_stop)
+        t = p.scale.real
+        if t[-1] < t_stop * (1 - 1e-9):
+            raise BenchError(f"tone_m{int(-pin)}.raw ends at {t[-1]:.6g} s, before the window's end {t_stop:.6g} s")
+        runs.append((t, (p.get("v(outp)") - p.get("v(outn)")).real))
+    r = twotone.two_tone_iip3(TWOTONE_PINS, runs, f1, f2, t_start, t_stop, drift=TWOTONE_DRIFT)
+    im3 = np.concatenate([r.spur_dbc["2f1-f2"], r.spur_dbc["2f2-f1"]])
     return {"iip3_dbm": r.iip_dbm, "iip3_lower_dbm": r.iips_dbm["2f1-f2"], "iip3_upper_dbm": r.iips_dbm["2f2-f1"],
             "im3_slope_lower": r.slopes["2f1-f2"], "im3_slope_upper": r.slopes["2f2-f1"],
-            "im3_dbc": float(max(r.spur_dbc["2f1-f2"][r.mid], r.spur_dbc["2f2-f1"][r.mid]))}
+            "im3_dbc": float(max(r.spur_dbc["2f1-f2"][r.mid], r.spur_dbc["2f2-f1"][r.mid])),
+            # the IM3 nearest the floor: both sidebands at the lowest power
+            "im3_min_dbc": float(im3.min())}
 
 
 def zin(folder: Path) -> dict:

@@ -88,6 +88,25 @@ def test_second_order_spurs_fail_iip3_and_cubic_fails_iip2():
         two_tone_iip2(PINS, spur_runs(3.0, freqs=(F1 + F2,)), F1, F2, T0, T1)
 
 
+def test_drift_terms_take_a_slow_start_out_of_iip3():
+    """DR13: a choke's (40 ns) and a coupling corner's (0.3 us) start-up still running
+    in a short window leaks into IM3 and bends its slope; drift terms take it out."""
+    a1, a3 = 10.0, -4 / 3 * 10.0          # IIP3 +10 dBm: IM3 -80 dBc at -35 dBm
+    t = times()
+    runs = []
+    for p in PINS:
+        a = amp(p)
+        x = two_tones(t, a) + a * (0.08 * np.exp(-t / 40e-9) + 0.01 * np.exp(-t / 300e-9))
+        runs.append((t, a1 * x + a3 * x ** 3))
+    window = (100e-9, 300e-9)             # one period of the spacing after 100 ns
+    with pytest.raises(SlopeError):
+        two_tone_iip3(PINS, runs, F1, F2, *window)
+    res = two_tone_iip3(PINS, runs, F1, F2, *window, drift=3)
+    assert res.iip_dbm == pytest.approx(10.0, abs=0.05)
+    for name in ("2f1-f2", "2f2-f1"):
+        assert res.slopes[name] == pytest.approx(3, abs=0.01)
+
+
 def test_swapped_tones_give_the_same_answer():
     runs = poly_runs([0.01, 10.0, 0.2, -0.5])
     for fn in (two_tone_iip3, two_tone_iip2):

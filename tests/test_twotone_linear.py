@@ -2,10 +2,12 @@
 
 Two tones, 450 and 455 MHz, 0.1 V peak each, through a two-section RC low-pass;
 ngspice transient, gear, reltol 1e-6, abstol 1e-15, vntol 1e-9, step and maximum
-step 10 ps; window 20..420 ns (two periods of the 5 MHz spacing); fit of all mixing
-products to fifth order. Floor seen with ngspice-45: IM3 -110.8 / -110.9 dBc,
-IM2 (f1+f2, f2-f1) -149.6 / -150.3 dBc. The floor is the integrator's: the same deck
-with method=trap gives IM3 -134.5 dBc, and gear at a 5 ps step -223 dBc, where ngspice
+step 10 ps; the twotone bench's window, 100..300 ns (one period of the 5 MHz
+spacing after 100 ns), and its fit: all mixing products to fifth order and the
+drift terms. Floor seen with ngspice-45: IM3 -110.8 / -110.9 dBc, IM2 (f1+f2,
+f2-f1) -150.5 / -125.8 dBc (over 20..420 ns without drift terms IM3 read the same,
+IM2 -149.6 / -150.3 dBc). The floor is the integrator's: the same deck with
+method=trap gives IM3 -134.5 dBc, and gear at a 5 ps step -223 dBc, where ngspice
 keeps its steps uniform (at 10 ps they range from 2.2 to 10 ps).
 """
 
@@ -13,11 +15,12 @@ import numpy as np
 import pytest
 
 from ngspice_helper import run_ngspice
+from rfmeas.post import TWOTONE_DRIFT
 from rfmeas.raw import find_plot, read_raw
 from rfmeas.twotone import SlopeError, mixing_products, tone_amplitudes, two_tone_iip3
 
 F1, F2 = 450e6, 455e6
-T0, T1 = 20e-9, 420e-9
+T0, T1 = 100e-9, 300e-9
 
 
 def deck(amp):
@@ -32,7 +35,7 @@ rl out 0 1k
 .options method=gear reltol=1e-6 abstol=1e-15 vntol=1e-9
 .control
 set num_threads=1
-tran 10p 420n 20n 10p
+tran 10p 300n 0 10p
 write lin.raw v(out)
 quit
 .endc
@@ -52,7 +55,7 @@ def simulate(tmp_path, amp):
 def test_linear_network_spurs_below_minus_100_dbc(tmp_path):
     t, v = simulate(tmp_path, 0.1)
     freqs = mixing_products(F1, F2, 5)
-    a = dict(zip(freqs, np.abs(tone_amplitudes(t, v, freqs, T0, T1))))
+    a = dict(zip(freqs, np.abs(tone_amplitudes(t, v, freqs, T0, T1, TWOTONE_DRIFT))))
     fund = min(a[F1], a[F2])
     assert fund > 0.05                      # the tones came through
     for name, f in {"2f1-f2": 2 * F1 - F2, "2f2-f1": 2 * F2 - F1,
@@ -66,4 +69,4 @@ def test_linear_network_has_no_iip3(tmp_path):
     pins = [-20.0, -14.0, -8.0]
     runs = [simulate(tmp_path, 0.1 * 10 ** ((p + 14) / 20)) for p in pins]
     with pytest.raises(SlopeError, match="grows"):
-        two_tone_iip3(pins, runs, F1, F2, T0, T1)
+        two_tone_iip3(pins, runs, F1, F2, T0, T1, drift=TWOTONE_DRIFT)

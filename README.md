@@ -57,7 +57,7 @@ with 9.05 kΩ on each input pin, and the PGA's common-source input as load.
 |---|---|---|
 | `ac` | AC, 48–860 MHz, 301 points; 100 MHz differential and common mode | gain_min_db, gain_max_db, gain_droop_db, gain_860_db, s11_max_db; zin_dm_ohm (a half) and zin_cm_ohm (a pin) at 100 MHz (DR1); g5_divider_min, g5_divider_860 and pin_cap_860_pf (DR3) |
 | `noise` | .noise, 48–860 MHz, 301 points, referred to the differential EMF | nf_avg_db (10·log₁₀ of the mean F, F = 1 + S_in/(4k·290 K·100 Ω)), nf_min_db, nf_max_db; nfc_*: each device group's band-averaged share of F−1 (DR2), nfc_rest, nfc_all |
-| `twotone` | transient, tones at F and F + 5 MHz at −35, −30, −25 dBm a tone, windows of whole periods of the 5 MHz spacing, tmax 10 ps | iip3_dbm, iip3_lower_dbm, iip3_upper_dbm, im3_slope_lower, im3_slope_upper, im3_dbc; a slope outside 3 ± 0.3 prints no IIP3 (DR8) |
+| `twotone` | transient, tones at F and F + 5 MHz at −40, −35, −30 dBm a tone; a window of whole periods of every product, 200 ns after 100 ns (1 µs after 200 ns when F is no multiple of 5 MHz), slow settling fitted out; tmax 10 ps | iip3_dbm (the lower sideband at −35 dBm), iip3_lower_dbm, iip3_upper_dbm, im3_slope_lower, im3_slope_upper, im3_dbc, im3_min_dbc; a slope outside 3 ± 0.3 prints no IIP3 (DR8, doc/notes/im3-slope.md) |
 | `zin` | AC, 1 MHz–10 GHz, 60 points a decade, test currents, no source, chokes in | re_min_ohm (the least Re of Z_dm and Z_cm, each pin to vss) and re_min_freq_hz, re_min_dm_ohm, re_min_cm_ohm |
 | `cmloop` | AC, 1 kHz–10 GHz, the CM loop broken at vctl, Tian's method: T = (Tv·Ti − 1)/(Tv + Ti + 2) | phase_margin_deg, ugf_hz, dc_loop_gain_db, gain_margin_db (gain_margin_floor_db when the phase never reaches −180°) |
 | `startup` | transient, vdd 0 → the corner's supply in 1 µs, 20 µs from every node at 0 V; again with a 1 ms ramp | settle_us: last exit from ±1 % of final of the bias reference current or the output CM, from the ramp's start (the whole 20 µs when a final value misses the operating point, DR4); settle_slow_us for the 1 ms ramp; power_mw over the last µs, without the PGA load's supply |
