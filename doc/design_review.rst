@@ -74,10 +74,13 @@ not built yet stands on signoff/pending.
      - serious
      - R_L 10 um wide, budget 4 %; model carries R_L, r_o and both CM
        impedances
-     - ``iip2`` at five corners, 40 draws (stage 3); a forced 1 % R_L offset
-       moving model and transistor IIP2 alike
-     - the 1 % offset run on the transistors is being made; ``iip2`` not
-       built; pending (dilnac:spec:iip2)
+     - ``iip2`` at five corners, 40 draws (with the model); a forced 1 % R_L
+       offset moving model and transistor IIP2 alike; on transistors, one
+       error forced at a time (doc/notes/iip2-mismatch.md)
+     - transistors, nominal tt with R_L p 1 % high: IIP2 +61.1 dBm grounded,
+       +64.8 floating: R_L is not what sets IIP2; the kit's per-instance dL
+       on M1 and M5 and M1's room at ss_hot are. The model's side: pending
+       (DR6, dilnac:spec:iip2)
    * - DR7: mismatch drawn per block is another circuit
      - serious
      - the mismatch benches probe the full ``lna`` netlist at each seed
@@ -87,13 +90,20 @@ not built yet stands on signoff/pending.
      - serious
      - gear, reltol 1e-5, tmax 10 ps, windows of whole periods of the tone
        spacing, slope checks that fail the run
-     - ``twotone``: three levels, IM3 slope outside 3 +- 0.3 fails
-       (rfmeas.twotone.SlopeError); tests/test_twotone_linear.py: a linear
-       RC network through the same code
-     - floor -110.8 dBc IM3, -149.6 dBc IM2 (the test). First-cut signoff
-       run (400 ns window): IM3 slopes 3.18-3.30, IIP3 +1.4 dBm at tt; at
-       200 MHz (tt) the slope is 3.31 and no IIP3 is printed
-       (doc/notes/im3-slope.md, pending)
+     - ``twotone``: -40, -35, -30 dBm a tone, IM3 slope outside 3 +- 0.3
+       fails (rfmeas.twotone.SlopeError), im3_min_dbc printed;
+       ``iip2_tran``: -50 and -40 dBm, each level also with the input
+       inverted and the product from the pair's even part, IM2 slope
+       outside 2 +- 0.2 fails; tests/test_twotone_linear.py and
+       tests/test_iip2_tran.py: linear networks through the same code
+     - floor -110.8 dBc IM3 at 450 MHz (the test); IIP2 plan: no product
+       above -100 dBc from a linear network, and the nominal circuit's
+       paired product near -220 dBc (doc/notes/iip2-bench.md). ``make
+       twotone`` at tt prints IIP3 with slopes 3.05-3.15 at 48, 100, 200,
+       450, 700 and 855 MHz (doc/notes/im3-slope.md). A simulator error odd
+       in the drive (IIP2 +83 dBm, slope 3) and fourth-order bending of good
+       draws at -30 dBm made the bench refuse draws; both mended
+       (doc/notes/iip2-bench.md)
    * - DR9: gain steps would starve the CS pair
      - serious
      - N_G mirror, M5 and M6 built as three slices a half, switched together
@@ -106,14 +116,20 @@ not built yet stands on signoff/pending.
      - ``iip2_tran`` command bench: transistor two-tone at 200/250 MHz on
        the full ``lna`` netlist; rows iip2_transistors (6 draws a corner),
        iip2_transistors_typical (16 at tt), at least +35 dBm; model_iip2
-       (abs error at most 1.5 dB) waits for the model
-     - bench being built; pending
+       (abs error at most 1.5 dB) waits for the model; ``make mc`` over 40
+       draws (doc/mc/)
+     - RESULT_DR10
    * - DR11: IIP2 shown only for a source grounded at its centre
      - serious
      - both sources, the worse result is the figure
      - ``iip2_tran`` with the grounded-centre and the floating 100 ohm
-       source; ``iip2`` likewise (stage 3)
-     - bench being built; pending
+       source (fixture ``srcfloat``) on the same draw, whose operating
+       points must agree; ``iip2`` likewise (with the model)
+     - the two sources differ by less than 1-4 dB on every draw run, the
+       floating one not always worse: the terms that set IIP2 are
+       differential currents made in the core (doc/notes/iip2-mismatch.md).
+       Worse source held by the rows; tests/test_iip2_tran.py picks the worse
+       in both orders
    * - DR12: model_iip3 passed any large negative error
      - serious
      - every model error figure is the absolute difference
@@ -121,13 +137,14 @@ not built yet stands on signoff/pending.
      - not built; pending (dilnac:spec:model_iip3)
    * - DR13: CI time with mismatch and extraction
      - serious
-     - IIP2 draws 6 a corner and 16 at tt; two tone levels (-40, -30 dBm);
-       windows of whole 20 ns periods after the chokes' settling;
-       ``twotone`` shortened to whole periods of its spacing; the extracted
-       core merged to the schematic's instances and order (drawn core, not
-       built)
+     - IIP2 draws 6 a corner and 16 at tt; two tone levels; runs of 60 ns
+       with a 20 ns window, made possible by the input-inverted pairs and
+       the fit's drift terms; ``twotone`` 300 ns runs with a 200 ns window
+       after 100 ns; the extracted core merged to the schematic's instances
+       and order (drawn core, not built)
      - the signoff run's time; one seed's currents alike on both netlists
-     - pending
+       (drawn core)
+     - RESULT_DR13
    * - DR14: benches reach into the core by device names that extraction
        drops
      - serious
