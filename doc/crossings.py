@@ -14,12 +14,12 @@ is missing, stops the script with an error and writes nothing.
 
 from __future__ import annotations
 
-import re
-import subprocess
 import sys
 import tomllib
 from datetime import datetime, timezone
 from pathlib import Path
+
+from record import Missing, git_state, read_log
 
 ROOT = Path(__file__).resolve().parent.parent
 CROSSINGS = ROOT / "signoff" / "crossings.toml"
@@ -46,10 +46,6 @@ MARGINS = {
 }
 
 
-class Missing(Exception):
-    """A figure or a run that the table needs is not there."""
-
-
 def load_toml(path: Path) -> dict:
     with open(path, "rb") as f:
         return tomllib.load(f)
@@ -70,17 +66,9 @@ def row_limits() -> dict:
 
 
 def read_post(log: Path) -> tuple[dict, list]:
-    """The figures (name = value) and the opcheck FAIL lines of one run's post.log."""
-    if not log.is_file():
-        raise Missing(f"{log} is missing: the run did not happen")
-    figures, refusals = {}, []
-    for line in log.read_text().splitlines():
-        m = re.fullmatch(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*", line)
-        if m:
-            figures[m.group(1)] = float(m.group(2))
-        elif line.startswith("opcheck: FAIL"):
-            refusals.append(line[len("opcheck: FAIL"):].strip())
-    return figures, refusals
+    """The figures and the operating-point check's refusals of one run's post.log."""
+    figures, reasons = read_log(log)
+    return figures, [r[len("opcheck: FAIL"):].strip() for r in reasons if r.startswith("opcheck: FAIL")]
 
 
 def judge(key: str, value: float, limits: dict) -> list:
@@ -95,15 +83,6 @@ def judge(key: str, value: float, limits: dict) -> list:
         if (kind == "min" and value < bound) or (kind == "max" and value > bound):
             marks.append("margin")
     return marks
-
-
-def git_state() -> str:
-    """The commit, and the design files that differ from it, when the table is written."""
-    def git(*args):
-        return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True, check=True).stdout
-    head = git("rev-parse", "--short", "HEAD").strip()
-    dirty = [line[3:] for line in git("status", "--porcelain", "--", "cells", "benches", "rfmeas").splitlines()]
-    return f"commit {head}" + (f", with uncommitted changes in {', '.join(dirty)}" if dirty else "")
 
 
 def main(argv: list) -> int:

@@ -14,12 +14,12 @@ error and writes nothing. Each draw's seed is read from its ac run's deck
 from __future__ import annotations
 
 import re
-import subprocess
 import sys
 from datetime import datetime, timezone
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from record import Missing, git_state, read_log
+
 
 # (bench, log, figure, column heading, format)
 FIGURES = [
@@ -32,32 +32,6 @@ FIGURES = [
     ("iip2_tran", "command.log", "iip2_dbm", "IIP2 dBm", "{:.1f}"),
 ]
 BENCHES = ["ac", "noise", "iip2_tran"]
-
-
-class Missing(Exception):
-    """A run or a log that the table needs is not there."""
-
-
-def read_log(log: Path) -> tuple[dict, list]:
-    """The figures (name = value) of one run's log, and its lines that say why none came."""
-    if not log.is_file():
-        raise Missing(f"{log} is missing: the run did not happen")
-    figures, reasons = {}, []
-    for line in log.read_text().splitlines():
-        m = re.fullmatch(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*", line)
-        if m:
-            figures[m.group(1)] = float(m.group(2))
-        elif "FAIL" in line or "no figure" in line:
-            reasons.append(line.strip())
-    return figures, reasons
-
-
-def git_state() -> str:
-    def git(*args):
-        return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True, check=True).stdout
-    head = git("rev-parse", "--short", "HEAD").strip()
-    dirty = [line[3:] for line in git("status", "--porcelain", "--", "cells", "benches", "rfmeas").splitlines()]
-    return f"commit {head}" + (f", with uncommitted changes in {', '.join(dirty)}" if dirty else "")
 
 
 def main(argv: list) -> int:

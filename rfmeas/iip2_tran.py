@@ -24,9 +24,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
 
-from . import opcheck, twotone
+from . import opcheck, post, twotone
 from .raw import RawFileError, find_plot, read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -119,12 +118,7 @@ def main() -> int:
     except (BenchError, RawFileError, KeyError, ValueError) as error:
         print(f"iip2_tran: no figure: {error}")
         return 1
-    if not all(np.isfinite(v) for v in figures.values()):
-        print(f"iip2_tran: no figure: not finite: {figures}")
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.emit("iip2_tran", figures)
 
 
 if __name__ == "__main__":

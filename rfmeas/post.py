@@ -235,9 +235,14 @@ def main(argv=None) -> int:
     except (RawFileError, BenchError, KeyError, ValueError) as error:
         print(f"{argv[0]}: no figure: {error}")
         return 1
+    return emit(argv[0], figures)
+
+
+def emit(bench: str, figures: dict) -> int:
+    """Print each figure as `name = value`, or none when any is not finite (exit code)."""
     for name, value in figures.items():
         if not np.isfinite(value):
-            print(f"{argv[0]}: no figure: {name} is {value}")
+            print(f"{bench}: no figure: {name} is {value}")
             return 1
     for name, value in figures.items():
         print(f"{name} = {float(value):.6g}")

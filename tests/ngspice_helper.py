@@ -32,3 +32,13 @@ def run_ngspice(workdir: Path, deck: str, name: str = "deck", kit: bool = False)
     log = proc.stdout + proc.stderr
     (workdir / f"{name}.log").write_text(log)
     return proc.returncode, log
+
+
+def transient(workdir: Path, deck: str, raw: str, vector: str):
+    """Run a deck that writes `vector` of its transient to `raw` in workdir; (t, v)."""
+    from rfmeas.raw import find_plot, read_raw
+    workdir.mkdir()
+    rc, log = run_ngspice(workdir, deck)
+    assert rc == 0, log
+    p = find_plot(read_raw(workdir / raw), "Transient")
+    return p.scale, p.get(vector)

@@ -9,9 +9,8 @@ source is picked in either order; two runs that drew different circuits fail.
 import numpy as np
 import pytest
 
-from ngspice_helper import run_ngspice
+from ngspice_helper import transient
 from rfmeas import iip2_tran
-from rfmeas.raw import find_plot, read_raw
 from rfmeas.twotone import SlopeError, mixing_products, tone_amplitudes, two_tone_iip2
 
 F1, F2 = iip2_tran.F1, iip2_tran.F2
@@ -42,12 +41,8 @@ quit
 
 
 def simulate(tmp_path, amp):
-    d = tmp_path / f"a{amp:g}"
-    d.mkdir()
-    rc, log = run_ngspice(d, deck(amp))
-    assert rc == 0, log
-    p = find_plot(read_raw(d / "lin.raw"), "Transient")
-    return p.scale.real, p.get("v(out)").real
+    t, v = transient(tmp_path / f"a{amp:g}", deck(amp), "lin.raw", "v(out)")
+    return t.real, v.real
 
 
 def test_linear_network_product_below_minus_100_dbc(tmp_path):

@@ -14,9 +14,8 @@ keeps its steps uniform (at 10 ps they range from 2.2 to 10 ps).
 import numpy as np
 import pytest
 
-from ngspice_helper import run_ngspice
+from ngspice_helper import transient
 from rfmeas.post import TWOTONE_DRIFT
-from rfmeas.raw import find_plot, read_raw
 from rfmeas.twotone import SlopeError, mixing_products, tone_amplitudes, two_tone_iip3
 
 F1, F2 = 450e6, 455e6
@@ -44,12 +43,7 @@ quit
 
 
 def simulate(tmp_path, amp):
-    d = tmp_path / f"a{amp:g}"
-    d.mkdir()
-    rc, log = run_ngspice(d, deck(amp))
-    assert rc == 0, log
-    p = find_plot(read_raw(d / "lin.raw"), "Transient")
-    return p.scale, p.get("v(out)")
+    return transient(tmp_path / f"a{amp:g}", deck(amp), "lin.raw", "v(out)")
 
 
 def test_linear_network_spurs_below_minus_100_dbc(tmp_path):
