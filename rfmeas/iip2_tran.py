@@ -24,7 +24,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-
 from . import opcheck, post, twotone
 from .raw import RawFileError, find_plot, read_raw
 
