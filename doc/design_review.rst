@@ -30,8 +30,8 @@ not built yet stands on signoff/pending.
      - ``[[spec]]`` rows zin_dm (ac.zin_dm_ohm, 45-55 ohm) and zin_cm
        (ac.zin_cm_ohm, 25-40 ohm) at tt, 100 MHz; ``[[fault]]`` m3_uncrossed
        (tests/faults/m3_uncrossed.patch) must fail spec:zin_dm
-     - pending the next signoff run. First-cut signoff run: 48.4 and
-       36.4 ohm, 31.3 ohm with the fault planted; zin_cm is above 30 ohm
+     - signoff run: zin_dm 48.4 ohm, zin_cm 35.5 ohm, both met; with the
+       fault planted zin_dm 31.0 ohm, the row fails, fault caught; zin_cm is above 30 ohm
        through the choke and M1's r_o (doc/notes/m1-output-resistance.md)
    * - DR2: mirror noise budgeted three times too low
      - serious
@@ -48,10 +48,12 @@ not built yet stands on signoff/pending.
      - cross-coupled C_N about Cgd5
      - ``ac`` prints g5_divider_min (48-860 MHz) and pin_cap_860_pf; S11
        at ss_hot and ff_cold on the extracted core
-     - first-cut signoff run: divider at least 0.91 at every corner (0.94
-       tt); pin capacitance 2.1-2.5 pF, over the 2 pF budget
-       (pin_cap_budget), S11 at most -10.3 dB on the schematic. Extracted
-       core: pending
+     - signoff run: divider 0.93 at tt, 0.888 at ff_cold and 0.895 at
+       ss_cold, under the 0.9 budget since M5 was split into 24 instances a
+       half (g5_divider_budget); pin capacitance 1.95-2.44 pF, over the 2 pF
+       budget (pin_cap_budget); S11 at most -10.57 dB at every corner on the
+       schematic, helped by the gp pole's compensation
+       (doc/notes/gain-droop.md). Extracted core: pending
    * - DR4: a dead or half-started circuit passes the benches
      - serious
      - every bench runs the operating-point check and prints no figure when
@@ -62,7 +64,10 @@ not built yet stands on signoff/pending.
      - first-cut signoff run: every bench passed its check at every corner;
        start-up device 3.7 nA at ff_hot; settle_us 2.7 at tt; with the
        fault 17.2 us at tt, never settled at ss_cold
-       (doc/notes/bias-dead-state.md)
+       (doc/notes/bias-dead-state.md). Signoff run: the fault fails the
+       settle row (20 us at ss_cold, three of five corners outside), caught.
+       The check also refuses mismatch draws whose M6 current leaves its
+       range (doc/notes/cm-source-range.md)
    * - DR5: a model without the input node reads IIP3 3 dB low
      - serious
      - each half as three polynomials in its pin voltage, solved with Rs and
@@ -118,7 +123,12 @@ not built yet stands on signoff/pending.
        iip2_transistors_typical (16 at tt), at least +35 dBm; model_iip2
        (abs error at most 1.5 dB) waits for the model; ``make mc`` over 40
        draws (doc/mc/)
-     - RESULT_DR10
+     - signoff run: 16 draws at tt +41.8 to +58.6 dBm, row met; six a
+       corner: worst +37.5 (ss_hot), +40.6 (ss_cold), +45.7 (ff_cold),
+       +43.6 dBm (ff_hot); two ff_hot draws refused by the operating-point
+       check (M6's current above 2 mA), so iip2_transistors is open
+       (doc/notes/cm-source-range.md). ``make mc SEED=7``: 40 draws at tt,
+       +37.7 to +70.5 dBm (doc/mc/tt-seed7.md). Model side pending
    * - DR11: IIP2 shown only for a source grounded at its centre
      - serious
      - both sources, the worse result is the figure
@@ -144,7 +154,9 @@ not built yet stands on signoff/pending.
        and order (drawn core, not built)
      - the signoff run's time; one seed's currents alike on both netlists
        (drawn core)
-     - RESULT_DR13
+     - signoff run with 46 IIP2 draws: 9 min 20 s on 8 cores, 68 min of
+       CPU; one IIP2 draw (both sources, eight 60 ns runs) about 90 s of CPU,
+       one twotone corner 160-190 s. Drawn core: pending
    * - DR14: benches reach into the core by device names that extraction
        drops
      - serious
@@ -166,11 +178,16 @@ not built yet stands on signoff/pending.
        outp, outn, inp, inn, cmo), to vss and between coupling nets; none
        inside a cell LVS compares
      - every bench at every corner with the loads; LVS of the drawn core
-     - pending the next signoff run
+     - signoff run: every row met at the five corners with the loads in
+       (gain at least 15.59 dB, S11 at most -10.57 dB, NF at most 3.54 dB);
+       the loads cost 0.3 dB at 860 MHz before the gp pole's compensation
+       (doc/notes/gain-droop.md). LVS: drawn core, pending
    * - lesser points: channel-length modulation of M3 moves N_PF; the vbcg
        replica must copy M1's Vds
      - lesser
      - M3 has a PMOS cascode (gate on vss); the bias replica copies M1's Vds
        (doc/notes/bias-vds-tracking.md)
      - ``ac`` prints zin_dm_ohm at every corner
-     - pending the next signoff run (ff_cold, ff_hot)
+     - signoff run: zin_dm 42.0 (ff_cold) to 55.4 ohm (ss_hot); at the
+       crossings 44.0 ohm with the low rppd corner (doc/crossings.md): gm1
+       follows the constant-gm bias's resistor, not N_PF

@@ -68,27 +68,39 @@ with 9.05 kΩ on each input pin, and the PGA's common-source input as load.
 Worst value over the five corners of the locked limits (tt; ss_hot, ss_cold,
 ff_cold, ff_hot with their rppd and MIM corners), from the table that
 `signoff run signoff/dilnac.toml` wrote (build/signoff/dilnac/spec/table.md)
-on 2026-12-23, on the schematic (no layout yet), transistors with the
-benches' fixtures: 100 Ω differential source, 1 µH chokes with Q = 30 at
-48 MHz, the PGA's common-source input as load.
+in the clean-clone `.ci/run` of 2026-12-23, on the schematic with
+wire-load estimates (no layout yet; so no figure is from the extracted core
+and none from the model), with the benches' fixtures: 100 Ω differential
+source, 1 µH chokes with Q = 30 at 48 MHz, the PGA's common-source input as
+load. That run took 9 min 20 s on 8 cores (68 min of CPU).
 
 | row | limit | worst | at | status |
 |---|---|---|---|---|
-| gain (48–860 MHz), dB | ≥ 12 | 14.28 | ss_cold | met on the schematic |
-| S11 (48–860 MHz), dB | ≤ −8 | −10.27 | ff_cold | met on the schematic |
-| band-average NF, dB | ≤ 4.5 | 3.48 | ss_hot | met on the schematic |
-| IIP3 (450/455 MHz), dBm | ≥ −10 | −2.67 | ss_hot | met |
+| gain (48–860 MHz), dB | ≥ 12 | 15.59 | ss_cold | met on the schematic |
+| S11 (48–860 MHz), dB | ≤ −8 | −10.57 | ss_cold | met on the schematic |
+| band-average NF, dB | ≤ 4.5 | 3.54 | ss_hot | met on the schematic |
+| IIP3 (450/455 MHz), dBm | ≥ −10 | −2.23 | ss_hot | met, transistors |
 | IIP2 (200/250 MHz, 40 draws, model), dBm | ≥ +35 | — | — | not built (pending) |
-| bias settling, µs | ≤ 5 | 3.45 | ss_hot | met |
-| power at tt, mW | ≤ 40 | 19.7 | tt | met |
-| least Re(Zin), 1 MHz–10 GHz, Ω | ≥ 0 | 0.69 | ss_hot (1 MHz, choke) | met |
-| CM loop phase margin, deg | ≥ 45 | 74.7 | ff_cold | met |
+| IIP2 on transistors, 6 draws a corner, dBm | ≥ +35 | +37.5 | ss_hot | open: two ff_hot draws refused by the operating-point check (M6's current above 2 mA); every draw that ran met it |
+| IIP2 on transistors, 16 draws at tt, dBm | ≥ +35 | +41.8 | tt | met, transistors |
+| model IIP2 error, dB | ≤ 1.5 | — | — | not built (pending) |
+| bias settling, µs | ≤ 5 | 3.20 | ss_hot | met, transistors |
+| power at tt, mW | ≤ 40 | 19.4 | tt | met, transistors |
+| least Re(Zin), 1 MHz–10 GHz, Ω | ≥ 0 | 0.70 | ss_hot (1 MHz, choke) | met |
+| CM loop phase margin, deg | ≥ 45 | 74.3 | ff_cold | met |
 | model IIP3 error, dB | ≤ 1.5 | — | — | not built (pending) |
-| NF at tt (stretch), dB | ≤ 3.5 | 3.10 | tt | met on the schematic |
-| IIP2 (stretch), dBm | ≥ +40 | — | — | not built (pending) |
+| NF at tt (stretch), dB | ≤ 3.5 | 3.17 | tt | met on the schematic |
+| IIP2 (stretch), dBm | ≥ +40 | — | — | not built (pending); +37.5 on transistors |
+| gain, S11, NF over 6 draws a corner (own rows) | as above | 15.32 dB, −10.36 dB, 3.55 dB | ss_cold, ff_cold, ss_hot | open: the same two ff_hot draws refused |
+| Zin dm / cm at 100 MHz, tt (own rows), Ω | 45–55 / 25–40 | 48.4 / 35.5 | tt | met |
 
-The same run's verdict is SIGNOFF OPEN: all that fails is on
-`signoff/pending`.
+In-band droop (gain_max − gain_min) is 0.56–0.94 dB; the gp pole set most of
+the first cut's 2.5 dB (doc/notes/gain-droop.md). The two planted faults
+were caught (m3_uncrossed: zin_dm 31.0 Ω; start_up_removed: settle 20 µs at
+ss_cold). The same run's verdict is SIGNOFF OPEN: all that fails is on
+`signoff/pending`. Records outside CI: `doc/mc/tt-seed7.md` (`make mc
+SEED=7`: 40 draws at tt, all with figures, IIP2 +37.7 to +70.5 dBm) and
+`doc/crossings.md` (`make crossings`).
 
 ## Set-up
 

@@ -41,3 +41,11 @@ sigma near 0.25 mA, so a draw at ss_cold or ff_hot can leave the range and
 its benches refuse. A fix needs either a replica four times larger (0.3 mA
 more bias current, past the 1 mA that bias and CM amplifier may draw) or a
 CM amplifier that works with its reference at M5's Vgs.
+
+As the cells stand: M5's fingers at 6.75 um like xm5r's (5.4 um fingers had
+lowered I5 by 6 %), and the replica's feed at 26.3/32 of 4 Iref, which puts
+the nominal I6 at 0.66 (ss_cold) to 1.67 mA (ff_hot), I6/I4 0.16 to 0.31,
+with like margins to both ends. `signoff run signoff/dilnac.toml`: two of
+six draws at ff_hot refused (I6 2.10 and 2.25 mA); `make mc SEED=7`: none of
+40 at tt. The rows over draws at every corner (iip2_transistors and the own
+gain, S11 and NF rows over draws) stay open on signoff/pending.

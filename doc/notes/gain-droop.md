@@ -93,6 +93,11 @@ cells with M1 and M5 split (iip2-mismatch.md) and this fix:
 NF fell at every corner (tt 3.14 -> 2.95 dB): the CG path no longer lags
 the CS path, so M1's noise cancels at the band's top too.
 
+These figures are of the cells at that step. Later the mirror units'
+degeneration went to 300 ohm and the bypass to 22 um (0.73 pF), the same
+zero (iip2-mismatch.md, attempt 2); the figures of the cells as they are
+stand in the README's results, from the signoff run.
+
 **Considered, not taken: narrower mirror units** (figures on the cells of
 6976dae, before the fix above).
  Make the mirror units narrower with

@@ -95,3 +95,11 @@ corner's sixteen draws and the next seeds may fall below it; the remaining
 terms are M1's and M5's threshold mismatch, which more instances do not
 average (only more area does, which costs pin capacitance), and M1's room at
 ss_hot. A good draw can still be refused by the slope check (attempt 3).
+
+As the cells stand (attempt 2 with M5's fingers at 6.75 um like its
+replica's, the bench at -50 and -40 dBm), `signoff run
+signoff/dilnac.toml` in the clean-clone `.ci/run`: 16 draws at tt +41.8 to
++58.6 dBm; six a corner, worst +37.5 (ss_hot), +40.6 (ss_cold), +45.7
+(ff_cold), +43.6 dBm (ff_hot, four draws: two refused by the
+operating-point check, cm-source-range.md). `make mc SEED=7`: 40 draws at
+tt, +37.7 to +70.5 dBm, none refused (doc/mc/tt-seed7.md).
