@@ -21,17 +21,18 @@ PYTHON  ?= python3
 # temperature. A corner's own name (ss_hot, ...) is taken as it is.
 corner_of = $(strip $(if $(filter ss ff,$(1)),$(1)_$(if $(2),$(shell awk 'BEGIN { print ($(2) < 30) ? "cold" : "hot" }'),hot),$(1)))
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
+RUN_CORNER = $(call corner_of,$(CORNER),$(T))
 
 .PHONY: sim twotone mc test
 sim:
-	signoff sim $(CONFIG) ac noise --corner $(call corner_of,$(CORNER),$(T)) $(AT)
+	signoff sim $(CONFIG) ac noise --corner $(RUN_CORNER) $(AT)
 
 twotone:
-	signoff sim $(CONFIG) twotone --corner $(call corner_of,$(CORNER),$(T)) $(AT) --at f=$(F)
+	signoff sim $(CONFIG) twotone --corner $(RUN_CORNER) $(AT) --at f=$(F)
 
 mc:
-	-signoff sim $(CONFIG) iip2_tran ac noise --corner $(call corner_of,$(CORNER),$(T)) $(AT) --samples 40 --seed $(SEED) --out build/mc
-	$(PYTHON) doc/mc.py build/mc $(call corner_of,$(CORNER),$(T)) $(SEED) doc/mc/$(call corner_of,$(CORNER),$(T))-seed$(SEED).md
+	-signoff sim $(CONFIG) iip2_tran ac noise --corner $(RUN_CORNER) $(AT) --samples 40 --seed $(SEED) --out build/mc
+	$(PYTHON) doc/mc.py build/mc $(RUN_CORNER) $(SEED) doc/mc/$(RUN_CORNER)-seed$(SEED).md
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -25,11 +25,11 @@ import sys
 from pathlib import Path
 
 from . import opcheck, post, twotone
+from .post import RULES, BenchError
 from .raw import RawFileError, find_plot, read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "iip2_tran.sp"
-RULES = ROOT / "benches" / "opcheck.toml"
 F1, F2 = 200e6, 250e6
 # per-tone available power, dBm: at -30 dBm the fourth-order terms bent the slope
 # of draws whose second-order terms nearly cancel (doc/notes/iip2-bench.md)
@@ -43,10 +43,6 @@ SOURCES = {"grounded": 0, "floating": 1}
 # what is odd in the drive, the linear start-up among it, leaves the figure.
 DRIFT = 2
 SAME_DRAW = 1e-4                         # relative agreement of the two runs' operating points
-
-
-class BenchError(Exception):
-    """A run failed or what it wrote does not give the figure."""
 
 
 def compose(source_flag: int, header: Path, netlist: Path) -> str:
