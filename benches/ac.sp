@@ -11,11 +11,13 @@ vsc emfc 0 dc 0 ac 0
 xchp inp 0 choke
 xchn inn 0 choke
 xload outp outn vpga 0 pgaload
+* the unit rppd for opcheck.inc; the last instance, so the draws above hold
+xrunit 0 runit
 .option method=gear reltol=1e-4
 .control
 .include opcheck.inc
 ac lin 301 48e6 860e6
-write ac.raw v(emfd) v(inp) v(inn) v(outp) v(outn) v(xdut.xcs.g5p) v(xdut.xcs.g5n)
+write ac.raw v(emfd) v(inp) v(inn) v(outp) v(outn) v(xdut.xcore.xcs.g5p) v(xdut.xcore.xcs.g5n)
 * input impedance at 100 MHz (DR1): differential drive, then common mode
 ac lin 1 100e6 100e6
 write acdm100.raw v(emfd) v(inp) v(inn)

@@ -2,14 +2,18 @@
 .include ../cells/lna.spice
 .include fixtures.spice
 .param vdd=1.2
-* lna with its vctl net opened for the probes: the same five blocks and
-* instance names as cells/lna.spice, so the operating-point probes hold.
+* lna with its vctl net opened for the probes at the core's port vctl: the
+* CM amplifier's output is vctl_o, the core's input vctl. The same instances,
+* names and order as cells/lna.spice, ammeters included, so the
+* operating-point probes and the mismatch draws hold.
 .subckt lna_cmbreak vdd vss inp inn outp outn
 xbias vdd vss vbcg vb5 vbp vcmref bias
-xcg   vdd vss inp inn vbcg gp gn cg_pair
-xng   vdd vss gp gn outp outn cmo ng_mirror
-xcs   vdd vss inp inn outp outn vb5 vctl cs_pair
+xcore vdd vss inp inn vbcg vb5 vctl outp outn cmo s5p s5n s6p s6n lna_core
 xcmfb vdd vss cmo vcmref vbp vctl_o cmfb
+vi5p s5p vss 0
+vi5n s5n vss 0
+vi6p vdd s6p 0
+vi6n vdd s6n 0
 * vx: v(vctl) - v(vctl_o); ix: into the amplifier's side of the break
 vx vctl vctl_o dc 0 ac 0
 ix vss vctl_o dc 0 ac 0
@@ -23,6 +27,8 @@ vsc emfc 0 dc 0
 xchp inp 0 choke
 xchn inn 0 choke
 xload outp outn vpga 0 pgaload
+* the unit rppd for opcheck.inc; the last instance, so the draws above hold
+xrunit 0 runit
 .option method=gear reltol=1e-4
 .control
 .include opcheck.inc

@@ -31,3 +31,23 @@ esn sn ctr vol='-0.5*v(emfd,vss)'
 rsp sp inp 50 noisy=0
 rsn sn inn 50 noisy=0
 .ends srcfloat
+*
+* runit: the unit source resistor of the core's mirrors (rppd w=2u l=2.2u,
+* about 300 ohm) at the run's corner and temperature, for opcheck.inc, which
+* reads each mirror unit's current from the voltage across its resistor: the
+* core is reached only through its ports and named nets (DR14). Eight in
+* series across a fixed 1 V, 0.125 V each like a unit's 0.12 V (the rppd's
+* value moves a few ppm with its bias), averaging their own mismatch draws
+* to about 0.6 %. Each deck places it as its LAST instance line: the kit
+* draws mismatch in netlist order, so every earlier draw stays as it was.
+.subckt runit vss
+vr top vss dc 1
+xr1 top r1 vss rppd w=2u l=2.2u
+xr2 r1 r2 vss rppd w=2u l=2.2u
+xr3 r2 r3 vss rppd w=2u l=2.2u
+xr4 r3 r4 vss rppd w=2u l=2.2u
+xr5 r4 r5 vss rppd w=2u l=2.2u
+xr6 r5 r6 vss rppd w=2u l=2.2u
+xr7 r6 r7 vss rppd w=2u l=2.2u
+xr8 r7 vss vss rppd w=2u l=2.2u
+.ends runit

@@ -25,6 +25,8 @@ vsc emfc 0 dc 0
 xchp inp 0 choke
 xchn inn 0 choke
 xload outp outn vpga 0 pgaload
+* the unit rppd for opcheck.inc; the last instance, so the draws above hold
+xrunit 0 runit
 * reltol 1e-5 and a 10 ps step (DR8); the pairs take the simulator's odd error out
 * and leave the product's floor near -220 dBc (doc/notes/iip2-bench.md), so abstol
 * and vntol stay at their defaults: at 1e-14 A and 1e-8 V some draws' operating

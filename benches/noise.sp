@@ -12,6 +12,8 @@ vsc emfc 0 dc 0 ac 0
 xchp inp 0 choke
 xchn inn 0 choke
 xload outp outn vpga 0 pgaload
+* the unit rppd for opcheck.inc; the last instance, so the draws above hold
+xrunit 0 runit
 .option method=gear reltol=1e-4
 .control
 .include opcheck.inc

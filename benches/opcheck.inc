@@ -1,18 +1,27 @@
 * dilnac operating-point check (DR4), included in each bench's .control block
+* The core (lna_core) is reached only through its ports and named nets, never
+* its device names, so that the same check reads the extracted core (DR14):
+* each mirror unit's current is the voltage across its source resistor over
+* r_unit, the same rppd at this corner and temperature from the deck's last
+* instance xrunit (benches/fixtures.spice, eight in series across 1 V); I5 and
+* I6 are the top level's ammeters at the core's ports s5p/s5n, s6p/s6n.
 op
-let i_m2p = @n.xdut.xcg.xm2p_1.nsg13_lv_pmos[ids] + @n.xdut.xcg.xm2p_2.nsg13_lv_pmos[ids] + @n.xdut.xcg.xm2p_3.nsg13_lv_pmos[ids] + @n.xdut.xcg.xm2p_4.nsg13_lv_pmos[ids]
-let i_m2n = @n.xdut.xcg.xm2n_1.nsg13_lv_pmos[ids] + @n.xdut.xcg.xm2n_2.nsg13_lv_pmos[ids] + @n.xdut.xcg.xm2n_3.nsg13_lv_pmos[ids] + @n.xdut.xcg.xm2n_4.nsg13_lv_pmos[ids]
-let i_m4p = @n.xdut.xng.xm4p_s1_1.nsg13_lv_pmos[ids] + @n.xdut.xng.xm4p_s1_2.nsg13_lv_pmos[ids] + @n.xdut.xng.xm4p_s1_3.nsg13_lv_pmos[ids] + @n.xdut.xng.xm4p_s1_4.nsg13_lv_pmos[ids] + @n.xdut.xng.xm4p_s2_1.nsg13_lv_pmos[ids] + @n.xdut.xng.xm4p_s2_2.nsg13_lv_pmos[ids] + @n.xdut.xng.xm4p_s2_3.nsg13_lv_pmos[ids] + @n.xdut.xng.xm4p_s2_4.nsg13_lv_pmos[ids] + @n.xdut.xng.xm4p_s3_1.nsg13_lv_pmos[ids] + @n.xdut.xng.xm4p_s3_2.nsg13_lv_pmos[ids] + @n.xdut.xng.xm4p_s3_3.nsg13_lv_pmos[ids] + @n.xdut.xng.xm4p_s3_4.nsg13_lv_pmos[ids]
-let i_m4n = @n.xdut.xng.xm4n_s1_1.nsg13_lv_pmos[ids] + @n.xdut.xng.xm4n_s1_2.nsg13_lv_pmos[ids] + @n.xdut.xng.xm4n_s1_3.nsg13_lv_pmos[ids] + @n.xdut.xng.xm4n_s1_4.nsg13_lv_pmos[ids] + @n.xdut.xng.xm4n_s2_1.nsg13_lv_pmos[ids] + @n.xdut.xng.xm4n_s2_2.nsg13_lv_pmos[ids] + @n.xdut.xng.xm4n_s2_3.nsg13_lv_pmos[ids] + @n.xdut.xng.xm4n_s2_4.nsg13_lv_pmos[ids] + @n.xdut.xng.xm4n_s3_1.nsg13_lv_pmos[ids] + @n.xdut.xng.xm4n_s3_2.nsg13_lv_pmos[ids] + @n.xdut.xng.xm4n_s3_3.nsg13_lv_pmos[ids] + @n.xdut.xng.xm4n_s3_4.nsg13_lv_pmos[ids]
-let i_m6p = @n.xdut.xcs.xm6p_s1.nsg13_lv_pmos[ids] + @n.xdut.xcs.xm6p_s2.nsg13_lv_pmos[ids] + @n.xdut.xcs.xm6p_s3.nsg13_lv_pmos[ids]
-let i_m6n = @n.xdut.xcs.xm6n_s1.nsg13_lv_pmos[ids] + @n.xdut.xcs.xm6n_s2.nsg13_lv_pmos[ids] + @n.xdut.xcs.xm6n_s3.nsg13_lv_pmos[ids]
-let i_m5p = @n.xdut.xcs.xm5p_s1_1.nsg13_lv_nmos[ids] + @n.xdut.xcs.xm5p_s1_2.nsg13_lv_nmos[ids] + @n.xdut.xcs.xm5p_s1_3.nsg13_lv_nmos[ids] + @n.xdut.xcs.xm5p_s1_4.nsg13_lv_nmos[ids] + @n.xdut.xcs.xm5p_s1_5.nsg13_lv_nmos[ids] + @n.xdut.xcs.xm5p_s1_6.nsg13_lv_nmos[ids] + @n.xdut.xcs.xm5p_s1_7.nsg13_lv_nmos[ids] + @n.xdut.xcs.xm5p_s1_8.nsg13_lv_nmos[ids] + @n.xdut.xcs.xm5p_s2_1.nsg13_lv_nmos[ids] + @n.xdut.xcs.xm5p_s2_2.nsg13_lv_nmos[ids] + @n.xdut.xcs.xm5p_s2_3.nsg13_lv_nmos[ids] + @n.xdut.xcs.xm5p_s2_4.nsg13_lv_nmos[ids] + @n.xdut.xcs.xm5p_s2_5.nsg13_lv_nmos[ids] + @n.xdut.xcs.xm5p_s2_6.nsg13_lv_nmos[ids] + @n.xdut.xcs.xm5p_s2_7.nsg13_lv_nmos[ids] + @n.xdut.xcs.xm5p_s2_8.nsg13_lv_nmos[ids] + @n.xdut.xcs.xm5p_s3_1.nsg13_lv_nmos[ids] + @n.xdut.xcs.xm5p_s3_2.nsg13_lv_nmos[ids] + @n.xdut.xcs.xm5p_s3_3.nsg13_lv_nmos[ids] + @n.xdut.xcs.xm5p_s3_4.nsg13_lv_nmos[ids] + @n.xdut.xcs.xm5p_s3_5.nsg13_lv_nmos[ids] + @n.xdut.xcs.xm5p_s3_6.nsg13_lv_nmos[ids] + @n.xdut.xcs.xm5p_s3_7.nsg13_lv_nmos[ids] + @n.xdut.xcs.xm5p_s3_8.nsg13_lv_nmos[ids]
-let i_m5n = @n.xdut.xcs.xm5n_s1_1.nsg13_lv_nmos[ids] + @n.xdut.xcs.xm5n_s1_2.nsg13_lv_nmos[ids] + @n.xdut.xcs.xm5n_s1_3.nsg13_lv_nmos[ids] + @n.xdut.xcs.xm5n_s1_4.nsg13_lv_nmos[ids] + @n.xdut.xcs.xm5n_s1_5.nsg13_lv_nmos[ids] + @n.xdut.xcs.xm5n_s1_6.nsg13_lv_nmos[ids] + @n.xdut.xcs.xm5n_s1_7.nsg13_lv_nmos[ids] + @n.xdut.xcs.xm5n_s1_8.nsg13_lv_nmos[ids] + @n.xdut.xcs.xm5n_s2_1.nsg13_lv_nmos[ids] + @n.xdut.xcs.xm5n_s2_2.nsg13_lv_nmos[ids] + @n.xdut.xcs.xm5n_s2_3.nsg13_lv_nmos[ids] + @n.xdut.xcs.xm5n_s2_4.nsg13_lv_nmos[ids] + @n.xdut.xcs.xm5n_s2_5.nsg13_lv_nmos[ids] + @n.xdut.xcs.xm5n_s2_6.nsg13_lv_nmos[ids] + @n.xdut.xcs.xm5n_s2_7.nsg13_lv_nmos[ids] + @n.xdut.xcs.xm5n_s2_8.nsg13_lv_nmos[ids] + @n.xdut.xcs.xm5n_s3_1.nsg13_lv_nmos[ids] + @n.xdut.xcs.xm5n_s3_2.nsg13_lv_nmos[ids] + @n.xdut.xcs.xm5n_s3_3.nsg13_lv_nmos[ids] + @n.xdut.xcs.xm5n_s3_4.nsg13_lv_nmos[ids] + @n.xdut.xcs.xm5n_s3_5.nsg13_lv_nmos[ids] + @n.xdut.xcs.xm5n_s3_6.nsg13_lv_nmos[ids] + @n.xdut.xcs.xm5n_s3_7.nsg13_lv_nmos[ids] + @n.xdut.xcs.xm5n_s3_8.nsg13_lv_nmos[ids]
+let r_unit = v(xrunit.top) / (-8 * i(v.xrunit.vr))
+let i_m2p = (v(vdd) - v(xdut.xcore.xcg.s2p_1) + v(vdd) - v(xdut.xcore.xcg.s2p_2) + v(vdd) - v(xdut.xcore.xcg.s2p_3) + v(vdd) - v(xdut.xcore.xcg.s2p_4)) / r_unit
+let i_m2n = (v(vdd) - v(xdut.xcore.xcg.s2n_1) + v(vdd) - v(xdut.xcore.xcg.s2n_2) + v(vdd) - v(xdut.xcore.xcg.s2n_3) + v(vdd) - v(xdut.xcore.xcg.s2n_4)) / r_unit
+let i_m3p = (v(vdd) - v(xdut.xcore.xcg.s3p)) / r_unit
+let i_m3n = (v(vdd) - v(xdut.xcore.xcg.s3n)) / r_unit
+let i_m4p = (v(vdd) - v(xdut.xcore.xng.s4p_s1_1) + v(vdd) - v(xdut.xcore.xng.s4p_s1_2) + v(vdd) - v(xdut.xcore.xng.s4p_s1_3) + v(vdd) - v(xdut.xcore.xng.s4p_s1_4) + v(vdd) - v(xdut.xcore.xng.s4p_s2_1) + v(vdd) - v(xdut.xcore.xng.s4p_s2_2) + v(vdd) - v(xdut.xcore.xng.s4p_s2_3) + v(vdd) - v(xdut.xcore.xng.s4p_s2_4) + v(vdd) - v(xdut.xcore.xng.s4p_s3_1) + v(vdd) - v(xdut.xcore.xng.s4p_s3_2) + v(vdd) - v(xdut.xcore.xng.s4p_s3_3) + v(vdd) - v(xdut.xcore.xng.s4p_s3_4)) / r_unit
+let i_m4n = (v(vdd) - v(xdut.xcore.xng.s4n_s1_1) + v(vdd) - v(xdut.xcore.xng.s4n_s1_2) + v(vdd) - v(xdut.xcore.xng.s4n_s1_3) + v(vdd) - v(xdut.xcore.xng.s4n_s1_4) + v(vdd) - v(xdut.xcore.xng.s4n_s2_1) + v(vdd) - v(xdut.xcore.xng.s4n_s2_2) + v(vdd) - v(xdut.xcore.xng.s4n_s2_3) + v(vdd) - v(xdut.xcore.xng.s4n_s2_4) + v(vdd) - v(xdut.xcore.xng.s4n_s3_1) + v(vdd) - v(xdut.xcore.xng.s4n_s3_2) + v(vdd) - v(xdut.xcore.xng.s4n_s3_3) + v(vdd) - v(xdut.xcore.xng.s4n_s3_4)) / r_unit
+let i_m5p = i(v.xdut.vi5p)
+let i_m5n = i(v.xdut.vi5n)
+let i_m6p = i(v.xdut.vi6p)
+let i_m6n = i(v.xdut.vi6n)
 let i_start = @n.xdut.xbias.xmst.nsg13_lv_nmos[ids]
 let v_cmo = v(xdut.cmo)
 let v_vcmref = v(xdut.vcmref)
-let v_gp = v(xdut.gp)
+let v_gp = v(xdut.xcore.gp)
 let i_vdd = -i(vdd)
-settype notype v_cmo v_vcmref v_gp i_vdd
+settype notype r_unit i_m2p i_m2n i_m3p i_m3n i_m4p i_m4n i_m5p i_m5n i_m6p i_m6n v_cmo v_vcmref v_gp i_vdd
 * judged by benches/opcheck.toml; rfmeas prints no figure when a rule fails
-write op.raw i_m2p i_m2n i_m4p i_m4n i_m5p i_m5n i_m6p i_m6n i_start v_cmo v_vcmref v_gp i_vdd
+write op.raw r_unit i_m2p i_m2n i_m3p i_m3n i_m4p i_m4n i_m5p i_m5n i_m6p i_m6n i_start v_cmo v_vcmref v_gp i_vdd

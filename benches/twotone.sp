@@ -20,6 +20,8 @@ vfref fref 0 dc {f}
 xchp inp 0 choke
 xchn inn 0 choke
 xload outp outn vpga 0 pgaload
+* the unit rppd for opcheck.inc; the last instance, so the draws above hold
+xrunit 0 runit
 * tight tolerances and a 10 ps step: the integrator's floor -105 to -110 dBc (DR8)
 .option method=gear reltol=1e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-17
 .control

@@ -1,13 +1,14 @@
 """Transistor IIP2 of one mismatch draw: `python3 -m rfmeas.iip2_tran`.
 
-The signoff command bench `iip2_tran` (its `cell` lists the five blocks). In
-$SIGNOFF_DIR it writes benches/iip2_tran.sp twice, once with the grounded-centre
-source and once with the floating one (DR11), each after $SIGNOFF_HEADER (corner,
-seed, mismatch libraries) and $SIGNOFF_NETLIST (the cells), and runs ngspice on
-each. Both decks hold the same devices in the same order, so the kit draws the
-same mismatch in both; their operating points must agree, which shows it. Each
-run passes its operating-point check (benches/opcheck.toml, DR4) or nothing is
-printed and the exit code is 1.
+The signoff command bench `iip2_tran` (its `cell` lists the top level's three
+cells: bias, lna_core, cmfb). In $SIGNOFF_DIR it writes benches/iip2_tran.sp
+twice, once with the grounded-centre source and once with the floating one
+(DR11), each after $SIGNOFF_HEADER (corner, seed, mismatch libraries) and
+$SIGNOFF_NETLIST (the cells), and runs ngspice on each. Both decks hold the
+same devices in the same order, so the kit draws the same mismatch in both;
+their operating points must agree, which shows it. Each run passes its
+operating-point check (benches/opcheck.toml, DR4) or nothing is printed and the
+exit code is 1.
 
 Figures, tones at 200 and 250 MHz, product f1 + f2 = 450 MHz, per-tone power
 available from the 100 ohm source, intercept at -40 dBm:

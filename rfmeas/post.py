@@ -54,8 +54,8 @@ def ac(folder: Path) -> dict:
     vout = p.get("v(outp)") - p.get("v(outn)")
     gain = _db(vout / (emf / 2))
     s11 = _db(2 * vin / emf - 1)
-    divider = np.minimum(np.abs(p.get("v(xdut.xcs.g5p)") / p.get("v(inp)")),
-                         np.abs(p.get("v(xdut.xcs.g5n)") / p.get("v(inn)")))
+    divider = np.minimum(np.abs(p.get("v(xdut.xcore.xcs.g5p)") / p.get("v(inp)")),
+                         np.abs(p.get("v(xdut.xcore.xcs.g5n)") / p.get("v(inn)")))
     # pin capacitance at 860 MHz: each pin's admittance, less its choke's
     w = 2 * np.pi * f
     y_choke = 1 / (1j * w * CHOKE_L) + 1 / CHOKE_R
@@ -105,9 +105,14 @@ def noise_(folder: Path) -> dict:
 
 
 def _group(device: str) -> str:
-    """'n.xdut.xcg.xm2p_3.nsg13_lv_pmos' -> 'cg_m2', 'n.xdut.xng.xrlp.nr1' -> 'ng_rl',
-    'n.xload.xmp.nsg13_lv_nmos' -> 'bench_load': halves and units summed by name."""
+    """'n.xdut.xcore.xcg.xm2p_3.nsg13_lv_pmos' -> 'cg_m2', 'n.xdut.xcore.xng.xrlp.nr1'
+    -> 'ng_rl', 'n.xdut.xbias.xmn1_1.nsg13_lv_nmos' -> 'bias_mn1',
+    'n.xload.xmp.nsg13_lv_nmos' -> 'bench_load': halves and units summed by name.
+    The core's blocks go by their own names, without the level xcore that holds
+    them (DR14); a device of the core outside its blocks goes to 'core_...'."""
     path = [part for part in device.split(".") if part.startswith("x")]
+    if len(path) >= 4 and path[:2] == ["xdut", "xcore"]:
+        path = ["xdut"] + path[2:]
     if len(path) >= 3 and path[0] == "xdut":
         base = path[2][1:].split("_")[0]
         if base[-1:] in "pn" and len(base) > 2:

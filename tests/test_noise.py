@@ -137,3 +137,22 @@ def test_noise_factor_and_average():
         noise_factor([-1e-9], 50.0)
     with pytest.raises(ValueError):
         average_nf_db([])
+
+
+@pytest.mark.parametrize("device, group", [
+    ("n.xdut.xcore.xcg.xm2p_3.nsg13_lv_pmos", "cg_m2"),
+    ("n.xdut.xcore.xcg.xr2n_1.nr1", "cg_r2"),
+    ("n.xdut.xcore.xcg.xm3cp.nsg13_lv_pmos", "cg_m3c"),
+    ("n.xdut.xcore.xng.xrlp.nr1", "ng_rl"),
+    ("n.xdut.xcore.xcs.xm5n_s2_7.nsg13_lv_nmos", "cs_m5"),
+    ("n.xdut.xcore.xr9.nr1", "core_r9"),
+    ("n.xdut.xbias.xmn1_1.nsg13_lv_nmos", "bias_mn1"),
+    ("n.xdut.xcmfb.xmtail.nsg13_lv_nmos", "cmfb_mtail"),
+    ("n.xload.xmp.nsg13_lv_nmos", "bench_load"),
+    ("n.xrunit.xr3.nr1", "bench_runit"),
+])
+def test_noise_groups_name_the_core_blocks(device, group):
+    """The noise bench's groups: the core's blocks (cg, ng, cs) without the level
+    xcore that holds them (DR14), the bias and CM blocks by their own names."""
+    from rfmeas.post import _group
+    assert _group(device) == group
