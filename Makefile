@@ -6,7 +6,9 @@
 #   make twotone F=450e6                   two-tone IIP3, tones at F and F + 5 MHz
 #   make mc SEED=7                         iip2_tran, ac and noise over 40 mismatch draws from that seed,
 #                                          recorded in doc/mc/ (CORNER as for make sim)
-#   make test                              the measurement tests, then `signoff run`
+#   make layout                            the core's GDS (build/layout/lna_core.gds) and its picture
+#   make pex                               the core extracted, fingers merged (build/pex/lna_core.spice)
+#   make test                              the measurement tests, then `signoff run` of the core and of dilnac
 
 CONFIG  := signoff/dilnac.toml
 CORNER  ?= tt
@@ -23,19 +25,35 @@ corner_of = $(strip $(if $(filter ss ff,$(1)),$(1)_$(if $(2),$(shell awk 'BEGIN 
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 RUN_CORNER = $(call corner_of,$(CORNER),$(T))
 
-.PHONY: sim twotone mc test
-sim:
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+.PHONY: sim twotone mc test layout pex
+sim: pex
 	signoff sim $(CONFIG) ac noise --corner $(RUN_CORNER) $(AT)
 
-twotone:
+# The core's layout: the KLayout script with the kit's PCells; the picture in
+# doc/ is generated with it (committed, the GDS never is).
+layout:
+	$(KLAYOUT) -r layout/lna_core.py -rd out=build/layout/lna_core.gds
+	$(KLAYOUT) -r layout/png.py -rd gds=build/layout/lna_core.gds -rd png=doc/lna_core_layout.png
+
+# Magic's extraction (signoff extract, with the project's own netlist taken
+# away), then its fingers merged into the schematic's instances (DR13, DR15).
+pex: layout
+	signoff extract signoff/lna_core.toml lna_core -D pex=
+	mkdir -p build/pex
+	$(PYTHON) layout/merge.py build/extracted/lna_core.spice build/pex/lna_core.spice
+
+twotone: pex
 	signoff sim $(CONFIG) twotone --corner $(RUN_CORNER) $(AT) --at f=$(F)
 
-mc:
+mc: pex
 	-signoff sim $(CONFIG) iip2_tran ac noise --corner $(RUN_CORNER) $(AT) --samples 40 --seed $(SEED) --out build/mc
 	$(PYTHON) doc/mc.py build/mc $(RUN_CORNER) $(SEED) doc/mc/$(RUN_CORNER)-seed$(SEED).md
 
-test:
+test: pex
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/lna_core.toml
 	signoff run $(CONFIG)
 
 # make crossings: the supply and temperature crossings beyond the locked
@@ -46,6 +64,6 @@ test:
 CROSSINGS := ff_hot_lv,ss_cold_hv,sf_lv_cold,sf_lv_hot,sf_hv_cold,sf_hv_hot,fs_lv_cold,fs_lv_hot,fs_hv_cold,fs_hv_hot,ss_bcs_hot_lv,ff_wcs_cold_hv,tt_bcs,tt_wcs
 
 .PHONY: crossings
-crossings:
+crossings: pex
 	-signoff sim signoff/crossings.toml ac cmloop startup --corner $(CROSSINGS) -j 3 --out build/crossings
 	$(PYTHON) doc/crossings.py build/crossings doc/crossings.md
