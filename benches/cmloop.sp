@@ -4,7 +4,8 @@
 .param vdd=1.2
 * lna with its vctl net opened for the probes at the core's port vctl: the
 * CM amplifier's output is vctl_o, the core's input vctl. The same instances,
-* names and order as cells/lna.spice, ammeters included, so the
+* names and order as cells/lna.spice, ammeters and wire-load estimates
+* included (tests/test_cmloop_copy.py holds them equal), so the
 * operating-point probes and the mismatch draws hold.
 .subckt lna_cmbreak vdd vss inp inn outp outn
 xbias vdd vss vbcg vb5 vbp vcmref bias
@@ -14,6 +15,21 @@ vi5p s5p vss 0
 vi5n s5n vss 0
 vi6p vdd s6p 0
 vi6n vdd s6n 0
+* Wire loads: ESTIMATES of the wires between the drawn core and the blocks
+* not yet drawn (bias, cmfb) or the pins, to the substrate; the wiring
+* inside the core comes from its extraction (build/pex/lna_core.spice), and
+* none sits inside a cell that LVS compares (DR16). About 0.1 fF/um of a
+* 1 um Metal3/4 track. inp/inn: 100 um from the pad's edge to the core's
+* trunks; outp/outn: 100 um to the PGA's edge; cmo and vctl: 100 um each to
+* the CM amplifier; vbcg and vb5: 150 um from the bias block.
+cwip  inp  vss 10f
+cwin  inn  vss 10f
+cwop  outp vss 10f
+cwon  outn vss 10f
+cwcm  cmo  vss 10f
+cwct  vctl vss 10f
+cwbc  vbcg vss 15f
+cwb5  vb5  vss 15f
 * vx: v(vctl) - v(vctl_o); ix: into the amplifier's side of the break
 vx vctl vctl_o dc 0 ac 0
 ix vss vctl_o dc 0 ac 0

@@ -11,7 +11,10 @@ fingers that Magic found on its nets (w and ng as drawn), and with every
 capacitance Magic found between the nets. Dummies (every terminal on one
 rail) are dropped, as LVS drops them.
 
-The merged MOS instances carry no ad, as, pd, ps: the kit's mismatch
+The merged MOS instances carry pre_layout=0, as signoff's own extraction
+does: with its default (1) the kit's model adds its estimate of the gate's
+fringe and overlap capacitance, which the extracted wiring holds already.
+They carry no ad, as, pd, ps: the kit's mismatch
 library takes its random draws from another branch of its subcircuit when
 as is given, so seed k would draw other mismatch than on the schematic
 (DR15). The kit's PCells draw the diffusion that its formula from w, ng,
@@ -140,7 +143,7 @@ def main(source, target):
             if abs(w - number(params["w"])) > 0.01 * number(params["w"]):
                 raise SystemExit(f"merge: {name} is {w * 1e6:.3f} um wide as drawn, {params['w']} in the schematic")
             formula[key] += kit_area(w, ng)
-            lines.append(f"{name} {d} {g} {s} {b} {model} w={w * 1e6:.4f}u l={params['l']} ng={ng}")
+            lines.append(f"{name} {d} {g} {s} {b} {model} w={w * 1e6:.4f}u l={params['l']} ng={ng} pre_layout=0")
         else:
             key = (model, frozenset(nodes[:2]))
             if used[key] >= len(others[key]):

@@ -36,9 +36,16 @@ model (with the model's 40-draw IIP2 row) are still to come
 | bias | cells/bias.spice | vdd vss vbcg vb5 vbp vcmref |
 | cg_pair | cells/cg_pair.spice | vdd vss inp inn vbcg gp gn |
 | ng_mirror | cells/ng_mirror.spice | vdd vss gp gn outp outn cmo |
-| cs_pair | cells/cs_pair.spice | vdd vss inp inn outp outn vb5 vctl |
+| cs_pair | cells/cs_pair.spice | vdd vss inp inn outp outn vb5 vctl s5p s5n s6p s6n |
 | cmfb | cells/cmfb.spice | vdd vss cmo vcmref vbp vctl |
+| lna_core (drawn) | cells/lna_core.spice, layout/lna_core.py | vdd vss inp inn vbcg vb5 vctl outp outn cmo s5p s5n s6p s6n |
 | lna (top) | cells/lna.spice | vdd vss inp inn outp outn |
+
+`lna_core` is the drawn cell: cg_pair, ng_mirror and cs_pair in one layout,
+since the PMOS mirror units of both halves share one common-centroid array.
+s5p/s5n and s6p/s6n are the sources of M5 and M6 of each half; `lna` joins
+them to the rails through 0 V ammeters, so that the benches read I5 and I6
+at the core's ports.
 
 Each device's size and its reason stand beside it in the cell files; design
 failures met on the way are in `doc/notes/`, the review findings with their
@@ -47,8 +54,11 @@ fixes, tests and results in `doc/design_review.rst`.
 ## Benches
 
 Plain ngspice decks in `benches/`, run by `signoff sim` or `signoff run` at
-each corner. Each first runs the operating-point check (`opcheck.inc`, judged
-by `opcheck.toml`) and prints no figure when it fails; then `rfmeas.post`
+each corner, on the extracted core. Each first runs the operating-point check
+(`opcheck.inc`, judged by `opcheck.toml`) and prints no figure when it fails;
+the check reaches the core only through its ports and named nets (DR14): each
+mirror unit's current is the voltage across its source resistor over the
+corner's unit rppd (fixture `runit`), I5 and I6 come from the ammeters; then `rfmeas.post`
 prints each figure as `name = value`. The fixtures (`fixtures.spice`): the
 100 Ω differential source (two 50 Ω, centre at vss, noiseless), a 1 µH choke
 with 9.05 kΩ on each input pin, and the PGA's common-source input as load.
@@ -59,9 +69,39 @@ with 9.05 kΩ on each input pin, and the PGA's common-source input as load.
 | `noise` | .noise, 48–860 MHz, 301 points, referred to the differential EMF | nf_avg_db (10·log₁₀ of the mean F, F = 1 + S_in/(4k·290 K·100 Ω)), nf_min_db, nf_max_db; nfc_*: each device group's band-averaged share of F−1 (DR2), nfc_rest, nfc_all |
 | `twotone` | transient, tones at F and F + 5 MHz at −40, −35, −30 dBm a tone; a window of whole periods of every product, 200 ns after 100 ns (1 µs after 200 ns when F is no multiple of 5 MHz), slow settling fitted out; tmax 10 ps | iip3_dbm (the lower sideband at −35 dBm), iip3_lower_dbm, iip3_upper_dbm, im3_slope_lower, im3_slope_upper, im3_dbc, im3_min_dbc; a slope outside 3 ± 0.3 prints no IIP3 (DR8, doc/notes/im3-slope.md) |
 | `zin` | AC, 1 MHz–10 GHz, 60 points a decade, test currents, no source, chokes in | re_min_ohm (the least Re of Z_dm and Z_cm, each pin to vss) and re_min_freq_hz, re_min_dm_ohm, re_min_cm_ohm |
-| `cmloop` | AC, 1 kHz–10 GHz, the CM loop broken at vctl, Tian's method: T = (Tv·Ti − 1)/(Tv + Ti + 2) | phase_margin_deg, ugf_hz, dc_loop_gain_db, gain_margin_db (gain_margin_floor_db when the phase never reaches −180°) |
+| `cmloop` | AC, 1 kHz–10 GHz, the CM loop broken at the core's port vctl, Tian's method: T = (Tv·Ti − 1)/(Tv + Ti + 2) | phase_margin_deg, ugf_hz, dc_loop_gain_db, gain_margin_db (gain_margin_floor_db when the phase never reaches −180°) |
 | `startup` | transient, vdd 0 → the corner's supply in 1 µs, 20 µs from every node at 0 V; again with a 1 ms ramp | settle_us: last exit from ±1 % of final of the bias reference current or the output CM, from the ramp's start (the whole 20 µs when a final value misses the operating point, DR4); settle_slow_us for the 1 ms ramp; power_mw over the last µs, without the PGA load's supply |
-| `iip2_tran` | command, one mismatch draw: transistor two-tone at 200/250 MHz (product at 450 MHz) on the full `lna` netlist, −40 and −30 dBm a tone, each level also with the input inverted (the product from the pair's even part), window 40–60 ns, grounded-centre and floating 100 Ω source (`srcfloat`) on the same draw (DR10, DR11) | iip2_dbm (the worse source), iip2_grounded_dbm, iip2_floating_dbm, im2_slope_grounded, im2_slope_floating (outside 2 ± 0.2 the run fails), im2_dbc_grounded, im2_dbc_floating; iip2_error_db once the model exists |
+| `iip2_tran` | command, one mismatch draw: transistor two-tone at 200/250 MHz (product at 450 MHz) on the full `lna` netlist, −50 and −40 dBm a tone, each level also with the input inverted (the product from the pair's even part), window 40–60 ns, grounded-centre and floating 100 Ω source (`srcfloat`) on the same draw (DR10, DR11) | iip2_dbm (the worse source), iip2_grounded_dbm, iip2_floating_dbm, im2_slope_grounded, im2_slope_floating (outside 2 ± 0.2 the run fails), im2_dbc_grounded, im2_dbc_floating; iip2_error_db once the model exists |
+| `core_ac` (signoff/lna_core.toml) | AC at 450 MHz of `lna_core` alone, the top level's typical bias voltages held, an ideal CM loop on vctl | core_gain_450_db (the core's own row) |
+
+## Layout
+
+`layout/lna_core.py` draws the core with the kit's PCells (KLayout, library
+SG13_dev) and straight wires, `make layout` writes `build/layout/lna_core.gds`
+and the picture below; the GDS and the extraction are never committed.
+
+![lna_core layout](doc/lna_core_layout.png)
+
+Bottom to top: Rb± (rppd 1 × 150 µm, flat, a matched pair); M1± as pairs of
+instances interdigitated p n n p …, with dummies; M5± as fours, p n n p …,
+with dummies; M6± (three slices a half, p n n p p n), M3c± and R_L± (a
+matched pair); then the PMOS mirror units M2, M3, M4 of both halves in one
+common-centroid array of two rows (the second row is the first turned by
+180° with p and n exchanged), a dummy at each end of each row, each unit
+with its rppd source resistor beside it and its bypass MIM over it. Each
+row has a band of Metal3 buses above it; Metal4 trunks at the left (p half)
+and right (n half) join the rows; C5±, C_cm (two MIMs) and C_N± lie over
+the lower rows and drop onto their buses. 62,338 µm².
+
+`make pex` runs `signoff extract` (Magic, a device a finger) and
+`layout/merge.py`, which merges the fingers back into the schematic's
+instances, in its order and with its names, keeping every capacitance
+(build/pex/lna_core.spice, the `extracted` netlist of `lna_core` in both
+configurations). So seed k draws the same mismatch on the schematic and on
+the extracted core (DR15, tests/test_extracted_draws.py) and the benches'
+probes hold on both. `signoff/lna_core.toml` (kind analog) holds the core's
+DRC, LVS, the row on the core alone and the planted layout fault (two mirror
+units' drains exchanged between the halves, which LVS must refuse).
 
 ## Results
 
@@ -110,9 +150,11 @@ under `PDK_ROOT` and `signoff`; `.ci/run` installs the Python packages of
 
     make sim      # the main job: ac and noise at the typical corner
                   # (make sim CORNER=ss VDD=1.08 T=85 for another process, supply, temperature)
-    make test     # the measurement tests (pytest), then `signoff run signoff/dilnac.toml`
+    make test     # make pex, the measurement tests (pytest), then `signoff run`
+                  # of signoff/lna_core.toml and signoff/dilnac.toml
 
-Also: `make twotone F=450e6` (two-tone IIP3 at F and F + 5 MHz); `make mc
+Also: `make layout` (the core's GDS and picture), `make pex` (its merged
+extraction; `make sim` and `make test` run it first); `make twotone F=450e6` (two-tone IIP3 at F and F + 5 MHz); `make mc
 SEED=7` (iip2_tran, ac and noise over 40 mismatch draws from seed 7 at the
 corner CORNER, the table written to `doc/mc/`); `make crossings` (ac,
 cmloop and startup at 14 supply, temperature and process crossings beyond
@@ -120,8 +162,11 @@ the locked corners, outside CI, written to `doc/crossings.md`).
 
 ## Sign-off
 
-The project needs `signoff`, the workplace's sign-off command, as a tool:
-`signoff run signoff/dilnac.toml` simulates every bench at every corner,
+The project needs `signoff`, the workplace's sign-off command, as a tool, and
+KLayout (with the kit's PCells) for the layout:
+`signoff run signoff/lna_core.toml` checks the drawn core (DRC, LVS, its
+row, the layout fault); `signoff run signoff/dilnac.toml` simulates every
+bench at every corner on the extracted core,
 holds the figures to the locked specification rows
 (`signoff/dilnac.limits.toml`) and plants the faults of `tests/faults/`. Only
 a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that
@@ -130,6 +175,7 @@ failed is on `signoff/pending`, which CI prints.
 ## Layout of the repository
 
 - `cells/` the blocks, hand-written SPICE subcircuits
+- `layout/` the core's layout script, the picture's script and the merge of its extraction
 - `benches/` plain ngspice decks, `fixtures.spice`, the operating-point check (`opcheck.inc`, `opcheck.toml`)
 - `rfmeas/` measurement code: raw files, intercepts, noise factor, operating-point check, each bench's figures (`post.py`)
 - `tests/` pytest tests of rfmeas, the planted faults (`tests/faults/`)
