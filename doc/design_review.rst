@@ -53,7 +53,8 @@ not built yet stands on signoff/pending.
        half (g5_divider_budget); pin capacitance 1.95-2.44 pF, over the 2 pF
        budget (pin_cap_budget); S11 at most -10.57 dB at every corner on the
        schematic, helped by the gp pole's compensation
-       (doc/notes/gain-droop.md). Extracted core: pending
+       (doc/notes/gain-droop.md). Extracted core (signoff sim ac): S11
+       -11.18 dB at tt, -10.72 dB at ss_cold; divider 0.93 at ss_cold
    * - DR4: a dead or half-started circuit passes the benches
      - serious
      - every bench runs the operating-point check and prints no figure when
@@ -151,27 +152,39 @@ not built yet stands on signoff/pending.
        with a 20 ns window, made possible by the input-inverted pairs and
        the fit's drift terms; ``twotone`` 300 ns runs with a 200 ns window
        after 100 ns; the extracted core merged to the schematic's instances
-       and order (drawn core, not built)
+       and order (layout/merge.py, make pex)
      - the signoff run's time; one seed's currents alike on both netlists
        (drawn core)
      - signoff run with 46 IIP2 draws: 9 min 20 s on 8 cores, 68 min of
        CPU; one IIP2 draw (both sources, eight 60 ns runs) about 90 s of CPU,
-       one twotone corner 160-190 s. Drawn core: pending
+       one twotone corner 160-190 s. On the merged extracted core (176
+       instances, about 4.5 pF of wiring in 730 capacitors): signoff run
+       of dilnac 700 s of its spec group on 8 cores; tests/test_extracted_draws.py
+       passes (below)
    * - DR14: benches reach into the core by device names that extraction
        drops
      - serious
      - read the core through its ports and named nets; ``cmloop`` breaks the
        loop at vctl
-     - every bench on the extracted core (drawn core)
-     - not built; pending. The operating-point check still reads device
-       currents by name and ``cmloop`` still copies the top level
+     - every bench on the extracted core; each figure at tt compared before
+       and after the move on the schematic; tests/test_runit.py,
+       tests/test_cmloop_copy.py
+     - signoff run on the extracted core: every bench gives figures at
+       every corner. Before and after the move, on the schematic at tt: ac,
+       noise, zin, twotone and iip2_tran (two draws) equal within 1e-6;
+       cmloop 0.03 deg apart, because the old copy lacked the wire loads
+       (doc/notes/cmloop-wire-loads.md); mirror currents from the resistor
+       voltages within 1.04 % of the device currents over 46 mismatch op
+       points, I5 and I6 exact
    * - DR15: seed k on the extracted core is another circuit
      - serious
      - the merged, order-keeping netlist of DR13; model parameters measured
        on it
-     - one seed gives the same I4/I2 of each half on both netlists (drawn
-       core)
-     - not built; pending
+     - tests/test_extracted_draws.py: two draws at tt on the schematic and
+       on the extracted core, I4/I2 of each half
+     - agree within 0.003 % (test bound 0.02 %), the draws differ by 0.2 %;
+       the first merge drew other mismatch (the kit's branch for a given
+       ``as``), mended (doc/notes/extracted-draws.md)
    * - DR16: wire-load estimates inside a drawn cell fail its LVS
      - serious
      - estimates in cells/lna.spice on the nets between blocks (gp, gn,
@@ -181,7 +194,9 @@ not built yet stands on signoff/pending.
      - signoff run: every row met at the five corners with the loads in
        (gain at least 15.59 dB, S11 at most -10.57 dB, NF at most 3.54 dB);
        the loads cost 0.3 dB at 860 MHz before the gp pole's compensation
-       (doc/notes/gain-droop.md). LVS: drawn core, pending
+       (doc/notes/gain-droop.md). The core's estimates went with its layout:
+       signoff run of signoff/lna_core.toml, LVS match, DRC clean; the
+       planted drain swap fails LVS (doc/notes/core-layout.md)
    * - lesser points: channel-length modulation of M3 moves N_PF; the vbcg
        replica must copy M1's Vds
      - lesser

@@ -126,13 +126,15 @@ TRUNK_W = 1.6
 
 
 class Row:
-    """A band of Metal3 buses above a row of devices. Jumpers (Metal2) end on their bus with a via."""
+    """A band of Metal3 buses above a row of devices. Jumpers (Metal2) end on their bus with a via.
+    A rail may stand in the band more than once; jumpers and drops take its first bus."""
 
     def __init__(self, y0, nets):
-        self.bus = {}
-        y = y0
+        self.bus, self.all = {}, []
+        self.y0 = y = y0
         for net, width in nets:
-            self.bus[net] = (y, y + width)
+            self.bus.setdefault(net, (y, y + width))
+            self.all.append((net, y, y + width))
             rect("Metal3", XL, y, XR, y + width)
             y += width + BUS_SPACE
         self.top = y
@@ -149,9 +151,20 @@ class Row:
         via("Metal3", top_metal, x1, b1, x2, b2)
 
 
-def trunk(net, x1, rows, x2=None):
-    x2 = x2 if x2 is not None else x1 + TRUNK_W
-    ys = [r.bus[net] for r in rows if net in r.bus]
+def shielded(signals, rails, first=1.6, width=0.6):
+    """Every signal bus between two rails, the rails' kinds taken in turn. So no two signals run side by
+    side, and each p net has rails of the same kinds beside it as its n net: the halves' couplings match
+    (a p net beside an n net of another kind gave the extracted core a nominal IIP2 of +42 dBm)."""
+    band = [(rails[0], first)]
+    for k, (net, w) in enumerate(signals):
+        band += [(net, w), (rails[(k + 1) % len(rails)], width)]
+    return band
+
+
+def trunk(net, x1, rows):
+    """A Metal4 trunk from the lowest to the highest bus of net, with vias onto each."""
+    x2 = x1 + TRUNK_W
+    ys = [(b1, b2) for r in rows for name, b1, b2 in r.all if name == net]
     lo, hi = min(b[0] for b in ys), max(b[1] for b in ys)
     rect("Metal4", x1, lo, x2, hi)
     for b1, b2 in ys:
@@ -169,7 +182,30 @@ GAP = 0.5                   # between instances of a group (Activ space 0.21)
 JW = 0.7                    # jumper width
 
 
-def mos_group(kind, x, y, w, l, ng, count, row, g, s, d, body, source_to_bus=True):
+def gate(x, fingers, row, net):
+    """A poly bar under the fingers, its contact pad at the left of x, a jumper up to the bus. Returns the bar's top."""
+    pb = min(f.bottom for f in fingers)
+    rect("GatPoly", x - 1.3, pb - 0.4, fingers[-1].right, pb)
+    rect("GatPoly", x - 1.3, pb - 0.75, x - 0.6, pb)
+    cuts("Cont", x - 1.3, pb - 0.75, x - 0.6, pb)
+    rect("Metal1", x - 1.3, pb - 0.75, x - 0.6, pb)
+    cuts("Via1", x - 1.3, pb - 0.75, x - 0.6, pb)
+    row.jumper(net, x - 1.3, x - 0.6, pb - 0.75)
+    return pb
+
+
+def drain(odds, ym, xr, row, net):
+    """A via on each drain strip at height ym, a Metal2 bar across them, a jumper at the right of xr."""
+    ym = snap(ym)
+    for st in odds:
+        c = snap(st.center().x)
+        rect("Metal1", c - 0.15, ym - 0.2, c + 0.15, ym + 0.2)
+        rect("Via1", c - 0.095, ym - 0.095, c + 0.095, ym + 0.095)
+    rect("Metal2", odds[0].left - 0.1, ym - 0.3, xr + 1.3, ym + 0.3)
+    row.jumper(net, xr + 0.6, xr + 1.3, ym - 0.3)
+
+
+def mos_group(kind, x, y, w, l, ng, count, row, g, s, d, body):
     cell = pcell(kind, w=w, l=l, ng=str(ng))
     act = shapes_of(cell, "Activ", pya.DTrans())[0]
     aw, fw = act.width(), act.height()
@@ -180,14 +216,7 @@ def mos_group(kind, x, y, w, l, ng, count, row, g, s, d, body, source_to_bus=Tru
         strips.append(shapes_of(cell, "Metal1", t))
         fingers += shapes_of(cell, "GatPoly", t)
     xr = xs[-1] + aw
-    # gate: poly bar under the fingers, contact pad at the left
-    pb = min(f.bottom for f in fingers)
-    rect("GatPoly", x - 1.3, pb - 0.4, fingers[-1].right, pb)
-    rect("GatPoly", x - 1.3, pb - 0.75, x - 0.6, pb)
-    cuts("Cont", x - 1.3, pb - 0.75, x - 0.6, pb)
-    rect("Metal1", x - 1.3, pb - 0.75, x - 0.6, pb)
-    cuts("Via1", x - 1.3, pb - 0.75, x - 0.6, pb)
-    row.jumper(g, x - 1.3, x - 0.6, pb - 0.75)
+    pb = gate(x, fingers, row, g)
     # sources: even strips up to a Metal1 bar over the group
     sb1, sb2 = y + fw + 0.35, y + fw + 0.85
     evens = [st for one in strips for k, st in enumerate(one) if k % 2 == 0]
@@ -196,18 +225,11 @@ def mos_group(kind, x, y, w, l, ng, count, row, g, s, d, body, source_to_bus=Tru
         rect("Metal1", st.left, st.top, st.right, sb1)
     rect("Metal1", evens[0].left, sb1, max(st.right for st in evens), sb2)
     # drains: a via on each odd strip, Metal2 bar across, jumper at the right
-    ym = y + fw / 2
-    for st in odds:
-        c = st.center().x
-        rect("Metal1", c - 0.15, ym - 0.2, c + 0.15, ym + 0.2)
-        rect("Via1", c - 0.095, ym - 0.095, c + 0.095, ym + 0.095)
-    rect("Metal2", odds[0].left - 0.1, ym - 0.3, xr + 1.3, ym + 0.3)
-    row.jumper(d, xr + 0.6, xr + 1.3, ym - 0.3)
-    if source_to_bus:
-        xc = round((x + xr) / 2, 2)
-        cuts("Via1", xc - JW / 2, sb1, xc + JW / 2, sb2)
-        rect("Metal1", xc - JW / 2, sb1 - 0.05, xc + JW / 2, sb2 + 0.05)
-        row.jumper(s, xc - JW / 2, xc + JW / 2, sb1 - 0.05)
+    drain(odds, y + fw / 2, xr, row, d)
+    xc = round((x + xr) / 2, 2)
+    cuts("Via1", xc - JW / 2, sb1, xc + JW / 2, sb2)
+    rect("Metal1", xc - JW / 2, sb1 - 0.05, xc + JW / 2, sb2 + 0.05)
+    row.jumper(s, xc - JW / 2, xc + JW / 2, sb1 - 0.05)
     # tap at the left: ntap in an NWell for PMOS, ptap for NMOS
     tx, ty = x - 3.0, y + 0.3
     place(pcell("ntap1" if kind == "pmos" else "ptap1", w="1u", l="1u"), tx, ty)
@@ -252,13 +274,7 @@ def mirror_unit(x0, y0, row, unit):
     fw = 2.8
     xr = max(st.right for st in strips) + 0.07
     g, d, cap = (unit[1], unit[2], unit[3]) if unit else ("vdd", "vdd", False)
-    pb = min(f.bottom for f in fingers)
-    rect("GatPoly", x - 1.3, pb - 0.4, fingers[-1].right, pb)
-    rect("GatPoly", x - 1.3, pb - 0.75, x - 0.6, pb)
-    cuts("Cont", x - 1.3, pb - 0.75, x - 0.6, pb)
-    rect("Metal1", x - 1.3, pb - 0.75, x - 0.6, pb)
-    cuts("Via1", x - 1.3, pb - 0.75, x - 0.6, pb)
-    row.jumper(g, x - 1.3, x - 0.6, pb - 0.75)
+    pb = gate(x, fingers, row, g)
     sb1, sb2 = y + fw + 0.35, y + fw + 0.85
     evens = [st for k, st in enumerate(strips) if k % 2 == 0]
     odds = [st for k, st in enumerate(strips) if k % 2 == 1]
@@ -277,13 +293,7 @@ def mirror_unit(x0, y0, row, unit):
         cuts("Via1", xr + 0.6, sb1, xr + 1.3, sb2)
         row.jumper("vdd", xr + 0.6, xr + 1.3, sb1)
         return
-    ym = y + fw / 2
-    for st in odds:
-        c = st.center().x
-        rect("Metal1", c - 0.15, ym - 0.2, c + 0.15, ym + 0.2)
-        rect("Via1", c - 0.095, ym - 0.095, c + 0.095, ym + 0.095)
-    rect("Metal2", odds[0].left - 0.1, ym - 0.3, xr + 1.3, ym + 0.3)
-    row.jumper(d, xr + 0.6, xr + 1.3, ym - 0.3)
+    drain(odds, y + fw / 2, xr, row, d)
     # source resistor: top head on the source bar, bottom head to vdd
     rx = xr + 2.2
     rcell = pcell("rppd", w="2u", l="2.2u")
@@ -309,45 +319,51 @@ def mirror_unit(x0, y0, row, unit):
 # ----------------------------------------------------------------------------
 # The rows
 
+# Rows from the bottom; each row's devices sit 2.6 um above the band below
+# (the gate contacts reach 0.93 um under a device), its band 2.5 um above them.
 # R0: Rb+- laid flat (turned by 90 degrees, body along x), a matched pair.
-R0 = Row(12.0, [("vss", 1.6), ("g5p", 0.8), ("g5n", 0.8), ("vb5", 0.8)])
+R0 = Row(12.0, shielded([("g5p", 0.8), ("vb5", 0.8), ("g5n", 0.8)], ["vss"]))
 resistor("1u", "150u", 232.0, 4.0, 1, ["g5p", "vb5"], R0, [None, None])
 resistor("1u", "150u", 235.0, 8.0, 1, ["g5n", "vb5"], R0, [None, None])
 
 # R1: M1+- as pairs of instances, p n n p p n n p, dummies at the ends.
-R1 = Row(29.0, [("vss", 1.6), ("gp", 1.2), ("gn", 1.2), ("vbcg", 0.8), ("inp", 2.0), ("inn", 2.0)])
+Y1 = R0.top + 2.6
+R1 = Row(Y1 + 4.805 + 3.4, shielded([("gp", 1.2), ("vbcg", 0.8), ("gn", 1.2), ("inp", 2.0), ("inn", 2.0)], ["vss"]))
 x = 40.0
-mos_group("nmos", x, 21.0, "62.5u", "0.2u", 13, 1, R1, "vss", "vss", "vss", "vss")
+mos_group("nmos", x, Y1, "62.5u", "0.2u", 13, 1, R1, "vss", "vss", "vss", "vss")
 x += 7.84 + 6.0
 for half in "pnnppnnp":
-    mos_group("nmos", x, 21.0, "62.5u", "0.2u", 13, 2, R1, "vbcg", "in" + half, "g" + half, "vss")
+    mos_group("nmos", x, Y1, "62.5u", "0.2u", 13, 2, R1, "vbcg", "in" + half, "g" + half, "vss")
     x += 2 * 7.84 + GAP + 6.0
-mos_group("nmos", x, 21.0, "62.5u", "0.2u", 13, 1, R1, "vss", "vss", "vss", "vss")
+mos_group("nmos", x, Y1, "62.5u", "0.2u", 13, 1, R1, "vss", "vss", "vss", "vss")
 
 # R2: M5+- as fours, p n n p p n n p p n n p, dummies at the ends.
-R2 = Row(54.0, [("vss", 1.6), ("outp", 2.0), ("outn", 2.0), ("g5p", 1.0), ("g5n", 1.0), ("s5p", 1.6), ("s5n", 1.6),
-                ("inp", 1.0), ("inn", 1.0)])
+Y2 = R1.top + 2.6
+R2 = Row(Y2 + 6.75 + 3.4, shielded([("outp", 2.0), ("outn", 2.0), ("g5p", 1.0), ("g5n", 1.0), ("s5p", 1.6),
+                                      ("s5n", 1.6), ("inp", 1.0), ("inn", 1.0)], ["vss"]))
 x = 44.0
-mos_group("nmos", x, 44.0, "27u", "0.13u", 4, 1, R2, "vss", "vss", "vss", "vss")
+mos_group("nmos", x, Y2, "27u", "0.13u", 4, 1, R2, "vss", "vss", "vss", "vss")
 x += 2.34 + 6.0
 for half in "pnnppnnppnnp":
-    mos_group("nmos", x, 44.0, "27u", "0.13u", 4, 4, R2, "g5" + half, "s5" + half, "out" + half, "vss")
+    mos_group("nmos", x, Y2, "27u", "0.13u", 4, 4, R2, "g5" + half, "s5" + half, "out" + half, "vss")
     x += 4 * 2.34 + 3 * GAP + 6.0
-mos_group("nmos", x, 44.0, "27u", "0.13u", 4, 1, R2, "vss", "vss", "vss", "vss")
+mos_group("nmos", x, Y2, "27u", "0.13u", 4, 1, R2, "vss", "vss", "vss", "vss")
 
 # R3: M6 slices p n n p p n, M3c+- and R_L+- (a matched pair side by side).
-R3 = Row(85.0, [("vdd", 1.6), ("vss", 1.0), ("outp", 2.0), ("outn", 2.0), ("vctl", 0.8), ("s6p", 1.2), ("s6n", 1.2),
-                ("d3p", 0.8), ("d3n", 0.8), ("inp", 1.0), ("inn", 1.0), ("cmo", 1.0), ("g5p", 1.0), ("g5n", 1.0)])
+Y3 = R2.top + 2.6
+R3 = Row(Y3 + 6.5 + 3.4, shielded([("outp", 2.0), ("outn", 2.0), ("vctl", 0.8), ("s6p", 1.2), ("s6n", 1.2),
+                                     ("d3p", 0.8), ("d3n", 0.8), ("inp", 1.0), ("inn", 1.0), ("cmo", 1.0),
+                                     ("g5p", 1.0), ("g5n", 1.0)], ["vdd", "vss"]))
 x = 44.0
 for half in "pnnppn":
-    mos_group("pmos", x, 75.0, "36u", "0.3u", 6, 1, R3, "vctl", "s6" + half, "out" + half, "vdd")
+    mos_group("pmos", x, Y3, "36u", "0.3u", 6, 1, R3, "vctl", "s6" + half, "out" + half, "vdd")
     x += 4.38 + 7.0
-mos_group("pmos", x, 75.0, "26u", "0.13u", 4, 1, R3, "vss", "d3p", "inn", "vdd")
+mos_group("pmos", x, Y3, "26u", "0.13u", 4, 1, R3, "vss", "d3p", "inn", "vdd")
 x += 2.34 + 7.0
-mos_group("pmos", x, 75.0, "26u", "0.13u", 4, 1, R3, "vss", "d3n", "inp", "vdd")
+mos_group("pmos", x, Y3, "26u", "0.13u", 4, 1, R3, "vss", "d3n", "inp", "vdd")
 x += 2.34 + 6.0
-resistor("10u", "2.6u", x, 76.0, 0, ["outp", "cmo"], R3, [2.0, 7.0])
-resistor("10u", "2.6u", x + 12.0, 76.0, 0, ["outn", "cmo"], R3, [2.0, 7.0])
+resistor("10u", "2.6u", x, Y3 + 1.0, 0, ["outp", "cmo"], R3, [2.0, 7.0])
+resistor("10u", "2.6u", x + 12.0, Y3 + 1.0, 0, ["outn", "cmo"], R3, [2.0, 7.0])
 
 # R4, R5: the mirror array. Units: (name, gate, drain, has a cap).
 A = ("m2p", "gp", "gp", False)
@@ -359,8 +375,9 @@ F = ("m4n", "gn", "outn", True)
 ROW4 = [E, F, A, F, E, B, E, F, C, F, E, B, E, F, A, F, E]
 SWAP = {A: B, B: A, C: D, D: C, E: F, F: E}
 ROW5 = [SWAP[u] for u in reversed(ROW4)]
-MIRROR_NETS = [("vdd", 2.0), ("outp", 2.0), ("outn", 2.0), ("gp", 1.0), ("gn", 1.0), ("d3p", 0.8), ("d3n", 0.8)]
-ARRAY_X, ARRAY_Y = 36.0, 112.0
+MIRROR_NETS = shielded([("outp", 2.0), ("outn", 2.0), ("gp", 1.0), ("gn", 1.0), ("d3p", 0.8), ("d3n", 0.8)], ["vdd"],
+                       first=2.0)
+ARRAY_X, ARRAY_Y = 36.0, R3.top + 2.0
 # The schematic's source net of each unit, in the order the units are met:
 # M2 and M3 by half, M4 slice by slice.
 SOURCE = {"m2p": ["xcg_s2p_%d" % k for k in range(1, 5)], "m2n": ["xcg_s2n_%d" % k for k in range(1, 5)],
@@ -421,14 +438,17 @@ def mim(w, l, x, y, top_net, bottom_net, top_row, bottom_row, island_x, bottom_x
 # plate on M5's gate) at the sides, next to the pins' trunks; C_cm between them
 # as two of 58 x 58 um (the kit's MIM.g allows 5625 um2 a device), top plate
 # on cmo, bottom plate on vss.
-mim("70u", "70u", 4.0, 4.0, "inp", "g5p", R2, R2, 77.5, 40.0, 40.0)
-mim("70u", "70u", 238.0, 4.0, "inn", "g5n", R2, R2, 232.0, 270.0, 40.0)
-mim("58u", "58u", 84.0, 20.0, "cmo", "vss", R3, R1, 145.0, 110.0, 60.0)
-mim("58u", "58u", 150.0, 20.0, "cmo", "vss", R3, R1, 211.0, 180.0, 60.0)
+YC5 = R2.y0 - 8.0
+mim("70u", "70u", 4.0, YC5, "inp", "g5p", R2, R2, 77.5, 40.0, YC5 + 30.0)
+mim("70u", "70u", 238.0, YC5, "inn", "g5n", R2, R2, 232.0, 270.0, YC5 + 30.0)
+YCM = R1.y0 - 6.0
+mim("58u", "58u", 84.0, YCM, "cmo", "vss", R3, R1, 145.0, 110.0, YCM + 40.0)
+mim("58u", "58u", 150.0, YCM, "cmo", "vss", R3, R1, 211.0, 180.0, YCM + 40.0)
 # Upper tier, over R3's buses: C_N, each gate to the other half's output
 # (16 x 16 um; top plate on the gate, bottom plate on the output).
-mim("16u", "16u", 84.0, 89.0, "g5p", "outn", R3, R3, 103.0, 92.0, 95.0)
-mim("16u", "16u", 190.0, 89.0, "g5n", "outp", R3, R3, 186.0, 198.0, 95.0)
+YCN = R3.y0 + 1.0
+mim("16u", "16u", 84.0, YCN, "g5p", "outn", R3, R3, 103.0, 92.0, YCN + 6.0)
+mim("16u", "16u", 190.0, YCN, "g5n", "outp", R3, R3, 186.0, 198.0, YCN + 6.0)
 
 # Port labels on their Metal3 buses
 for net, row in [("vdd", R3), ("vss", R1), ("inp", R1), ("inn", R1), ("vbcg", R1), ("vb5", R0), ("vctl", R3),

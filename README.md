@@ -8,12 +8,13 @@ sets the 100 Ω differential match without tying gm1 to it, N_G = 3 mirrors
 copy its current into rppd loads, and a common-source pair fed through C5
 cancels the input device's noise and distortion (gm5 = gm1·N_G). A
 constant-gm bias and an output common-mode loop complete it. Its main
-figure is IIP2 under mismatch. Every block is on transistors with
-estimated wire loads between the blocks, every bench runs at every corner,
-and the transistor IIP2 is measured over fixed mismatch draws with a
-grounded-centre and a floating source; the drawn core and the behavioural
-model (with the model's 40-draw IIP2 row) are still to come
-(`signoff/pending`).
+figure is IIP2 under mismatch. Every block is on transistors; the core
+(the CG pair, the mirrors and the CS pair) is drawn in KLayout, DRC and LVS
+clean, and every bench runs at every corner on its extraction, with
+estimated wire loads on the nets outside it; the transistor IIP2 is
+measured over fixed mismatch draws with a grounded-centre and a floating
+source. The behavioural model (with the model's 40-draw IIP2 row) is still
+to come (`signoff/pending`).
 
 ## Block diagram
 

@@ -27,3 +27,32 @@ deck, no density or antenna rules: the note of the run says so) and LVS
 (netgen: 34 mirror units, 16 M1, 48 M5, 6 M6, 2 M3c, 38 rppd, 32 MIM in
 both), 62,338 um2. The planted fault (`mirror_drains_swapped`: two mirror
 units' drains exchanged between the halves) fails LVS.
+
+## The halves' couplings did not match (IIP2)
+
+**Symptom.** The first full `signoff run` on the extracted core (every
+row's bias and draws as on the schematic) gave the transistor IIP2 of the
+16 tt draws as +35.7 to +49.2 dBm (+41.8 to +58.6 on the schematic), and
++32.7 dBm at ss_hot; the nominal core, no mismatch, gave +42.5 dBm
+(floating source) at tt (`signoff sim signoff/dilnac.toml iip2_tran
+--corner tt --samples 0`), where the schematic is symmetric to the
+simulator's floor.
+
+**Cause.** Every band of buses ran the full width with signals side by
+side in the order p, n, next net's p, n: so outn lay beside gp but outp not
+beside gn, g5p beside outn but g5n beside s5p, and so on. Compared net by
+net with its mirror (p and n exchanged), the extraction held 20 to 44 fF
+more on one half's coupling than on the other's (outn-vdd, gn-outp,
+gn-d3p, ...): a systematic imbalance that IIP2 reads as mismatch.
+
+**Fix.** Each band puts a rail between every two signals (`shielded`: vss
+in the NMOS rows, vdd in the mirror rows, vdd and vss in turn in R3, so
+each p net has rails of the same kinds beside it as its n net). The
+largest difference between a coupling and its mirror fell to 8.6 fF
+(gn-vss), the rest under 6 fF. Nominal IIP2 of the extracted core after
+the fix: +66.1 dBm at tt, +68.1 at ss_hot; 16 tt draws +40.7 to +56.0 dBm
+(`signoff sim ... iip2_tran --corner tt --samples 16`). Its cost: 72,152
+um2 against 62,338, and 4.5 pF of wiring against 3.5 (mostly to the rails);
+gain 16.96 dB at tt and 15.66 dB at ss_cold, S11 -11.18 and -10.72 dB.
+ss_hot draw 3 stays at +34.8 dBm, as on the schematic without wiring
+(+34.6 dBm, the same draw): it is the draw, not the layout.
