@@ -106,42 +106,45 @@ units' drains exchanged between the halves, which LVS must refuse).
 
 ## Results
 
-Worst value over the five corners of the locked limits (tt; ss_hot, ss_cold,
-ff_cold, ff_hot with their rppd and MIM corners), from the table that
-`signoff run signoff/dilnac.toml` wrote (build/signoff/dilnac/spec/table.md)
-in the clean-clone `.ci/run` of 2026-12-23, on the schematic with
-wire-load estimates (no layout yet; so no figure is from the extracted core
-and none from the model), with the benches' fixtures: 100 Ω differential
-source, 1 µH chokes with Q = 30 at 48 MHz, the PGA's common-source input as
-load. That run took 9 min 20 s on 8 cores (68 min of CPU).
+From the table that `signoff run signoff/dilnac.toml` wrote
+(build/signoff/dilnac/spec/table.md) in the clean-clone `.ci/run` of
+2026-12-23 (11 min 33 s on 8 cores for the whole CI run): the worst value over
+the five corners of the locked limits (tt; ss_hot, ss_cold, ff_cold, ff_hot
+with their rppd and MIM corners), with the benches' fixtures (100 Ω
+differential source, 1 µH chokes with Q = 30 at 48 MHz, the PGA's
+common-source input as load). Source: "extracted core" is the drawn core's
+merged extraction with the bias block and the CM amplifier on the schematic
+(signoff labels such runs "on the schematic", since two cells are not
+drawn); no figure comes from the model yet. The same CI run's `signoff run
+signoff/lna_core.toml` ended SIGNOFF PASS (DRC, LVS, the core row 17.3-17.9
+dB, the layout fault caught).
 
-| row | limit | worst | at | status |
-|---|---|---|---|---|
-| gain (48–860 MHz), dB | ≥ 12 | 15.59 | ss_cold | met on the schematic |
-| S11 (48–860 MHz), dB | ≤ −8 | −10.57 | ss_cold | met on the schematic |
-| band-average NF, dB | ≤ 4.5 | 3.54 | ss_hot | met on the schematic |
-| IIP3 (450/455 MHz), dBm | ≥ −10 | −2.23 | ss_hot | met, transistors |
-| IIP2 (200/250 MHz, 40 draws, model), dBm | ≥ +35 | — | — | not built (pending) |
-| IIP2 on transistors, 6 draws a corner, dBm | ≥ +35 | +37.5 | ss_hot | open: two ff_hot draws refused by the operating-point check (M6's current above 2 mA); every draw that ran met it |
-| IIP2 on transistors, 16 draws at tt, dBm | ≥ +35 | +41.8 | tt | met, transistors |
-| model IIP2 error, dB | ≤ 1.5 | — | — | not built (pending) |
-| bias settling, µs | ≤ 5 | 3.20 | ss_hot | met, transistors |
-| power at tt, mW | ≤ 40 | 19.4 | tt | met, transistors |
-| least Re(Zin), 1 MHz–10 GHz, Ω | ≥ 0 | 0.70 | ss_hot (1 MHz, choke) | met |
-| CM loop phase margin, deg | ≥ 45 | 74.3 | ff_cold | met |
-| model IIP3 error, dB | ≤ 1.5 | — | — | not built (pending) |
-| NF at tt (stretch), dB | ≤ 3.5 | 3.17 | tt | met on the schematic |
-| IIP2 (stretch), dBm | ≥ +40 | — | — | not built (pending); +37.5 on transistors |
-| gain, S11, NF over 6 draws a corner (own rows) | as above | 15.32 dB, −10.36 dB, 3.55 dB | ss_cold, ff_cold, ss_hot | open: the same two ff_hot draws refused |
-| Zin dm / cm at 100 MHz, tt (own rows), Ω | 45–55 / 25–40 | 48.4 / 35.5 | tt | met |
+| row | limit | worst | at | source | status |
+|---|---|---|---|---|---|
+| gain (48–860 MHz), dB | ≥ 12 | 15.66 | ss_cold | extracted core | met |
+| S11 (48–860 MHz), dB | ≤ −8 | −10.60 | ss_hot | extracted core | met |
+| band-average NF, dB | ≤ 4.5 | 3.60 | ss_hot | extracted core | met |
+| IIP3 (450/455 MHz), dBm | ≥ −10 | −2.32 | ss_hot | extracted core | met |
+| IIP2 (200/250 MHz, 40 draws, model), dBm | ≥ +35 | — | — | model | not built (pending) |
+| IIP2 on transistors, 6 draws a corner, dBm | ≥ +35 | +34.8 | ss_hot, draw 3 | extracted core | open: three ff_hot draws refused by the operating-point check (M6's current above 2 mA); ss_hot draw 3 is +34.6 on the schematic too |
+| IIP2 on transistors, 16 draws at tt, dBm | ≥ +35 | +40.7 | tt | extracted core | met |
+| model IIP2 error, dB | ≤ 1.5 | — | — | model | not built (pending) |
+| bias settling, µs | ≤ 5 | 3.21 | ss_hot | extracted core | met |
+| power at tt, mW | ≤ 40 | 19.4 | tt | extracted core | met |
+| least Re(Zin), 1 MHz–10 GHz, Ω | ≥ 0 | 0.70 | ss_hot (1 MHz, choke) | extracted core | met |
+| CM loop phase margin, deg | ≥ 45 | 73.4 | ff_cold | extracted core | met |
+| model IIP3 error, dB | ≤ 1.5 | — | — | model | not built (pending) |
+| NF at tt (stretch), dB | ≤ 3.5 | 3.22 | tt | extracted core | met |
+| IIP2 (stretch), dBm | ≥ +40 | — | — | model | not built (pending); +34.8 on transistors |
+| gain, S11, NF over 6 draws a corner (own rows) | as above | see signoff/pending | — | extracted core | open: the same three ff_hot draws refused |
+| Zin dm / cm at 100 MHz, tt (own rows), Ω | 45–55 / 25–40 | 48.5 / 34.1 | tt | extracted core | met |
 
-In-band droop (gain_max − gain_min) is 0.56–0.94 dB; the gp pole set most of
-the first cut's 2.5 dB (doc/notes/gain-droop.md). The two planted faults
-were caught (m3_uncrossed: zin_dm 31.0 Ω; start_up_removed: settle 20 µs at
-ss_cold). The same run's verdict is SIGNOFF OPEN: all that fails is on
-`signoff/pending`. Records outside CI: `doc/mc/tt-seed7.md` (`make mc
-SEED=7`: 40 draws at tt, all with figures, IIP2 +37.7 to +70.5 dBm) and
-`doc/crossings.md` (`make crossings`).
+The ss_hot IIP2 draw comes from `signoff sim signoff/dilnac.toml iip2_tran
+--corner ss_hot --samples 6` on the extracted core (the run's row prints no
+worst while draws are refused). The planted faults were caught
+(m3_uncrossed in schematic and layout, start_up_removed). Records outside
+CI: `doc/mc/tt-seed7.md` (`make mc SEED=7`, made on the schematic before the
+core was drawn) and `doc/crossings.md` (`make crossings`, likewise).
 
 ## Set-up
 
