@@ -48,13 +48,15 @@ not built yet stands on signoff/pending.
      - cross-coupled C_N about Cgd5
      - ``ac`` prints g5_divider_min (48-860 MHz) and pin_cap_860_pf; S11
        at ss_hot and ff_cold on the extracted core
-     - signoff run: divider 0.93 at tt, 0.888 at ff_cold and 0.895 at
+     - schematic signoff run: divider 0.93 at tt, 0.888 at ff_cold and 0.895 at
        ss_cold, under the 0.9 budget since M5 was split into 24 instances a
-       half (g5_divider_budget); pin capacitance 1.95-2.44 pF, over the 2 pF
+       half (then on signoff/pending); pin capacitance 1.95-2.44 pF, over the 2 pF
        budget (pin_cap_budget); S11 at most -10.57 dB at every corner on the
        schematic, helped by the gp pole's compensation
-       (doc/notes/gain-droop.md). Extracted core (signoff sim ac): S11
-       -11.18 dB at tt, -10.72 dB at ss_cold; divider 0.93 at ss_cold
+       (doc/notes/gain-droop.md). Extracted core (clean-clone signoff run):
+       divider 0.929 (ss_cold) to 1.002 (ff_hot), 0.922 the worst draw, so
+       the 0.9 budget is met; pin capacitance 1.90-2.38 pF, still over at
+       four corners; S11 at most -10.60 dB
    * - DR4: a dead or half-started circuit passes the benches
      - serious
      - every bench runs the operating-point check and prints no figure when
@@ -158,9 +160,9 @@ not built yet stands on signoff/pending.
      - signoff run with 46 IIP2 draws: 9 min 20 s on 8 cores, 68 min of
        CPU; one IIP2 draw (both sources, eight 60 ns runs) about 90 s of CPU,
        one twotone corner 160-190 s. On the merged extracted core (176
-       instances, about 4.5 pF of wiring in 730 capacitors): signoff run
-       of dilnac 700 s of its spec group on 8 cores; tests/test_extracted_draws.py
-       passes (below)
+       instances, 4.5 pF of wiring in 697 capacitors), the clean-clone
+       CI run: 11 min 33 s on 8 cores in all, 641 s of it dilnac's spec
+       group; tests/test_extracted_draws.py passes (below)
    * - DR14: benches reach into the core by device names that extraction
        drops
      - serious
