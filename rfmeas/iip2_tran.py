@@ -15,17 +15,22 @@ available from the 100 ohm source, intercept at -40 dBm:
     iip2_grounded_dbm, iip2_floating_dbm, iip2_dbm (the worse of the two),
     im2_slope_grounded, im2_slope_floating (from -50 to -40 dBm: outside
     2 +- 0.2 fails the run, DR8), im2_dbc_grounded, im2_dbc_floating (at -40 dBm).
+Then the behavioural model on the same draw (model.bench.iip2_draw, its block
+simulations in $SIGNOFF_DIR/model on the same netlist; their operating point
+must be this run's, which shows the draw is the same, DR7):
+    iip2_model_dbm, iip2_model_grounded_dbm, iip2_model_floating_dbm, and
+    iip2_error_db = the larger over the two sources of |model - transistor|
+    (DR10, DR12).
 """
 
 from __future__ import annotations
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
-from . import opcheck, post, twotone
+from . import deck, opcheck, post, twotone
 from .post import RULES, BenchError
 from .raw import RawFileError, find_plot, read_raw
 
@@ -47,20 +52,8 @@ SAME_DRAW = 1e-4                         # relative agreement of the two runs' o
 
 
 def compose(source_flag: int, header: Path, netlist: Path) -> str:
-    """The bench deck for one source: the corner's header and cells first, the
-    deck's relative includes made absolute, its own vdd dropped (the header's holds)."""
-    lines = DECK.read_text().splitlines()
-    out = [lines[0], f".include {header}", f".include {netlist}"]
-    for line in lines[1:]:
-        m = re.match(r"\s*\.include\s+(\S+)", line, re.I)
-        if m:
-            line = f".include {(DECK.parent / m.group(1)).resolve()}"
-        elif re.match(r"\s*\.param\s+vdd\s*=", line, re.I):
-            continue
-        elif re.match(r"\s*\.param\s+floating\s*=", line, re.I):
-            line = f".param floating={source_flag}"
-        out.append(line)
-    return "\n".join(out) + "\n"
+    """The bench deck for one source (rfmeas.deck.compose)."""
+    return deck.compose(DECK, header, netlist, {"floating": source_flag})
 
 
 def run_source(name: str, flag: int, folder: Path, header: Path, netlist: Path) -> dict:
@@ -86,7 +79,7 @@ def run_source(name: str, flag: int, folder: Path, header: Path, netlist: Path) 
             "op": {v: complex(op.get(v)[0]).real for v in ("i_m2p", "i_m2n", "i_m4p", "i_m4n", "i_m5p", "i_m5n")}}
 
 
-def measure(folder: Path, header: Path, netlist: Path) -> dict:
+def measure(folder: Path, header: Path, netlist: Path, with_model: bool = False) -> dict:
     res = {name: run_source(name, flag, folder, header, netlist) for name, flag in SOURCES.items()}
     g, f = res["grounded"]["op"], res["floating"]["op"]
     for key in g:
@@ -99,6 +92,22 @@ def measure(folder: Path, header: Path, netlist: Path) -> dict:
     for name, r in res.items():
         out[f"im2_slope_{name}"] = r["slope"]
         out[f"im2_dbc_{name}"] = r["dbc"]
+    if with_model:
+        out.update(model_figures(folder, header, netlist, res))
+    return out
+
+
+def model_figures(folder: Path, header: Path, netlist: Path, res: dict) -> dict:
+    """The model on the same draw, and its error against the transistors' res."""
+    from model import bench, figures       # the model imports rfmeas: imported here
+    model, model_op = bench.iip2_draw(folder / "model", header, netlist)
+    bench.same_draw(model_op, res["grounded"]["op"])
+    out = {"iip2_model_dbm": model["iip2_dbm"]}
+    errors = []
+    for name in SOURCES:
+        out[f"iip2_model_{name}_dbm"] = model[f"iip2_{name}_dbm"]
+        errors.append(figures.abs_error_db(model[f"iip2_{name}_dbm"], res[name]["iip2"]))
+    out["iip2_error_db"] = max(errors)
     return out
 
 
@@ -110,7 +119,7 @@ def main() -> int:
         print(f"iip2_tran: no figure: {missing} is not set (run it through signoff)")
         return 1
     try:
-        figures = measure(folder, header, netlist)
+        figures = measure(folder, header, netlist, with_model=True)
     except (BenchError, RawFileError, KeyError, ValueError) as error:
         print(f"iip2_tran: no figure: {error}")
         return 1

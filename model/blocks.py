@@ -1,0 +1,238 @@
+"""The model's block simulations: one ngspice run on the full `lna` netlist.
+
+Every parameter of the model comes from here, at the run's corner and seed: the
+deck includes $SIGNOFF_HEADER (models, corner, seed) and $SIGNOFF_NETLIST (the
+cells, the core extracted where it is drawn) and instantiates `lna` first, the
+PGA load next and the unit rppd last, as the transistor benches do, so that the
+kit draws the same mismatch here as in them (DR7, DR15). The benches' source
+and chokes hold no kit device; here the pins are held at the chokes' DC level
+(0 V) by voltage sources instead, which at DC is the same circuit.
+
+The model's nodes are six nets that keep their names in the extraction (DR14):
+the pins inp/inn, the outputs outp/outn and the mirror gates gp/gn, where M1's
+drain current meets the diode M2 and the gates of M3 and M4. One deck, in its
+control block:
+  1. The operating point with the operating-point check (benches/opcheck.inc,
+     DR4): every bench's circuit at DC.
+  2. The outputs and mirror gates held at their operating point through
+     0.1 mohm, each hold a fixed source in series with a swept one at 0 V (the
+     CM loop stays closed); AC at each of the six nodes in turn: the node
+     admittance matrix Y(f) of lna with its PGA load, and the CS gates'
+     voltages g5p/g5n per volt at each node (C5's divider, C_N, Cgd5).
+  3. vctl and vb5 held too (the CM loop opened at its operating point), and DC
+     sweeps, each relative to the operating point, of two nodes at a time: for
+     each half its pin with its mirror gate (M1 in its Vgs and Vds, the diode
+     M2, M3 into the other pin, M4), its mirror gate with its output (M3 and
+     M4 in their Vds, the output's own conductance), and vb5 with its output
+     (the CS output current in its gate voltage and Vds). No device sees both
+     a pin and an output, so the three give each node's current in all three.
+"""
+
+from __future__ import annotations
+
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from rfmeas import opcheck
+from rfmeas.post import RULES, BenchError
+from rfmeas.raw import find_plot, read_raw
+
+ROOT = Path(__file__).resolve().parent.parent
+FIXTURES = ROOT / "benches" / "fixtures.spice"
+TOP = ROOT / "cells" / "lna.spice"          # the top level; its leaf cells come in $SIGNOFF_NETLIST
+OPCHECK = ROOT / "benches" / "opcheck.inc"
+
+NODES = ("inp", "inn", "outp", "outn", "gp", "gn")
+NETS = {"inp": "inp", "inn": "inn", "outp": "outp", "outn": "outn",
+        "gp": "xdut.xcore.gp", "gn": "xdut.xcore.gn"}
+# the source that sets each node's deviation, and the one that carries its current
+SWEEP = {"inp": "vfp", "inn": "vfn", "outp": "vdop", "outn": "vdon", "gp": "vdgp", "gn": "vdgn"}
+HOLD = {"inp": "vfp", "inn": "vfn", "outp": "vfop", "outn": "vfon", "gp": "vfgp", "gn": "vfgn"}
+# DC sweep spans, volts either side of the operating point: about 2.5 times the
+# largest swing the model evaluates (-30 dBm a tone: about 15 mV at a pin,
+# 25 mV at a mirror gate, 60 mV at an output, 15 mV at a CS gate), so a
+# polynomial holds over the swing
+SPAN_PIN, STEP_PIN = 0.04, 0.01
+SPAN_G, STEP_G = 0.06, 0.015
+SPAN_OUT, STEP_OUT = 0.12, 0.06
+SPAN_G5, STEP_G5 = 0.04, 0.01
+R_HOLD = 1e-4            # ohm: a held node's series resistance (0.1 mohm against R_L's 55 ohm)
+R_OPEN = 1e12            # ohm: a hold not yet applied
+
+
+def _grid(span: float, step: float) -> np.ndarray:
+    n = int(round(span / step))
+    return step * np.arange(-n, n + 1)
+
+
+def deck(header: Path, netlist: Path, freqs_hz: np.ndarray) -> str:
+    """The block-simulation deck. freqs_hz: a uniform grid k*df, k = 1..K (the
+    model's harmonic grid); AC also runs at 1 kHz for the grid's DC point."""
+    df = float(freqs_hz[0])
+    k = len(freqs_hz)
+    if not np.allclose(freqs_hz, df * np.arange(1, k + 1), rtol=1e-9):
+        raise ValueError("the AC grid must be k * df, k = 1..K")
+    saved_v = " ".join(f"v({NETS[n]})" for n in NODES)
+    saved_i = " ".join(f"i({HOLD[n]})" for n in NODES)
+    ac_runs = []
+    for node in NODES:
+        ac_runs.append(f"""
+* {node} driven, the other nodes held at AC ground
+alter @{SWEEP[node]}[acmag] = 1
+ac lin 1 1e3 1e3
+write acdc_{node}.raw {saved_v} v(xdut.xcore.xcs.g5p) v(xdut.xcore.xcs.g5n) {saved_i}
+ac lin {k} {df:.12g} {df * k:.12g}
+write ac_{node}.raw {saved_v} v(xdut.xcore.xcs.g5p) v(xdut.xcore.xcs.g5n) {saved_i}
+alter @{SWEEP[node]}[acmag] = 0""")
+    sweeps = []
+    for half in ("p", "n"):
+        pin, out, gate = f"in{half}", f"out{half}", f"g{half}"
+        sweeps.append(f"""
+* sweep A{half}: pin {pin} and mirror gate {gate} (M1 in Vgs and Vds, the diode, M3, M4)
+dc {SWEEP[pin]} {-SPAN_PIN:.6g} {SPAN_PIN + STEP_PIN / 10:.6g} {STEP_PIN:.6g} {SWEEP[gate]} {-SPAN_G:.6g} {SPAN_G + STEP_G / 10:.6g} {STEP_G:.6g}
+write dca{half}.raw {saved_v} v(xdut.vb5) {saved_i}
+* sweep C{half}: mirror gate {gate} and output {out} (M3, M4 in Vds, the output's conductance)
+dc {SWEEP[gate]} {-SPAN_G:.6g} {SPAN_G + STEP_G / 10:.6g} {STEP_G:.6g} {SWEEP[out]} {-SPAN_OUT:.6g} {SPAN_OUT + STEP_OUT / 10:.6g} {STEP_OUT:.6g}
+write dcc{half}.raw {saved_v} v(xdut.vb5) {saved_i}
+* sweep B{half}: vb5 (both CS gates) and output {out} (M5 in Vgs and Vds)
+dc vdb5 {-SPAN_G5:.6g} {SPAN_G5 + STEP_G5 / 10:.6g} {STEP_G5:.6g} {SWEEP[out]} {-SPAN_OUT:.6g} {SPAN_OUT + STEP_OUT / 10:.6g} {STEP_OUT:.6g}
+write dcb{half}.raw {saved_v} v(xdut.vb5) {saved_i}""")
+    holds = []
+    for node in ("outp", "outn", "gp", "gn"):
+        s = node if node.startswith("g") else "o" + node[-1]
+        holds.append(f"vf{s} hf{s} 0 dc 0 ac 0\nvd{s} hd{s} hf{s} dc 0 ac 0\nrf{s} hd{s} {NETS[node]} {R_OPEN:g}")
+    holds = "\n".join(holds)
+    return f"""* dilnac model: block simulations on the full lna netlist (model/blocks.py)
+.include {header}
+.include {netlist}
+.include {TOP}
+.include {FIXTURES}
+vdd vdd 0 {{vdd}}
+vpga vpga 0 {{vdd}}
+xdut vdd 0 inp inn outp outn lna
+xload outp outn vpga 0 pgaload
+* the pins at the chokes' DC level
+vfp inp 0 dc 0 ac 0
+vfn inn 0 dc 0 ac 0
+* holds for the outputs and the mirror gates (a fixed source set to the
+* operating point, a swept one at 0 V), the CM loop's control vctl and the CS
+* bias vb5: open for the operating point
+{holds}
+vfct fct 0 dc 0
+rfct fct xdut.vctl {R_OPEN:g}
+vfb5 hfb5 0 dc 0
+vdb5 hdb5 hfb5 dc 0
+rfb5 hdb5 xdut.vb5 {R_OPEN:g}
+* the unit rppd for opcheck.inc; the last instance, so the draws above hold
+xrunit 0 runit
+* tolerances for the sweeps' fits (their third- to fifth-order terms)
+.option method=gear reltol=1e-6 abstol=1e-12 vntol=1e-8 itl1=500 itl2=500 gminsteps=20
+.control
+.include {OPCHECK}
+let v_outp = v(outp)
+let v_outn = v(outn)
+let v_gp = v(xdut.xcore.gp)
+let v_gn = v(xdut.xcore.gn)
+let v_ctl = v(xdut.vctl)
+let v_b5 = v(xdut.vb5)
+settype notype v_outp v_outn v_gp v_gn v_ctl v_b5
+write opm.raw v_outp v_outn v_gp v_gn v_ctl v_b5
+* the outputs and mirror gates held at their operating point; the CM loop closed
+alter @vfop[dc] = v_outp
+alter @vfon[dc] = v_outn
+alter @vfgp[dc] = v_gp
+alter @vfgn[dc] = v_gn
+alter @vfct[dc] = v_ctl
+alter @vfb5[dc] = v_b5
+alter @rfop[resistance] = {R_HOLD:g}
+alter @rfon[resistance] = {R_HOLD:g}
+alter @rfgp[resistance] = {R_HOLD:g}
+alter @rfgn[resistance] = {R_HOLD:g}
+{''.join(ac_runs)}
+* the CM loop opened at its operating point and the CS bias held, for the sweeps
+alter @rfct[resistance] = {R_HOLD:g}
+alter @rfb5[resistance] = {R_HOLD:g}
+{''.join(sweeps)}
+.endc
+.end
+"""
+
+
+@dataclass
+class BlockData:
+    """What the block simulations give, as arrays (volts, amperes, hertz).
+
+    op: the operating-point check's values (op.raw) and the held levels (opm.raw).
+    freqs: the AC grid, DC first (its point at 1 kHz stands for DC).
+    ac_v[j], ac_i[j]: node voltages and currents INTO lna at each node (f, 6)
+    with node j driven; ac_g5[j]: (f, 2), g5p and g5n.
+    dc: sweep name -> dict of vectors: node deviations from the operating point
+    (NODES, and vb5), currents into lna (i_<node>).
+    """
+    op: dict
+    freqs: np.ndarray
+    ac_v: list
+    ac_i: list
+    ac_g5: list
+    dc: dict
+
+
+def _currents_into_lna(plot) -> np.ndarray:
+    # a hold's fixed source runs from ground (-) to its + node, towards the
+    # node: the current into lna is the negative of its branch current
+    return -np.stack([plot.get(f"i({HOLD[n]})") for n in NODES], axis=-1)
+
+
+def _voltages(plot) -> np.ndarray:
+    return np.stack([plot.get(f"v({NETS[n]})") for n in NODES], axis=-1)
+
+
+def run(folder: Path, header: Path, netlist: Path, freqs_hz) -> BlockData:
+    """Write the deck in folder, run ngspice, check the operating point, read it all."""
+    folder.mkdir(parents=True, exist_ok=True)
+    freqs_hz = np.asarray(freqs_hz, float)
+    (folder / "blocks.sp").write_text(deck(header, netlist, freqs_hz))
+    with open(folder / "blocks.log", "w") as log:
+        proc = subprocess.run(["ngspice", "-b", "blocks.sp"], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT)
+    problems = opcheck.run_checks(folder / "op.raw", folder / "blocks.log", RULES)
+    if proc.returncode != 0:
+        problems.append(f"ngspice exit {proc.returncode}")
+    if problems:
+        raise BenchError("model block simulations: " + "; ".join(problems))
+    return read(folder, freqs_hz)
+
+
+def read(folder: Path, freqs_hz) -> BlockData:
+    """The raw files of a finished run of the deck."""
+    freqs_hz = np.asarray(freqs_hz, float)
+    op = {}
+    for name in ("op.raw", "opm.raw"):
+        p = find_plot(read_raw(folder / name), "")
+        op.update({v: complex(p.get(v)[0]).real for v in p.names})
+    ac_v, ac_i, ac_g5 = [], [], []
+    for node in NODES:
+        lo = read_raw(folder / f"acdc_{node}.raw")[-1]
+        hi = read_raw(folder / f"ac_{node}.raw")[-1]
+        if len(hi.scale) != len(freqs_hz):
+            raise BenchError(f"ac_{node}.raw holds {len(hi.scale)} points, not {len(freqs_hz)}")
+        ac_v.append(np.concatenate([_voltages(p) for p in (lo, hi)]))
+        ac_i.append(np.concatenate([_currents_into_lna(p) for p in (lo, hi)]))
+        ac_g5.append(np.concatenate([np.stack([p.get(f"v(xdut.xcore.xcs.g5{h})") for h in "pn"], axis=-1)
+                                     for p in (lo, hi)]))
+    level = np.array([0.0, 0.0, op["v_outp"], op["v_outn"], op["v_gp"], op["v_gn"]])
+    dc = {}
+    for half in "pn":
+        for kind in "acb":
+            p = read_raw(folder / f"dc{kind}{half}.raw")[-1]
+            dv = _voltages(p).real - level
+            cur = _currents_into_lna(p).real
+            vec = {n: dv[:, j] for j, n in enumerate(NODES)}
+            vec["vb5"] = p.get("v(xdut.vb5)").real - op["v_b5"]
+            vec.update({f"i_{n}": cur[:, j] for j, n in enumerate(NODES)})
+            dc[kind + half] = vec
+    freqs = np.concatenate([[0.0], freqs_hz])
+    return BlockData(op, freqs, ac_v, ac_i, ac_g5, dc)

@@ -1,0 +1,262 @@
+"""Each half of the LNA as polynomials in its node voltages, and the linear network.
+
+Sign convention: every current is the current flowing INTO lna at a node, as a
+function of the deviations of the node voltages from the operating point. One
+half (p shown; n mirrored) has three nodes: its pin (v), its mirror gate gp (g),
+where M1's drain current meets the diode M2 and the gates of M3 and M4, and its
+output (o); and the CS gate g5 (c), set by the nodes through C5 (the linear
+network's t_g5). At DC, to fifth order (model/blocks.py's sweeps):
+
+    pin     i_pin(v, g, o)     M1's source current leaves lna at the pin and
+                               falls as v rises (Vgs1 = vbcg - v): + gm1 v
+    gate    i_gate(v, g, o)    M1 draws its current from gp, the diode M2
+                               supplies it: - gm1 v + g_d g  (g_d: the diode)
+    other   i_other(v, g, o)   M3's copy into the OTHER pin: + N_PF g_d g
+    output  i_out(v, g, o)     M4's copy and the output's own conductance:
+                               + N_G g_d g + g_o o
+    cs      i_cs(c, o)         M5 sinks from the output: + gm5 c
+
+With the gate free (i_gate = 0), g = gm1 v / g_d and the pin sees gm1, the
+other pin N_PF gm1 and the output N_G gm1 + gm5: the differential input is
+matched when gm1 (1 - N_PF) Rs = 1 (Zin,dm = 1/(gm1 (1 - N_PF)) a half), and
+M1's channel noise and distortion cancel at the output when gm5 = gm1 N_G
+(architecture, "One half"; DR5). The linear, frequency-dependent part (the gp
+pole, C5's divider, the pins' and outputs' capacitance, the CM loop and C_cm)
+is the measured node admittance matrix (`Network`); the terms of order 2 and
+up of the polynomials enter the harmonic balance as currents injected at the
+nodes (model/hb.py), so the mirror's own distortion, which the diode and M4
+cancel at DC, is left as far uncancelled at RF as gp's capacitance leaves it.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+from itertools import product
+
+import numpy as np
+
+from .blocks import NODES, SPAN_G, SPAN_G5, SPAN_OUT, SPAN_PIN, BlockData
+
+ORDER = 5
+FIT_ORDER = 7            # the sweeps are fitted to seventh order and the model keeps
+                         # fifth: the higher terms keep the span's curvature out of
+                         # the low coefficients (fifth alone misses by 1e-4 of the
+                         # span, seventh by under 1e-5; a miss above 1e-4 fails)
+RS_HALF = 50.0           # ohm: a half of the 100 ohm differential source
+# node indices of each half: its pin, the other pin, its output, its mirror gate
+HALF_NODES = {"p": (0, 1, 2, 4), "n": (1, 0, 3, 5)}
+
+
+@dataclass
+class Poly:
+    """sum c[e] prod x_i^e_i over exponent tuples e, total degree <= ORDER."""
+    c: dict
+
+    def __call__(self, *x):
+        x = [np.asarray(a, float) for a in x]
+        out = np.zeros(np.broadcast(*x).shape)
+        for e, k in self.c.items():
+            if k:
+                term = k
+                for xi, ei in zip(x, e):
+                    if ei:
+                        term = term * xi ** ei
+                out = out + term
+        return out
+
+    def keep(self, rule) -> "Poly":
+        """The terms whose exponents e satisfy rule(e)."""
+        return Poly({e: k for e, k in self.c.items() if rule(e)})
+
+    def nonlinear(self) -> "Poly":
+        return self.keep(lambda e: sum(e) >= 2)
+
+    def d(self, i: int) -> float:
+        """The first-order coefficient in variable i."""
+        e = tuple(1 if j == i else 0 for j in range(len(next(iter(self.c)))))
+        return self.c.get(e, 0.0)
+
+    @staticmethod
+    def of(nvar: int, terms: dict) -> "Poly":
+        """From {exponent tuple: coefficient} (synthetic halves)."""
+        c = {e: 0.0 for e in product(range(ORDER + 1), repeat=nvar) if sum(e) <= ORDER}
+        c.update(terms)
+        return Poly(c)
+
+
+def fit(xs, z, spans, order: int = FIT_ORDER) -> Poly:
+    """Least-squares fit of z(x_1..x_n) by a polynomial of total degree <= order
+    (and, in each variable, below its count of distinct points), in x_i / span_i
+    for conditioning; the terms to ORDER are returned."""
+    caps = [len(np.unique(np.round(np.asarray(x) / s, 3))) - 1 for x, s in zip(xs, spans)]
+    xs = [np.asarray(x) / s for x, s in zip(xs, spans)]
+    terms = [e for e in product(*[range(min(order, c) + 1) for c in caps]) if sum(e) <= order]
+    a = np.stack([np.prod([x ** k for x, k in zip(xs, e)], axis=0) for e in terms], axis=1)
+    coef, *_ = np.linalg.lstsq(a, np.asarray(z), rcond=None)
+    resid = np.asarray(z) - a @ coef
+    scale = np.max(np.abs(z - np.mean(z))) or 1.0
+    if np.max(np.abs(resid)) > 1e-4 * scale:
+        raise ValueError(f"the sweep's fit misses it by {np.max(np.abs(resid)):.3g} "
+                         f"of {scale:.3g}: the span is too wide for the polynomial")
+    c = {e: 0.0 for e in product(range(ORDER + 1), repeat=len(xs)) if sum(e) <= ORDER}
+    c.update({e: k / np.prod([s ** ei for s, ei in zip(spans, e)])
+              for e, k in zip(terms, coef) if sum(e) <= ORDER})
+    return Poly(c)
+
+
+def joined(vg: Poly, go: Poly) -> Poly:
+    """A node's current in (v, g, o) from a fit in (v, g) at o = 0 and one in
+    (g, o) at v = 0: the terms with o come from the second. Exact where no
+    device sees both v and o (a pin and an output)."""
+    c = {(i, j, 0): k for (i, j), k in vg.c.items()}
+    c.update({(0, j, k): x for (j, k), x in go.c.items() if k >= 1})
+    return Poly.of(3, c)
+
+
+@dataclass
+class Half:
+    """One half's polynomials: currents into lna, in (v, g, o) and cs in (c, o)."""
+    pin: Poly
+    gate: Poly
+    other: Poly
+    out: Poly
+    cs: Poly
+
+    def _free_gate(self) -> float:
+        """dg/dv with the gate free (i_gate = 0)."""
+        return -self.gate.d(0) / self.gate.d(1)
+
+    def _through(self, p: Poly) -> float:
+        return p.d(0) + p.d(1) * self._free_gate()
+
+    @property
+    def gm1(self) -> float:
+        return self._through(self.pin)
+
+    @property
+    def n_pf(self) -> float:
+        return self._through(self.other) / self.gm1
+
+    @property
+    def n_g(self) -> float:
+        return self._through(self.out) / self.gm1
+
+    @property
+    def gm5(self) -> float:
+        return self.cs.d(0)
+
+    @property
+    def g_out(self) -> float:
+        return self.out.d(2)
+
+    def match(self, rs: float = RS_HALF) -> float:
+        """gm1 (1 - N_PF) Rs: 1 at the differential match (DR1)."""
+        return self.gm1 * (1 - self.n_pf) * rs
+
+    def cancel(self) -> float:
+        """gm5 / (gm1 N_G): 1 where M1's noise and distortion cancel (DR5)."""
+        return self.gm5 / (self.gm1 * self.n_g)
+
+
+@dataclass
+class Network:
+    """The linear lna at its six nodes (inp, inn, outp, outn, gp, gn) on the grid
+    k*df, DC first: y[k], the currents into lna per volt at each node (the
+    others held at AC ground); t_g5[k], the CS gates' voltages (g5p, g5n) per
+    volt at each node."""
+    freqs: np.ndarray
+    y: np.ndarray
+    t_g5: np.ndarray
+
+    @property
+    def df(self) -> float:
+        return float(self.freqs[1])
+
+    def index(self, f: float) -> int:
+        k = int(round(f / self.df))
+        if k >= len(self.freqs) or abs(k * self.df - f) > 1e-6 * self.df:
+            raise ValueError(f"{f:g} Hz is not on the network's grid (df {self.df:g}, "
+                             f"up to {self.freqs[-1]:g} Hz)")
+        return k
+
+    def y_at(self, f) -> np.ndarray:
+        """Y at frequencies between the grid's points, each entry interpolated
+        linearly (the grid's 5 to 50 MHz steps against poles near 1 GHz and up)."""
+        f = np.atleast_1d(np.asarray(f, float))
+        if f.min() < 0 or f.max() > self.freqs[-1]:
+            raise ValueError(f"{f.min():g}..{f.max():g} Hz lies off the grid 0..{self.freqs[-1]:g} Hz")
+        n = self.y.shape[1]
+        flat = self.y.reshape(len(self.freqs), -1)
+        out = np.stack([np.interp(f, self.freqs, col.real) + 1j * np.interp(f, self.freqs, col.imag)
+                        for col in flat.T], axis=-1)
+        return out.reshape(len(f), n, n)
+
+
+def network_from(data: BlockData) -> Network:
+    """Y = I V^-1 over the six node excitations, at each frequency."""
+    v = np.stack(data.ac_v, axis=-1)        # (f, node, excitation)
+    i = np.stack(data.ac_i, axis=-1)
+    g = np.stack(data.ac_g5, axis=-1)
+    vinv = np.linalg.inv(v)
+    return Network(data.freqs, i @ vinv, g @ vinv)
+
+
+def halves_from(data: BlockData) -> dict:
+    """Each half's polynomials from the DC sweeps (model/blocks.py)."""
+    out = {}
+    for h, (a, b, c, g) in HALF_NODES.items():
+        sa, sc, sb = data.dc[f"a{h}"], data.dc[f"c{h}"], data.dc[f"b{h}"]
+        polys = {}
+        for name, k in (("pin", a), ("gate", g), ("other", b), ("out", c)):
+            vg = fit([sa[NODES[a]], sa[NODES[g]]], sa[f"i_{NODES[k]}"], (SPAN_PIN, SPAN_G))
+            go = fit([sc[NODES[g]], sc[NODES[c]]], sc[f"i_{NODES[k]}"], (SPAN_G, SPAN_OUT))
+            polys[name] = joined(vg, go)
+        polys["cs"] = fit([sb["vb5"], sb[NODES[c]]], sb[f"i_{NODES[c]}"], (SPAN_G5, SPAN_OUT))
+        out[h] = Half(**polys)
+    return out
+
+
+def half_errors(halves: dict) -> dict:
+    """Half-to-half errors, percent of the mean: gm1, N_PF, N_G, gm5, g_out."""
+    p, n = halves["p"], halves["n"]
+    out = {}
+    for name in ("gm1", "n_pf", "n_g", "gm5", "g_out"):
+        a, b = getattr(p, name), getattr(n, name)
+        out[name] = 200 * (a - b) / (a + b)
+    return out
+
+
+def ideal_network(freqs, gm1: float, n_pf: float, n_g: float, gm5: float, r_l: float,
+                  g_d: float = 0.01) -> Network:
+    """The half-circuit equations as a network, for tests with known answers:
+    no capacitance, C5 a short (g5 = pin), cmo an AC ground. Currents into lna,
+    both halves alike (v pin, g mirror gate, o output):
+
+        pin x:    gm1 v_x                   gate x:   -gm1 v_x + g_d g_x
+        other:    N_PF g_d g_x              output x: N_G g_d g_x + gm5 v_x + o_x / R_L
+    """
+    y = np.zeros((6, 6))
+    for a, b, c, g in HALF_NODES.values():
+        y[a, a] = gm1
+        y[g, a], y[g, g] = -gm1, g_d
+        y[b, g] = n_pf * g_d
+        y[c, g], y[c, a], y[c, c] = n_g * g_d, gm5, 1 / r_l
+    t = np.zeros((2, 6))
+    t[0, 0] = t[1, 1] = 1.0
+    f = np.asarray(freqs, float)
+    rep = lambda x: np.repeat(x[None].astype(complex), len(f), 0)
+    return Network(f, rep(y), rep(t))
+
+
+def ideal_half(gm1: float, n_pf: float, n_g: float, gm5: float, g_d: float = 0.01,
+               m1_square: float = 0.0, m1_cube: float = 0.0,
+               m5_square: float = 0.0, m5_cube: float = 0.0) -> Half:
+    """The ideal_network's half with M1's current into lna at the pin gm1 v +
+    m1_square v^2 + m1_cube v^3 (drawn from gp: the gate sees its negative), a
+    linear mirror, and M5 adding gm5 c + m5_square c^2 + m5_cube c^3."""
+    m1 = {(1, 0, 0): gm1, (2, 0, 0): m1_square, (3, 0, 0): m1_cube}
+    return Half(pin=Poly.of(3, m1),
+                gate=Poly.of(3, {**{e: -k for e, k in m1.items()}, (0, 1, 0): g_d}),
+                other=Poly.of(3, {(0, 1, 0): n_pf * g_d}),
+                out=Poly.of(3, {(0, 1, 0): n_g * g_d}),
+                cs=Poly.of(2, {(1, 0): gm5, (2, 0): m5_square, (3, 0): m5_cube}))

@@ -1,0 +1,134 @@
+"""Harmonic balance of the model: the linear network with the halves' polynomials.
+
+Unknowns: the voltages of the six nodes (inp, inn, outp, outn, gp, gn) at the
+harmonics k f0 of a common fundamental f0 (the tones' greatest common divisor).
+At each harmonic Kirchhoff's law at the nodes reads
+
+    (Y(k f0) + Y_ext(k f0)) V_k = I_src,k + J_k(V)
+
+Y: lna with its PGA load (halves.Network); Y_ext: the source's resistance
+(grounded centre: 50 ohm from each pin to its half of the EMF; floating: 100 ohm
+between the pins, the centre open, DR11) and the chokes (1 uH || 9.05 kohm, a
+short at DC); I_src: the EMF's Norton current; J: minus the terms of order 2
+and up of the halves' polynomials (halves.Half), each at its node:
+
+    pin x, gate x, other pin, output x    - NL[...](v_x, g_x, o_x)
+    output x                              - NL[cs](c_x, o_x), terms in c_x
+
+with c_x = T_g5 V the CS gate's voltage. J is computed in time on n samples a
+period and solved by fixed-point iteration: the circuit is weakly nonlinear at
+the levels the intercepts use, and each pass gains the ratio of the injected
+to the linear currents.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from .halves import HALF_NODES, RS_HALF, Network
+
+CHOKE_L, CHOKE_R = 1e-6, 9.05e3     # benches/fixtures.spice, subckt choke
+G_DC_SHORT = 1e6                    # S: the chokes at DC
+SOURCES = ("grounded", "floating")
+
+
+def external(f: float, source: str, chokes: bool = True) -> np.ndarray:
+    """Y_ext at f: the source resistance and (unless chokes=False) the chokes, on the pins."""
+    y = np.zeros((6, 6), complex)
+    if chokes:
+        ych = G_DC_SHORT if f == 0 else 1 / (2j * np.pi * f * CHOKE_L) + 1 / CHOKE_R
+        y[0, 0] += ych
+        y[1, 1] += ych
+    if source == "grounded":
+        y[0, 0] += 1 / RS_HALF
+        y[1, 1] += 1 / RS_HALF
+    elif source == "floating":
+        g = 1 / (2 * RS_HALF)
+        y[:2, :2] += np.array([[g, -g], [-g, g]])
+    else:
+        raise ValueError(f"source {source!r}: grounded or floating")
+    return y
+
+
+def norton(emf: complex, source: str) -> np.ndarray:
+    """Currents into the pins from a differential EMF phasor (+emf/2 at inp)."""
+    i = np.zeros(6, complex)
+    if source == "grounded":
+        i[0], i[1] = emf / 2 / RS_HALF, -emf / 2 / RS_HALF
+    else:
+        i[0], i[1] = emf / (2 * RS_HALF), -emf / (2 * RS_HALF)
+    return i
+
+
+def to_time(spec: np.ndarray, n: int) -> np.ndarray:
+    """Samples of sum_k Re{V_k exp(j k w0 t)} at t = m T0 / n (axis 0 = k)."""
+    x = np.array(spec, complex) * (n / 2)
+    x[0] = spec[0].real * n
+    return np.fft.irfft(x, n, axis=0)
+
+
+def to_spec(samples: np.ndarray) -> np.ndarray:
+    n = samples.shape[0]
+    x = np.fft.rfft(samples, axis=0) / (n / 2)
+    x[0] /= 2
+    x[-1] = 0          # the Nyquist bin is ambiguous; nothing the model keeps lies there
+    return x
+
+
+@dataclass
+class SteadyState:
+    f0: float
+    n: int
+    v: np.ndarray             # (n/2 + 1, 4) port voltage phasors
+    iterations: int
+
+    def time(self) -> tuple[np.ndarray, np.ndarray]:
+        """(t, v(outp) - v(outn)) over one period."""
+        t = np.arange(self.n) / (self.n * self.f0)
+        return t, to_time(self.v[:, 2] - self.v[:, 3], self.n)
+
+
+class NoConvergence(ValueError):
+    pass
+
+
+def solve(net: Network, halves: dict, source: str, tones, f0: float, n: int,
+          tol: float = 1e-13, max_iter: int = 200, chokes: bool = True) -> SteadyState:
+    """Periodic steady state for tones [(f, emf phasor), ...], every f a multiple of f0
+    (chokes=False leaves the pins' chokes out, for tests with known answers)."""
+    kmax = n // 2
+    ks = np.arange(kmax + 1)
+    idx = [net.index(k * f0) for k in ks]
+    y = net.y[idx] + np.stack([external(k * f0, source, chokes) for k in ks])
+    z = np.linalg.inv(y)
+    t_g5 = net.t_g5[idx]
+    isrc = np.zeros((kmax + 1, 6), complex)
+    for f, emf in tones:
+        k = int(round(f / f0))
+        if abs(k * f0 - f) > 1e-6 * f0 or not 0 < k < kmax:
+            raise ValueError(f"tone {f:g} Hz is no harmonic below n/2 of f0 = {f0:g} Hz")
+        isrc[k] += norton(emf, source)
+    parts = {name: {**{k: getattr(h, k).nonlinear() for k in ("pin", "gate", "other", "out")},
+                    "cs": h.cs.keep(lambda e: e[0] >= 1 and sum(e) >= 2)}
+             for name, h in halves.items()}
+    v = np.einsum("kab,kb->ka", z, isrc)
+    for it in range(1, max_iter + 1):
+        vt = to_time(v, n)
+        j = np.zeros_like(isrc)
+        for m, (name, (a, b, c, g)) in enumerate(HALF_NODES.items()):
+            p = parts[name]
+            x, gt, o = vt[:, a], vt[:, g], vt[:, c]
+            cs = to_time(np.einsum("kb,kb->k", t_g5[:, m, :], v), n)
+            j[:, a] -= to_spec(p["pin"](x, gt, o))
+            j[:, g] -= to_spec(p["gate"](x, gt, o))
+            j[:, b] -= to_spec(p["other"](x, gt, o))
+            j[:, c] -= to_spec(p["out"](x, gt, o) + p["cs"](cs, o))
+        new = np.einsum("kab,kb->ka", z, isrc + j)
+        change = np.max(np.abs(new - v))
+        v = new
+        if change <= tol * np.max(np.abs(v)):
+            return SteadyState(f0, n, v, it)
+    raise NoConvergence(f"harmonic balance did not settle in {max_iter} passes "
+                        f"(last change {change:.3g} V)")

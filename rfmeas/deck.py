@@ -1,0 +1,33 @@
+"""A bench deck for a command bench: `compose(deck, header, netlist, params)`.
+
+signoff gives a command bench the corner's header ($SIGNOFF_HEADER: models,
+corner, seed, the supply's .param) and the cells ($SIGNOFF_NETLIST); a plain
+deck of benches/ is made into a run deck by putting both after its title line,
+making its relative includes absolute, dropping its own vdd (the header's
+holds) and setting the listed parameters. The devices stay in the deck's order,
+so the kit draws the same mismatch as in the plain bench (DR7).
+"""
+
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+
+def compose(deck: Path, header: Path, netlist: Path, params: dict | None = None) -> str:
+    params = dict(params or {})
+    lines = Path(deck).read_text().splitlines()
+    out = [lines[0], f".include {header}", f".include {netlist}"]
+    for line in lines[1:]:
+        inc = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+        par = re.match(r"\s*\.param\s+(\w+)\s*=", line, re.I)
+        if inc:
+            line = f".include {(Path(deck).parent / inc.group(1)).resolve()}"
+        elif par and par.group(1).lower() == "vdd":
+            continue
+        elif par and par.group(1).lower() in params:
+            line = f".param {par.group(1)}={params.pop(par.group(1).lower())}"
+        out.append(line)
+    if params:
+        raise ValueError(f"{deck}: no .param line for {sorted(params)}")
+    return "\n".join(out) + "\n"

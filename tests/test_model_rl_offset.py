@@ -1,0 +1,55 @@
+"""DR6: a forced 1 % R_L offset moves the model's IIP2 and the transistors' alike.
+
+The test copies the project's netlists and benches into its own folder and puts
+an ideal 0.55 ohm (1 % of R_L's 55 ohm) in series with R_Lp of the extracted
+core, between outp and the rppd: no kit device is added, so nothing else is
+drawn differently. At tt without mismatch the halves then differ only by it
+(and the layout's own asymmetry), and its IM2 is the common-mode product
+converted by the unequal loads (weight about 1.5 dR/R). `iip2_tran` runs the
+transistor two-tone with both sources and the model on the same netlist; the
+model's IIP2 must agree with the transistors' within 1.5 dB for each source,
+and both must fall well below the nominal core's (+66 dBm grounded on the
+transistors). Needs build/pex/lna_core.spice (make pex).
+"""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+OFFSET_OHM = 0.55
+NOMINAL_DBM = 66.0
+
+
+def figures(text: str) -> dict:
+    return {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", text, re.M)}
+
+
+@pytest.fixture(scope="module")
+def offset_run(tmp_path_factory):
+    assert (ROOT / "build/pex/lna_core.spice").exists(), "no extracted core: run make pex"
+    work = tmp_path_factory.mktemp("rl_offset")
+    for part in ("cells", "benches", "rfmeas", "model", "signoff", "build/pex", "build/layout"):
+        shutil.copytree(ROOT / part, work / part, ignore=shutil.ignore_patterns("__pycache__"))
+    core = work / "build/pex/lna_core.spice"
+    text = core.read_text()
+    line = re.search(r"^xng\.xrlp outp (.*)$", text, re.M)
+    assert line, "R_Lp not found in the extracted core"
+    core.write_text(text.replace(line.group(0), f"xng.xrlp dr6_outp {line.group(1)}\n"
+                                 f"rdr6 outp dr6_outp {OFFSET_OHM}"))
+    done = subprocess.run(["signoff", "sim", "signoff/dilnac.toml", "iip2_tran", "--corner", "tt",
+                           "--out", str(work / "out")], cwd=work, capture_output=True, text=True)
+    logs = list((work / "out").rglob("command.log"))
+    assert done.returncode == 0 and logs, done.stdout + done.stderr
+    return figures(logs[0].read_text())
+
+
+@pytest.mark.parametrize("source", ["grounded", "floating"])
+def test_model_follows_the_transistors(offset_run, source):
+    tran = offset_run[f"iip2_{source}_dbm"]
+    model = offset_run[f"iip2_model_{source}_dbm"]
+    assert tran < NOMINAL_DBM - 3, "the offset did not move the transistors' IIP2"
+    assert abs(model - tran) <= 1.5, f"model {model:+.1f} dBm against transistors {tran:+.1f} dBm"
