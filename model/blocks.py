@@ -8,24 +8,26 @@ kit draws the same mismatch here as in them (DR7, DR15). The benches' source
 and chokes hold no kit device; here the pins are held at the chokes' DC level
 (0 V) by voltage sources instead, which at DC is the same circuit.
 
-The model's nodes are six nets that keep their names in the extraction (DR14):
-the pins inp/inn, the outputs outp/outn and the mirror gates gp/gn, where M1's
-drain current meets the diode M2 and the gates of M3 and M4. One deck, in its
-control block:
+The model's nodes are eight nets that keep their names in the extraction
+(DR14): the pins inp/inn, the outputs outp/outn, the mirror gates gp/gn, where
+M1's drain current meets the diode M2 and the gates of M3 and M4, and the CS
+gates g5p/g5n behind C5. One deck, in its control block:
   1. The operating point with the operating-point check (benches/opcheck.inc,
      DR4): every bench's circuit at DC.
-  2. The outputs and mirror gates held at their operating point through
-     0.1 mohm, each hold a fixed source in series with a swept one at 0 V (the
-     CM loop stays closed); AC at each of the six nodes in turn: the node
-     admittance matrix Y(f) of lna with its PGA load, and the CS gates'
-     voltages g5p/g5n per volt at each node (C5's divider, C_N, Cgd5).
-  3. vctl and vb5 held too (the CM loop opened at its operating point), and DC
+  2. The outputs and the mirror and CS gates held at their operating point
+     through 0.1 mohm, each hold a fixed source in series with a swept one at
+     0 V (the CM loop stays closed); AC at each of the eight nodes in turn:
+     the node admittance matrix Y(f) of lna with its PGA load. Then the same
+     at F_Q alone with each node in turn DELTA_Q above and below its
+     operating point: how each capacitance moves with each node's voltage
+     (the devices' junction and gate charge).
+  3. vctl held too (the CM loop opened at its operating point), and DC
      sweeps, each relative to the operating point, of two nodes at a time: for
      each half its pin with its mirror gate (M1 in its Vgs and Vds, the diode
      M2, M3 into the other pin, M4), its mirror gate with its output (M3 and
-     M4 in their Vds, the output's own conductance), and vb5 with its output
-     (the CS output current in its gate voltage and Vds). No device sees both
-     a pin and an output, so the three give each node's current in all three.
+     M4 in their Vds, the output's own conductance), and its CS gate with its
+     output (M5 in its Vgs and Vds). No device sees both a pin and an output,
+     so the first two give each node's current in pin, mirror gate and output.
 """
 
 from __future__ import annotations
@@ -45,12 +47,19 @@ FIXTURES = ROOT / "benches" / "fixtures.spice"
 TOP = ROOT / "cells" / "lna.spice"          # the top level; its leaf cells come in $SIGNOFF_NETLIST
 OPCHECK = ROOT / "benches" / "opcheck.inc"
 
-NODES = ("inp", "inn", "outp", "outn", "gp", "gn")
+NODES = ("inp", "inn", "outp", "outn", "gp", "gn", "g5p", "g5n")
 NETS = {"inp": "inp", "inn": "inn", "outp": "outp", "outn": "outn",
-        "gp": "xdut.xcore.gp", "gn": "xdut.xcore.gn"}
+        "gp": "xdut.xcore.gp", "gn": "xdut.xcore.gn",
+        "g5p": "xdut.xcore.xcs.g5p", "g5n": "xdut.xcore.xcs.g5n"}
 # the source that sets each node's deviation, and the one that carries its current
-SWEEP = {"inp": "vfp", "inn": "vfn", "outp": "vdop", "outn": "vdon", "gp": "vdgp", "gn": "vdgn"}
-HOLD = {"inp": "vfp", "inn": "vfn", "outp": "vfop", "outn": "vfon", "gp": "vfgp", "gn": "vfgn"}
+SWEEP = {"inp": "vfp", "inn": "vfn", "outp": "vdop", "outn": "vdon", "gp": "vdgp", "gn": "vdgn",
+         "g5p": "vdg5p", "g5n": "vdg5n"}
+HOLD = {"inp": "vfp", "inn": "vfn", "outp": "vfop", "outn": "vfon", "gp": "vfgp", "gn": "vfgn",
+        "g5p": "vfg5p", "g5n": "vfg5n"}
+# the charge: each node's capacitance to every node, at the operating point and
+# with each node DELTA_Q either side of it, from AC at F_Q (Im Y / w)
+DELTA_Q = 0.02
+F_Q = 200e6
 # DC sweep spans, volts either side of the operating point: about 2.5 times the
 # largest swing the model evaluates (-30 dBm a tone: about 15 mV at a pin,
 # 25 mV at a mirror gate, 60 mV at an output, 15 mV at a CS gate), so a
@@ -83,25 +92,39 @@ def deck(header: Path, netlist: Path, freqs_hz: np.ndarray) -> str:
 * {node} driven, the other nodes held at AC ground
 alter @{SWEEP[node]}[acmag] = 1
 ac lin 1 1e3 1e3
-write acdc_{node}.raw {saved_v} v(xdut.xcore.xcs.g5p) v(xdut.xcore.xcs.g5n) {saved_i}
+write acdc_{node}.raw {saved_v} {saved_i}
 ac lin {k} {df:.12g} {df * k:.12g}
-write ac_{node}.raw {saved_v} v(xdut.xcore.xcs.g5p) v(xdut.xcore.xcs.g5n) {saved_i}
+write ac_{node}.raw {saved_v} {saved_i}
 alter @{SWEEP[node]}[acmag] = 0""")
+    for m, bias in enumerate(NODES):
+        for sign in (1, -1):
+            tag = f"{bias}{'u' if sign > 0 else 'd'}"
+            ac_runs.append(f"""
+* charge: {bias} {sign * DELTA_Q:+.3f} V from its operating point
+alter @{SWEEP[bias]}[dc] = {sign * DELTA_Q:.6g}""")
+            for node in NODES:
+                ac_runs.append(f"""
+alter @{SWEEP[node]}[acmag] = 1
+ac lin 1 {F_Q:.12g} {F_Q:.12g}
+write q_{tag}_{node}.raw {saved_v} {saved_i}
+alter @{SWEEP[node]}[acmag] = 0""")
+            ac_runs.append(f"""
+alter @{SWEEP[bias]}[dc] = 0""")
     sweeps = []
     for half in ("p", "n"):
         pin, out, gate = f"in{half}", f"out{half}", f"g{half}"
         sweeps.append(f"""
 * sweep A{half}: pin {pin} and mirror gate {gate} (M1 in Vgs and Vds, the diode, M3, M4)
 dc {SWEEP[pin]} {-SPAN_PIN:.6g} {SPAN_PIN + STEP_PIN / 10:.6g} {STEP_PIN:.6g} {SWEEP[gate]} {-SPAN_G:.6g} {SPAN_G + STEP_G / 10:.6g} {STEP_G:.6g}
-write dca{half}.raw {saved_v} v(xdut.vb5) {saved_i}
+write dca{half}.raw {saved_v} {saved_i}
 * sweep C{half}: mirror gate {gate} and output {out} (M3, M4 in Vds, the output's conductance)
 dc {SWEEP[gate]} {-SPAN_G:.6g} {SPAN_G + STEP_G / 10:.6g} {STEP_G:.6g} {SWEEP[out]} {-SPAN_OUT:.6g} {SPAN_OUT + STEP_OUT / 10:.6g} {STEP_OUT:.6g}
-write dcc{half}.raw {saved_v} v(xdut.vb5) {saved_i}
-* sweep B{half}: vb5 (both CS gates) and output {out} (M5 in Vgs and Vds)
-dc vdb5 {-SPAN_G5:.6g} {SPAN_G5 + STEP_G5 / 10:.6g} {STEP_G5:.6g} {SWEEP[out]} {-SPAN_OUT:.6g} {SPAN_OUT + STEP_OUT / 10:.6g} {STEP_OUT:.6g}
-write dcb{half}.raw {saved_v} v(xdut.vb5) {saved_i}""")
+write dcc{half}.raw {saved_v} {saved_i}
+* sweep B{half}: CS gate g5{half} and output {out} (M5 in Vgs and Vds)
+dc {SWEEP['g5' + half]} {-SPAN_G5:.6g} {SPAN_G5 + STEP_G5 / 10:.6g} {STEP_G5:.6g} {SWEEP[out]} {-SPAN_OUT:.6g} {SPAN_OUT + STEP_OUT / 10:.6g} {STEP_OUT:.6g}
+write dcb{half}.raw {saved_v} {saved_i}""")
     holds = []
-    for node in ("outp", "outn", "gp", "gn"):
+    for node in ("outp", "outn", "gp", "gn", "g5p", "g5n"):
         s = node if node.startswith("g") else "o" + node[-1]
         holds.append(f"vf{s} hf{s} 0 dc 0 ac 0\nvd{s} hd{s} hf{s} dc 0 ac 0\nrf{s} hd{s} {NETS[node]} {R_OPEN:g}")
     holds = "\n".join(holds)
@@ -117,15 +140,12 @@ xload outp outn vpga 0 pgaload
 * the pins at the chokes' DC level
 vfp inp 0 dc 0 ac 0
 vfn inn 0 dc 0 ac 0
-* holds for the outputs and the mirror gates (a fixed source set to the
-* operating point, a swept one at 0 V), the CM loop's control vctl and the CS
-* bias vb5: open for the operating point
+* holds for the outputs, the mirror gates and the CS gates (a fixed source set
+* to the operating point, a swept one at 0 V) and the CM loop's control vctl:
+* open for the operating point
 {holds}
 vfct fct 0 dc 0
 rfct fct xdut.vctl {R_OPEN:g}
-vfb5 hfb5 0 dc 0
-vdb5 hdb5 hfb5 dc 0
-rfb5 hdb5 xdut.vb5 {R_OPEN:g}
 * the unit rppd for opcheck.inc; the last instance, so the draws above hold
 xrunit 0 runit
 * tolerances for the sweeps' fits (their third- to fifth-order terms)
@@ -136,25 +156,28 @@ let v_outp = v(outp)
 let v_outn = v(outn)
 let v_gp = v(xdut.xcore.gp)
 let v_gn = v(xdut.xcore.gn)
+let v_g5p = v(xdut.xcore.xcs.g5p)
+let v_g5n = v(xdut.xcore.xcs.g5n)
 let v_ctl = v(xdut.vctl)
-let v_b5 = v(xdut.vb5)
-settype notype v_outp v_outn v_gp v_gn v_ctl v_b5
-write opm.raw v_outp v_outn v_gp v_gn v_ctl v_b5
-* the outputs and mirror gates held at their operating point; the CM loop closed
+settype notype v_outp v_outn v_gp v_gn v_g5p v_g5n v_ctl
+write opm.raw v_outp v_outn v_gp v_gn v_g5p v_g5n v_ctl
+* the outputs and the gates held at their operating point; the CM loop closed
 alter @vfop[dc] = v_outp
 alter @vfon[dc] = v_outn
 alter @vfgp[dc] = v_gp
 alter @vfgn[dc] = v_gn
+alter @vfg5p[dc] = v_g5p
+alter @vfg5n[dc] = v_g5n
 alter @vfct[dc] = v_ctl
-alter @vfb5[dc] = v_b5
 alter @rfop[resistance] = {R_HOLD:g}
 alter @rfon[resistance] = {R_HOLD:g}
 alter @rfgp[resistance] = {R_HOLD:g}
 alter @rfgn[resistance] = {R_HOLD:g}
+alter @rfg5p[resistance] = {R_HOLD:g}
+alter @rfg5n[resistance] = {R_HOLD:g}
 {''.join(ac_runs)}
-* the CM loop opened at its operating point and the CS bias held, for the sweeps
+* the CM loop opened at its operating point, for the sweeps
 alter @rfct[resistance] = {R_HOLD:g}
-alter @rfb5[resistance] = {R_HOLD:g}
 {''.join(sweeps)}
 .endc
 .end
@@ -167,16 +190,19 @@ class BlockData:
 
     op: the operating-point check's values (op.raw) and the held levels (opm.raw).
     freqs: the AC grid, DC first (its point at 1 kHz stands for DC).
-    ac_v[j], ac_i[j]: node voltages and currents INTO lna at each node (f, 6)
-    with node j driven; ac_g5[j]: (f, 2), g5p and g5n.
+    ac_v[j], ac_i[j]: node voltages and currents INTO lna at each node (f, 8)
+    with node j driven.
+    q_v[bias][j], q_i[bias][j]: the same (8,) at F_Q with node `bias` moved
+    by +DELTA_Q ("<node>u") or -DELTA_Q ("<node>d").
     dc: sweep name -> dict of vectors: node deviations from the operating point
-    (NODES, and vb5), currents into lna (i_<node>).
+    (NODES), currents into lna (i_<node>).
     """
     op: dict
     freqs: np.ndarray
     ac_v: list
     ac_i: list
-    ac_g5: list
+    q_v: dict
+    q_i: dict
     dc: dict
 
 
@@ -213,7 +239,7 @@ def read(folder: Path, freqs_hz) -> BlockData:
     for name in ("op.raw", "opm.raw"):
         p = find_plot(read_raw(folder / name), "")
         op.update({v: complex(p.get(v)[0]).real for v in p.names})
-    ac_v, ac_i, ac_g5 = [], [], []
+    ac_v, ac_i = [], []
     for node in NODES:
         lo = read_raw(folder / f"acdc_{node}.raw")[-1]
         hi = read_raw(folder / f"ac_{node}.raw")[-1]
@@ -221,9 +247,13 @@ def read(folder: Path, freqs_hz) -> BlockData:
             raise BenchError(f"ac_{node}.raw holds {len(hi.scale)} points, not {len(freqs_hz)}")
         ac_v.append(np.concatenate([_voltages(p) for p in (lo, hi)]))
         ac_i.append(np.concatenate([_currents_into_lna(p) for p in (lo, hi)]))
-        ac_g5.append(np.concatenate([np.stack([p.get(f"v(xdut.xcore.xcs.g5{h})") for h in "pn"], axis=-1)
-                                     for p in (lo, hi)]))
-    level = np.array([0.0, 0.0, op["v_outp"], op["v_outn"], op["v_gp"], op["v_gn"]])
+    q_v, q_i = {}, {}
+    for bias in NODES:
+        for tag in (bias + "u", bias + "d"):
+            plots = [read_raw(folder / f"q_{tag}_{node}.raw")[-1] for node in NODES]
+            q_v[tag] = [_voltages(p)[0] for p in plots]
+            q_i[tag] = [_currents_into_lna(p)[0] for p in plots]
+    level = np.array([0.0, 0.0] + [op[f"v_{n}"] for n in NODES[2:]])
     dc = {}
     for half in "pn":
         for kind in "acb":
@@ -231,8 +261,7 @@ def read(folder: Path, freqs_hz) -> BlockData:
             dv = _voltages(p).real - level
             cur = _currents_into_lna(p).real
             vec = {n: dv[:, j] for j, n in enumerate(NODES)}
-            vec["vb5"] = p.get("v(xdut.vb5)").real - op["v_b5"]
             vec.update({f"i_{n}": cur[:, j] for j, n in enumerate(NODES)})
             dc[kind + half] = vec
     freqs = np.concatenate([[0.0], freqs_hz])
-    return BlockData(op, freqs, ac_v, ac_i, ac_g5, dc)
+    return BlockData(op, freqs, ac_v, ac_i, q_v, q_i, dc)

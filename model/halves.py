@@ -2,10 +2,10 @@
 
 Sign convention: every current is the current flowing INTO lna at a node, as a
 function of the deviations of the node voltages from the operating point. One
-half (p shown; n mirrored) has three nodes: its pin (v), its mirror gate gp (g),
-where M1's drain current meets the diode M2 and the gates of M3 and M4, and its
-output (o); and the CS gate g5 (c), set by the nodes through C5 (the linear
-network's t_g5). At DC, to fifth order (model/blocks.py's sweeps):
+half (p shown; n mirrored) has four nodes: its pin (v), its mirror gate gp (g),
+where M1's drain current meets the diode M2 and the gates of M3 and M4, its
+output (o), and its CS gate g5 (c) behind C5. At DC, to fifth order
+(model/blocks.py's sweeps):
 
     pin     i_pin(v, g, o)     M1's source current leaves lna at the pin and
                                falls as v rises (Vgs1 = vbcg - v): + gm1 v
@@ -26,6 +26,9 @@ is the measured node admittance matrix (`Network`); the terms of order 2 and
 up of the polynomials enter the harmonic balance as currents injected at the
 nodes (model/hb.py), so the mirror's own distortion, which the diode and M4
 cancel at DC, is left as far uncancelled at RF as gp's capacitance leaves it.
+The devices' charge is nonlinear too: each node's capacitance to every node,
+C_ij, moves with the node voltages (`Charge`, from AC at offset operating
+points), and its charge beyond the linear one enters as d/dt of it.
 """
 
 from __future__ import annotations
@@ -35,7 +38,7 @@ from itertools import product
 
 import numpy as np
 
-from .blocks import NODES, SPAN_G, SPAN_G5, SPAN_OUT, SPAN_PIN, BlockData
+from .blocks import DELTA_Q, F_Q, NODES, SPAN_G, SPAN_G5, SPAN_OUT, SPAN_PIN, BlockData
 
 ORDER = 5
 FIT_ORDER = 7            # the sweeps are fitted to seventh order and the model keeps
@@ -43,8 +46,9 @@ FIT_ORDER = 7            # the sweeps are fitted to seventh order and the model 
                          # the low coefficients (fifth alone misses by 1e-4 of the
                          # span, seventh by under 1e-5; a miss above 1e-4 fails)
 RS_HALF = 50.0           # ohm: a half of the 100 ohm differential source
-# node indices of each half: its pin, the other pin, its output, its mirror gate
-HALF_NODES = {"p": (0, 1, 2, 4), "n": (1, 0, 3, 5)}
+# node indices of each half: its pin, the other pin, its output, its mirror gate, its CS gate
+HALF_NODES = {"p": (0, 1, 2, 4, 6), "n": (1, 0, 3, 5, 7)}
+N_NODES = len(NODES)
 
 
 @dataclass
@@ -159,14 +163,36 @@ class Half:
 
 
 @dataclass
+class Charge:
+    """The nodes' nonlinear charge: C_ij(v) = c0_ij + sum_k a_ijk v_k + 1/2 sum_k b_ijk v_k^2
+    (b only on its diagonal in k), from the capacitance Im(Y)/w at F_Q at the
+    operating point and DELTA_Q either side of it in each node. Integrated along
+    the ray from the operating point, the charge beyond the linear one is
+
+        q_i(v) = 1/2 sum_jk a_ijk v_j v_k + 1/6 sum_jk b_ijk v_j v_k^2
+    """
+    a: np.ndarray
+    b: np.ndarray
+
+    def nonlinear(self, v: np.ndarray) -> np.ndarray:
+        """q(v) - C0 v for samples v (time, node)."""
+        return 0.5 * np.einsum("ijk,tj,tk->ti", self.a, v, v) \
+            + np.einsum("ijk,tj,tk->ti", self.b, v, v * v) / 6
+
+    @staticmethod
+    def none() -> "Charge":
+        z = np.zeros((N_NODES,) * 3)
+        return Charge(z, z.copy())
+
+
+@dataclass
 class Network:
-    """The linear lna at its six nodes (inp, inn, outp, outn, gp, gn) on the grid
-    k*df, DC first: y[k], the currents into lna per volt at each node (the
-    others held at AC ground); t_g5[k], the CS gates' voltages (g5p, g5n) per
-    volt at each node."""
+    """The linear lna at its eight nodes (NODES) on the grid k*df, DC first:
+    y[k], the currents into lna per volt at each node (the others held at AC
+    ground); and the nodes' nonlinear charge."""
     freqs: np.ndarray
     y: np.ndarray
-    t_g5: np.ndarray
+    charge: Charge
 
     @property
     def df(self) -> float:
@@ -192,26 +218,41 @@ class Network:
         return out.reshape(len(f), n, n)
 
 
+def _admittance(v, i):
+    """Y = I V^-1, the excitations along the last axis."""
+    return np.asarray(i) @ np.linalg.inv(np.asarray(v))
+
+
 def network_from(data: BlockData) -> Network:
-    """Y = I V^-1 over the six node excitations, at each frequency."""
-    v = np.stack(data.ac_v, axis=-1)        # (f, node, excitation)
-    i = np.stack(data.ac_i, axis=-1)
-    g = np.stack(data.ac_g5, axis=-1)
-    vinv = np.linalg.inv(v)
-    return Network(data.freqs, i @ vinv, g @ vinv)
+    """Y over the eight node excitations at each frequency, and the charge."""
+    y = _admittance(np.stack(data.ac_v, axis=-1), np.stack(data.ac_i, axis=-1))
+    w = 2 * np.pi * F_Q
+    k0 = int(round(F_Q / data.freqs[1]))
+    if abs(data.freqs[k0] - F_Q) > 1e-6 * F_Q:
+        raise ValueError(f"the AC grid misses F_Q = {F_Q:g} Hz")
+    c0 = y[k0].imag / w
+    cap = {tag: _admittance(np.stack(data.q_v[tag], axis=-1), np.stack(data.q_i[tag], axis=-1)).imag / w
+           for tag in data.q_v}
+    a = np.zeros((N_NODES,) * 3)
+    b = np.zeros((N_NODES,) * 3)
+    for k, node in enumerate(NODES):
+        up, down = cap[node + "u"], cap[node + "d"]
+        a[:, :, k] = (up - down) / (2 * DELTA_Q)
+        b[:, :, k] = (up + down - 2 * c0) / DELTA_Q ** 2
+    return Network(data.freqs, y, Charge(a, b))
 
 
 def halves_from(data: BlockData) -> dict:
     """Each half's polynomials from the DC sweeps (model/blocks.py)."""
     out = {}
-    for h, (a, b, c, g) in HALF_NODES.items():
+    for h, (a, b, c, g, c5) in HALF_NODES.items():
         sa, sc, sb = data.dc[f"a{h}"], data.dc[f"c{h}"], data.dc[f"b{h}"]
         polys = {}
         for name, k in (("pin", a), ("gate", g), ("other", b), ("out", c)):
             vg = fit([sa[NODES[a]], sa[NODES[g]]], sa[f"i_{NODES[k]}"], (SPAN_PIN, SPAN_G))
             go = fit([sc[NODES[g]], sc[NODES[c]]], sc[f"i_{NODES[k]}"], (SPAN_G, SPAN_OUT))
             polys[name] = joined(vg, go)
-        polys["cs"] = fit([sb["vb5"], sb[NODES[c]]], sb[f"i_{NODES[c]}"], (SPAN_G5, SPAN_OUT))
+        polys["cs"] = fit([sb[NODES[c5]], sb[NODES[c]]], sb[f"i_{NODES[c]}"], (SPAN_G5, SPAN_OUT))
         out[h] = Half(**polys)
     return out
 
@@ -227,25 +268,26 @@ def half_errors(halves: dict) -> dict:
 
 
 def ideal_network(freqs, gm1: float, n_pf: float, n_g: float, gm5: float, r_l: float,
-                  g_d: float = 0.01) -> Network:
+                  g_d: float = 0.01, g_c5: float = 1e3) -> Network:
     """The half-circuit equations as a network, for tests with known answers:
-    no capacitance, C5 a short (g5 = pin), cmo an AC ground. Currents into lna,
-    both halves alike (v pin, g mirror gate, o output):
+    no capacitance and no nonlinear charge, C5 a conductance g_c5 (a short:
+    the CS gate at the pin), cmo an AC ground. Currents into lna, both halves
+    alike (v pin, g mirror gate, o output, c CS gate):
 
-        pin x:    gm1 v_x                   gate x:   -gm1 v_x + g_d g_x
-        other:    N_PF g_d g_x              output x: N_G g_d g_x + gm5 v_x + o_x / R_L
+        pin x:    gm1 v_x + g_c5 (v_x - c_x)      gate x:   -gm1 v_x + g_d g_x
+        other:    N_PF g_d g_x                   output x: N_G g_d g_x + gm5 c_x + o_x / R_L
+        CS gate:  g_c5 (c_x - v_x)
     """
-    y = np.zeros((6, 6))
-    for a, b, c, g in HALF_NODES.values():
-        y[a, a] = gm1
+    y = np.zeros((N_NODES, N_NODES))
+    for a, b, c, g, c5 in HALF_NODES.values():
+        y[a, a] = gm1 + g_c5
+        y[a, c5] = y[c5, a] = -g_c5
+        y[c5, c5] = g_c5
         y[g, a], y[g, g] = -gm1, g_d
         y[b, g] = n_pf * g_d
-        y[c, g], y[c, a], y[c, c] = n_g * g_d, gm5, 1 / r_l
-    t = np.zeros((2, 6))
-    t[0, 0] = t[1, 1] = 1.0
+        y[c, g], y[c, c5], y[c, c] = n_g * g_d, gm5, 1 / r_l
     f = np.asarray(freqs, float)
-    rep = lambda x: np.repeat(x[None].astype(complex), len(f), 0)
-    return Network(f, rep(y), rep(t))
+    return Network(f, np.repeat(y[None].astype(complex), len(f), 0), Charge.none())
 
 
 def ideal_half(gm1: float, n_pf: float, n_g: float, gm5: float, g_d: float = 0.01,

@@ -1,7 +1,8 @@
 """Harmonic balance of the model: the linear network with the halves' polynomials.
 
-Unknowns: the voltages of the six nodes (inp, inn, outp, outn, gp, gn) at the
-harmonics k f0 of a common fundamental f0 (the tones' greatest common divisor).
+Unknowns: the voltages of the eight nodes (inp, inn, outp, outn, gp, gn, g5p,
+g5n) at the harmonics k f0 of a common fundamental f0 (the tones' greatest
+common divisor).
 At each harmonic Kirchhoff's law at the nodes reads
 
     (Y(k f0) + Y_ext(k f0)) V_k = I_src,k + J_k(V)
@@ -14,9 +15,10 @@ and up of the halves' polynomials (halves.Half), each at its node:
 
     pin x, gate x, other pin, output x    - NL[...](v_x, g_x, o_x)
     output x                              - NL[cs](c_x, o_x), terms in c_x
+    every node                            - d/dt q_NL(V)   (halves.Charge)
 
-with c_x = T_g5 V the CS gate's voltage. J is computed in time on n samples a
-period and solved by fixed-point iteration: the circuit is weakly nonlinear at
+with c_x the CS gate's voltage. J is computed in time on n samples a period
+and solved by fixed-point iteration: the circuit is weakly nonlinear at
 the levels the intercepts use, and each pass gains the ratio of the injected
 to the linear currents.
 """
@@ -27,7 +29,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .halves import HALF_NODES, RS_HALF, Network
+from .halves import HALF_NODES, N_NODES, RS_HALF, Network
 
 CHOKE_L, CHOKE_R = 1e-6, 9.05e3     # benches/fixtures.spice, subckt choke
 G_DC_SHORT = 1e6                    # S: the chokes at DC
@@ -36,7 +38,7 @@ SOURCES = ("grounded", "floating")
 
 def external(f: float, source: str, chokes: bool = True) -> np.ndarray:
     """Y_ext at f: the source resistance and (unless chokes=False) the chokes, on the pins."""
-    y = np.zeros((6, 6), complex)
+    y = np.zeros((N_NODES, N_NODES), complex)
     if chokes:
         ych = G_DC_SHORT if f == 0 else 1 / (2j * np.pi * f * CHOKE_L) + 1 / CHOKE_R
         y[0, 0] += ych
@@ -54,7 +56,7 @@ def external(f: float, source: str, chokes: bool = True) -> np.ndarray:
 
 def norton(emf: complex, source: str) -> np.ndarray:
     """Currents into the pins from a differential EMF phasor (+emf/2 at inp)."""
-    i = np.zeros(6, complex)
+    i = np.zeros(N_NODES, complex)
     if source == "grounded":
         i[0], i[1] = emf / 2 / RS_HALF, -emf / 2 / RS_HALF
     else:
@@ -103,8 +105,8 @@ def solve(net: Network, halves: dict, source: str, tones, f0: float, n: int,
     idx = [net.index(k * f0) for k in ks]
     y = net.y[idx] + np.stack([external(k * f0, source, chokes) for k in ks])
     z = np.linalg.inv(y)
-    t_g5 = net.t_g5[idx]
-    isrc = np.zeros((kmax + 1, 6), complex)
+    isrc = np.zeros((kmax + 1, N_NODES), complex)
+    jw = 2j * np.pi * f0 * ks[:, None]
     for f, emf in tones:
         k = int(round(f / f0))
         if abs(k * f0 - f) > 1e-6 * f0 or not 0 < k < kmax:
@@ -117,10 +119,10 @@ def solve(net: Network, halves: dict, source: str, tones, f0: float, n: int,
     for it in range(1, max_iter + 1):
         vt = to_time(v, n)
         j = np.zeros_like(isrc)
-        for m, (name, (a, b, c, g)) in enumerate(HALF_NODES.items()):
+        j -= jw * to_spec(net.charge.nonlinear(vt))
+        for name, (a, b, c, g, c5) in HALF_NODES.items():
             p = parts[name]
-            x, gt, o = vt[:, a], vt[:, g], vt[:, c]
-            cs = to_time(np.einsum("kb,kb->k", t_g5[:, m, :], v), n)
+            x, gt, o, cs = vt[:, a], vt[:, g], vt[:, c], vt[:, c5]
             j[:, a] -= to_spec(p["pin"](x, gt, o))
             j[:, g] -= to_spec(p["gate"](x, gt, o))
             j[:, b] -= to_spec(p["other"](x, gt, o))

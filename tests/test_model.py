@@ -129,13 +129,11 @@ write noise.raw all
     f = p.scale.real
     contrib = noise.device_totals(noise.contributions(p))
     g1, g2 = 1 / r1, 1 / r2
-    y = np.zeros((6, 6))
+    y = np.eye(halves.N_NODES)        # the gates: unused nodes, tied down
     for a, c in ((0, 2), (1, 3)):
         y[a, a], y[a, c], y[c, a], y[c, c] = g1, -g1, -g1, g1 + g2
-    y[4, 4] = y[5, 5] = 1.0           # the mirror gates: unused nodes, tied down
     grid = 50e6 * np.arange(13)
-    net = halves.Network(grid, np.repeat(y[None].astype(complex), 13, 0),
-                         np.zeros((13, 2, 6), complex))
+    net = halves.Network(grid, np.repeat(y[None].astype(complex), 13, 0), halves.Charge.none())
     factor, shares = figures.noise_factor(net, f, contrib, chokes=False)
     textbook = 1 + r1 / RS + (RS + r1) ** 2 / (RS * r2)
     assert factor == pytest.approx(np.full(len(f), textbook), rel=1e-6)

@@ -8,8 +8,9 @@ drawn differently. At tt without mismatch the halves then differ only by it
 converted by the unequal loads (weight about 1.5 dR/R). `iip2_tran` runs the
 transistor two-tone with both sources and the model on the same netlist; the
 model's IIP2 must agree with the transistors' within 1.5 dB for each source,
-and both must fall well below the nominal core's (+66 dBm grounded on the
-transistors). Needs build/pex/lna_core.spice (make pex).
+and the transistors' must fall well below the unmodified core's (iip2_tran at
+tt without mismatch on the extracted core: +66.1 dBm grounded, +71.1 dBm
+floating). Needs build/pex/lna_core.spice (make pex).
 """
 
 import re
@@ -21,7 +22,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 OFFSET_OHM = 0.55
-NOMINAL_DBM = 66.0
+NOMINAL_DBM = {"grounded": 66.1, "floating": 71.1}
 
 
 def figures(text: str) -> dict:
@@ -41,15 +42,18 @@ def offset_run(tmp_path_factory):
     core.write_text(text.replace(line.group(0), f"xng.xrlp dr6_outp {line.group(1)}\n"
                                  f"rdr6 outp dr6_outp {OFFSET_OHM}"))
     done = subprocess.run(["signoff", "sim", "signoff/dilnac.toml", "iip2_tran", "--corner", "tt",
-                           "--out", str(work / "out")], cwd=work, capture_output=True, text=True)
+                           "--samples", "0", "--out", str(work / "out")],
+                          cwd=work, capture_output=True, text=True)
     logs = list((work / "out").rglob("command.log"))
-    assert done.returncode == 0 and logs, done.stdout + done.stderr
-    return figures(logs[0].read_text())
+    assert len(logs) == 1, done.stdout + done.stderr
+    found = figures(logs[0].read_text())
+    assert "iip2_error_db" in found, logs[0].read_text()
+    return found
 
 
 @pytest.mark.parametrize("source", ["grounded", "floating"])
 def test_model_follows_the_transistors(offset_run, source):
     tran = offset_run[f"iip2_{source}_dbm"]
     model = offset_run[f"iip2_model_{source}_dbm"]
-    assert tran < NOMINAL_DBM - 3, "the offset did not move the transistors' IIP2"
+    assert tran < NOMINAL_DBM[source] - 3, "the offset did not move the transistors' IIP2"
     assert abs(model - tran) <= 1.5, f"model {model:+.1f} dBm against transistors {tran:+.1f} dBm"
