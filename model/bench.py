@@ -54,9 +54,9 @@ def _env():
         raise BenchError(f"{missing} is not set (run it through signoff)") from None
 
 
-def build(folder: Path, header: Path, netlist: Path, grid):
+def build(folder: Path, header: Path, netlist: Path, grid, pairs: bool = False):
     """Block simulations, then the model's network and halves."""
-    data = blocks.run(folder, header, netlist, grid)
+    data = blocks.run(folder, header, netlist, grid, pairs)
     return data, halves.network_from(data), halves.halves_from(data)
 
 
@@ -102,7 +102,7 @@ def _run_deck(name: str, folder: Path, text: str) -> Path:
 
 
 def model_corner(folder: Path, header: Path, netlist: Path) -> dict:
-    data, net, hs = build(folder / "blocks", header, netlist, GRID_MODEL)
+    data, net, hs = build(folder / "blocks", header, netlist, GRID_MODEL, pairs=True)
     out = {}
     m = figures.iip3(net, hs, n=N_IIP3)
     run = _run_deck("twotone", folder, deck.compose(ROOT / "benches" / "twotone.sp", header, netlist,

@@ -18,8 +18,8 @@ gates g5p/g5n behind C5. One deck, in its control block:
      through 0.1 mohm, each hold a fixed source in series with a swept one at
      0 V (the CM loop stays closed); AC at each of the eight nodes in turn:
      the node admittance matrix Y(f) of lna with its PGA load. Then the same
-     at F_Q alone with each node in turn DELTA_Q above and below its
-     operating point: how each capacitance moves with each node's voltage
+     at F_Q alone, the CM loop opened at its operating point (vctl held),
+     with each node in turn DELTA_Q above and below its operating point: how each capacitance moves with each node's voltage
      (the devices' junction and gate charge).
   3. vctl held too (the CM loop opened at its operating point), and DC
      sweeps, each relative to the operating point, of two nodes at a time: for
@@ -60,6 +60,11 @@ HOLD = {"inp": "vfp", "inn": "vfn", "outp": "vfop", "outn": "vfon", "gp": "vfgp"
 # with each node DELTA_Q either side of it, from AC at F_Q (Im Y / w)
 DELTA_Q = 0.02
 F_Q = 200e6
+# the two-node moves for the charge's mixed third order: the nodes of a half
+# (a device's terminals lie within one half)
+PAIRS = [(a, b) for half in ("p", "n")
+         for i, a in enumerate((f"in{half}", f"out{half}", f"g{half}", f"g5{half}"))
+         for b in (f"in{half}", f"out{half}", f"g{half}", f"g5{half}")[i + 1:]]
 # DC sweep spans, volts either side of the operating point: about 2.5 times the
 # largest swing the model evaluates (-30 dBm a tone: about 15 mV at a pin,
 # 25 mV at a mirror gate, 60 mV at an output, 15 mV at a CS gate), so a
@@ -77,9 +82,24 @@ def _grid(span: float, step: float) -> np.ndarray:
     return step * np.arange(-n, n + 1)
 
 
-def deck(header: Path, netlist: Path, freqs_hz: np.ndarray) -> str:
+def offsets(pairs: bool):
+    """The charge runs' operating points: (tag, [(node, offset), ...]): each node
+    DELTA_Q up ("<node>u") and down ("<node>d"), after the operating point
+    itself ("0"); with pairs, also each two nodes
+    of a half up together ("<node>+<node>"), for the charge's mixed third order."""
+    out = [("0", [])]
+    for node in NODES:
+        out += [(node + "u", [(node, DELTA_Q)]), (node + "d", [(node, -DELTA_Q)])]
+    if pairs:
+        for a, b in PAIRS:
+            out.append((f"{a}+{b}", [(a, DELTA_Q), (b, DELTA_Q)]))
+    return out
+
+
+def deck(header: Path, netlist: Path, freqs_hz: np.ndarray, pairs: bool = False) -> str:
     """The block-simulation deck. freqs_hz: a uniform grid k*df, k = 1..K (the
-    model's harmonic grid); AC also runs at 1 kHz for the grid's DC point."""
+    model's harmonic grid); AC also runs at 1 kHz for the grid's DC point.
+    pairs: the charge's mixed third-order terms too (for IIP3)."""
     df = float(freqs_hz[0])
     k = len(freqs_hz)
     if not np.allclose(freqs_hz, df * np.arange(1, k + 1), rtol=1e-9):
@@ -96,20 +116,18 @@ write acdc_{node}.raw {saved_v} {saved_i}
 ac lin {k} {df:.12g} {df * k:.12g}
 write ac_{node}.raw {saved_v} {saved_i}
 alter @{SWEEP[node]}[acmag] = 0""")
-    for m, bias in enumerate(NODES):
-        for sign in (1, -1):
-            tag = f"{bias}{'u' if sign > 0 else 'd'}"
-            ac_runs.append(f"""
-* charge: {bias} {sign * DELTA_Q:+.3f} V from its operating point
-alter @{SWEEP[bias]}[dc] = {sign * DELTA_Q:.6g}""")
-            for node in NODES:
-                ac_runs.append(f"""
+    charge_runs = []
+    for tag, moves in offsets(pairs):
+        charge_runs.append(f"""
+* charge: {', '.join(f'{n} {d:+.3f} V' for n, d in moves)} from the operating point""")
+        charge_runs += [f"\nalter @{SWEEP[n]}[dc] = {d:.6g}" for n, d in moves]
+        for node in NODES:
+            charge_runs.append(f"""
 alter @{SWEEP[node]}[acmag] = 1
 ac lin 1 {F_Q:.12g} {F_Q:.12g}
 write q_{tag}_{node}.raw {saved_v} {saved_i}
 alter @{SWEEP[node]}[acmag] = 0""")
-            ac_runs.append(f"""
-alter @{SWEEP[bias]}[dc] = 0""")
+        charge_runs += [f"\nalter @{SWEEP[n]}[dc] = 0" for n, d in moves]
     sweeps = []
     for half in ("p", "n"):
         pin, out, gate = f"in{half}", f"out{half}", f"g{half}"
@@ -176,8 +194,10 @@ alter @rfgn[resistance] = {R_HOLD:g}
 alter @rfg5p[resistance] = {R_HOLD:g}
 alter @rfg5n[resistance] = {R_HOLD:g}
 {''.join(ac_runs)}
-* the CM loop opened at its operating point, for the sweeps
+* the CM loop opened at its operating point, for the charge and the sweeps: a
+* node moved at DC must not move vctl, as an RF swing does not
 alter @rfct[resistance] = {R_HOLD:g}
+{''.join(charge_runs)}
 {''.join(sweeps)}
 .endc
 .end
@@ -192,8 +212,8 @@ class BlockData:
     freqs: the AC grid, DC first (its point at 1 kHz stands for DC).
     ac_v[j], ac_i[j]: node voltages and currents INTO lna at each node (f, 8)
     with node j driven.
-    q_v[bias][j], q_i[bias][j]: the same (8,) at F_Q with node `bias` moved
-    by +DELTA_Q ("<node>u") or -DELTA_Q ("<node>d").
+    q_v[tag][j], q_i[tag][j]: the same (8,) at F_Q at each operating point of
+    offsets() (one node up or down by DELTA_Q, or two nodes of a half up).
     dc: sweep name -> dict of vectors: node deviations from the operating point
     (NODES), currents into lna (i_<node>).
     """
@@ -216,11 +236,11 @@ def _voltages(plot) -> np.ndarray:
     return np.stack([plot.get(f"v({NETS[n]})") for n in NODES], axis=-1)
 
 
-def run(folder: Path, header: Path, netlist: Path, freqs_hz) -> BlockData:
+def run(folder: Path, header: Path, netlist: Path, freqs_hz, pairs: bool = False) -> BlockData:
     """Write the deck in folder, run ngspice, check the operating point, read it all."""
     folder.mkdir(parents=True, exist_ok=True)
     freqs_hz = np.asarray(freqs_hz, float)
-    (folder / "blocks.sp").write_text(deck(header, netlist, freqs_hz))
+    (folder / "blocks.sp").write_text(deck(header, netlist, freqs_hz, pairs))
     with open(folder / "blocks.log", "w") as log:
         proc = subprocess.run(["ngspice", "-b", "blocks.sp"], cwd=folder, stdout=log,
                               stderr=subprocess.STDOUT)
@@ -229,10 +249,10 @@ def run(folder: Path, header: Path, netlist: Path, freqs_hz) -> BlockData:
         problems.append(f"ngspice exit {proc.returncode}")
     if problems:
         raise BenchError("model block simulations: " + "; ".join(problems))
-    return read(folder, freqs_hz)
+    return read(folder, freqs_hz, pairs)
 
 
-def read(folder: Path, freqs_hz) -> BlockData:
+def read(folder: Path, freqs_hz, pairs: bool = False) -> BlockData:
     """The raw files of a finished run of the deck."""
     freqs_hz = np.asarray(freqs_hz, float)
     op = {}
@@ -248,11 +268,10 @@ def read(folder: Path, freqs_hz) -> BlockData:
         ac_v.append(np.concatenate([_voltages(p) for p in (lo, hi)]))
         ac_i.append(np.concatenate([_currents_into_lna(p) for p in (lo, hi)]))
     q_v, q_i = {}, {}
-    for bias in NODES:
-        for tag in (bias + "u", bias + "d"):
-            plots = [read_raw(folder / f"q_{tag}_{node}.raw")[-1] for node in NODES]
-            q_v[tag] = [_voltages(p)[0] for p in plots]
-            q_i[tag] = [_currents_into_lna(p)[0] for p in plots]
+    for tag, _ in offsets(pairs):
+        plots = [read_raw(folder / f"q_{tag}_{node}.raw")[-1] for node in NODES]
+        q_v[tag] = [_voltages(p)[0] for p in plots]
+        q_i[tag] = [_currents_into_lna(p)[0] for p in plots]
     level = np.array([0.0, 0.0] + [op[f"v_{n}"] for n in NODES[2:]])
     dc = {}
     for half in "pn":

@@ -164,25 +164,30 @@ class Half:
 
 @dataclass
 class Charge:
-    """The nodes' nonlinear charge: C_ij(v) = c0_ij + sum_k a_ijk v_k + 1/2 sum_k b_ijk v_k^2
-    (b only on its diagonal in k), from the capacitance Im(Y)/w at F_Q at the
-    operating point and DELTA_Q either side of it in each node. Integrated along
-    the ray from the operating point, the charge beyond the linear one is
+    """The nodes' nonlinear charge. Each capacitance C_ij = Im(Y_ij)/w at F_Q,
+    at the operating point and at offset ones (blocks.offsets), expanded as
 
-        q_i(v) = 1/2 sum_jk a_ijk v_j v_k + 1/6 sum_jk b_ijk v_j v_k^2
+        C_ij(v) = c0_ij + sum_k a_ijk v_k + 1/2 sum_kl b_ijkl v_k v_l
+
+    (b from the two-node moves where they were run, else its diagonal only or
+    nothing). Integrated along the ray from the operating point, the charge
+    beyond the linear one is
+
+        q_i(v) = 1/2 sum_jk a_ijk v_j v_k + 1/6 sum_jkl b_ijkl v_j v_k v_l
     """
     a: np.ndarray
     b: np.ndarray
 
     def nonlinear(self, v: np.ndarray) -> np.ndarray:
         """q(v) - C0 v for samples v (time, node)."""
-        return 0.5 * np.einsum("ijk,tj,tk->ti", self.a, v, v) \
-            + np.einsum("ijk,tj,tk->ti", self.b, v, v * v) / 6
+        q = 0.5 * np.einsum("ijk,tj,tk->ti", self.a, v, v)
+        if np.any(self.b):
+            q += np.einsum("ijkl,tj,tk,tl->ti", self.b, v, v, v) / 6
+        return q
 
     @staticmethod
     def none() -> "Charge":
-        z = np.zeros((N_NODES,) * 3)
-        return Charge(z, z.copy())
+        return Charge(np.zeros((N_NODES,) * 3), np.zeros((N_NODES,) * 4))
 
 
 @dataclass
@@ -227,18 +232,24 @@ def network_from(data: BlockData) -> Network:
     """Y over the eight node excitations at each frequency, and the charge."""
     y = _admittance(np.stack(data.ac_v, axis=-1), np.stack(data.ac_i, axis=-1))
     w = 2 * np.pi * F_Q
-    k0 = int(round(F_Q / data.freqs[1]))
-    if abs(data.freqs[k0] - F_Q) > 1e-6 * F_Q:
-        raise ValueError(f"the AC grid misses F_Q = {F_Q:g} Hz")
-    c0 = y[k0].imag / w
     cap = {tag: _admittance(np.stack(data.q_v[tag], axis=-1), np.stack(data.q_i[tag], axis=-1)).imag / w
            for tag in data.q_v}
+    c0 = cap["0"]
     a = np.zeros((N_NODES,) * 3)
-    b = np.zeros((N_NODES,) * 3)
+    b = np.zeros((N_NODES,) * 4)
     for k, node in enumerate(NODES):
         up, down = cap[node + "u"], cap[node + "d"]
         a[:, :, k] = (up - down) / (2 * DELTA_Q)
-        b[:, :, k] = (up + down - 2 * c0) / DELTA_Q ** 2
+    # the third order only where the two-node moves were run: the diagonal
+    # alone misstates a capacitance between two nodes that move together
+    # (C5's plates, a gate and its source), and made IIP3 5 dB low at tt
+    for tag in cap:
+        if "+" in tag:
+            ka, kb = (NODES.index(n) for n in tag.split("+"))
+            for k in (ka, kb):
+                b[:, :, k, k] = (cap[NODES[k] + "u"] + cap[NODES[k] + "d"] - 2 * c0) / DELTA_Q ** 2
+            mixed = (cap[tag] - cap[NODES[ka] + "u"] - cap[NODES[kb] + "u"] + c0) / DELTA_Q ** 2
+            b[:, :, ka, kb] = b[:, :, kb, ka] = mixed
     return Network(data.freqs, y, Charge(a, b))
 
 

@@ -18,7 +18,7 @@ on, also at ss_hot seed 3 and tt seed 1 (draws of `iip2_transistors`).
 | 1 | each half as polynomials in its pin voltage (M1's current, M3's copy, the CG output with the output's conductance, the CS output); the mirror's response H(f) as the cross-coupled admittance y[inn, inp] over its DC value | +59.1 / +54.9 dBm | +54.3 / +51.8 dBm |
 | 2 | as 1, with M1's distortion current spread as a test current in M1's place (gp to the pin) spreads, measured by AC | +55.4 / +55.4 dBm | +54.3 / +51.8 dBm |
 | 3 | six nodes: the mirror gates gp/gn are nodes of the harmonic balance, each half's currents polynomials in pin, gate and output voltage from two-node DC sweeps, so the mirror's own distortion is left as uncancelled at RF as gp's capacitance leaves it | +62.2 / +57.9 dBm | +54.3 / +51.8 dBm |
-| 4 | eight nodes (the CS gates g5p/g5n too) and the nodes' nonlinear charge: each capacitance C_ij = Im(Y_ij)/w at 200 MHz, at the operating point and 20 mV either side of it in each node, its first and second derivatives integrated into a charge whose current d/dt q joins the polynomials' | +55.6 / +52.5 dBm | +54.3 / +51.8 dBm |
+| 4 | eight nodes (the CS gates g5p/g5n too) and the nodes' nonlinear charge: each capacitance C_ij = Im(Y_ij)/w at 200 MHz, at the operating point and 20 mV either side of it in each node, its derivatives integrated into a charge whose current d/dt q joins the polynomials' (first version: CM loop closed for the offsets) | +55.6 / +52.5 dBm | +54.3 / +51.8 dBm |
 
 Attempt 1 failed on a cause found in its numbers: H was 0.66 at 50 MHz. The
 pins couple into M1's shared gate vbcg at RF (about 7.5 % of a pin's voltage,
