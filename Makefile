@@ -8,7 +8,10 @@
 #                                          recorded in doc/mc/ (CORNER as for make sim)
 #   make layout                            the core's GDS (build/layout/lna_core.gds) and its picture
 #   make pex                               the core extracted, fingers merged (build/pex/lna_core.spice)
+#   make model                             the behavioural model at a corner (CORNER, VDD, T as for make sim):
+#                                          its IIP3 against the transistors', its NF and each group's share
 #   make test                              the measurement tests, then `signoff run` of the core and of dilnac
+#   make datasheet                         doc/datasheet.md and its plots, from the signoff run in RUN
 
 CONFIG  := signoff/dilnac.toml
 CORNER  ?= tt
@@ -27,7 +30,7 @@ RUN_CORNER = $(call corner_of,$(CORNER),$(T))
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: sim twotone mc test layout pex
+.PHONY: sim twotone mc test layout pex model
 sim: pex
 	signoff sim $(CONFIG) ac noise --corner $(RUN_CORNER) $(AT)
 
@@ -43,6 +46,9 @@ pex: layout
 	signoff extract signoff/lna_core.toml lna_core -D pex=
 	mkdir -p build/pex
 	$(PYTHON) layout/merge.py build/extracted/lna_core.spice build/pex/lna_core.spice
+
+model: pex
+	signoff sim $(CONFIG) model --corner $(RUN_CORNER) $(AT)
 
 twotone: pex
 	signoff sim $(CONFIG) twotone --corner $(RUN_CORNER) $(AT) --at f=$(F)
@@ -67,3 +73,15 @@ CROSSINGS := ff_hot_lv,ss_cold_hv,sf_lv_cold,sf_lv_hot,sf_hv_cold,sf_hv_hot,fs_l
 crossings: pex
 	-signoff sim signoff/crossings.toml ac cmloop startup --corner $(CROSSINGS) -j 3 --out build/crossings
 	$(PYTHON) doc/crossings.py build/crossings doc/crossings.md
+
+# make datasheet: doc/datasheet.md and its plots (doc/datasheet_*.png), generated
+# by doc/datasheet.py from a finished `signoff run signoff/dilnac.toml` (RUN) and
+# from its own curve runs at the five corners (build/datasheet, JOBS cores). It
+# reports signoff's table and verdict, and judges nothing.
+RUN  ?= build/signoff/dilnac
+JOBS ?= 2
+
+.PHONY: datasheet
+datasheet:
+	test -f build/pex/lna_core.spice || $(MAKE) pex
+	$(PYTHON) doc/datasheet.py $(RUN) -j $(JOBS)
