@@ -19,7 +19,7 @@ gates g5p/g5n behind C5. One deck, in its control block:
      0 V (the CM loop stays closed); AC at each of the eight nodes in turn:
      the node admittance matrix Y(f) of lna with its PGA load. Then the same
      at F_Q alone, the CM loop opened at its operating point (vctl held),
-     with each node in turn DELTA_Q above and below its operating point: how each capacitance moves with each node's voltage
+     with each node in turn off its operating point: how each capacitance moves with each node's voltage
      (the devices' junction and gate charge).
   3. vctl held too (the CM loop opened at its operating point), and DC
      sweeps, each relative to the operating point, of two nodes at a time: for
@@ -58,7 +58,8 @@ HOLD = {"inp": "vfp", "inn": "vfn", "outp": "vfop", "outn": "vfon", "gp": "vfgp"
         "g5p": "vfg5p", "g5n": "vfg5n"}
 # the charge: each node's capacitance to every node, at the operating point and
 # with each node DELTA_Q either side of it, from AC at F_Q (Im Y / w)
-DELTA_Q = 0.02
+DELTA_Q = 0.02           # V: central differences (IIP3: the second derivative too)
+DELTA_Q1 = 0.002         # V: one-sided differences (IIP2: the first derivative alone)
 F_Q = 200e6
 # the two-node moves for the charge's mixed third order: the nodes of a half
 # (a device's terminals lie within one half)
@@ -83,16 +84,18 @@ def _grid(span: float, step: float) -> np.ndarray:
 
 
 def offsets(pairs: bool):
-    """The charge runs' operating points: (tag, [(node, offset), ...]): each node
-    DELTA_Q up ("<node>u") and down ("<node>d"), after the operating point
-    itself ("0"); with pairs, also each two nodes
-    of a half up together ("<node>+<node>"), for the charge's mixed third order."""
+    """The charge runs' operating points: (tag, [(node, offset), ...]), after the
+    operating point itself ("0"). Without pairs (IIP2, which needs the first
+    derivative alone): each node DELTA_Q1 up ("<node>u"). With pairs (IIP3):
+    each node DELTA_Q up ("<node>u") and down ("<node>d"), and each two nodes
+    of a half up together ("<node>+<node>"), for the charge's third order."""
     out = [("0", [])]
+    if not pairs:
+        return out + [(node + "u", [(node, DELTA_Q1)]) for node in NODES]
     for node in NODES:
         out += [(node + "u", [(node, DELTA_Q)]), (node + "d", [(node, -DELTA_Q)])]
-    if pairs:
-        for a, b in PAIRS:
-            out.append((f"{a}+{b}", [(a, DELTA_Q), (b, DELTA_Q)]))
+    for a, b in PAIRS:
+        out.append((f"{a}+{b}", [(a, DELTA_Q), (b, DELTA_Q)]))
     return out
 
 
@@ -167,7 +170,10 @@ rfct fct xdut.vctl {R_OPEN:g}
 * the unit rppd for opcheck.inc; the last instance, so the draws above hold
 xrunit 0 runit
 * tolerances for the sweeps' fits (their third- to fifth-order terms)
-.option method=gear reltol=1e-6 abstol=1e-12 vntol=1e-8 itl1=500 itl2=500 gminsteps=20
+* (no gmin stepping: at ss_cold a fresh operating point, which each analysis
+* starts from, failed Newton and gmin stepping and took source stepping, and
+* gmin stepping's failing passes cost 60 % of the run)
+.option method=gear reltol=1e-6 abstol=1e-12 vntol=1e-6 itl1=100 itl2=500 gminsteps=0
 .control
 .include {OPCHECK}
 let v_outp = v(outp)

@@ -38,7 +38,7 @@ from itertools import product
 
 import numpy as np
 
-from .blocks import DELTA_Q, F_Q, NODES, SPAN_G, SPAN_G5, SPAN_OUT, SPAN_PIN, BlockData
+from .blocks import DELTA_Q, DELTA_Q1, F_Q, NODES, SPAN_G, SPAN_G5, SPAN_OUT, SPAN_PIN, BlockData
 
 ORDER = 5
 FIT_ORDER = 7            # the sweeps are fitted to seventh order and the model keeps
@@ -237,12 +237,15 @@ def network_from(data: BlockData) -> Network:
     c0 = cap["0"]
     a = np.zeros((N_NODES,) * 3)
     b = np.zeros((N_NODES,) * 4)
+    central = all(node + "d" in cap for node in NODES)
     for k, node in enumerate(NODES):
-        up, down = cap[node + "u"], cap[node + "d"]
-        a[:, :, k] = (up - down) / (2 * DELTA_Q)
+        if central:
+            a[:, :, k] = (cap[node + "u"] - cap[node + "d"]) / (2 * DELTA_Q)
+        else:
+            a[:, :, k] = (cap[node + "u"] - c0) / DELTA_Q1
     # the third order only where the two-node moves were run: the diagonal
     # alone misstates a capacitance between two nodes that move together
-    # (C5's plates, a gate and its source), and made IIP3 5 dB low at tt
+    # (C5's plates, a gate and its source) and made IIP3 5 dB low at tt
     for tag in cap:
         if "+" in tag:
             ka, kb = (NODES.index(n) for n in tag.split("+"))
