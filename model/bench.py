@@ -23,14 +23,13 @@ model, one corner:
 from __future__ import annotations
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from rfmeas import deck, noise, opcheck, post
-from rfmeas.post import RULES, BenchError
+from rfmeas import deck, noise, post
+from rfmeas.post import BenchError
 from rfmeas.raw import RawFileError, find_plot, read_raw
 
 from . import blocks, figures, halves
@@ -89,13 +88,7 @@ def iip2_draw(folder: Path, header: Path, netlist: Path) -> tuple[dict, dict]:
 
 def _run_deck(name: str, folder: Path, text: str) -> Path:
     run = folder / name
-    run.mkdir(parents=True, exist_ok=True)
-    (run / "run.sp").write_text(text)
-    with open(run / "run.log", "w") as log:
-        proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
-    problems = opcheck.run_checks(run / "op.raw", run / "run.log", RULES)
-    if proc.returncode != 0:
-        problems.append(f"ngspice exit {proc.returncode}")
+    problems = deck.run(run, text)
     if problems:
         raise BenchError(f"{name}: " + "; ".join(problems))
     return run

@@ -11,6 +11,7 @@ so the kit draws the same mismatch as in the plain bench (DR7).
 from __future__ import annotations
 
 import re
+import subprocess
 from pathlib import Path
 
 
@@ -31,3 +32,20 @@ def compose(deck: Path, header: Path, netlist: Path, params: dict | None = None)
     if params:
         raise ValueError(f"{deck}: no .param line for {sorted(params)}")
     return "\n".join(out) + "\n"
+
+
+def run(folder: Path, text: str) -> list[str]:
+    """Write text to folder/run.sp, run ngspice there (log run.log) and return
+    the operating-point check's problems (benches/opcheck.toml, DR4) with a
+    non-zero exit of ngspice among them; an empty list is a good run."""
+    from . import opcheck
+    from .post import RULES
+
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(text)
+    with open(folder / "run.log", "w") as log:
+        proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    problems = opcheck.run_checks(folder / "op.raw", folder / "run.log", RULES)
+    if proc.returncode != 0:
+        problems.append(f"ngspice exit {proc.returncode}")
+    return problems

@@ -26,12 +26,11 @@ must be this run's, which shows the draw is the same, DR7):
 from __future__ import annotations
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
-from . import deck, opcheck, post, twotone
-from .post import RULES, BenchError
+from . import deck, post, twotone
+from .post import BenchError
 from .raw import RawFileError, find_plot, read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -58,13 +57,7 @@ def compose(source_flag: int, header: Path, netlist: Path) -> str:
 
 def run_source(name: str, flag: int, folder: Path, header: Path, netlist: Path) -> dict:
     run = folder / name
-    run.mkdir(parents=True, exist_ok=True)
-    (run / "run.sp").write_text(compose(flag, header, netlist))
-    with open(run / "run.log", "w") as log:
-        proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
-    problems = opcheck.run_checks(run / "op.raw", run / "run.log", RULES)
-    if proc.returncode != 0:
-        problems.append(f"ngspice exit {proc.returncode}")
+    problems = deck.run(run, compose(flag, header, netlist))
     if problems:
         raise BenchError("; ".join(f"{name} source: {p}" for p in problems))
     op = find_plot(read_raw(run / "op.raw"), "")
