@@ -421,8 +421,9 @@ def plot_iip2(corners, model: RowFigures | None, tran: RowFigures | None, tran_t
                        label=None if tran_shown else f"transistors (extracted core), {n_tran}")
             tran_shown, lowest = True, lowest + v
         if refused:
-            ax.annotate(f"{len(refused)} draw{'s' * (len(refused) > 1)}\nwithout a figure", (x + offset, 0), xycoords=("data", "axes fraction"),
-                        xytext=(0, 4), textcoords="offset points", ha="center", fontsize=7, color="tab:red")
+            # above the model's note, which sits at the foot of the same corner
+            ax.annotate(f"transistors: {len(refused)}\nwithout a figure", (x, 0), xycoords=("data", "axes fraction"),
+                        xytext=(0, 26), textcoords="offset points", ha="center", fontsize=7, color="tab:red")
     for name, style in (("iip2", "--"), ("iip2_stretch", ":")):
         if name in rows_by_name:
             ax.axhline(rows_by_name[name]["min"], ls=style, color="grey", lw=1, label=f"row {name}")

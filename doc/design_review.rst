@@ -73,27 +73,47 @@ not built yet stands on signoff/pending.
        range (doc/notes/cm-source-range.md)
    * - DR5: a model without the input node reads IIP3 3 dB low
      - serious
-     - each half as three polynomials in its pin voltage, solved with Rs and
-       the feedback in both modes
-     - unit test with a synthetic cubic M1; model against transistor IIP2 on
-       the same seeds (stage 3)
-     - not built; pending (dilnac:spec:model_iip3, iip2)
+     - each half as polynomials in its node voltages (pin, mirror gate,
+       output, CS gate), solved by harmonic balance with Rs, the chokes and
+       the cross-coupled feedback in both modes (model/)
+     - tests/test_model.py: a synthetic cubic M1 whose IM3 vanishes at
+       gm5 = gm1 N_G and takes the hand result 20 % either side of it;
+       model against transistors on the same draws (``model_iip3``,
+       ``model_iip2``)
+     - the test passes (IM3 below 1e-12 of the tone at the cancelling,
+       within 0.1 % of the hand result off it). Signoff run: the model's IIP3
+       within 0.77-0.96 dB of the transistor two-tone at all five corners
+       (model_iip3 met); the first model, with no nonlinear charge, was
+       1.5-2.3 dB optimistic (doc/notes/model-iip2.md)
    * - DR6: R_L mismatch and CM conversion set IIP2
      - serious
-     - R_L 10 um wide, budget 4 %; model carries R_L, r_o and both CM
-       impedances
-     - ``iip2`` at five corners, 40 draws (with the model); a forced 1 % R_L
-       offset moving model and transistor IIP2 alike; on transistors, one
-       error forced at a time (doc/notes/iip2-mismatch.md)
-     - transistors, nominal tt with R_L p 1 % high: IIP2 +61.1 dBm grounded,
-       +64.8 floating: R_L is not what sets IIP2; the kit's per-instance dL
-       on M1 and M5 and M1's room at ss_hot are. The model's side: pending
-       (DR6, dilnac:spec:iip2)
+     - R_L 10 um wide, budget 4 %; the model carries each half's output
+       conductance, the CM node and its loop in its measured network
+     - ``iip2`` at five corners, 40 draws (the model);
+       tests/test_model_rl_offset.py: R_Lp 1 % high (0.55 ohm in series) in
+       the extracted core, ``iip2_tran`` with the model at tt without
+       mismatch; on transistors, one error forced at a time
+       (doc/notes/iip2-mismatch.md)
+     - the test passes: transistors +59.6 / +64.3 dBm (grounded /
+       floating; +66.1 / +71.1 without the offset), the model +60.1 /
+       +65.5 dBm. Signoff run, the model over 40 draws at each corner: worst
+       +35.10 dBm (ss_hot), every draw that ran met +35 dBm; 13 of 200
+       draws refused by the operating-point check (M6's current, as in
+       DR10), so the iip2 row stays open (signoff/pending). The halves'
+       mirror ratio N_G agrees within the own row ng_match (at most 1 %
+       without mismatch); the planted fault m4_unit_missing (one M4 unit
+       of the p half unconnected, schematic and layout) fails it at every
+       corner, caught
    * - DR7: mismatch drawn per block is another circuit
      - serious
-     - the mismatch benches probe the full ``lna`` netlist at each seed
-     - model against transistor IIP2 on the same seeds (stage 3)
-     - not built; pending
+     - the model's block simulations run on the full ``lna`` netlist in the
+       benches' instance order (model/blocks.py)
+     - ``iip2_tran`` runs the model on its own draw and refuses a figure
+       when the model's operating point differs from the transistor run's
+       by more than 1e-4 (tests/test_iip2_tran.py plants a 0.6 % difference)
+     - signoff run: every draw that ran gave the model's figures, so each
+       model operating point matched its transistor run's; the test of a
+       different draw passes
    * - DR8: two-tone benches may read ngspice's numerical floor
      - serious
      - gear, reltol 1e-5, tmax 10 ps, windows of whole periods of the tone
@@ -120,34 +140,40 @@ not built yet stands on signoff/pending.
      - later mode; pending
    * - DR10: the IIP2 row rests on a model whose IIP2 error had no limit
      - serious
-     - transistor IIP2 held on its own rows
+     - transistor IIP2 held on its own rows; the model's error on the same
+       draw held by ``model_iip2``
      - ``iip2_tran`` command bench: transistor two-tone at 200/250 MHz on
-       the full ``lna`` netlist; rows iip2_transistors (6 draws a corner),
-       iip2_transistors_typical (16 at tt), at least +35 dBm; model_iip2
-       (abs error at most 1.5 dB) waits for the model; ``make mc`` over 40
-       draws (doc/mc/)
-     - signoff run: 16 draws at tt +41.8 to +58.6 dBm, row met; six a
-       corner: worst +37.5 (ss_hot), +40.6 (ss_cold), +45.7 (ff_cold),
-       +43.6 dBm (ff_hot); two ff_hot draws refused by the operating-point
-       check (M6's current above 2 mA), so iip2_transistors is open
-       (doc/notes/cm-source-range.md). ``make mc SEED=7``: 40 draws at tt,
-       +37.7 to +70.5 dBm (doc/mc/tt-seed7.md). Model side pending
+       the full ``lna`` netlist, then the model on the same draw; rows
+       iip2_transistors (6 draws a corner), iip2_transistors_typical (16 at
+       tt), at least +35 dBm; model_iip2 (the larger abs error of the two
+       sources, at most 1.5 dB); ``make mc`` over 40 draws (doc/mc/)
+     - signoff run: 16 draws at tt, worst +40.7 dBm, row met; six a
+       corner: worst +34.76 dBm (ss_hot draw 3; the model +35.6), +39.0
+       (ss_cold), +45.1 (ff_cold), +42.2 dBm (ff_hot, three draws); three
+       ff_hot draws refused (M6's current above 2 mA), so iip2_transistors
+       is open (doc/notes/cm-source-range.md). The model on the same 27
+       draws: 25 within 1.21 dB; ss_hot draw 4 misses by 3.24 dB and tt
+       draw 4 by 1.65 dB, both above +52 dBm, near the transistor bench's
+       floor; model_iip2 open with four attempts (doc/notes/model-iip2.md)
    * - DR11: IIP2 shown only for a source grounded at its centre
      - serious
      - both sources, the worse result is the figure
-     - ``iip2_tran`` with the grounded-centre and the floating 100 ohm
-       source (fixture ``srcfloat``) on the same draw, whose operating
-       points must agree; ``iip2`` likewise (with the model)
-     - the two sources differ by less than 1-4 dB on every draw run, the
-       floating one not always worse: the terms that set IIP2 are
-       differential currents made in the core (doc/notes/iip2-mismatch.md).
-       Worse source held by the rows; tests/test_iip2_tran.py picks the worse
-       in both orders
+     - ``iip2_tran`` and ``iip2`` with the grounded-centre and the floating
+       100 ohm source (fixture ``srcfloat``; the model's hb.external) on the
+       same draw; tests pick the worse and the larger error in both orders
+       (tests/test_iip2_tran.py, tests/test_model.py)
+     - signoff run: the worse source is the figure on every draw; the two
+       sources differ by less than 4 dB on the transistors, and the model
+       follows each within the errors of DR10; neither source is always the
+       worse (doc/notes/iip2-mismatch.md)
    * - DR12: model_iip3 passed any large negative error
      - serious
      - every model error figure is the absolute difference
-     - ``model`` bench; a test with the model 6 dB low must fail
-     - not built; pending (dilnac:spec:model_iip3)
+     - ``model`` bench at every corner (iip3_error_db); tests/test_model.py:
+       a model 6 dB low, and 6 dB high, prints +6 dB, over the locked
+       1.5 dB of model_iip3 and model_iip2
+     - the test passes; signoff run: iip3_error_db 0.77-0.96 dB at the five
+       corners, model_iip3 met
    * - DR13: CI time with mismatch and extraction
      - serious
      - IIP2 draws 6 a corner and 16 at tt; two tone levels; runs of 60 ns

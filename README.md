@@ -139,18 +139,19 @@ units' drains exchanged between the halves, which LVS must refuse).
 
 ## Results
 
-From the table that `signoff run signoff/dilnac.toml` wrote
-(build/signoff/dilnac/spec/table.md) in the clean-clone `.ci/run` of
-2026-12-23 (11 min 33 s on 8 cores for the whole CI run): the worst value over
+From `signoff run signoff/dilnac.toml -j 8` on commit 1a5a7d6, 2026-12-23
+(its spec group 1432 s on 8 cores; build/signoff/dilnac/spec/table.md and
+each draw's log), the run that `doc/datasheet.md` names: the worst value over
 the five corners of the locked limits (tt; ss_hot, ss_cold, ff_cold, ff_hot
 with their rppd and MIM corners), with the benches' fixtures (100 Ω
 differential source, 1 µH chokes with Q = 30 at 48 MHz, the PGA's
 common-source input as load). Source: "extracted core" is the drawn core's
 merged extraction with the bias block and the CM amplifier on the schematic
 (signoff labels such runs "on the schematic", since two cells are not
-drawn); no figure comes from the model yet. The same CI run's `signoff run
-signoff/lna_core.toml` ended SIGNOFF PASS (DRC, LVS, the core row 17.3-17.9
-dB, the layout fault caught).
+drawn); "model" is the behavioural model, built in each run from block
+simulations of that netlist. It ended SIGNOFF OPEN, every open item on
+`signoff/pending`; `signoff run signoff/lna_core.toml` ends SIGNOFF PASS
+(DRC, LVS, the core row 17.3–17.9 dB, the layout fault caught).
 
 | row | limit | worst | at | source | status |
 |---|---|---|---|---|---|
@@ -158,25 +159,24 @@ dB, the layout fault caught).
 | S11 (48–860 MHz), dB | ≤ −8 | −10.60 | ss_hot | extracted core | met |
 | band-average NF, dB | ≤ 4.5 | 3.60 | ss_hot | extracted core | met |
 | IIP3 (450/455 MHz), dBm | ≥ −10 | −2.32 | ss_hot | extracted core | met |
-| IIP2 (200/250 MHz, 40 draws, model), dBm | ≥ +35 | — | — | model | not built (pending) |
-| IIP2 on transistors, 6 draws a corner, dBm | ≥ +35 | +34.8 | ss_hot, draw 3 | extracted core | open: three ff_hot draws refused by the operating-point check (M6's current above 2 mA); ss_hot draw 3 is +34.6 on the schematic too |
-| IIP2 on transistors, 16 draws at tt, dBm | ≥ +35 | +40.7 | tt | extracted core | met |
-| model IIP2 error, dB | ≤ 1.5 | — | — | model | not built (pending) |
+| IIP2 (200/250 MHz, 40 draws a corner, worse source), dBm | ≥ +35 | +35.10 | ss_hot, draw 39 | model | open: 13 of 200 draws refused by the operating-point check (M6's current outside 0.3–2 mA or I6/I4 above 0.42: 9 at ff_hot, 4 at ss_cold); every draw that ran met it |
+| IIP2 on transistors, 6 draws a corner, dBm | ≥ +35 | +34.76 | ss_hot, draw 3 | extracted core | open: missed by 0.24 dB on draw 3 (the model +35.6); three ff_hot draws refused (M6's current above 2 mA) |
+| IIP2 on transistors, 16 draws at tt, dBm | ≥ +35 | +40.7 | tt, draw 9 | extracted core | met |
+| model IIP2 error, same draws, dB | ≤ 1.5 | 3.24 | ss_hot, draw 4 | model | open: 25 of 27 draws within 1.21 dB; the two misses lie above +52 dBm; three ff_hot draws refused |
 | bias settling, µs | ≤ 5 | 3.21 | ss_hot | extracted core | met |
 | power at tt, mW | ≤ 40 | 19.4 | tt | extracted core | met |
 | least Re(Zin), 1 MHz–10 GHz, Ω | ≥ 0 | 0.70 | ss_hot (1 MHz, choke) | extracted core | met |
 | CM loop phase margin, deg | ≥ 45 | 73.4 | ff_cold | extracted core | met |
-| model IIP3 error, dB | ≤ 1.5 | — | — | model | not built (pending) |
+| model IIP3 error, dB | ≤ 1.5 | 0.96 | ss_cold | model | met (0.77–0.96 dB) |
 | NF at tt (stretch), dB | ≤ 3.5 | 3.22 | tt | extracted core | met |
-| IIP2 (stretch), dBm | ≥ +40 | — | — | model | not built (pending); +34.8 on transistors |
-| gain, S11, NF over 6 draws a corner (own rows) | as above | see signoff/pending | — | extracted core | open: the same three ff_hot draws refused |
+| IIP2 (stretch), dBm | ≥ +40 | +35.10 | ss_hot | model | unmet |
+| gain, S11, NF over 6 draws a corner (own rows) | as above | 15.37 / −10.30 / 3.61 | ss_cold / ss_hot / ss_hot | extracted core | open: the same three ff_hot draws refused |
 | Zin dm / cm at 100 MHz, tt (own rows), Ω | 45–55 / 25–40 | 48.5 / 34.1 | tt | extracted core | met |
+| N_G of the halves without mismatch (own row), % | ≤ 1 | 7.5e-6 | ff_cold | model | met |
 
-The ss_hot IIP2 draw comes from `signoff sim signoff/dilnac.toml iip2_tran
---corner ss_hot --samples 6` on the extracted core (the run's row prints no
-worst while draws are refused). The planted faults were caught
-(m3_uncrossed in schematic and layout, start_up_removed). Records outside
-CI: `doc/mc/tt-seed7.md` (`make mc SEED=7`, made on the schematic before the
+The planted faults were caught (m3_uncrossed and m4_unit_missing in
+schematic and layout, start_up_removed). Records outside CI:
+`doc/mc/tt-seed7.md` (`make mc SEED=7`, made on the schematic before the
 core was drawn) and `doc/crossings.md` (`make crossings`, likewise).
 
 ## Set-up

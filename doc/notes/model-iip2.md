@@ -46,3 +46,17 @@ beside the transistor row `iip2_transistors`, which the same runs hold.
 Not tried (each is the next attempt): the nonlinear charge from AC runs at
 offset bias points (dC/dV of each node's capacitance, injected as
 d/dt(C'v^2/2)); a three-node sweep instead of the joined two-node ones.
+
+## The block simulations' time at ss_cold
+
+The first signoff run of the 40-draw `iip2` row took 177 s a draw at ss_cold
+(968 s the longest) against 12-29 s elsewhere, and 28 of its 41 ss_cold runs
+gave no figure. ngspice starts every analysis from a fresh operating point
+(each of the deck's ~150 AC runs), and at ss_cold each failed Newton and
+gmin stepping before source stepping found it; with vntol 1e-8 some fell
+back to a transient operating point, which the operating-point check
+refuses. Fix (model/blocks.py): vntol 1e-6, itl1 100, no gmin stepping, and
+for IIP2 the charge from one-sided 2 mV moves (9 operating points, not 17);
+a draw then takes 27 s at ss_cold and 8 s at tt with the same figures
+(+41.78 / +42.29 dBm, ss_cold draw 2, before and after), and the next signoff
+run refused ss_cold draws only for M6's current.
