@@ -188,7 +188,12 @@ not built yet stands on signoff/pending.
        one twotone corner 160-190 s. On the merged extracted core (176
        instances, 4.5 pF of wiring in 697 capacitors), the clean-clone
        CI run: 11 min 33 s on 8 cores in all, 641 s of it dilnac's spec
-       group; tests/test_extracted_draws.py passes (below)
+       group; tests/test_extracted_draws.py passes (below). With the model
+       (200 model draws, the model on the 46 transistor draws, the model
+       bench at five corners, the planted m4_unit_missing): the clean-clone
+       CI run of a540824, 25 min 21 s on 8 cores in all, 1319 s of it
+       dilnac's spec group; a model draw's block simulations 8 s at tt,
+       27 s at ss_cold (doc/notes/model-iip2.md)
    * - DR14: benches reach into the core by device names that extraction
        drops
      - serious

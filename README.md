@@ -141,7 +141,9 @@ units' drains exchanged between the halves, which LVS must refuse).
 
 From `signoff run signoff/dilnac.toml -j 8` on commit 1a5a7d6, 2026-12-23
 (its spec group 1432 s on 8 cores; build/signoff/dilnac/spec/table.md and
-each draw's log), the run that `doc/datasheet.md` names: the worst value over
+each draw's log), the run that `doc/datasheet.md` names; the clean-clone
+`.ci/run` of a540824 (25 min 21 s on 8 cores in all) wrote the same table
+and values.csv: the worst value over
 the five corners of the locked limits (tt; ss_hot, ss_cold, ff_cold, ff_hot
 with their rppd and MIM corners), with the benches' fixtures (100 Ω
 differential source, 1 µH chokes with Q = 30 at 48 MHz, the PGA's
@@ -195,7 +197,11 @@ extraction; `make sim` and `make test` run it first); `make twotone F=450e6` (tw
 SEED=7` (iip2_tran, ac and noise over 40 mismatch draws from seed 7 at the
 corner CORNER, the table written to `doc/mc/`); `make crossings` (ac,
 cmloop and startup at 14 supply, temperature and process crossings beyond
-the locked corners, outside CI, written to `doc/crossings.md`).
+the locked corners, outside CI, written to `doc/crossings.md`); `make model
+CORNER=...` (the behavioural model at a corner: its IIP3 against the
+transistors', its NF beside the noise bench's and each device group's share);
+`make datasheet RUN=build/signoff/dilnac` (`doc/datasheet.md` and its plots
+from a finished `signoff run`, with curves it simulates at the five corners).
 
 ## Sign-off
 
