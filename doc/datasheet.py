@@ -125,7 +125,7 @@ def row_statuses(report: dict) -> tuple[dict, list]:
     """{row: (status word, text, pending reason or None)} from the spec check's items and
     its stretch notes; and the check's items that are no row (its run, corners)."""
     spec = report["checks"].get("spec", {"items": [], "notes": []})
-    out, other = {}, []
+    out = {}
     for item in spec["items"]:
         name = item["name"]
         if name.endswith("/schematic"):
@@ -273,6 +273,17 @@ def load_plot(curves: Path, bench: str, corner: str, raw: str, prefix: str = "")
         return None, "; ".join(reasons) or str(error)
 
 
+def corner_plots(curves: Path, corners, bench: str, raw: str, missing: list, prefix: str = ""):
+    """(corner, plot) of each corner's run that has the raw file; the others'
+    reasons go to missing."""
+    for corner in corners:
+        p, why = load_plot(curves, bench, corner, raw, prefix)
+        if p is None:
+            missing.append(f"{bench} at {corner}: {why}")
+            continue
+        yield corner, p
+
+
 def figure_of(curves: Path, bench: str, corner: str, name: str):
     try:
         return read_log(curves / "spec" / bench / corner / "post.log")[0].get(name)
@@ -293,11 +304,7 @@ def save(fig, path: Path, footer: str = ""):
 
 def plot_gain_s11(curves, corners, rows_by_name, missing):
     fig, (ax1, ax2) = plt.subplots(2, 1, figsize=(WIDTH, HEIGHT), sharex=True)
-    for corner in corners:
-        p, why = load_plot(curves, "ac", corner, "ac.raw")
-        if p is None:
-            missing.append(f"ac at {corner}: {why}")
-            continue
+    for corner, p in corner_plots(curves, corners, "ac", "ac.raw", missing):
         f = p.scale.real / 1e6
         emf = p.get("v(emfd)")
         vin, vout = p.get("v(inp)") - p.get("v(inn)"), p.get("v(outp)") - p.get("v(outn)")
@@ -318,11 +325,7 @@ def plot_gain_s11(curves, corners, rows_by_name, missing):
 
 def plot_nf(curves, corners, missing):
     fig, ax = plt.subplots(figsize=(WIDTH, HEIGHT))
-    for corner in corners:
-        p, why = load_plot(curves, "noise", corner, "noise.raw", "noise spectral density")
-        if p is None:
-            missing.append(f"noise at {corner}: {why}")
-            continue
+    for corner, p in corner_plots(curves, corners, "noise", "noise.raw", missing, "noise spectral density"):
         factor = rfnoise.noise_factor(p.get("inoise_spectrum"), 100.0)
         avg = figure_of(curves, "noise", corner, "nf_avg_db")
         label = corner + (f", band average {avg:.2f} dB" if avg is not None else "")
@@ -362,11 +365,7 @@ def plot_zin(curves, corners, missing):
 
 def plot_startup(curves, corners, rows_by_name, missing):
     fig, (ax1, ax2) = plt.subplots(2, 1, figsize=(WIDTH, HEIGHT), sharex=True)
-    for corner in corners:
-        p, why = load_plot(curves, "startup", corner, "startfast.raw")
-        if p is None:
-            missing.append(f"startup at {corner}: {why}")
-            continue
+    for corner, p in corner_plots(curves, corners, "startup", "startfast.raw", missing):
         t = p.scale.real * 1e6
         shown = t <= 10
         settle = figure_of(curves, "startup", corner, "settle_us")
@@ -483,7 +482,7 @@ def layout_words() -> list:
     r = json.loads(report.read_text())
     when = datetime.fromtimestamp(report.stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     states = ", ".join(f"{name} {c['status']}" for name, c in r["checks"].items() if name in ("drc", "lvs", "pex", "spec", "faults"))
-    return [f"Its DRC, LVS and layout fault are judged by `signoff run signoff/lna_core.toml`; the run in",
+    return ["Its DRC, LVS and layout fault are judged by `signoff run signoff/lna_core.toml`; the run in",
             f"build/signoff/lna_core ({when}) says SIGNOFF {r['verdict']} ({states})."]
 
 
