@@ -153,8 +153,8 @@ not built yet stands on signoff/pending.
        ff_hot draws refused (M6's current above 2 mA), so iip2_transistors
        is open (doc/notes/cm-source-range.md). The model on the same 27
        draws: 25 within 1.21 dB; ss_hot draw 4 misses by 3.24 dB and tt
-       draw 4 by 1.65 dB, both above +52 dBm, near the transistor bench's
-       floor; model_iip2 open with four attempts (doc/notes/model-iip2.md)
+       draw 4 by 1.65 dB, both above +52 dBm, where the product is a small
+       remainder of terms that nearly cancel; model_iip2 open with four attempts (doc/notes/model-iip2.md)
    * - DR11: IIP2 shown only for a source grounded at its centre
      - serious
      - both sources, the worse result is the figure
