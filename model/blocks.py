@@ -57,7 +57,7 @@ SWEEP = {"inp": "vfp", "inn": "vfn", "outp": "vdop", "outn": "vdon", "gp": "vdgp
 HOLD = {"inp": "vfp", "inn": "vfn", "outp": "vfop", "outn": "vfon", "gp": "vfgp", "gn": "vfgn",
         "g5p": "vfg5p", "g5n": "vfg5n"}
 # the charge: each node's capacitance to every node, at the operating point and
-# with each node DELTA_Q either side of it, from AC at F_Q (Im Y / w)
+# with the nodes moved off it (offsets()), from AC at F_Q (Im Y / w)
 DELTA_Q = 0.02           # V: central differences (IIP3: the second derivative too)
 DELTA_Q1 = 0.002         # V: one-sided differences (IIP2: the first derivative alone)
 F_Q = 200e6
@@ -76,11 +76,6 @@ SPAN_OUT, STEP_OUT = 0.12, 0.06
 SPAN_G5, STEP_G5 = 0.04, 0.01
 R_HOLD = 1e-4            # ohm: a held node's series resistance (0.1 mohm against R_L's 55 ohm)
 R_OPEN = 1e12            # ohm: a hold not yet applied
-
-
-def _grid(span: float, step: float) -> np.ndarray:
-    n = int(round(span / step))
-    return step * np.arange(-n, n + 1)
 
 
 def offsets(pairs: bool):
@@ -219,7 +214,7 @@ class BlockData:
     ac_v[j], ac_i[j]: node voltages and currents INTO lna at each node (f, 8)
     with node j driven.
     q_v[tag][j], q_i[tag][j]: the same (8,) at F_Q at each operating point of
-    offsets() (one node up or down by DELTA_Q, or two nodes of a half up).
+    offsets() (one node moved up, or up and down, or two nodes of a half up).
     dc: sweep name -> dict of vectors: node deviations from the operating point
     (NODES), currents into lna (i_<node>).
     """

@@ -12,11 +12,9 @@ from __future__ import annotations
 import numpy as np
 
 from rfmeas import iip2_tran, noise, twotone
-from rfmeas.post import TWOTONE_PINS
+from rfmeas.post import R_SOURCE, TWOTONE_PINS
 
 from . import hb
-
-R_SOURCE = 100.0
 
 
 def emf_peak(pin_dbm: float) -> float:
@@ -48,8 +46,7 @@ def iip2_both(net, halves, n: int = 128) -> dict:
         r = iip2(net, halves, source, n)
         out[f"iip2_{source}_dbm"] = r.iip_dbm
         slopes[f"im2_slope_{source}"] = r.slopes["f1+f2"]
-    worse = min(out.values())
-    return {"iip2_dbm": worse, **out, **slopes}
+    return {"iip2_dbm": worse(*out.values()), **out, **slopes}
 
 
 def iip3(net, halves, f1: float = 450e6, n: int = 1024):
@@ -62,10 +59,8 @@ def iip3(net, halves, f1: float = 450e6, n: int = 1024):
 
 def gain_db(net, f: float, source: str = "grounded") -> float:
     """Differential voltage gain v(outp) - v(outn) over half the EMF, linear network."""
-    k = net.index(f)
-    y = net.y[k] + hb.external(f, source)
-    v = np.linalg.solve(y, hb.norton(1.0, source))
-    return float(20 * np.log10(abs(v[2] - v[3]) / 0.5))
+    net.index(f)                  # on the grid: no interpolation
+    return float(20 * np.log10(abs(transfer(net, [f], source)[0]) / 0.5))
 
 
 def transfer(net, freqs, source: str = "grounded", chokes: bool = True) -> np.ndarray:

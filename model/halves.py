@@ -38,6 +38,8 @@ from itertools import product
 
 import numpy as np
 
+from rfmeas.post import R_HALF
+
 from .blocks import DELTA_Q, DELTA_Q1, F_Q, NODES, SPAN_G, SPAN_G5, SPAN_OUT, SPAN_PIN, BlockData
 
 ORDER = 5
@@ -45,7 +47,7 @@ FIT_ORDER = 7            # the sweeps are fitted to seventh order and the model 
                          # fifth: the higher terms keep the span's curvature out of
                          # the low coefficients (fifth alone misses by 1e-4 of the
                          # span, seventh by under 1e-5; a miss above 1e-4 fails)
-RS_HALF = 50.0           # ohm: a half of the 100 ohm differential source
+RS_HALF = R_HALF         # ohm: a half of the 100 ohm differential source
 # node indices of each half: its pin, the other pin, its output, its mirror gate, its CS gate
 HALF_NODES = {"p": (0, 1, 2, 4, 6), "n": (1, 0, 3, 5, 7)}
 N_NODES = len(NODES)
@@ -169,8 +171,8 @@ class Charge:
 
         C_ij(v) = c0_ij + sum_k a_ijk v_k + 1/2 sum_kl b_ijkl v_k v_l
 
-    (b from the two-node moves where they were run, else its diagonal only or
-    nothing). Integrated along the ray from the operating point, the charge
+    (b only where the two-node moves were run, for IIP3; zero for IIP2, whose
+    runs move each node one way alone). Integrated along the ray from the operating point, the charge
     beyond the linear one is
 
         q_i(v) = 1/2 sum_jk a_ijk v_j v_k + 1/6 sum_jkl b_ijkl v_j v_k v_l
@@ -238,6 +240,7 @@ def network_from(data: BlockData) -> Network:
     a = np.zeros((N_NODES,) * 3)
     b = np.zeros((N_NODES,) * 4)
     central = all(node + "d" in cap for node in NODES)
+    pairs = [tuple(NODES.index(n) for n in tag.split("+")) for tag in cap if "+" in tag]
     for k, node in enumerate(NODES):
         if central:
             a[:, :, k] = (cap[node + "u"] - cap[node + "d"]) / (2 * DELTA_Q)
@@ -246,13 +249,11 @@ def network_from(data: BlockData) -> Network:
     # the third order only where the two-node moves were run: the diagonal
     # alone misstates a capacitance between two nodes that move together
     # (C5's plates, a gate and its source) and made IIP3 5 dB low at tt
-    for tag in cap:
-        if "+" in tag:
-            ka, kb = (NODES.index(n) for n in tag.split("+"))
-            for k in (ka, kb):
-                b[:, :, k, k] = (cap[NODES[k] + "u"] + cap[NODES[k] + "d"] - 2 * c0) / DELTA_Q ** 2
-            mixed = (cap[tag] - cap[NODES[ka] + "u"] - cap[NODES[kb] + "u"] + c0) / DELTA_Q ** 2
-            b[:, :, ka, kb] = b[:, :, kb, ka] = mixed
+    for k in sorted({k for pair in pairs for k in pair}):
+        b[:, :, k, k] = (cap[NODES[k] + "u"] + cap[NODES[k] + "d"] - 2 * c0) / DELTA_Q ** 2
+    for ka, kb in pairs:
+        mixed = (cap[NODES[ka] + "+" + NODES[kb]] - cap[NODES[ka] + "u"] - cap[NODES[kb] + "u"] + c0) / DELTA_Q ** 2
+        b[:, :, ka, kb] = b[:, :, kb, ka] = mixed
     return Network(data.freqs, y, Charge(a, b))
 
 

@@ -29,9 +29,10 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from rfmeas.post import CHOKE_L, CHOKE_R   # benches/fixtures.spice, subckt choke
+
 from .halves import HALF_NODES, N_NODES, RS_HALF, Network
 
-CHOKE_L, CHOKE_R = 1e-6, 9.05e3     # benches/fixtures.spice, subckt choke
 G_DC_SHORT = 1e6                    # S: the chokes at DC
 SOURCES = ("grounded", "floating")
 
@@ -55,12 +56,10 @@ def external(f: float, source: str, chokes: bool = True) -> np.ndarray:
 
 
 def norton(emf: complex, source: str) -> np.ndarray:
-    """Currents into the pins from a differential EMF phasor (+emf/2 at inp)."""
+    """Currents into the pins from a differential EMF phasor (+emf/2 at inp):
+    emf/(2 Rs) either way, through each pin's 50 ohm or the pins' 100 ohm."""
     i = np.zeros(N_NODES, complex)
-    if source == "grounded":
-        i[0], i[1] = emf / 2 / RS_HALF, -emf / 2 / RS_HALF
-    else:
-        i[0], i[1] = emf / (2 * RS_HALF), -emf / (2 * RS_HALF)
+    i[0], i[1] = emf / (2 * RS_HALF), -emf / (2 * RS_HALF)
     return i
 
 
@@ -83,7 +82,7 @@ def to_spec(samples: np.ndarray) -> np.ndarray:
 class SteadyState:
     f0: float
     n: int
-    v: np.ndarray             # (n/2 + 1, 4) port voltage phasors
+    v: np.ndarray             # (n/2 + 1, N_NODES) node voltage phasors
     iterations: int
 
     def time(self) -> tuple[np.ndarray, np.ndarray]:
