@@ -12,6 +12,7 @@
 #                                          its IIP3 against the transistors', its NF and each group's share
 #   make test                              the measurement tests, then `signoff run` of the core and of dilnac
 #   make datasheet                         doc/datasheet.md and its plots, from the signoff run in RUN
+#   make headroom                          M1's room Vds1 - Vdsat1 on the schematic at the five corners (doc/headroom.md)
 
 CONFIG  := signoff/dilnac.toml
 CORNER  ?= tt
@@ -73,6 +74,13 @@ CROSSINGS := ff_hot_lv,ss_cold_hv,sf_lv_cold,sf_lv_hot,sf_hv_cold,sf_hv_hot,fs_l
 crossings: pex
 	-signoff sim signoff/crossings.toml ac cmloop startup --corner $(CROSSINGS) -j 3 --out build/crossings
 	$(PYTHON) doc/crossings.py build/crossings doc/crossings.md
+
+# make headroom: M1's room (Vds1 - Vdsat1) on the schematic at the five locked
+# corners (signoff/headroom.toml), outside CI, written to doc/headroom.md.
+.PHONY: headroom
+headroom:
+	signoff sim signoff/headroom.toml headroom --schematic --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --out build/headroom
+	$(PYTHON) doc/headroom.py build/headroom doc/headroom.md
 
 # make datasheet: doc/datasheet.md and its plots (doc/datasheet_*.png), generated
 # by doc/datasheet.py from a finished `signoff run signoff/dilnac.toml` (RUN) and

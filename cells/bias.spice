@@ -53,11 +53,70 @@ xnout_3 pl vbcg vss vss sg13_lv_nmos w=10u l=0.2u ng=2
 xnout_4 pl vbcg vss vss sg13_lv_nmos w=10u l=0.2u ng=2
 xpl   pl pl vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 
-*** vb5: 1/48 replica of M5 as a diode, fed about 112 uA (26.3u/32u of 4 Iref).
-* Departs from M5 by Vds: diode at Vgs, M5 at the output CM (0.45 vdd), which
-* lifts I6 = I5 - I4 with the supply: 0.5 mA at ss_cold, 1.6 mA at ff_hot.
-xmp4  vb5 pl vdd vdd sg13_lv_pmos w=26.3u l=1u ng=6
-xm5r  vb5 vb5 vss vss sg13_lv_nmos w=13.5u l=0.13u ng=2
+*** vb5: a replica of M5 at M5's own Vds (DR17). I6 = I5 - I4 is the small
+* difference of two large currents: M5 must carry (1 + 0.21) N_G I1 at every
+* corner, so its replica sits at the output common mode (vcmref), not at its
+* Vgs, and is large enough that its own mismatch moves I6 little.
+* xm5r_*: 16 instances of one M5 finger (6.75u/0.13u), 1/6 of a half's M5
+*   (24 x 27u = 648u). Its threshold mismatch moves vb5 and so both halves'
+*   I5: at 1/12 it alone gave I6 a sigma of 0.13 mA at tt (doc/notes/
+*   i6-replica.md); 1/6 brings it near 0.09 mA. The kit's dL draw averages
+*   over the 16 instances.
+* xpf_*: its feed, eight units alike to xpu with their gates on pu (which
+*   copies M1's drain): each copies M1's current / 12.5 with its drain at
+*   the output common mode, as M4 copies M2's, so I5 follows I4's own
+*   channel-length modulation; narrowed to 0.946 of xpu (W and R scaled
+*   together) so that M5 = 6 x 8 x 0.946 I1/12.5 = 1.21 I4, about 0.96 mA.
+xpf_1 d5r pu spf_1 vdd sg13_lv_pmos w=8.48u l=0.13u ng=4
+xrpf_1 spf_1 vdd vss rppd w=4u l=15.2u
+xpf_2 d5r pu spf_2 vdd sg13_lv_pmos w=8.48u l=0.13u ng=4
+xrpf_2 spf_2 vdd vss rppd w=4u l=15.2u
+xpf_3 d5r pu spf_3 vdd sg13_lv_pmos w=8.48u l=0.13u ng=4
+xrpf_3 spf_3 vdd vss rppd w=4u l=15.2u
+xpf_4 d5r pu spf_4 vdd sg13_lv_pmos w=8.48u l=0.13u ng=4
+xrpf_4 spf_4 vdd vss rppd w=4u l=15.2u
+xpf_5 d5r pu spf_5 vdd sg13_lv_pmos w=8.48u l=0.13u ng=4
+xrpf_5 spf_5 vdd vss rppd w=4u l=15.2u
+xpf_6 d5r pu spf_6 vdd sg13_lv_pmos w=8.48u l=0.13u ng=4
+xrpf_6 spf_6 vdd vss rppd w=4u l=15.2u
+xpf_7 d5r pu spf_7 vdd sg13_lv_pmos w=8.48u l=0.13u ng=4
+xrpf_7 spf_7 vdd vss rppd w=4u l=15.2u
+xpf_8 d5r pu spf_8 vdd sg13_lv_pmos w=8.48u l=0.13u ng=4
+xrpf_8 spf_8 vdd vss rppd w=4u l=15.2u
+xm5r_1 d5r vb5 vss vss sg13_lv_nmos w=6.75u l=0.13u ng=1
+xm5r_2 d5r vb5 vss vss sg13_lv_nmos w=6.75u l=0.13u ng=1
+xm5r_3 d5r vb5 vss vss sg13_lv_nmos w=6.75u l=0.13u ng=1
+xm5r_4 d5r vb5 vss vss sg13_lv_nmos w=6.75u l=0.13u ng=1
+xm5r_5 d5r vb5 vss vss sg13_lv_nmos w=6.75u l=0.13u ng=1
+xm5r_6 d5r vb5 vss vss sg13_lv_nmos w=6.75u l=0.13u ng=1
+xm5r_7 d5r vb5 vss vss sg13_lv_nmos w=6.75u l=0.13u ng=1
+xm5r_8 d5r vb5 vss vss sg13_lv_nmos w=6.75u l=0.13u ng=1
+xm5r_9 d5r vb5 vss vss sg13_lv_nmos w=6.75u l=0.13u ng=1
+xm5r_10 d5r vb5 vss vss sg13_lv_nmos w=6.75u l=0.13u ng=1
+xm5r_11 d5r vb5 vss vss sg13_lv_nmos w=6.75u l=0.13u ng=1
+xm5r_12 d5r vb5 vss vss sg13_lv_nmos w=6.75u l=0.13u ng=1
+xm5r_13 d5r vb5 vss vss sg13_lv_nmos w=6.75u l=0.13u ng=1
+xm5r_14 d5r vb5 vss vss sg13_lv_nmos w=6.75u l=0.13u ng=1
+xm5r_15 d5r vb5 vss vss sg13_lv_nmos w=6.75u l=0.13u ng=1
+xm5r_16 d5r vb5 vss vss sg13_lv_nmos w=6.75u l=0.13u ng=1
+* Replica amplifier: holds d5r at vcmref by driving vb5. Sensed through
+* matched 0.85 rppd dividers, as the CM amplifier's, so a PMOS input pair
+* in weak inversion works down to ss_cold; the diode of its NMOS mirror on
+* the d5r side, so a higher d5r raises vb5 (negative feedback through the
+* replica). Loop gain about 0.85 x 40 x gm5r ro5r (about 10); vb5's MIM is
+* the dominant pole, d5r (about 2 kohm) the second, near 0.5 GHz.
+xra5  d5r  s5a  vss rppd w=1u l=115u
+xrb5  s5a  vss  vss rppd w=1u l=654u
+xrr5  vcmref s5r vss rppd w=1u l=115u
+xrs5  s5r  vss  vss rppd w=1u l=654u
+xcf5a d5r    s5a cap_cmim w=26u l=26u
+xcf5r vcmref s5r cap_cmim w=26u l=26u
+xmt5a ct5 vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+xmt5b ct5 vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+xm5a  d5m s5a ct5 vdd sg13_lv_pmos w=40u l=1u ng=4
+xm5b  vb5 s5r ct5 vdd sg13_lv_pmos w=40u l=1u ng=4
+xm5c  d5m d5m vss vss sg13_lv_nmos w=12u l=4u ng=1
+xm5d  vb5 d5m vss vss sg13_lv_nmos w=12u l=4u ng=1
 xc5   vb5 vss cap_cmim w=44.7u l=44.7u
 
 *** vbp: PMOS diode W=4u L=0.5u at about 20 uA (5u/8u of Iref);

@@ -69,7 +69,14 @@ def ac(folder: Path) -> dict:
     z_dm = R_SOURCE * vd / (dm.get("v(emfd)") - vd)      # port, differential
     cm = _plot(folder, "accm100.raw")
     z_cm = [R_HALF * cm.get(pin) / (cm.get("v(emfc)") - cm.get(pin)) for pin in ("v(inp)", "v(inn)")]
+    # M6's current, I6 = I5 - I4, of each half and its ratio to I4 (opcheck.inc's
+    # values, the same as the operating-point check reads; DR19)
+    op = _plot(folder, "op.raw")
+    i6 = {h: float(op.get(f"i_m6{h}")[0].real) for h in "pn"}
+    i4 = {h: float(op.get(f"i_m4{h}")[0].real) for h in "pn"}
     return {
+        "i6_p_ma": i6["p"] * 1e3, "i6_n_ma": i6["n"] * 1e3,
+        "i6_i4_p": i6["p"] / i4["p"], "i6_i4_n": i6["n"] / i4["n"],
         "gain_min_db": gain.min(), "gain_max_db": gain.max(),
         "gain_droop_db": gain.max() - gain.min(),
         "gain_860_db": _at(f, gain, 860e6),
@@ -196,21 +203,38 @@ def _settled(t, x, final):
     return t[min(outside[-1] + 1, len(t) - 1)]
 
 
+# The startup bench's settling: the bias reference current, the output CM and
+# M5's current of each half, each to +-1 % of its final value; and its final
+# state, which must match the operating point within 1 % in each of those and
+# in M6's current of each half, I6 = I5 - I4 (DR4, DR17). I6 enters the final
+# check only: a 1 % band of a difference of two currents six times larger
+# would time M5's own 0.2 % tail.
+SETTLING = ("iref", "vcm", "i5p", "i5n")
+FINAL = SETTLING + ("i6p", "i6n")
+
+
 def startup(folder: Path) -> dict:
+    """settle_us: the last exit from +-1 % of final of any of SETTLING, from the
+    ramp's start; the whole run when a final value of FINAL misses its operating
+    point by more than 1 %. final_err_<name>_pct: each final value against the
+    operating point."""
     op = _plot(folder, "startop.raw")
-    op_iref, op_vcm = float(op.get("op_iref")[0].real), float(op.get("op_vcm")[0].real)
+    refs = {name: float(op.get(f"op_{name}")[0].real) for name in FINAL}
     out = {}
     for run, key in (("startfast.raw", "settle_us"), ("startslow.raw", "settle_slow_us")):
         p = _plot(folder, run)
         t = p.scale.real
         last = t >= t[-1] - 0.5e-6
         times = []
-        for name, reference in (("iref", op_iref), ("vcm", op_vcm)):
+        for name, reference in refs.items():
             x = p.get(name).real
             final = np.mean(x[last])
-            if abs(final - reference) > 0.01 * abs(reference):
+            error = abs(final - reference) / abs(reference)
+            if key == "settle_us":
+                out[f"final_err_{name}_pct"] = 100 * error
+            if error > 0.01:
                 times.append(t[-1])                  # never reached its operating point
-            else:
+            elif name in SETTLING:
                 times.append(_settled(t, x, final))
         out[key] = max(times) * 1e6             # from the ramp's start
         if key == "settle_us":
@@ -220,7 +244,15 @@ def startup(folder: Path) -> dict:
     return out
 
 
-BENCHES = {"ac": ac, "noise": noise_, "twotone": twotone_, "zin": zin, "cmloop": cmloop, "startup": startup}
+def headroom(folder: Path) -> dict:
+    """M1's room on the schematic: the least PSP vsat (Vds - Vdss) over its instances."""
+    p = _plot(folder, "headroom.raw")
+    value = {name: float(p.get(name)[0].real) for name in ("room", "vds", "vdss", "vov", "gmgds")}
+    return {"m1_room_v": value["room"], "m1_vds_v": value["vds"], "m1_vdsat_v": value["vdss"],
+            "m1_vov_v": value["vov"], "m1_gm_gds": value["gmgds"]}
+
+
+BENCHES = {"ac": ac, "noise": noise_, "twotone": twotone_, "zin": zin, "cmloop": cmloop, "startup": startup, "headroom": headroom}
 
 
 def main(argv=None) -> int:
