@@ -110,7 +110,7 @@ not built yet stands on signoff/pending.
        benches' instance order (model/blocks.py)
      - ``iip2_tran`` runs the model on its own draw and refuses a figure
        when the model's operating point differs from the transistor run's
-       by more than 1e-4 (tests/test_iip2_tran.py plants a 0.6 % difference)
+       by more than 1e-4 (tests/test_model_iip2_tran.py plants a 0.6 % difference)
      - signoff run: every draw that ran gave the model's figures, so each
        model operating point matched its transistor run's; the test of a
        different draw passes
@@ -161,7 +161,8 @@ not built yet stands on signoff/pending.
      - ``iip2_tran`` and ``iip2`` with the grounded-centre and the floating
        100 ohm source (fixture ``srcfloat``; the model's hb.external) on the
        same draw; tests pick the worse and the larger error in both orders
-       (tests/test_iip2_tran.py, tests/test_model.py)
+       (tests/test_iip2_tran.py, tests/test_model_iip2_tran.py,
+       tests/test_model.py)
      - signoff run: the worse source is the figure on every draw; the two
        sources differ by less than 4 dB on the transistors, and the model
        follows each within the errors of DR10; neither source is always the

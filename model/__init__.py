@@ -14,4 +14,6 @@ balance.
     figures  IIP2, IIP3 (rfmeas.twotone, the benches' own intercept code),
              gain, and the noise factor from .noise's contributions
     bench    the command benches iip2 and model (signoff/dilnac.toml)
+    iip2_tran  the command bench iip2_tran: the transistor IIP2 of one draw
+             (rfmeas.iip2_tran) and the model's on the same draw
 """

@@ -45,7 +45,8 @@ N_IIP2, N_IIP3 = 128, 1024
 SAME_DRAW = 1e-4
 
 
-def _env():
+def env() -> tuple[Path, Path, Path]:
+    """$SIGNOFF_DIR, $SIGNOFF_HEADER and $SIGNOFF_NETLIST of a command bench."""
     try:
         return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
                 Path(os.environ["SIGNOFF_NETLIST"]))
@@ -134,7 +135,7 @@ def main(argv=None) -> int:
         return 2
     name = argv[0]
     try:
-        folder, header, netlist = _env()
+        folder, header, netlist = env()
         figs = BENCHES[name](folder, header, netlist)
     except (BenchError, RawFileError, KeyError, ValueError, np.linalg.LinAlgError) as error:
         print(f"{name}: no figure: {error}")

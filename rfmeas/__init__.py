@@ -5,5 +5,6 @@ twotone  tone_amplitudes, mixing_products, two_tone_iip3, two_tone_iip2, SlopeEr
 noise    noise_factor, average_nf_db, contributions, integrated_contributions
 opcheck  check_log, check_op, run_checks; `python3 -m rfmeas.opcheck OP_RAW LOG RULES`
 post     each deck bench's figures; `python3 -m rfmeas.post BENCH`
-iip2_tran  the transistor IIP2 command bench; `python3 -m rfmeas.iip2_tran`
+deck     compose, run: a plain deck of benches/ as a command bench's run
+iip2_tran  the transistor IIP2 of one draw, both sources (the command bench is model.iip2_tran)
 """

@@ -1,37 +1,28 @@
-"""Transistor IIP2 of one mismatch draw: `python3 -m rfmeas.iip2_tran`.
+"""Transistor IIP2 of one mismatch draw: `measure(folder, header, netlist)`.
 
-The signoff command bench `iip2_tran` (its `cell` lists the top level's three
-cells: bias, lna_core, cmfb). In $SIGNOFF_DIR it writes benches/iip2_tran.sp
-twice, once with the grounded-centre source and once with the floating one
-(DR11), each after $SIGNOFF_HEADER (corner, seed, mismatch libraries) and
-$SIGNOFF_NETLIST (the cells), and runs ngspice on each. Both decks hold the
-same devices in the same order, so the kit draws the same mismatch in both;
+The measurement of the signoff command bench `iip2_tran` (model/iip2_tran.py
+runs it, then the behavioural model on the same draw). In folder it writes
+benches/iip2_tran.sp twice, once with the grounded-centre source and once with
+the floating one (DR11), each after the corner's header (corner, seed, mismatch
+libraries) and the cells' netlist, and runs ngspice on each. Both decks hold
+the same devices in the same order, so the kit draws the same mismatch in both;
 their operating points must agree, which shows it. Each run passes its
-operating-point check (benches/opcheck.toml, DR4) or nothing is printed and the
-exit code is 1.
+operating-point check (benches/opcheck.toml, DR4) or BenchError is raised.
 
 Figures, tones at 200 and 250 MHz, product f1 + f2 = 450 MHz, per-tone power
 available from the 100 ohm source, intercept at -40 dBm:
     iip2_grounded_dbm, iip2_floating_dbm, iip2_dbm (the worse of the two),
     im2_slope_grounded, im2_slope_floating (from -50 to -40 dBm: outside
     2 +- 0.2 fails the run, DR8), im2_dbc_grounded, im2_dbc_floating (at -40 dBm).
-Then the behavioural model on the same draw (model.bench.iip2_draw, its block
-simulations in $SIGNOFF_DIR/model on the same netlist; their operating point
-must be this run's, which shows the draw is the same, DR7):
-    iip2_model_dbm, iip2_model_grounded_dbm, iip2_model_floating_dbm, and
-    iip2_error_db = the larger over the two sources of |model - transistor|
-    (DR10, DR12).
 """
 
 from __future__ import annotations
 
-import os
-import sys
 from pathlib import Path
 
-from . import deck, post, twotone
+from . import deck, twotone
 from .post import BenchError
-from .raw import RawFileError, find_plot, read_raw
+from .raw import find_plot, read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "iip2_tran.sp"
@@ -72,7 +63,9 @@ def run_source(name: str, flag: int, folder: Path, header: Path, netlist: Path) 
             "op": {v: complex(op.get(v)[0]).real for v in ("i_m2p", "i_m2n", "i_m4p", "i_m4n", "i_m5p", "i_m5n")}}
 
 
-def measure(folder: Path, header: Path, netlist: Path, with_model: bool = False) -> dict:
+def measure(folder: Path, header: Path, netlist: Path) -> tuple[dict, dict]:
+    """The transistor figures of one draw, and the grounded run's operating point
+    (the values that show the draw: i_m2p, i_m2n, i_m4p, i_m4n, i_m5p, i_m5n)."""
     res = {name: run_source(name, flag, folder, header, netlist) for name, flag in SOURCES.items()}
     g, f = res["grounded"]["op"], res["floating"]["op"]
     for key in g:
@@ -85,39 +78,4 @@ def measure(folder: Path, header: Path, netlist: Path, with_model: bool = False)
     for name, r in res.items():
         out[f"im2_slope_{name}"] = r["slope"]
         out[f"im2_dbc_{name}"] = r["dbc"]
-    if with_model:
-        out.update(model_figures(folder, header, netlist, res))
-    return out
-
-
-def model_figures(folder: Path, header: Path, netlist: Path, res: dict) -> dict:
-    """The model on the same draw, and its error against the transistors' res."""
-    from model import bench, figures       # the model imports rfmeas: imported here
-    model, model_op = bench.iip2_draw(folder / "model", header, netlist)
-    bench.same_draw(model_op, res["grounded"]["op"])
-    out = {"iip2_model_dbm": model["iip2_dbm"]}
-    errors = []
-    for name in SOURCES:
-        out[f"iip2_model_{name}_dbm"] = model[f"iip2_{name}_dbm"]
-        errors.append(figures.abs_error_db(model[f"iip2_{name}_dbm"], res[name]["iip2"]))
-    out["iip2_error_db"] = max(errors)
-    return out
-
-
-def main() -> int:
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as missing:
-        print(f"iip2_tran: no figure: {missing} is not set (run it through signoff)")
-        return 1
-    try:
-        figures = measure(folder, header, netlist, with_model=True)
-    except (BenchError, RawFileError, KeyError, ValueError) as error:
-        print(f"iip2_tran: no figure: {error}")
-        return 1
-    return post.emit("iip2_tran", figures)
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+    return out, g

@@ -1,4 +1,4 @@
-"""The transistor IIP2 bench's code (rfmeas.iip2_tran) and its tone plan (DR8, DR11).
+"""The transistor IIP2 measurement (rfmeas.iip2_tran) and its tone plan (DR8, DR11).
 
 A linear network at the bench's tones, tolerances, step and window shows the
 numerical floor of the 450 MHz product; the drift terms of the fit are shown to
@@ -105,8 +105,8 @@ def _fake(values, ops=None):
                                           ({"grounded": 36.0, "floating": 44.0}, 36.0)])
 def test_worse_source_is_the_figure(monkeypatch, tmp_path, values, worse):
     monkeypatch.setattr(iip2_tran, "run_source", _fake(values))
-    out = iip2_tran.measure(tmp_path, tmp_path / "h", tmp_path / "n")
-    assert out["iip2_dbm"] == worse
+    out, op = iip2_tran.measure(tmp_path, tmp_path / "h", tmp_path / "n")
+    assert out["iip2_dbm"] == worse and op == {"i_m2p": 1.6e-3}
     assert out["iip2_grounded_dbm"] == values["grounded"] and out["iip2_floating_dbm"] == values["floating"]
 
 
@@ -147,26 +147,3 @@ def test_inverted_runs_must_pair():
     run = (t, np.cos(2 * np.pi * F1 * t))
     with pytest.raises(ValueError, match="inverted"):
         two_tone_iip2([-40.0, -30.0], [run, run], F1, F2, T0, T1, inverted=[run])
-
-
-@pytest.mark.parametrize("model", [{"grounded": 44.0, "floating": 38.0}, {"grounded": 38.0, "floating": 44.0}])
-def test_model_error_is_the_larger_over_the_sources(monkeypatch, tmp_path, model):
-    """iip2_error_db is the larger |model - transistor| of the two sources, whichever it is
-    (DR10, DR12); the model's worse source is its iip2_model_dbm."""
-    from model import bench
-    tran = {"grounded": 41.0, "floating": 40.0}
-    res = {k: {"iip2": v, "op": {"i_m2p": 1.6e-3}} for k, v in tran.items()}
-    figs = {"iip2_dbm": min(model.values()), **{f"iip2_{k}_dbm": v for k, v in model.items()}}
-    monkeypatch.setattr(bench, "iip2_draw", lambda folder, header, netlist: (figs, {"i_m2p": 1.6e-3}))
-    out = iip2_tran.model_figures(tmp_path, tmp_path / "h", tmp_path / "n", res)
-    assert out["iip2_error_db"] == max(abs(model[k] - tran[k]) for k in tran)
-    assert out["iip2_model_dbm"] == 38.0
-
-
-def test_model_on_another_draw_fails(monkeypatch, tmp_path):
-    from model import bench
-    res = {k: {"iip2": 40.0, "op": {"i_m2p": 1.60e-3}} for k in ("grounded", "floating")}
-    figs = {"iip2_dbm": 40.0, "iip2_grounded_dbm": 40.0, "iip2_floating_dbm": 40.0}
-    monkeypatch.setattr(bench, "iip2_draw", lambda folder, header, netlist: (figs, {"i_m2p": 1.61e-3}))
-    with pytest.raises(iip2_tran.BenchError, match="another circuit"):
-        iip2_tran.model_figures(tmp_path, tmp_path / "h", tmp_path / "n", res)

@@ -102,7 +102,10 @@ with 9.05 kΩ on each input pin, and the PGA's common-source input as load.
 - `hb.py`: harmonic balance with the grounded-centre or floating source and
   the chokes; `figures.py`: IIP2 and IIP3 through rfmeas.twotone (the
   benches' code), gain, and the noise factor from `.noise`'s contributions;
-  `bench.py`: the command benches `iip2` and `model`.
+  `bench.py`: the command benches `iip2` and `model`; `iip2_tran.py`: the
+  command bench `iip2_tran`, the transistor two-tone of `rfmeas/iip2_tran.py`
+  and the model on the same draw. The model imports rfmeas; rfmeas never
+  imports the model.
 
 Its four attempts against the transistors, and what each missed, are in
 `doc/notes/model-iip2.md`. `make model CORNER=...` runs the `model` bench at
@@ -220,7 +223,8 @@ failed is on `signoff/pending`, which CI prints.
 - `cells/` the blocks, hand-written SPICE subcircuits
 - `layout/` the core's layout script, the picture's script and the merge of its extraction
 - `benches/` plain ngspice decks, `fixtures.spice`, the operating-point check (`opcheck.inc`, `opcheck.toml`)
-- `rfmeas/` measurement code: raw files, intercepts, noise factor, operating-point check, each bench's figures (`post.py`)
-- `tests/` pytest tests of rfmeas, the planted faults (`tests/faults/`)
+- `rfmeas/` measurement code: raw files, intercepts, noise factor, operating-point check, each bench's figures (`post.py`), the transistor IIP2 of one draw (`iip2_tran.py`)
+- `model/` the behavioural model and its command benches (`iip2`, `model`, `iip2_tran`)
+- `tests/` pytest tests of rfmeas and the model, the planted faults (`tests/faults/`)
 - `signoff/` the sign-off configuration, the locked limits, the pending list
 - `doc/` the review table (`doc/design_review.rst`) and the design notes (`doc/notes/`)
