@@ -5,6 +5,11 @@
 .param f=450e6
 * per-tone power available from the 100 ohm source, dBm; set for each run below
 .param pin=-35
+* levels = 3: -40, -35 and -30 dBm, for the IM3 slope and the intercept (the
+* twotone bench); 1: -35 dBm alone, the one run the intercept is taken from
+* (the model bench, which needs the intercept only)
+.param levels=3
+.csparam levels={levels}
 * tone EMF amplitude (peak) for pin dBm available from 100 ohm: sqrt(8 R P)
 .param amp='sqrt(8*100*1e-3*pow(10, pin/10))'
 vdd vdd 0 {vdd}
@@ -40,17 +45,21 @@ settype notype ftone tsettle twindow
 write tonef.raw ftone tsettle twindow
 save v(outp) v(outn)
 * three powers 5 dB apart, where IM3 grows 3 dB/dB (doc/notes/im3-slope.md)
+if levels > 2
 alterparam pin = -40
 reset
 tran 10p $tstop 0 10p
 write tone_m40.raw v(outp) v(outn)
+end
 alterparam pin = -35
 reset
 tran 10p $tstop 0 10p
 write tone_m35.raw v(outp) v(outn)
+if levels > 2
 alterparam pin = -30
 reset
 tran 10p $tstop 0 10p
 write tone_m30.raw v(outp) v(outn)
+end
 .endc
 .end

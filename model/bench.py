@@ -14,8 +14,9 @@ iip2, one mismatch draw:
     gm5 / (gm1 N_G), err_<gm1|n_pf|n_g|gm5|g_out>_pct (p against n), and
     ng_mismatch_pct = |err_n_g_pct| (row ng_match).
 model, one corner:
-    iip3_model_dbm, iip3_tran_dbm (the twotone deck on the same netlist) and
-    iip3_error_db = |model - transistor| (DR12); nf_model_db (the .noise
+    iip3_model_dbm, iip3_tran_dbm (the twotone deck's -35 dBm run alone on the
+    same netlist: the twotone bench's iip3_dbm, whose slope that bench checks)
+    and iip3_error_db = |model - transistor| (DR12); nf_model_db (the .noise
     contributions over the model's gain) beside nf_bench_db (ngspice's own),
     nfm_<group>: each device group's share of F - 1 through the model.
 """
@@ -99,12 +100,14 @@ def model_corner(folder: Path, header: Path, netlist: Path) -> dict:
     data, net, hs = build(folder / "blocks", header, netlist, GRID_MODEL, pairs=True)
     out = {}
     m = figures.iip3(net, hs, n=N_IIP3)
+    # the transistors' intercept comes from the -35 dBm run alone (twotone_iip3_dbm):
+    # the deck's other two levels serve the twotone bench's slope check
     run = _run_deck("twotone", folder, deck.compose(ROOT / "benches" / "twotone.sp", header, netlist,
-                                                   {"f": "450e6"}))
-    t = post.twotone_(run)
+                                                   {"f": "450e6", "levels": "1"}))
+    tran = post.twotone_iip3_dbm(run)
     out["iip3_model_dbm"] = m.iip_dbm
-    out["iip3_tran_dbm"] = t["iip3_dbm"]
-    out["iip3_error_db"] = figures.abs_error_db(m.iip_dbm, t["iip3_dbm"])
+    out["iip3_tran_dbm"] = tran
+    out["iip3_error_db"] = figures.abs_error_db(m.iip_dbm, tran)
     out["im3_slope_model"] = min(m.slopes.values(), key=lambda s: abs(s - 3))
     run = _run_deck("noise", folder, deck.compose(ROOT / "benches" / "noise.sp", header, netlist))
     p = find_plot(read_raw(run / "noise.raw"), "noise spectral density")

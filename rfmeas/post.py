@@ -128,20 +128,26 @@ TWOTONE_PINS = (-40.0, -35.0, -30.0)
 TWOTONE_DRIFT = 3          # order of the polynomial that takes up the slow settling in the window
 
 
-def twotone_(folder: Path) -> dict:
+def _twotone_plan(folder: Path) -> tuple[float, float, float, float]:
+    """The deck's tones and window: f1, f2, and whole periods of every product's
+    spacing after its settling."""
     plan = _plot(folder, "tonef.raw")
     f1 = float(plan.get("ftone")[0].real)
-    f2 = f1 + 5e6
-    # the deck's window: whole periods of every product's spacing, after its settling
     t_start = float(plan.get("tsettle")[0].real)
-    t_stop = t_start + float(plan.get("twindow")[0].real)
-    runs = []
-    for pin in TWOTONE_PINS:
-        p = _plot(folder, f"tone_m{int(-pin)}.raw")
-        t = p.scale.real
-        if t[-1] < t_stop * (1 - 1e-9):
-            raise BenchError(f"tone_m{int(-pin)}.raw ends at {t[-1]:.6g} s, before the window's end {t_stop:.6g} s")
-        runs.append((t, (p.get("v(outp)") - p.get("v(outn)")).real))
+    return f1, f1 + 5e6, t_start, t_start + float(plan.get("twindow")[0].real)
+
+
+def _twotone_run(folder: Path, pin: float, t_stop: float):
+    p = _plot(folder, f"tone_m{int(-pin)}.raw")
+    t = p.scale.real
+    if t[-1] < t_stop * (1 - 1e-9):
+        raise BenchError(f"tone_m{int(-pin)}.raw ends at {t[-1]:.6g} s, before the window's end {t_stop:.6g} s")
+    return t, (p.get("v(outp)") - p.get("v(outn)")).real
+
+
+def twotone_(folder: Path) -> dict:
+    f1, f2, t_start, t_stop = _twotone_plan(folder)
+    runs = [_twotone_run(folder, pin, t_stop) for pin in TWOTONE_PINS]
     r = twotone.two_tone_iip3(TWOTONE_PINS, runs, f1, f2, t_start, t_stop, drift=TWOTONE_DRIFT)
     im3 = np.concatenate([r.spur_dbc["2f1-f2"], r.spur_dbc["2f2-f1"]])
     return {"iip3_dbm": r.iip_dbm, "iip3_lower_dbm": r.iips_dbm["2f1-f2"], "iip3_upper_dbm": r.iips_dbm["2f2-f1"],
@@ -149,6 +155,17 @@ def twotone_(folder: Path) -> dict:
             "im3_dbc": float(max(r.spur_dbc["2f1-f2"][r.mid], r.spur_dbc["2f2-f1"][r.mid])),
             # the IM3 nearest the floor: both sidebands at the lowest power
             "im3_min_dbc": float(im3.min())}
+
+
+def twotone_iip3_dbm(folder: Path) -> float:
+    """The twotone deck run with levels=1 (the -35 dBm run alone): its iip3_dbm,
+    the lower of the two sidebands' intercepts at -35 dBm, as twotone_ takes it
+    from the same run; the IM3 slope, which needs the three levels, is the
+    twotone bench's."""
+    f1, f2, t_start, t_stop = _twotone_plan(folder)
+    mid = TWOTONE_PINS[(len(TWOTONE_PINS) - 1) // 2]
+    run = _twotone_run(folder, mid, t_stop)
+    return min(twotone.iip3_one_level(mid, run, f1, f2, t_start, t_stop, drift=TWOTONE_DRIFT).values())
 
 
 def zin(folder: Path) -> dict:

@@ -152,12 +152,9 @@ def _products(f1, f2, order):
     return {"f1+f2": (1, 1), "f2-f1": (-1, 1)}
 
 
-def _two_tone(pins_dbm, runs, f1, f2, t_start, t_stop, order, fit_order, tol, checked, drift=0,
-              inverted=None):
-    if len(pins_dbm) != len(runs) or len(runs) < 2:
-        raise ValueError("need one (t, v) run per input power, at least two powers")
-    if inverted is not None and len(inverted) != len(runs):
-        raise ValueError("need one inverted run for each run")
+def _plan(f1, f2, t_start, t_stop, order, fit_order):
+    """The checked tone plan: (f1, f2) ordered, the products of that order, the
+    fitted frequencies and the index of the tones and products among them."""
     if f1 == f2 or min(f1, f2) <= 0:
         raise ValueError(f"tones must be distinct and positive: {f1}, {f2}")
     if fit_order < order:
@@ -177,6 +174,16 @@ def _two_tone(pins_dbm, runs, f1, f2, t_start, t_stop, order, fit_order, tol, ch
     freqs = mixing_products(f1, f2, fit_order)
     idx = {name: freqs.index(min(freqs, key=lambda x: abs(x - abs(m * f1 + n * f2))))
            for name, (m, n) in {"f1": (1, 0), "f2": (0, 1), **prods}.items()}
+    return f1, f2, prods, freqs, idx
+
+
+def _two_tone(pins_dbm, runs, f1, f2, t_start, t_stop, order, fit_order, tol, checked, drift=0,
+              inverted=None):
+    if len(pins_dbm) != len(runs) or len(runs) < 2:
+        raise ValueError("need one (t, v) run per input power, at least two powers")
+    if inverted is not None and len(inverted) != len(runs):
+        raise ValueError("need one inverted run for each run")
+    f1, f2, prods, freqs, idx = _plan(f1, f2, t_start, t_stop, order, fit_order)
     order_ix = np.argsort(pins_dbm)
     pins = np.asarray(pins_dbm, float)[order_ix]
     if len(set(pins)) != len(pins):
@@ -225,6 +232,18 @@ def two_tone_iip3(pins_dbm, runs, f1, f2, t_start, t_stop, fit_order=5, tol=0.3,
     """
     return _two_tone(pins_dbm, runs, f1, f2, t_start, t_stop, 3, fit_order, tol,
                      ("2f1-f2", "2f2-f1"), drift)
+
+
+def iip3_one_level(pin_dbm, run, f1, f2, t_start, t_stop, fit_order=5, drift=0) -> dict:
+    """Each IM3 sideband's intercept from one run (t, v) at pin_dbm a tone:
+    {"2f1-f2": dBm, "2f2-f1": dBm}, the same fit and formula as two_tone_iip3's
+    intercepts at that power, so the same run gives the same figures. One power
+    gives no slope: whether IM3 grows 3 dB/dB there is two_tone_iip3's check
+    over three powers, which this leaves to the run that has them."""
+    f1, f2, prods, freqs, idx = _plan(f1, f2, t_start, t_stop, 3, fit_order)
+    amps = tone_amplitudes(*run, freqs, t_start, t_stop, drift)
+    ref = {"2f1-f2": np.abs(amps[idx["f1"]]), "2f2-f1": np.abs(amps[idx["f2"]])}
+    return {name: intercept_dbm(pin_dbm, ref[name], amps[idx[name]], 3) for name in prods}
 
 
 def two_tone_iip2(pins_dbm, runs, f1, f2, t_start, t_stop, fit_order=5, tol=0.2, drift=0, inverted=None):

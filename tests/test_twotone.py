@@ -8,7 +8,7 @@ and an intercept amplitude A_ip maps to dBm the same way.
 import numpy as np
 import pytest
 
-from rfmeas.twotone import (SlopeError, fit_slope, intercept_dbm, mixing_products,
+from rfmeas.twotone import (SlopeError, fit_slope, iip3_one_level, intercept_dbm, mixing_products,
                             tone_amplitudes, two_tone_iip2, two_tone_iip3)
 
 R = 50.0
@@ -61,6 +61,16 @@ def test_cubic_gives_textbook_iip3():
         assert res.slopes[name] == pytest.approx(3, abs=0.01)
         assert res.iips_dbm[name] == pytest.approx(expect, abs=0.05)
     assert res.pins_dbm[res.mid] == -30.0
+
+
+def test_one_level_gives_the_middle_power_intercepts():
+    """iip3_one_level on the middle power's run alone gives two_tone_iip3's intercepts
+    exactly (a cubic with a drift of the fit, as the twotone bench takes it)."""
+    runs = poly_runs([0, 10.0, 0.3, -0.5])
+    res = two_tone_iip3(PINS, runs, F1, F2, T0, T1, drift=3)
+    one = iip3_one_level(PINS[res.mid], runs[res.mid], F1, F2, T0, T1, drift=3)
+    assert one == res.iips_dbm
+    assert min(one.values()) == res.iip_dbm
 
 
 def test_quadratic_gives_textbook_iip2():

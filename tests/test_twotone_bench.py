@@ -67,3 +67,16 @@ def test_bench_runs_the_levels_that_post_reads():
     assert levels == list(post.TWOTONE_PINS)
     for pin in post.TWOTONE_PINS:
         assert f"write tone_m{int(-pin)}.raw v(outp) v(outn)" in text
+
+
+def test_one_level_gives_the_three_level_intercept(tmp_path):
+    """levels=1 (the model bench) runs -35 dBm alone; its intercept is the three-level
+    run's iip3_dbm exactly, since both take it from the same -35 dBm run."""
+    three, one = tmp_path / "three", tmp_path / "one"
+    for folder, levels in ((three, 3), (one, 1)):
+        folder.mkdir()
+        text = cubic_deck(450e6).replace(".param levels=3", f".param levels={levels}")
+        rc, log = run_ngspice(folder, text)
+        assert rc == 0, log
+    assert sorted(p.name for p in one.glob("tone_m*.raw")) == ["tone_m35.raw"]
+    assert post.twotone_iip3_dbm(one) == post.twotone_(three)["iip3_dbm"]
