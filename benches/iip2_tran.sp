@@ -2,13 +2,15 @@
 .include ../cells/lna.spice
 .include fixtures.spice
 .param vdd=1.2
-* floating = 1: the centre-open source (srcfloat), else the grounded centre
-.param floating=0
-* run krun: 1 and 2 at -50 dBm a tone, 3 and 4 at -40 dBm; the even one of each
-* pair with both tones turned round (one parameter: alterparam takes one a reset)
+* run krun: 1 to 4 with the grounded-centre source, 5 to 8 with the
+* centre-open one (srcfloat), on the same draw in one run; of each four, 1 and
+* 2 at -50 dBm a tone, 3 and 4 at -40 dBm, the even one of each pair with both
+* tones turned round (one parameter: alterparam takes one a reset)
 .param krun=1
-.param pin='krun < 2.5 ? -50 : -40'
-.param pol='(krun == 2 || krun == 4) ? -1 : 1'
+.param floating='krun > 4.5 ? 1 : 0'
+.param kpair='krun > 4.5 ? krun - 4 : krun'
+.param pin='kpair < 2.5 ? -50 : -40'
+.param pol='(kpair == 2 || kpair == 4) ? -1 : 1'
 * tone EMF amplitude (peak) for pin dBm available from 100 ohm: sqrt(8 R P)
 .param amp='pol*sqrt(8*100*1e-3*pow(10, pin/10))'
 vdd vdd 0 {vdd}
@@ -27,33 +29,42 @@ xchn inn 0 choke
 xload outp outn vpga 0 pgaload
 * the unit rppd for opcheck.inc; the last instance, so the draws above hold
 xrunit 0 runit
-* reltol 1e-5 and a 10 ps step (DR8); the pairs take the simulator's odd error out
-* and leave the product's floor near -220 dBc (doc/notes/iip2-bench.md), so abstol
-* and vntol stay at their defaults: at 1e-14 A and 1e-8 V some draws' operating
-* points at ss_cold fell back to a transient, even with more iterations
-.option method=gear reltol=1e-5 itl1=500 gminsteps=20
+* reltol 1e-4 and a 20 ps step (DR8): the pairs take the simulator's odd error
+* out and leave the product's floor near -220 dBc (doc/notes/iip2-bench.md); on
+* eight draws, two of them above +52 dBm, and the circuit without mismatch the
+* figures moved by under 0.04 dB from reltol 1e-5 and 10 ps at 40 % of the CPU
+* (doc/notes/bench-cpu.md). abstol and vntol stay at their defaults: at 1e-14 A
+* and 1e-8 V some draws' operating points at ss_cold fell back to a transient,
+* even with more iterations
+.option method=gear reltol=1e-4 itl1=500 gminsteps=20
 .control
 .include opcheck.inc
+* the centre-open source's operating point on the same draw (krun 5), which
+* rfmeas holds against the grounded one's (op.raw)
+alterparam krun = 5
+reset
+op
+let i_m5p = i(v.xdut.vi5p)
+let i_m5n = i(v.xdut.vi5n)
+let i_m6p = i(v.xdut.vi6p)
+let i_m6n = i(v.xdut.vi6n)
+let v_gp = v(xdut.xcore.gp)
+let v_cmo = v(xdut.cmo)
+let i_vdd = -i(vdd)
+settype notype i_m5p i_m5n i_m6p i_m6n v_gp v_cmo i_vdd
+write opf.raw i_m5p i_m5n i_m6p i_m6n v_gp v_cmo i_vdd
 save v(outp) v(outn)
-* window: one 20 ns period of the 50 MHz spacing from 40 ns. Each level runs
+* window: one 20 ns period of the 50 MHz spacing from 20 ns. Each level runs
 * twice, the second with the input inverted: the product is taken from the
 * pair's even part, which the chokes' linear start-up (L/R 20-40 ns) does not
-* reach, so one time constant suffices (doc/notes/iip2-bench.md, DR13)
-alterparam krun = 1
+* reach, and the fit's drift terms take up what is left of C5-Rb's; the window
+* from 20 ns gave the figures of the one from 40 ns within 0.01 dB on eight
+* draws (doc/notes/iip2-bench.md, doc/notes/bench-cpu.md, DR13)
+foreach k 1 2 3 4 5 6 7 8
+alterparam krun = $k
 reset
-tran 10p 60n 30n 10p
-write tone_m50p.raw v(outp) v(outn)
-alterparam krun = 2
-reset
-tran 10p 60n 30n 10p
-write tone_m50n.raw v(outp) v(outn)
-alterparam krun = 3
-reset
-tran 10p 60n 30n 10p
-write tone_m40p.raw v(outp) v(outn)
-alterparam krun = 4
-reset
-tran 10p 60n 30n 10p
-write tone_m40n.raw v(outp) v(outn)
+tran 20p 40n 10n 20p
+write tone_$k.raw v(outp) v(outn)
+end
 .endc
 .end

@@ -116,7 +116,9 @@ not built yet stands on signoff/pending.
        different draw passes
    * - DR8: two-tone benches may read ngspice's numerical floor
      - serious
-     - gear, reltol 1e-5, tmax 10 ps, windows of whole periods of the tone
+     - gear, reltol 1e-5, tmax 10 ps (``iip2_tran``: reltol 1e-4, tmax
+       20 ps, its input-inverted pairs taking the simulator's odd error
+       out; doc/notes/bench-cpu.md), windows of whole periods of the tone
        spacing, slope checks that fail the run
      - ``twotone``: -40, -35, -30 dBm a tone, IM3 slope outside 3 +- 0.3
        fails (rfmeas.twotone.SlopeError), im3_min_dbc printed;

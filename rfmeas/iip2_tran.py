@@ -1,13 +1,14 @@
 """Transistor IIP2 of one mismatch draw: `measure(folder, header, netlist)`.
 
 The measurement of the signoff command bench `iip2_tran` (model/iip2_tran.py
-runs it, then the behavioural model on the same draw). In folder it writes
-benches/iip2_tran.sp twice, once with the grounded-centre source and once with
-the floating one (DR11), each after the corner's header (corner, seed, mismatch
-libraries) and the cells' netlist, and runs ngspice on each. Both decks hold
-the same devices in the same order, so the kit draws the same mismatch in both;
-their operating points must agree, which shows it. Each run passes its
-operating-point check (benches/opcheck.toml, DR4) or BenchError is raised.
+runs it, then the behavioural model on the same draw). In folder/tran it writes
+benches/iip2_tran.sp after the corner's header (corner, seed, mismatch
+libraries) and the cells' netlist and runs ngspice once: the grounded-centre
+source's four transients and then the floating one's (DR11), the source chosen
+by the run's parameter, so that both see the one draw of that run. The run
+passes its operating-point check (benches/opcheck.toml, DR4), and the floating
+source's operating point (opf.raw) must equal the grounded one's, or
+BenchError is raised.
 
 Figures, tones at 200 and 250 MHz, product f1 + f2 = 450 MHz, per-tone power
 available from the 100 ohm source, intercept at -40 dBm:
@@ -30,7 +31,7 @@ F1, F2 = 200e6, 250e6
 # per-tone available power, dBm: at -30 dBm the fourth-order terms bent the slope
 # of draws whose second-order terms nearly cancel (doc/notes/iip2-bench.md)
 PINS = (-50.0, -40.0)
-WINDOW = (40e-9, 60e-9)                  # one 20 ns period of the spacing, 1 to 2 choke time constants in
+WINDOW = (20e-9, 40e-9)                  # one 20 ns period of the spacing, about one choke time constant in
 SOURCES = {"grounded": 0, "floating": 1}
 # The C5-Rb coupling (about 0.3 us) and the chokes (about 40 ns) still settle in
 # the window: a quadratic drift in the fit keeps them out of the tones' estimates.
@@ -38,44 +39,66 @@ SOURCES = {"grounded": 0, "floating": 1}
 # product comes from the pair's even part (twotone.two_tone_iip2, inverted=):
 # what is odd in the drive, the linear start-up among it, leaves the figure.
 DRIFT = 2
-SAME_DRAW = 1e-4                         # relative agreement of the two runs' operating points
+SAME_DRAW = 1e-4                         # relative agreement of the two sources' operating points
+# the operating point's values that show the draw, for the model's block simulations
+DRAW_KEYS = ("i_m2p", "i_m2n", "i_m4p", "i_m4n", "i_m5p", "i_m5n")
 
 
-def compose(source_flag: int, header: Path, netlist: Path) -> str:
-    """The bench deck for one source (rfmeas.deck.compose)."""
-    return deck.compose(DECK, header, netlist, {"floating": source_flag})
+def compose(header: Path, netlist: Path) -> str:
+    """The bench deck (rfmeas.deck.compose)."""
+    return deck.compose(DECK, header, netlist)
 
 
-def run_source(name: str, flag: int, folder: Path, header: Path, netlist: Path) -> dict:
-    run = folder / name
-    problems = deck.run(run, compose(flag, header, netlist))
-    if problems:
-        raise BenchError("; ".join(f"{name} source: {p}" for p in problems))
-    op = find_plot(read_raw(run / "op.raw"), "")
-    runs = {"p": [], "n": []}
-    for pin in PINS:
-        for sign in runs:
-            p = find_plot(read_raw(run / f"tone_m{int(-pin)}{sign}.raw"), "Transient")
-            runs[sign].append((p.scale.real, (p.get("v(outp)") - p.get("v(outn)")).real))
-    r = twotone.two_tone_iip2(PINS, runs["p"], F1, F2, *WINDOW, drift=DRIFT, inverted=runs["n"])
-    k = list(r.pins_dbm).index(max(PINS))
-    return {"iip2": r.iip_dbm, "slope": r.slopes["f1+f2"], "dbc": float(r.spur_dbc["f1+f2"][k]),
-            "op": {v: complex(op.get(v)[0]).real for v in ("i_m2p", "i_m2n", "i_m4p", "i_m4n", "i_m5p", "i_m5n")}}
+def krun(source: str, pin: float, inverted: bool) -> int:
+    """The deck's run number (its file tone_<krun>.raw) for a source, level and sign."""
+    return 1 + 4 * SOURCES[source] + 2 * PINS.index(pin) + int(inverted)
 
 
-def measure(folder: Path, header: Path, netlist: Path) -> tuple[dict, dict]:
-    """The transistor figures of one draw, and the grounded run's operating point
-    (the values that show the draw: i_m2p, i_m2n, i_m4p, i_m4n, i_m5p, i_m5n)."""
-    res = {name: run_source(name, flag, folder, header, netlist) for name, flag in SOURCES.items()}
-    g, f = res["grounded"]["op"], res["floating"]["op"]
-    for key in g:
-        if abs(g[key] - f[key]) > SAME_DRAW * abs(g[key]):
+def _op(path: Path) -> dict:
+    p = find_plot(read_raw(path), "")
+    return {v: complex(p.get(v)[0]).real for v in p.names}
+
+
+def same_draw(grounded: dict, floating: dict) -> None:
+    """The floating source's operating point against the grounded one's: at DC
+    the two circuits are one, so a difference is another draw."""
+    for key, value in floating.items():
+        if abs(grounded[key] - value) > SAME_DRAW * abs(grounded[key]):
             raise BenchError(f"the two sources' runs drew different circuits: {key} "
-                             f"{g[key]:.6g} against {f[key]:.6g}")
+                             f"{grounded[key]:.6g} against {value:.6g}")
+
+
+def source_figures(run: Path, source: str) -> dict:
+    """IIP2, its slope and the product in dBc at -40 dBm of one source's four runs."""
+    runs = {False: [], True: []}
+    for pin in PINS:
+        for inverted in runs:
+            p = find_plot(read_raw(run / f"tone_{krun(source, pin, inverted)}.raw"), "Transient")
+            runs[inverted].append((p.scale.real, (p.get("v(outp)") - p.get("v(outn)")).real))
+    r = twotone.two_tone_iip2(PINS, runs[False], F1, F2, *WINDOW, drift=DRIFT, inverted=runs[True])
+    k = list(r.pins_dbm).index(max(PINS))
+    return {"iip2": r.iip_dbm, "slope": r.slopes["f1+f2"], "dbc": float(r.spur_dbc["f1+f2"][k])}
+
+
+def figures(res: dict) -> dict:
+    """The bench's figures, in its order, from each source's source_figures."""
     out = {"iip2_dbm": min(r["iip2"] for r in res.values())}
     for name, r in res.items():
         out[f"iip2_{name}_dbm"] = r["iip2"]
     for name, r in res.items():
         out[f"im2_slope_{name}"] = r["slope"]
         out[f"im2_dbc_{name}"] = r["dbc"]
-    return out, g
+    return out
+
+
+def measure(folder: Path, header: Path, netlist: Path) -> tuple[dict, dict]:
+    """The transistor figures of one draw, and the run's operating point (the
+    values that show the draw, DRAW_KEYS)."""
+    run = folder / "tran"
+    problems = deck.run(run, compose(header, netlist))
+    if problems:
+        raise BenchError("; ".join(problems))
+    op = _op(run / "op.raw")
+    same_draw(op, _op(run / "opf.raw"))
+    res = {name: source_figures(run, name) for name in SOURCES}
+    return figures(res), {key: op[key] for key in DRAW_KEYS}

@@ -2,9 +2,12 @@
 
 A linear network at the bench's tones, tolerances, step and window shows the
 numerical floor of the 450 MHz product; the drift terms of the fit are shown to
-take out a slow start-up decay; the deck is composed for each source; the worse
-source is picked in either order; two runs that drew different circuits fail.
+take out a slow start-up decay; the deck is composed, and its eight runs are the
+two sources' levels and signs that the code reads; the worse source is picked in
+either order; two sources' operating points that differ fail.
 """
+
+import re
 
 import numpy as np
 import pytest
@@ -15,6 +18,12 @@ from rfmeas.twotone import SlopeError, mixing_products, tone_amplitudes, two_ton
 
 F1, F2 = iip2_tran.F1, iip2_tran.F2
 T0, T1 = iip2_tran.WINDOW
+
+
+# the bench's step and tolerance, read from its deck
+BENCH_TEXT = iip2_tran.DECK.read_text()
+STEP = re.search(r"^tran (\S+) \S+ \S+ (\S+)$", BENCH_TEXT, re.M).groups()
+RELTOL = re.search(r"^\.option method=gear reltol=(\S+) ", BENCH_TEXT, re.M).group(1)
 
 
 def deck(amp):
@@ -29,10 +38,10 @@ rb g 0 40k
 r2 g out 100
 c2 out 0 1p
 rl out 0 1k
-.options method=gear reltol=1e-5 itl1=500 gminsteps=20
+.options method=gear reltol={RELTOL} itl1=500 gminsteps=20
 .control
 set num_threads=1
-tran 10p {T1:g} {T0 - 10e-9:g} 10p
+tran {STEP[0]} {T1:g} {T0 - 10e-9:g} {STEP[1]}
 write lin.raw v(out)
 quit
 .endc
@@ -82,39 +91,63 @@ def test_drift_order_must_not_be_negative():
         tone_amplitudes(t, np.cos(2 * np.pi * F1 * t), [F1], T0, T1, -1)
 
 
-def test_deck_composed_for_each_source(tmp_path):
+def test_deck_composed(tmp_path):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    for flag in (0, 1):
-        text = iip2_tran.compose(flag, header, netlist)
-        lines = text.splitlines()
-        assert lines[1:3] == [f".include {header}", f".include {netlist}"]
-        assert f".param floating={flag}" in lines
-        assert not any(line.replace(" ", "").startswith(".paramvdd=") for line in lines)
-        includes = [line.split()[1] for line in lines[3:] if line.startswith(".include")]
-        assert includes and all(iip2_tran.Path(p).is_file() for p in includes)
+    lines = iip2_tran.compose(header, netlist).splitlines()
+    assert lines[1:3] == [f".include {header}", f".include {netlist}"]
+    assert not any(line.replace(" ", "").startswith(".paramvdd=") for line in lines)
+    includes = [line.split()[1] for line in lines[3:] if line.startswith(".include")]
+    assert includes and all(iip2_tran.Path(p).is_file() for p in includes)
 
 
-def _fake(values, ops=None):
-    def run_source(name, flag, folder, header, netlist):
-        op = (ops or {}).get(name, {"i_m2p": 1.6e-3})
-        return {"iip2": values[name], "slope": 2.0, "dbc": -70.0, "op": op}
-    return run_source
+def _deck_params(k):
+    """The deck's .param formulas of run krun = k, its 'c ? a : b' read as Python."""
+    values = {"krun": k}
+    for line in iip2_tran.DECK.read_text().splitlines():
+        m = re.match(r"\.param (\w+)='(.*) \? (.*) : (.*)'$", line)
+        if m:
+            cond, a, b = (x.replace("||", " or ") for x in m.groups()[1:])
+            values[m.group(1)] = eval(f"({a}) if ({cond}) else ({b})", {}, dict(values))
+    return values
+
+
+def test_runs_are_the_deck_runs():
+    """Each source, level and sign is one of the deck's eight runs, with the deck's
+    own source, level and sign for that run number."""
+    text = iip2_tran.DECK.read_text()
+    assert "foreach k 1 2 3 4 5 6 7 8" in text and "write tone_$k.raw v(outp) v(outn)" in text
+    seen = set()
+    for source, flag in iip2_tran.SOURCES.items():
+        for pin in iip2_tran.PINS:
+            for inverted in (False, True):
+                k = iip2_tran.krun(source, pin, inverted)
+                p = _deck_params(k)
+                assert (p["floating"], p["pin"], p["pol"]) == (flag, pin, -1 if inverted else 1)
+                seen.add(k)
+    assert seen == set(range(1, 9))
+
+
+def _fake(values):
+    def source_figures(run, name):
+        return {"iip2": values[name], "slope": 2.0, "dbc": -70.0}
+    return source_figures
 
 
 @pytest.mark.parametrize("values,worse", [({"grounded": 41.0, "floating": 37.5}, 37.5),
                                           ({"grounded": 36.0, "floating": 44.0}, 36.0)])
-def test_worse_source_is_the_figure(monkeypatch, tmp_path, values, worse):
-    monkeypatch.setattr(iip2_tran, "run_source", _fake(values))
-    out, op = iip2_tran.measure(tmp_path, tmp_path / "h", tmp_path / "n")
-    assert out["iip2_dbm"] == worse and op == {"i_m2p": 1.6e-3}
+def test_worse_source_is_the_figure(monkeypatch, values, worse):
+    out = iip2_tran.figures({name: _fake(values)(None, name) for name in iip2_tran.SOURCES})
+    assert out["iip2_dbm"] == worse
     assert out["iip2_grounded_dbm"] == values["grounded"] and out["iip2_floating_dbm"] == values["floating"]
+    assert list(out) == ["iip2_dbm", "iip2_grounded_dbm", "iip2_floating_dbm", "im2_slope_grounded",
+                         "im2_dbc_grounded", "im2_slope_floating", "im2_dbc_floating"]
 
 
-def test_different_draws_fail(monkeypatch, tmp_path):
-    ops = {"grounded": {"i_m2p": 1.60e-3}, "floating": {"i_m2p": 1.61e-3}}
-    monkeypatch.setattr(iip2_tran, "run_source", _fake({"grounded": 40.0, "floating": 40.0}, ops))
+def test_different_draws_fail():
+    grounded = {"i_m5p": 1.60e-3, "v_gp": 0.7}
+    iip2_tran.same_draw(grounded, dict(grounded))
     with pytest.raises(iip2_tran.BenchError, match="different circuits"):
-        iip2_tran.measure(tmp_path, tmp_path / "h", tmp_path / "n")
+        iip2_tran.same_draw(grounded, {"i_m5p": 1.61e-3, "v_gp": 0.7})
 
 
 def test_inverted_pair_takes_out_what_is_odd_in_the_drive():
