@@ -31,11 +31,11 @@ xload outp outn vpga 0 pgaload
 xrunit 0 runit
 * reltol 1e-4 and a 20 ps step (DR8): the pairs take the simulator's odd error
 * out and leave the product's floor near -220 dBc (doc/notes/iip2-bench.md); on
-* eight draws, two of them above +52 dBm, and the circuit without mismatch the
-* figures moved by under 0.04 dB from reltol 1e-5 and 10 ps at 40 % of the CPU
-* (doc/notes/bench-cpu.md). abstol and vntol stay at their defaults: at 1e-14 A
-* and 1e-8 V some draws' operating points at ss_cold fell back to a transient,
-* even with more iterations
+* eight draws, two of them above +52 dBm, and the circuit without mismatch
+* (+66/+71 dBm) the figures moved by 0.06 dB at most from reltol 1e-5 and
+* 10 ps, at 40 % of the CPU (doc/notes/bench-cpu.md). abstol and vntol stay
+* at their defaults: at 1e-14 A and 1e-8 V some draws' operating points at
+* ss_cold fell back to a transient, even with more iterations
 .option method=gear reltol=1e-4 itl1=500 gminsteps=20
 .control
 .include opcheck.inc
@@ -64,7 +64,7 @@ foreach k 1 2 3 4 5 6 7 8
 alterparam krun = $k
 reset
 tran 20p 40n 10n 20p
-write tone_$k.raw v(outp) v(outn)
+write tone_{$k}.raw v(outp) v(outn)
 end
 .endc
 .end

@@ -115,7 +115,7 @@ def test_runs_are_the_deck_runs():
     """Each source, level and sign is one of the deck's eight runs, with the deck's
     own source, level and sign for that run number."""
     text = iip2_tran.DECK.read_text()
-    assert "foreach k 1 2 3 4 5 6 7 8" in text and "write tone_$k.raw v(outp) v(outn)" in text
+    assert "foreach k 1 2 3 4 5 6 7 8" in text and "write tone_{$k}.raw v(outp) v(outn)" in text
     seen = set()
     for source, flag in iip2_tran.SOURCES.items():
         for pin in iip2_tran.PINS:
