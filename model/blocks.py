@@ -17,10 +17,13 @@ gates g5p/g5n behind C5. One deck, in its control block:
   2. The outputs and the mirror and CS gates held at their operating point
      through 0.1 mohm, each hold a fixed source in series with a swept one at
      0 V (the CM loop stays closed); AC at each of the eight nodes in turn:
-     the node admittance matrix Y(f) of lna with its PGA load. Then the same
-     at F_Q alone, the CM loop opened at its operating point (vctl held),
-     with each node in turn off its operating point: how each capacitance moves with each node's voltage
-     (the devices' junction and gate charge).
+     the node admittance matrix Y(f) of lna with its PGA load. Then Y at F_Q
+     alone, the CM loop opened at its operating point (vctl held), with each
+     node in turn off its operating point: how each capacitance moves with
+     each node's voltage (the devices' junction and gate charge). These runs
+     take Y from ngspice's S-parameter analysis (`sp`), the eight sweep
+     sources its ports: one operating point for all eight columns, where
+     eight AC runs each solved it again.
   3. vctl held too (the CM loop opened at its operating point), and DC
      sweeps, each relative to the operating point, of two nodes at a time: for
      each half its pin with its mirror gate (M1 in its Vgs and Vds, the diode
@@ -57,7 +60,7 @@ SWEEP = {"inp": "vfp", "inn": "vfn", "outp": "vdop", "outn": "vdon", "gp": "vdgp
 HOLD = {"inp": "vfp", "inn": "vfn", "outp": "vfop", "outn": "vfon", "gp": "vfgp", "gn": "vfgn",
         "g5p": "vfg5p", "g5n": "vfg5n"}
 # the charge: each node's capacitance to every node, at the operating point and
-# with the nodes moved off it (offsets()), from AC at F_Q (Im Y / w)
+# with the nodes moved off it (offsets()), from sp at F_Q (Im Y / w)
 DELTA_Q = 0.02           # V: central differences (IIP3: the second derivative too)
 DELTA_Q1 = 0.002         # V: one-sided differences (IIP2: the first derivative alone)
 F_Q = 200e6
@@ -75,6 +78,11 @@ SPAN_G, STEP_G = 0.06, 0.015
 SPAN_OUT, STEP_OUT = 0.12, 0.06
 SPAN_G5, STEP_G5 = 0.04, 0.01
 R_HOLD = 1e-4            # ohm: a held node's series resistance (0.1 mohm against R_L's 55 ohm)
+# ohm: the sp ports' reference impedance, a hold's own 0.1 mohm. A port's z0 is
+# in series with it in every analysis, so it must stay as small as a hold: the
+# pins' 2 mA of DC move them by 0.2 uV. Y from sp is then the held network's,
+# within 2e-6 of the AC runs' and their operating points' own spread
+Z_PORT = 1e-4
 R_OPEN = 1e12            # ohm: a hold not yet applied
 
 
@@ -104,6 +112,7 @@ def deck(header: Path, netlist: Path, freqs_hz: np.ndarray, pairs: bool = False)
         raise ValueError("the AC grid must be k * df, k = 1..K")
     saved_v = " ".join(f"v({NETS[n]})" for n in NODES)
     saved_i = " ".join(f"i({HOLD[n]})" for n in NODES)
+    saved_y = " ".join(_y_name(i, j) for i in range(len(NODES)) for j in range(len(NODES)))
     ac_runs = []
     for node in NODES:
         ac_runs.append(f"""
@@ -119,12 +128,9 @@ alter @{SWEEP[node]}[acmag] = 0""")
         charge_runs.append(f"""
 * charge: {', '.join(f'{n} {d:+.3f} V' for n, d in moves)} from the operating point""")
         charge_runs += [f"\nalter @{SWEEP[n]}[dc] = {d:.6g}" for n, d in moves]
-        for node in NODES:
-            charge_runs.append(f"""
-alter @{SWEEP[node]}[acmag] = 1
-ac lin 1 {F_Q:.12g} {F_Q:.12g}
-write q_{tag}_{node}.raw {saved_v} {saved_i}
-alter @{SWEEP[node]}[acmag] = 0""")
+        charge_runs.append(f"""
+sp lin 1 {F_Q:.12g} {F_Q:.12g}
+write q_{tag}.raw {saved_y}""")
         charge_runs += [f"\nalter @{SWEEP[n]}[dc] = 0" for n, d in moves]
     sweeps = []
     for half in ("p", "n"):
@@ -139,10 +145,12 @@ write dcc{half}.raw {saved_v} {saved_i}
 * sweep B{half}: CS gate g5{half} and output {out} (M5 in Vgs and Vds)
 dc {SWEEP['g5' + half]} {-SPAN_G5:.6g} {SPAN_G5 + STEP_G5 / 10:.6g} {STEP_G5:.6g} {SWEEP[out]} {-SPAN_OUT:.6g} {SPAN_OUT + STEP_OUT / 10:.6g} {STEP_OUT:.6g}
 write dcb{half}.raw {saved_v} {saved_i}""")
+    port = {n: f"portnum {k} z0={Z_PORT:g}" for k, n in enumerate(NODES, 1)}
     holds = []
     for node in ("outp", "outn", "gp", "gn", "g5p", "g5n"):
         s = node if node.startswith("g") else "o" + node[-1]
-        holds.append(f"vf{s} hf{s} 0 dc 0 ac 0\nvd{s} hd{s} hf{s} dc 0 ac 0\nrf{s} hd{s} {NETS[node]} {R_OPEN:g}")
+        holds.append(f"vf{s} hf{s} 0 dc 0 ac 0\nvd{s} hd{s} hf{s} dc 0 ac 0 {port[node]}\n"
+                     f"rf{s} hd{s} {NETS[node]} {R_OPEN:g}")
     holds = "\n".join(holds)
     return f"""* dilnac model: block simulations on the full lna netlist (model/blocks.py)
 .include {header}
@@ -153,9 +161,9 @@ vdd vdd 0 {{vdd}}
 vpga vpga 0 {{vdd}}
 xdut vdd 0 inp inn outp outn lna
 xload outp outn vpga 0 pgaload
-* the pins at the chokes' DC level
-vfp inp 0 dc 0 ac 0
-vfn inn 0 dc 0 ac 0
+* the pins at the chokes' DC level; the sweep sources are the sp ports too
+vfp inp 0 dc 0 ac 0 {port['inp']}
+vfn inn 0 dc 0 ac 0 {port['inn']}
 * holds for the outputs, the mirror gates and the CS gates (a fixed source set
 * to the operating point, a swept one at 0 V) and the CM loop's control vctl:
 * open for the operating point
@@ -213,8 +221,9 @@ class BlockData:
     freqs: the AC grid, DC first (its point at 1 kHz stands for DC).
     ac_v[j], ac_i[j]: node voltages and currents INTO lna at each node (f, 8)
     with node j driven.
-    q_v[tag][j], q_i[tag][j]: the same (8,) at F_Q at each operating point of
-    offsets() (one node moved up, or up and down, or two nodes of a half up).
+    q_y[tag]: Y (8, 8) at F_Q, currents into lna per volt at each node, at each
+    operating point of offsets() (one node moved up, or up and down, or two
+    nodes of a half up), from sp.
     dc: sweep name -> dict of vectors: node deviations from the operating point
     (NODES), currents into lna (i_<node>).
     """
@@ -222,9 +231,13 @@ class BlockData:
     freqs: np.ndarray
     ac_v: list
     ac_i: list
-    q_v: dict
-    q_i: dict
+    q_y: dict
     dc: dict
+
+
+def _y_name(i: int, j: int) -> str:
+    """sp's vector of Y[i, j] (ports numbered from 1 in NODES' order)."""
+    return f"y_{i + 1}_{j + 1}"
 
 
 def _currents_into_lna(plot) -> np.ndarray:
@@ -268,11 +281,11 @@ def read(folder: Path, freqs_hz, pairs: bool = False) -> BlockData:
             raise BenchError(f"ac_{node}.raw holds {len(hi.scale)} points, not {len(freqs_hz)}")
         ac_v.append(np.concatenate([_voltages(p) for p in (lo, hi)]))
         ac_i.append(np.concatenate([_currents_into_lna(p) for p in (lo, hi)]))
-    q_v, q_i = {}, {}
+    q_y = {}
+    n = len(NODES)
     for tag, _ in offsets(pairs):
-        plots = [read_raw(folder / f"q_{tag}_{node}.raw")[-1] for node in NODES]
-        q_v[tag] = [_voltages(p)[0] for p in plots]
-        q_i[tag] = [_currents_into_lna(p)[0] for p in plots]
+        p = read_raw(folder / f"q_{tag}.raw")[-1]
+        q_y[tag] = np.array([[p.get(_y_name(i, j))[0] for j in range(n)] for i in range(n)])
     level = np.array([0.0, 0.0] + [op[f"v_{n}"] for n in NODES[2:]])
     dc = {}
     for half in "pn":
@@ -284,4 +297,4 @@ def read(folder: Path, freqs_hz, pairs: bool = False) -> BlockData:
             vec.update({f"i_{n}": cur[:, j] for j, n in enumerate(NODES)})
             dc[kind + half] = vec
     freqs = np.concatenate([[0.0], freqs_hz])
-    return BlockData(op, freqs, ac_v, ac_i, q_v, q_i, dc)
+    return BlockData(op, freqs, ac_v, ac_i, q_y, dc)

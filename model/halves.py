@@ -27,7 +27,7 @@ up of the polynomials enter the harmonic balance as currents injected at the
 nodes (model/hb.py), so the mirror's own distortion, which the diode and M4
 cancel at DC, is left as far uncancelled at RF as gp's capacitance leaves it.
 The devices' charge is nonlinear too: each node's capacitance to every node,
-C_ij, moves with the node voltages (`Charge`, from AC at offset operating
+C_ij, moves with the node voltages (`Charge`, from sp at offset operating
 points), and its charge beyond the linear one enters as d/dt of it.
 """
 
@@ -234,8 +234,7 @@ def network_from(data: BlockData) -> Network:
     """Y over the eight node excitations at each frequency, and the charge."""
     y = _admittance(np.stack(data.ac_v, axis=-1), np.stack(data.ac_i, axis=-1))
     w = 2 * np.pi * F_Q
-    cap = {tag: _admittance(np.stack(data.q_v[tag], axis=-1), np.stack(data.q_i[tag], axis=-1)).imag / w
-           for tag in data.q_v}
+    cap = {tag: y.imag / w for tag, y in data.q_y.items()}
     c0 = cap["0"]
     a = np.zeros((N_NODES,) * 3)
     b = np.zeros((N_NODES,) * 4)
