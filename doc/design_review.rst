@@ -179,11 +179,14 @@ not built yet stands on signoff/pending.
        corners, model_iip3 met
    * - DR13: CI time with mismatch and extraction
      - serious
-     - IIP2 draws 6 a corner and 16 at tt; two tone levels; runs of 60 ns
-       with a 20 ns window, made possible by the input-inverted pairs and
-       the fit's drift terms; ``twotone`` 300 ns runs with a 200 ns window
-       after 100 ns; the extracted core merged to the schematic's instances
-       and order (layout/merge.py, make pex)
+     - IIP2 draws 6 a corner and 16 at tt; two tone levels; runs of 40 ns
+       with a 20 ns window at a 20 ps step, both sources in one ngspice
+       run, made possible by the input-inverted pairs and the fit's drift
+       terms; ``twotone`` 300 ns runs with a 200 ns window after 100 ns, of
+       which the ``model`` bench runs the -35 dBm one alone; the block
+       simulations' charge from one ``sp`` analysis an operating point; the
+       extracted core merged to the schematic's instances and order
+       (layout/merge.py, make pex)
      - the signoff run's time; one seed's currents alike on both netlists
        (drawn core)
      - signoff run with 46 IIP2 draws: 9 min 20 s on 8 cores, 68 min of
@@ -196,7 +199,11 @@ not built yet stands on signoff/pending.
        bench at five corners, the planted m4_unit_missing): the clean-clone
        CI run of a540824, 25 min 21 s on 8 cores in all, 1319 s of it
        dilnac's spec group; a model draw's block simulations 8 s at tt,
-       27 s at ss_cold (doc/notes/model-iip2.md)
+       27 s at ss_cold (doc/notes/model-iip2.md). Then (doc/notes/bench-cpu.md):
+       an ``iip2_tran`` draw 107-166 s down to 43 s, an ``iip2`` run 12.4 s
+       to 7.1 s, a ``model`` corner 325 s to 105 s, the figures within
+       0.06 dB on the same draws; these four benches about 178 CPU-minutes
+       of a CI run down to about 87
    * - DR14: benches reach into the core by device names that extraction
        drops
      - serious
