@@ -110,13 +110,15 @@ not built yet stands on signoff/pending.
        benches' instance order (model/blocks.py)
      - ``iip2_tran`` runs the model on its own draw and refuses a figure
        when the model's operating point differs from the transistor run's
-       by more than 1e-4 (tests/test_iip2_tran.py plants a 0.6 % difference)
+       by more than 1e-4 (tests/test_model_iip2_tran.py plants a 0.6 % difference)
      - signoff run: every draw that ran gave the model's figures, so each
        model operating point matched its transistor run's; the test of a
        different draw passes
    * - DR8: two-tone benches may read ngspice's numerical floor
      - serious
-     - gear, reltol 1e-5, tmax 10 ps, windows of whole periods of the tone
+     - gear, reltol 1e-5, tmax 10 ps (``iip2_tran``: reltol 1e-4, tmax
+       20 ps, its input-inverted pairs taking the simulator's odd error
+       out; doc/notes/bench-cpu.md), windows of whole periods of the tone
        spacing, slope checks that fail the run
      - ``twotone``: -40, -35, -30 dBm a tone, IM3 slope outside 3 +- 0.3
        fails (rfmeas.twotone.SlopeError), im3_min_dbc printed;
@@ -161,7 +163,8 @@ not built yet stands on signoff/pending.
      - ``iip2_tran`` and ``iip2`` with the grounded-centre and the floating
        100 ohm source (fixture ``srcfloat``; the model's hb.external) on the
        same draw; tests pick the worse and the larger error in both orders
-       (tests/test_iip2_tran.py, tests/test_model.py)
+       (tests/test_iip2_tran.py, tests/test_model_iip2_tran.py,
+       tests/test_model.py)
      - signoff run: the worse source is the figure on every draw; the two
        sources differ by less than 4 dB on the transistors, and the model
        follows each within the errors of DR10; neither source is always the
@@ -176,11 +179,14 @@ not built yet stands on signoff/pending.
        corners, model_iip3 met
    * - DR13: CI time with mismatch and extraction
      - serious
-     - IIP2 draws 6 a corner and 16 at tt; two tone levels; runs of 60 ns
-       with a 20 ns window, made possible by the input-inverted pairs and
-       the fit's drift terms; ``twotone`` 300 ns runs with a 200 ns window
-       after 100 ns; the extracted core merged to the schematic's instances
-       and order (layout/merge.py, make pex)
+     - IIP2 draws 6 a corner and 16 at tt; two tone levels; runs of 40 ns
+       with a 20 ns window at a 20 ps step, both sources in one ngspice
+       run, made possible by the input-inverted pairs and the fit's drift
+       terms; ``twotone`` 300 ns runs with a 200 ns window after 100 ns, of
+       which the ``model`` bench runs the -35 dBm one alone; the block
+       simulations' charge from one ``sp`` analysis an operating point; the
+       extracted core merged to the schematic's instances and order
+       (layout/merge.py, make pex)
      - the signoff run's time; one seed's currents alike on both netlists
        (drawn core)
      - signoff run with 46 IIP2 draws: 9 min 20 s on 8 cores, 68 min of
@@ -193,7 +199,11 @@ not built yet stands on signoff/pending.
        bench at five corners, the planted m4_unit_missing): the clean-clone
        CI run of a540824, 25 min 21 s on 8 cores in all, 1319 s of it
        dilnac's spec group; a model draw's block simulations 8 s at tt,
-       27 s at ss_cold (doc/notes/model-iip2.md)
+       27 s at ss_cold (doc/notes/model-iip2.md). Then (doc/notes/bench-cpu.md):
+       an ``iip2_tran`` draw 107-166 s down to 43 s, an ``iip2`` run 12.4 s
+       to 7.1 s, a ``model`` corner 325 s to 105 s, the figures within
+       0.06 dB on the same draws; these four benches about 178 CPU-minutes
+       of a CI run down to about 87
    * - DR14: benches reach into the core by device names that extraction
        drops
      - serious
