@@ -7,7 +7,9 @@ common-gate input pair with cross-coupled positive-current-feedback mirrors
 sets the 100 Ω differential match without tying gm1 to it, N_G = 3 mirrors
 copy its current into rppd loads, and a common-source pair fed through C5
 cancels the input device's noise and distortion (gm5 = gm1·N_G). A
-constant-gm bias and an output common-mode loop complete it. Its main
+constant-gm bias, whose replica of M5 at M5's own drain voltage sets M6's
+current I6 = I5 − I4 by construction, and an output common-mode loop
+complete it. Its main
 figure is IIP2 under mismatch. Every block is on transistors; the core
 (the CG pair, the mirrors and the CS pair) is drawn in KLayout, DRC and LVS
 clean, and every bench runs at every corner on its extraction, with
@@ -69,12 +71,12 @@ with 9.05 kΩ on each input pin, and the PGA's common-source input as load.
 
 | bench | analysis | figures |
 |---|---|---|
-| `ac` | AC, 48–860 MHz, 301 points; 100 MHz differential and common mode | gain_min_db, gain_max_db, gain_droop_db, gain_860_db, s11_max_db; zin_dm_ohm (a half) and zin_cm_ohm (a pin) at 100 MHz (DR1); g5_divider_min, g5_divider_860 and pin_cap_860_pf (DR3) |
+| `ac` | AC, 48–860 MHz, 301 points; 100 MHz differential and common mode | i6_p_ma, i6_n_ma, i6_i4_p, i6_i4_n: M6's current of each half and its ratio to I4 from the operating point (DR19); gain_min_db, gain_max_db, gain_droop_db, gain_860_db, s11_max_db; zin_dm_ohm (a half) and zin_cm_ohm (a pin) at 100 MHz (DR1); g5_divider_min, g5_divider_860 and pin_cap_860_pf (DR3) |
 | `noise` | .noise, 48–860 MHz, 301 points, referred to the differential EMF | nf_avg_db (10·log₁₀ of the mean F, F = 1 + S_in/(4k·290 K·100 Ω)), nf_min_db, nf_max_db; nfc_*: each device group's band-averaged share of F−1 (DR2), nfc_rest, nfc_all |
 | `twotone` | transient, tones at F and F + 5 MHz at −40, −35, −30 dBm a tone; a window of whole periods of every product, 200 ns after 100 ns (1 µs after 200 ns when F is no multiple of 5 MHz), slow settling fitted out; tmax 10 ps | iip3_dbm (the lower sideband at −35 dBm), iip3_lower_dbm, iip3_upper_dbm, im3_slope_lower, im3_slope_upper, im3_dbc, im3_min_dbc; a slope outside 3 ± 0.3 prints no IIP3 (DR8, doc/notes/im3-slope.md) |
 | `zin` | AC, 1 MHz–10 GHz, 60 points a decade, test currents, no source, chokes in | re_min_ohm (the least Re of Z_dm and Z_cm, each pin to vss) and re_min_freq_hz, re_min_dm_ohm, re_min_cm_ohm |
 | `cmloop` | AC, 1 kHz–10 GHz, the CM loop broken at the core's port vctl, Tian's method: T = (Tv·Ti − 1)/(Tv + Ti + 2) | phase_margin_deg, ugf_hz, dc_loop_gain_db, gain_margin_db (gain_margin_floor_db when the phase never reaches −180°) |
-| `startup` | transient, vdd 0 → the corner's supply in 1 µs, 20 µs from every node at 0 V; again with a 1 ms ramp | settle_us: last exit from ±1 % of final of the bias reference current or the output CM, from the ramp's start (the whole 20 µs when a final value misses the operating point, DR4); settle_slow_us for the 1 ms ramp; power_mw over the last µs, without the PGA load's supply |
+| `startup` | transient, vdd 0 → the corner's supply in 1 µs, 20 µs from every node at 0 V; again with a 1 ms ramp | settle_us: last exit from ±1 % of final of the bias reference current, the output CM or M5's current of either half, from the ramp's start; the whole 20 µs when a final value of these or of M6's current of either half misses the operating point by more than 1 % (DR4, DR17); final_err_*_pct, each final value against the operating point; settle_slow_us for the 1 ms ramp; power_mw over the last µs, without the PGA load's supply |
 | `iip2_tran` | command, one mismatch draw: transistor two-tone at 200/250 MHz (product at 450 MHz) on the full `lna` netlist, −50 and −40 dBm a tone, each level also with the input inverted (the product from the pair's even part), runs of 40 ns at a 20 ps step, window 20–40 ns, grounded-centre and floating 100 Ω source (`srcfloat`) in one ngspice run, so on one draw (DR10, DR11) | iip2_dbm (the worse source), iip2_grounded_dbm, iip2_floating_dbm, im2_slope_grounded, im2_slope_floating (outside 2 ± 0.2 the run fails), im2_dbc_grounded, im2_dbc_floating; then the model on the same draw (its block simulations' operating point must equal the run's, DR7): iip2_model_dbm, iip2_model_grounded_dbm, iip2_model_floating_dbm, iip2_error_db (the larger over the sources of \|model − transistor\|) |
 | `iip2` | command, one mismatch draw: the model's block simulations on the full `lna` netlist, then the model at 200/250 MHz, −50 and −40 dBm a tone, both sources | iip2_dbm (the worse source), iip2_grounded_dbm, iip2_floating_dbm, im2 slopes; each half's match = gm1(1−N_PF)Rs and cancel = gm5/(gm1·N_G); err_*_pct, the halves' differences in gm1, N_PF, N_G, gm5 and output conductance; ng_mismatch_pct |
 | `model` | command, one corner: the block simulations, the model's IIP3 at 450/455 MHz (−40, −35, −30 dBm), the twotone deck's −35 dBm run (`levels=1`, the run the twotone bench's iip3_dbm comes from) and the noise deck on the same netlist | iip3_model_dbm, iip3_tran_dbm, iip3_error_db = \|model − transistor\| (DR12); nf_model_db (the .noise contributions over the model's gain) and nf_bench_db; nfm_*: each device group's share of F − 1 through the model; gain_model_450_db |
