@@ -1,9 +1,9 @@
 dilnac: design review table
 ===========================
 
-One row for each finding (DR1-DR16) of the plan's design review ("dilnac
-plan: design review", all three of its rounds), and one for its lesser
-points: the failing case, its severity (serious when the case lets a row pass
+One row for each finding (DR1-DR27) of the plan's design review ("dilnac
+plan: design review", its rounds on the first plan and on stages 5 to 9),
+and one for its lesser points: the failing case, its severity (serious when the case lets a row pass
 or fail wrongly or stops a run; lesser otherwise), the fix or the reason for
 none, the test or run that covers it, and its result. Every figure names the
 run that made it: "signoff run" is ``signoff run signoff/dilnac.toml`` (its
@@ -96,10 +96,11 @@ not built yet stands on signoff/pending.
        (doc/notes/iip2-mismatch.md)
      - the test passes: transistors +59.6 / +64.3 dBm (grounded /
        floating; +66.1 / +71.1 without the offset), the model +60.1 /
-       +65.5 dBm. Signoff run, the model over 40 draws at each corner: worst
-       +35.10 dBm (ss_hot), every draw that ran met +35 dBm; 13 of 200
-       draws refused by the operating-point check (M6's current, as in
-       DR10), so the iip2 row stays open (signoff/pending). The halves'
+       +65.5 dBm (on the core of 1e23fd2). Signoff run of ec4a7de, the
+       model over 40 draws at each corner: worst +35.11 dBm (ss_hot draw
+       33), every one of the 200 draws ran (M6's current by construction,
+       DR17, DR19), so the iip2 row is met; the stretch's +40 dBm is
+       missed at ss_hot and ff_hot (doc/notes/iip2-margin.md). The halves'
        mirror ratio N_G agrees within the own row ng_match (at most 1 %
        without mismatch); the planted fault m4_unit_missing (one M4 unit
        of the p half unconnected, schematic and layout) fails it at every
@@ -149,14 +150,12 @@ not built yet stands on signoff/pending.
        iip2_transistors (6 draws a corner), iip2_transistors_typical (16 at
        tt), at least +35 dBm; model_iip2 (the larger abs error of the two
        sources, at most 1.5 dB); ``make mc`` over 40 draws (doc/mc/)
-     - signoff run: 16 draws at tt, worst +40.7 dBm, row met; six a
-       corner: worst +34.76 dBm (ss_hot draw 3; the model +35.6), +39.0
-       (ss_cold), +45.1 (ff_cold), +42.2 dBm (ff_hot, three draws); three
-       ff_hot draws refused (M6's current above 2 mA), so iip2_transistors
-       is open (doc/notes/cm-source-range.md). The model on the same 27
-       draws: 25 within 1.21 dB; ss_hot draw 4 misses by 3.24 dB and tt
-       draw 4 by 1.65 dB, both above +52 dBm, where the product is a small
-       remainder of terms that nearly cancel; model_iip2 open with four attempts (doc/notes/model-iip2.md)
+     - signoff run of ec4a7de: 16 draws at tt, worst +40.20 dBm; six a
+       corner, worst +41.48 dBm (ss_hot draw 3); both rows met, no draw
+       refused. The model on the same 30 draws: 23 within 1.5 dB; the
+       seven misses (1.55-9.02 dB) are well-balanced draws where one
+       source's transistor IIP2 lies above +55 dBm (all but ff_hot draw
+       1); model_iip2 open (doc/notes/model-iip2.md)
    * - DR11: IIP2 shown only for a source grounded at its centre
      - serious
      - both sources, the worse result is the figure
@@ -165,7 +164,7 @@ not built yet stands on signoff/pending.
        same draw; tests pick the worse and the larger error in both orders
        (tests/test_iip2_tran.py, tests/test_model_iip2_tran.py,
        tests/test_model.py)
-     - signoff run: the worse source is the figure on every draw; the two
+     - signoff run (of 1e23fd2): the worse source is the figure on every draw; the two
        sources differ by less than 4 dB on the transistors, and the model
        follows each within the errors of DR10; neither source is always the
        worse (doc/notes/iip2-mismatch.md)
@@ -240,6 +239,100 @@ not built yet stands on signoff/pending.
        (doc/notes/gain-droop.md). The core's estimates went with its layout:
        signoff run of signoff/lna_core.toml, LVS match, DRC clean; the
        planted drain swap fails LVS (doc/notes/core-layout.md)
+   * - DR17: a slow trim of M5's bias hides from the settle row
+     - serious
+     - no second path onto M5's bias: I6 = I5 - I4 set by construction, a
+       replica of M5 (1/6, 16 instances) with its drain held at the output
+       common mode by its own amplifier, fed by copies of the M2-like load
+       (cells/bias.spice, doc/notes/i6-replica.md)
+     - ``startup`` times M5's current of each half with the reference and
+       the output CM, and holds I5 and I6 of each half against the
+       operating point in its final state, at every corner; ``[[fault]]``
+       slow_m5_trim (tests/faults/slow_m5_trim.patch: a copy of M6 at vctl,
+       filtered over 4 us, takes current from the replica) must fail
+       spec:settle; tests/test_startup_settle.py
+     - signoff run of ec4a7de: settle_us 2.93 (ff_cold) to 4.26 us (ss_hot),
+       met at the five corners; every final I5 and I6 within 0.007 % of its
+       operating point; with the fault planted the old rule (reference and
+       output CM alone) would read 2.1-3.2 us, settle_us reads 9.8-20 us,
+       the row fails, caught (doc/notes/slow-m5-trim.md)
+   * - DR18: a slice step moves the output common mode by 0.3 V
+     - serious
+     - a shunt switch of about 1 kohm across each slice's Rb, closed for
+       about 100 ns at each move
+     - the mode-step bench's excursion row, at most 50 mV at tt and ss_hot
+     - not built yet (stage 6, gain modes); on signoff/pending
+   * - DR19: the I6 budget ignored the I6/I4 rule
+     - lesser
+     - nominal I6 0.8-1.4 mA and I6/I4 at most 0.3 at every corner and
+       crossing (the replica of DR17)
+     - own rows i6_p, i6_n (ac.i6_p_ma, ac.i6_n_ma, 0.8-1.4 mA) and
+       i6_i4_p, i6_i4_n (at most 0.3) at the five corners; ``make
+       crossings`` records them at the 14 crossings; the operating-point
+       check over every mismatch draw of every row
+     - signoff run of ec4a7de: I6 0.927 (ss_cold) to 1.288 mA (ff_hot),
+       I6/I4 0.226-0.242, all four rows met; no draw refused in the 200
+       model draws or the 46 transistor draws; at the 14 crossings
+       (doc/crossings.md) I6 0.88-1.36 mA, I6/I4 at most 0.242. Over 40
+       operating points a corner (doc/notes/i6-replica.md) I6 0.49-1.66
+       mA, sigma 0.152 mA at tt
+   * - DR20: a two-bit mode word synchronised bit by bit
+     - serious
+     - a request taken when the synchronised word reads the same on two
+       consecutive clocks
+     - the control block's bench with the bits skewed by up to a clock; a
+       planted copy without the filter must fail it
+     - not built yet (stage 7, the control block); on signoff/pending
+   * - DR21: the mode benches do not fit CI
+     - serious
+     - the mismatch benches made cheaper where every figure stays within
+       0.1 dB (doc/notes/bench-cpu.md): iip2_tran with both sources in one
+       run, 40 ns runs at a 20 ps step; the model's charge from one
+       S-parameter analysis an offset; the ``model`` bench's transistor
+       IIP3 from the twotone deck's -35 dBm run alone. Not done: one
+       command bench for ``twotone`` and ``model``, since the locked rows
+       name both twotone.iip3_dbm and model.iip3_error_db and signoff
+       takes a row's figure from the bench its name gives; the mode-step
+       benches (stage 6) are not built yet
+     - the clean-clone CI run's CPU-minutes and time on 8 cores, in the
+       README
+     - @DR21@
+   * - DR22: bypass entry and exit overlap paths of opposite sign
+     - serious
+     - overlap the CM holds, not the RF paths
+     - a bypass entry and exit run judged at each state of the sequence
+     - not built yet (stage 8, bypass); on signoff/pending
+   * - DR23: bypass IIP3 at the two-tone levels reads the floor
+     - lesser
+     - bypass tones at -20, -15 and -10 dBm, with the floor test carried
+       to them
+     - the bypass IIP3 row
+     - not built yet (stage 8, bypass); on signoff/pending
+   * - DR24: reset switched two slices at once
+     - lesser
+     - reset to bias on, slices off and bypass on, then the normal sequence
+     - the control block's reset test and invariants
+     - not built yet (stage 7, the control block); on signoff/pending
+   * - DR25: the gp pole budget was stale
+     - lesser
+     - judge the CG path's flatness and the CG-CS phase at 860 MHz in each
+       mode
+     - rows of the gain modes
+     - not built yet (stage 6, gain modes); on signoff/pending
+   * - DR26: the pin budget is already exceeded, and bypass adds to it
+     - lesser
+     - a pin budget that counts the switches, on the pin side of the series
+       MIM
+     - ``ac`` prints pin_cap_860_pf (the budget pin_cap_budget stays on
+       signoff/pending); the switches' part with the modes and bypass
+     - not built yet (stages 6 and 8); on signoff/pending
+   * - DR27: a bias extracted a device a finger meets its budget by
+       artefact
+     - lesser
+     - merge the bias and CM amplifier extractions into the schematic's
+       instances, as the core's are
+     - the bias's and CM amplifier's layouts and merged extractions
+     - not built yet (stage 9); on signoff/pending
    * - lesser points: channel-length modulation of M3 moves N_PF; the vbcg
        replica must copy M1's Vds
      - lesser

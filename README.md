@@ -146,47 +146,58 @@ units' drains exchanged between the halves, which LVS must refuse).
 
 ## Results
 
-From `signoff run signoff/dilnac.toml -j 8` on commit 1a5a7d6, 2026-12-23
-(its spec group 1432 s on 8 cores; build/signoff/dilnac/spec/table.md and
-each draw's log), the run that `doc/datasheet.md` names; the clean-clone
-`.ci/run` of a540824 (25 min 21 s on 8 cores in all) wrote the same table
-and values.csv: the worst value over
-the five corners of the locked limits (tt; ss_hot, ss_cold, ff_cold, ff_hot
-with their rppd and MIM corners), with the benches' fixtures (100 Ω
+From `signoff run signoff/dilnac.toml -j 6` on commit ec4a7de, 2026-12-24
+(its spec group 1926 s on a shared 8-core machine; build/signoff/dilnac/spec/table.md
+and each draw's log), the run that `doc/datasheet.md` names: the worst value
+over the five corners of the locked limits (tt; ss_hot, ss_cold, ff_cold,
+ff_hot with their rppd and MIM corners), with the benches' fixtures (100 Ω
 differential source, 1 µH chokes with Q = 30 at 48 MHz, the PGA's
 common-source input as load). Source: "extracted core" is the drawn core's
 merged extraction with the bias block and the CM amplifier on the schematic
 (signoff labels such runs "on the schematic", since two cells are not
 drawn); "model" is the behavioural model, built in each run from block
-simulations of that netlist. It ended SIGNOFF OPEN, every open item on
-`signoff/pending`; `signoff run signoff/lna_core.toml` ends SIGNOFF PASS
-(DRC, LVS, the core row 17.3–17.9 dB, the layout fault caught).
+simulations of that netlist. That run's pending list was the one before
+this stage's, so it ended SIGNOFF FAIL on four rows that no longer fail
+(iip2, iip2_transistors and the gain and S11 rows over draws: "remove the
+row"); with the pending list as it is, the clean-clone CI run (below) ends
+SIGNOFF OPEN with the same figures, every open item on `signoff/pending`.
+`signoff run signoff/lna_core.toml` ends SIGNOFF PASS (DRC, LVS, the core
+row, the layout fault caught).
 
 | row | limit | worst | at | source | status |
 |---|---|---|---|---|---|
-| gain (48–860 MHz), dB | ≥ 12 | 15.66 | ss_cold | extracted core | met |
-| S11 (48–860 MHz), dB | ≤ −8 | −10.60 | ss_hot | extracted core | met |
-| band-average NF, dB | ≤ 4.5 | 3.60 | ss_hot | extracted core | met |
-| IIP3 (450/455 MHz), dBm | ≥ −10 | −2.32 | ss_hot | extracted core | met |
-| IIP2 (200/250 MHz, 40 draws a corner, worse source), dBm | ≥ +35 | +35.10 | ss_hot, draw 39 | model | open: 13 of 200 draws refused by the operating-point check (M6's current outside 0.3–2 mA or I6/I4 above 0.42: 9 at ff_hot, 4 at ss_cold); every draw that ran met it |
-| IIP2 on transistors, 6 draws a corner, dBm | ≥ +35 | +34.76 | ss_hot, draw 3 | extracted core | open: missed by 0.24 dB on draw 3 (the model +35.6); three ff_hot draws refused (M6's current above 2 mA) |
-| IIP2 on transistors, 16 draws at tt, dBm | ≥ +35 | +40.7 | tt, draw 9 | extracted core | met |
-| model IIP2 error, same draws, dB | ≤ 1.5 | 3.24 | ss_hot, draw 4 | model | open: 25 of 27 draws within 1.21 dB; the two misses lie above +52 dBm; three ff_hot draws refused |
-| bias settling, µs | ≤ 5 | 3.21 | ss_hot | extracted core | met |
-| power at tt, mW | ≤ 40 | 19.4 | tt | extracted core | met |
+| gain (48–860 MHz), dB | ≥ 12 | 15.78 | ss_cold | extracted core | met |
+| S11 (48–860 MHz), dB | ≤ −8 | −10.62 | ss_hot | extracted core | met |
+| band-average NF, dB | ≤ 4.5 | 3.58 | ss_hot | extracted core | met |
+| IIP3 (450/455 MHz), dBm | ≥ −10 | −1.83 | ss_hot | extracted core | met |
+| IIP2 (200/250 MHz, 40 draws a corner, worse source), dBm | ≥ +35 | +35.11 | ss_hot, draw 33 | model | met; no draw refused (tt +40.91, ss_cold +40.35, ff_cold +41.96, ff_hot +39.46) |
+| IIP2 on transistors, 6 draws a corner, dBm | ≥ +35 | +41.48 | ss_hot, draw 3 | extracted core | met |
+| IIP2 on transistors, 16 draws at tt, dBm | ≥ +35 | +40.20 | tt, draw 9 | extracted core | met |
+| model IIP2 error, same draws, dB | ≤ 1.5 | 9.02 | tt, draw 1 | model | open: 23 of 30 within 1.5 dB; the misses are well-balanced draws (a source above +55 dBm on transistors) |
+| bias settling, µs | ≤ 5 | 4.26 | ss_hot | extracted core | met (now also timing M5's currents, DR17) |
+| power at tt, mW | ≤ 40 | 20.7 | tt | extracted core | met |
 | least Re(Zin), 1 MHz–10 GHz, Ω | ≥ 0 | 0.70 | ss_hot (1 MHz, choke) | extracted core | met |
-| CM loop phase margin, deg | ≥ 45 | 73.4 | ff_cold | extracted core | met |
-| model IIP3 error, dB | ≤ 1.5 | 0.96 | ss_cold | model | met (0.77–0.96 dB) |
-| NF at tt (stretch), dB | ≤ 3.5 | 3.22 | tt | extracted core | met |
-| IIP2 (stretch), dBm | ≥ +40 | +35.10 | ss_hot | model | unmet |
-| gain, S11, NF over 6 draws a corner (own rows) | as above | 15.37 / −10.30 / 3.61 | ss_cold / ss_hot / ss_hot | extracted core | open: the same three ff_hot draws refused |
-| Zin dm / cm at 100 MHz, tt (own rows), Ω | 45–55 / 25–40 | 48.5 / 34.1 | tt | extracted core | met |
-| N_G of the halves without mismatch (own row), % | ≤ 1 | 7.5e-6 | ff_cold | model | met |
+| CM loop phase margin, deg | ≥ 45 | 73.4 | ss_cold | extracted core | met |
+| model IIP3 error, dB | ≤ 1.5 | 0.94 | tt | model | met (0.75–0.94 dB) |
+| NF at tt (stretch), dB | ≤ 3.5 | 3.21 | tt | extracted core | met |
+| IIP2 (stretch), dBm | ≥ +40 | +35.11 | ss_hot | model | unmet, three attempts (doc/notes/iip2-margin.md) |
+| gain, S11, NF over 6 draws a corner (own rows) | as above | 15.42 / −10.36 / 3.61 | ss_cold / ss_hot / ss_hot | extracted core | met |
+| Zin dm / cm at 100 MHz, tt (own rows), Ω | 45–55 / 25–40 | 48.5 / 34.3 | tt | extracted core | met |
+| I6 of each half, nominal (own rows), mA | 0.8–1.4 | 0.93 / 1.29 | ss_cold / ff_hot | extracted core | met |
+| I6/I4 of each half, nominal (own rows) | ≤ 0.3 | 0.242 | ff_cold | extracted core | met |
+| N_G of the halves without mismatch (own row), % | ≤ 1 | 9.4e-7 | ss_cold | model | met |
+| control block rows (ctrl_*) | locked | – | – | – | not built yet (stage 7) |
 
 The planted faults were caught (m3_uncrossed and m4_unit_missing in
-schematic and layout, start_up_removed). Records outside CI:
-`doc/mc/tt-seed7.md` (`make mc SEED=7`, made on the schematic before the
-core was drawn) and `doc/crossings.md` (`make crossings`, likewise).
+schematic and layout, start_up_removed, slow_m5_trim). Records outside CI,
+each generated by its make target: `doc/mc/ss_hot-seed7.md` (`make mc
+SEED=7 CORNER=ss_hot`, on the extracted core), `doc/mc/tt-seed7.md` (`make
+mc SEED=7`, made on the schematic before the core was drawn),
+`doc/crossings.md` (`make crossings`) and `doc/headroom.md` (`make
+headroom`: M1's room Vds1 − Vdsat1 on the schematic, 0.127 V at ss_hot to
+0.508 V at ff_cold against the 0.1 V budget).
+
+CI time: @CI@
 
 ## Set-up
 

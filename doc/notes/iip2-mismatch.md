@@ -103,3 +103,31 @@ signoff/dilnac.toml` in the clean-clone `.ci/run`: 16 draws at tt +41.8 to
 (ff_cold), +43.6 dBm (ff_hot, four draws: two refused by the
 operating-point check, cm-source-range.md). `make mc SEED=7`: 40 draws at
 tt, +37.7 to +70.5 dBm, none refused (doc/mc/tt-seed7.md).
+
+## After M6's current was set by construction
+
+The forced-error sensitivities again, at tt and ss_hot, on the nominal
+schematic with the replica bias (doc/notes/m1-room.md, candidate A, the
+cells as they are; the transistor two-tone of `iip2_tran` with one error
+forced at a time), grounded / floating source, dBm:
+
+| forced error | tt | ss_hot | ss_hot - tt, dB |
+|---|---|---|---|
+| dL +2 nm on one M1 instance | 67.0 / 66.4 | 59.9 / 59.9 | -7.1 / -6.4 |
+| dL +2 nm on one M5 instance | 72.8 / 73.3 | 66.7 / 66.9 | -6.1 / -6.4 |
+| dL +2 nm on one M2 unit | 71.3 / 68.2 | 65.3 / 63.9 | -6.0 / -4.3 |
+| R_L of the p half +1 % | 59.2 / 62.4 | 58.5 / 61.7 | -0.7 / -0.7 |
+
+Every device path stays 6-7 dB more sensitive at ss_hot than at tt, over
+the 3 dB the stage aimed at. M1's room (Vds1 - Vdsat1 = 0.127 V at ss_hot
+by PSP's own vsat, doc/headroom.md; the 0.06 V quoted earlier belonged to
+the cells of attempt 1, before the 300 ohm degeneration) is not the cause:
+0.1 V more of it, ideal or built, buys nothing on any path (m1-room.md).
+Taken one at a time on the M1 path, ss_hot's supply costs 3.2 dB, its 85 C
+1.8 dB, its resistor corner 1.6 dB and its process 0.5 dB; the paths follow
+M4's room and the cancelling's distance from 1 (iip2-margin.md). The
+target stays on signoff/pending (iip2_sensitivity_ss_hot).
+
+Over mismatch (signoff run of ec4a7de): the transistors give +40.2 to
++61.3 dBm over 16 draws at tt and at least +41.5 dBm over six at ss_hot;
+the model's worst of 40 is +35.11 dBm at ss_hot.
