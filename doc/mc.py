@@ -30,6 +30,7 @@ FIGURES = [
     ("iip2_tran", "command.log", "iip2_grounded_dbm", "IIP2 grounded dBm", "{:.1f}"),
     ("iip2_tran", "command.log", "iip2_floating_dbm", "IIP2 floating dBm", "{:.1f}"),
     ("iip2_tran", "command.log", "iip2_dbm", "IIP2 dBm", "{:.1f}"),
+    ("iip2_tran", "command.log", "iip2_model_dbm", "model IIP2 dBm", "{:.1f}"),
 ]
 BENCHES = ["ac", "noise", "iip2_tran"]
 
@@ -76,7 +77,7 @@ def main(argv: list) -> int:
         "",
         f"Made by `make mc CORNER={corner} SEED={seed}`, that is `signoff sim signoff/dilnac.toml",
         f"iip2_tran ac noise --corner {corner} --samples {len(samples)} --seed {seed}",
-        f"--out build/mc`, run {stamp} on the schematic with wire-load estimates;",
+        f"--out build/mc`, run {stamp} on the extracted core (make pex), the bias and CM amplifier on the schematic;",
         f"tree when written: {git_state()}. Each draw is the whole `lna` netlist with the kit's",
         "mismatch libraries at that seed; a figure reads \"none\" where the bench printed",
         "none, and the reason is listed below the table. A record: the rows are judged by",

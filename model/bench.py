@@ -136,10 +136,15 @@ def main(argv=None) -> int:
     if len(argv) != 1 or argv[0] not in BENCHES:
         print(f"usage: python3 -m model.bench {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
-    name = argv[0]
+    return run(argv[0], BENCHES[argv[0]])
+
+
+def run(name: str, measure) -> int:
+    """A command bench's figures: measure(folder, header, netlist) on signoff's
+    environment, printed; when a simulation, its check or the model fails,
+    nothing but the reason, and the exit code 1."""
     try:
-        folder, header, netlist = env()
-        figs = BENCHES[name](folder, header, netlist)
+        figs = measure(*env())
     except (BenchError, RawFileError, KeyError, ValueError, np.linalg.LinAlgError) as error:
         print(f"{name}: no figure: {error}")
         return 1

@@ -25,12 +25,7 @@ from __future__ import annotations
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from rfmeas import iip2_tran as tran
-from rfmeas import post
-from rfmeas.post import BenchError
-from rfmeas.raw import RawFileError
 
 from . import bench, figures
 
@@ -58,12 +53,7 @@ def measure(folder: Path, header: Path, netlist: Path) -> dict:
 
 
 def main() -> int:
-    try:
-        figs = measure(*bench.env())
-    except (BenchError, RawFileError, KeyError, ValueError, np.linalg.LinAlgError) as error:
-        print(f"{NAME}: no figure: {error}")
-        return 1
-    return post.emit(NAME, figs)
+    return bench.run(NAME, measure)
 
 
 if __name__ == "__main__":

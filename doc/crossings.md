@@ -10,47 +10,51 @@ A record, not a sign-off: the locked corners stay those of
 
 Every figure below was printed by `make crossings`, that is
 `signoff sim signoff/crossings.toml ac cmloop startup --corner <the 14 crossings> -j 3 --out build/crossings`
-(ac: cg_pair, ng_mirror, cs_pair; cmloop: cmfb; startup: bias), run 2026-12-23 07:29 UTC
-on the schematic with wire-load estimates; tree when written: commit dd35154, with uncommitted changes in benches/twotone.sp, rfmeas/post.py.
+(ac: cg_pair, ng_mirror, cs_pair; cmloop: cmfb; startup: bias), run 2026-12-23 23:12 UTC
+on the extracted core (make pex), the bias and CM amplifier on the schematic; tree when written: commit 9a460fb.
 
 Marks: **ROW** misses a row of `signoff/dilnac.toml` (gain >= 12 dB, S11 <= -8 dB,
-CM phase margin >= 45 deg, settling <= 5 us, power <= 40 mW; Zin dm 45-55 ohm is a
-design row held at tt only, recorded here at every crossing); **margin** meets the
+CM phase margin >= 45 deg, settling <= 5 us, power <= 40 mW; Zin dm 45-55 ohm, I6
+0.8-1.4 mA and I6/I4 <= 0.3 are design rows, held at every crossing here);
+**margin** meets the
 row but misses the architecture's target (gain >= 14 dB, S11 <= -10 dB, phase
 margin >= 60 deg, settling <= 3 us). "refused": the bench's operating-point
 check failed and it printed no figure (lines below the table).
 
-| crossing | process, supply, temperature, rppd/MIM | gain min dB | S11 max dB | droop dB | Zin dm ohm | CM PM deg | settle us | power mW |
-|---|---|---|---|---|---|---|---|---|
-| ff_hot_lv | ff, 1.08 V, 85 C, res/cap/hbt wcs | 17.35 | -11.11 | 0.58 | 51.9 | 78.7 | 2.67 | 18.7 |
-| ss_cold_hv | ss, 1.32 V, -20 C, res/cap/hbt bcs | 16.34 | -11.17 | 0.75 | **44.3 ROW** | 75.4 | 2.64 | 19.2 |
-| sf_lv_cold | sf, 1.08 V, -20 C, res/cap/hbt typ | refused | refused | refused | refused | refused | refused | refused |
-| sf_lv_hot | sf, 1.08 V, 85 C, res/cap/hbt typ | 16.43 | -11.02 | 0.59 | 49.3 | 80.8 | 2.87 | 18.9 |
-| sf_hv_cold | sf, 1.32 V, -20 C, res/cap/hbt typ | 17.19 | -11.80 | 0.68 | 47.7 | 78.2 | 2.90 | 17.4 |
-| sf_hv_hot | sf, 1.32 V, 85 C, res/cap/hbt typ | 17.35 | -11.75 | 0.46 | 47.4 | 79.1 | 2.65 | 25.4 |
-| fs_lv_cold | fs, 1.08 V, -20 C, res/cap/hbt typ | 16.28 | -10.89 | 0.80 | 49.5 | 76.3 | 2.86 | 13.9 |
-| fs_lv_hot | fs, 1.08 V, 85 C, res/cap/hbt typ | 16.21 | -10.72 | 0.62 | 49.0 | 76.9 | 2.58 | 20.0 |
-| fs_hv_cold | fs, 1.32 V, -20 C, res/cap/hbt typ | 17.13 | -11.53 | 0.65 | 47.3 | 74.6 | 2.58 | 18.8 |
-| fs_hv_hot | fs, 1.32 V, 85 C, res/cap/hbt typ | 17.23 | -11.42 | 0.47 | 46.9 | 75.6 | 2.22 | 27.1 |
-| ss_bcs_hot_lv | ss, 1.08 V, 85 C, res/cap/hbt bcs | 15.31 | -10.41 | 0.77 | 45.8 | 77.2 | 2.67 | 20.4 |
-| ff_wcs_cold_hv | ff, 1.32 V, -20 C, res/cap/hbt wcs | 18.04 | -11.83 | 0.70 | 50.2 | 76.0 | 2.81 | 17.2 |
-| tt_bcs | tt, 1.20 V, 27 C, res/cap/hbt bcs | 15.98 | -10.70 | 0.67 | **44.0 ROW** | 76.5 | 2.38 | 21.4 |
-| tt_wcs | tt, 1.20 V, 27 C, res/cap/hbt wcs | 17.55 | -11.44 | 0.66 | 52.8 | 77.8 | 2.95 | 16.7 |
+| crossing | process, supply, temperature, rppd/MIM | gain min dB | S11 max dB | droop dB | Zin dm ohm | I6 p mA | I6 n mA | I6/I4 p | CM PM deg | settle us | power mW |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff_hot_lv | ff, 1.08 V, 85 C, res/cap/hbt wcs | 17.55 | -10.87 | 0.63 | 51.9 | 1.18 | 1.18 | 0.232 | 77.7 | **3.86 margin** | 20.2 |
+| ss_cold_hv | ss, 1.32 V, -20 C, res/cap/hbt bcs | 16.52 | -11.16 | 0.92 | **44.3 ROW** | 1.04 | 1.04 | 0.237 | 73.0 | **3.21 margin** | 21.4 |
+| sf_lv_cold | sf, 1.08 V, -20 C, res/cap/hbt typ | 16.70 | -11.01 | 0.93 | 50.0 | 0.88 | 0.88 | 0.232 | 74.9 | **3.74 margin** | 15.1 |
+| sf_lv_hot | sf, 1.08 V, 85 C, res/cap/hbt typ | 16.69 | -10.93 | 0.67 | 49.4 | 1.24 | 1.24 | 0.230 | 76.5 | **3.56 margin** | 21.5 |
+| sf_hv_cold | sf, 1.32 V, -20 C, res/cap/hbt typ | 17.40 | -11.59 | 0.80 | 47.8 | 0.97 | 0.97 | 0.240 | 74.3 | **3.64 margin** | 19.6 |
+| sf_hv_hot | sf, 1.32 V, 85 C, res/cap/hbt typ | 17.51 | -11.56 | 0.56 | 47.5 | 1.36 | 1.36 | 0.237 | 76.6 | **3.47 margin** | 27.9 |
+| fs_lv_cold | fs, 1.08 V, -20 C, res/cap/hbt typ | 16.45 | -10.85 | 0.91 | 49.6 | 0.88 | 0.88 | 0.230 | 74.8 | **3.65 margin** | 15.2 |
+| fs_lv_hot | fs, 1.08 V, 85 C, res/cap/hbt typ | 16.38 | -10.77 | 0.70 | 49.0 | 1.23 | 1.23 | 0.229 | 76.3 | **3.51 margin** | 21.5 |
+| fs_hv_cold | fs, 1.32 V, -20 C, res/cap/hbt typ | 17.22 | -11.42 | 0.78 | 47.4 | 0.97 | 0.97 | 0.238 | 74.1 | **3.54 margin** | 20.0 |
+| fs_hv_hot | fs, 1.32 V, 85 C, res/cap/hbt typ | 17.30 | -11.34 | 0.57 | 47.0 | 1.36 | 1.36 | 0.235 | 75.9 | **3.39 margin** | 28.2 |
+| ss_bcs_hot_lv | ss, 1.08 V, 85 C, res/cap/hbt bcs | 15.58 | -10.52 | 0.86 | 45.9 | 1.31 | 1.31 | 0.227 | 74.7 | **3.20 margin** | 23.0 |
+| ff_wcs_cold_hv | ff, 1.32 V, -20 C, res/cap/hbt wcs | 18.17 | -11.38 | 0.79 | 50.3 | 0.91 | 0.91 | 0.242 | 75.3 | **4.01 margin** | 18.4 |
+| tt_bcs | tt, 1.20 V, 27 C, res/cap/hbt bcs | 16.21 | -10.80 | 0.77 | **44.0 ROW** | 1.25 | 1.25 | 0.234 | 74.6 | **3.04 margin** | 23.7 |
+| tt_wcs | tt, 1.20 V, 27 C, res/cap/hbt wcs | 17.67 | -10.97 | 0.78 | 52.9 | 0.97 | 0.97 | 0.234 | 76.2 | **4.10 margin** | 18.3 |
 
 ## Crossings that miss a row or a margin
 
-- ss_cold_hv: zin_dm_ohm 44.3 (zin_dm row)
-- sf_lv_cold: opcheck refused
-- tt_bcs: zin_dm_ohm 44.0 (zin_dm row)
+- ff_hot_lv: settle_us 3.86 (margin)
+- ss_cold_hv: zin_dm_ohm 44.3 (zin_dm row); settle_us 3.21 (margin)
+- sf_lv_cold: settle_us 3.74 (margin)
+- sf_lv_hot: settle_us 3.56 (margin)
+- sf_hv_cold: settle_us 3.64 (margin)
+- sf_hv_hot: settle_us 3.47 (margin)
+- fs_lv_cold: settle_us 3.65 (margin)
+- fs_lv_hot: settle_us 3.51 (margin)
+- fs_hv_cold: settle_us 3.54 (margin)
+- fs_hv_hot: settle_us 3.39 (margin)
+- ss_bcs_hot_lv: settle_us 3.20 (margin)
+- ff_wcs_cold_hv: settle_us 4.01 (margin)
+- tt_bcs: zin_dm_ohm 44.0 (zin_dm row); settle_us 3.04 (margin)
+- tt_wcs: settle_us 4.10 (margin)
 
 ## Operating-point refusals
 
-- sf_lv_cold, ac:
-  - M6p current (I5 - I4) within its range 0.3-2 mA: i_m6p = 0.000284639 < min 0.0003
-  - M6n current (I5 - I4) within its range 0.3-2 mA: i_m6n = 0.000284639 < min 0.0003
-- sf_lv_cold, cmloop:
-  - M6p current (I5 - I4) within its range 0.3-2 mA: i_m6p = 0.000284639 < min 0.0003
-  - M6n current (I5 - I4) within its range 0.3-2 mA: i_m6n = 0.000284639 < min 0.0003
-- sf_lv_cold, startup:
-  - M6p current (I5 - I4) within its range 0.3-2 mA: i_m6p = 0.000284639 < min 0.0003
-  - M6n current (I5 - I4) within its range 0.3-2 mA: i_m6n = 0.000284639 < min 0.0003
+None.

@@ -72,3 +72,15 @@ constant-gm bias's rppd while gm5 follows M5's current, so with rppd at
 wcs M5 over-cancels M1 and the halves' mismatch of that residue sets IIP2).
 A bias that made gm5 follow gm1 rather than I1 would move I6 with the
 resistor corner again, against the I6 budget of this stage.
+
+## Other draws: `make mc SEED=7 CORNER=ss_hot`
+
+doc/mc/ss_hot-seed7.md (kit seeds 70001-70040, transistors and the model on
+each draw): IIP2 on transistors +31.8 to +64.7 dBm, 2 of 40 draws under
++35 dBm (seed 70025 +31.8, the model +32.8; seed 70037 +34.6, the model
++35.4) and 3 under +38 dBm. The sign-off's own draws (seeds 1-40, 1-6,
+1-16) all meet +35 dBm, the model's worst being +35.11 dBm; another set of
+40 draws at ss_hot does not. The stage's transistor target (every draw at
+least +38 dBm) holds on the sign-off's 46 draws and not on these 40. Gain,
+S11 and NF of the same draws: 16.73-17.44 dB, -10.98 to -10.19 dB,
+3.52-3.64 dB; no draw refused by the operating-point check.
