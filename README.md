@@ -111,7 +111,7 @@ with 9.05 kΩ on each input pin, and the PGA's common-source input as load.
   and the model on the same draw. The model imports rfmeas; rfmeas never
   imports the model.
 
-Its four attempts against the transistors, and what each missed, are in
+Its five attempts against the transistors, and what each missed, are in
 `doc/notes/model-iip2.md`. `make model CORNER=...` runs the `model` bench at
 a corner and prints its figures and noise contributions.
 

@@ -90,3 +90,163 @@ for IIP2 the charge from one-sided 2 mV moves (9 operating points, not 17);
 a draw then takes 27 s at ss_cold and 8 s at tt with the same figures
 (+41.78 / +42.29 dBm, ss_cold draw 2, before and after), and the next signoff
 run refused ss_cold draws only for M6's current.
+
+## Attempt 5: the well-balanced draws
+
+Runs: `signoff sim signoff/dilnac.toml iip2_tran --corner tt` at 9227975
+(16 draws, 53 min 48 s on one core), whose run folder gave the netlist (the
+cells, the core extracted) and the draws' headers; then, one forced error
+at a time, `python3 sens.py CORNER VARIANT`, a design-time script, not
+kept: it writes the corner's header as signoff writes it (without the
+mismatch libraries, or with them and a draw's seed), patches one line of a
+copy of the netlist, and runs `rfmeas.iip2_tran.run_source` for both
+sources and `model.bench.build` with `model.figures.iip2` on the same two
+files, as `rfmeas.iip2_tran.model_figures` does. Besides IIP2 it keeps the
+product as a phasor, H2 = V_dm(f1 + f2) / (E1 E2) (E: each tone's EMF
+phasor; the pair's even part at -40 dBm, in mV/V^2), so that terms add and
+can be compared in size and sign: a forced error's term is its H2 less the
+unforced circuit's, and its error |term_model - term_transistors| /
+|term_transistors|. A figure `a / b` is grounded-centre / floating source.
+
+The 16 draws at tt (the row takes the first six: two outside): 13 within
+1.49 dB and three misses, all well-balanced draws: draw 1 8.98 dB
+(transistors +60.4 / +54.9 dBm, model +69.4 / +58.5), draw 6 7.25 dB, draw
+13 9.70 dB (+80.9 / +61.3 against +71.2 / +63.8). In each the model's error
+is nearly the same phasor for both sources (draw 1: +1.86-2.20j and
++1.69-2.34j mV/V^2, where the transistors' product is 4.15 and 7.72 mV/V^2
+in size): a term made inside the core, not by the source's common mode.
+
+Forced errors, nominal tt (IIP2 in dBm; model - transistors in dB; |term|
+grounded, mV/V^2; for the unforced circuit |H2| and, in brackets, the
+model's error):
+
+| forced error | transistors | model | difference | \|term\| | term error |
+|---|---|---|---|---|---|
+| none (the layout's own imbalance) | +65.5 / +70.9 | +64.6 / +72.0 | -0.91 / +1.14 | 2.25 | (0.43 / 0.36 mV/V^2) |
+| dL +2 nm, one M1 instance (xcg.xm1p_1) | +64.0 / +62.6 | +65.2 / +64.2 | +1.18 / +1.62 | 2.00 | 14 / 11 % |
+| dL +2 nm, one M5 instance (xcs.xm5p_s1_1) | +66.7 / +86.4 | +65.1 / +83.4 | -1.56 / -2.92 | 1.07 | 5 / 6 % |
+| dL +2 nm, one M2 unit (xcg.xm2p_1) | +65.4 / +63.8 | +66.4 / +66.0 | +1.03 / +2.18 | 1.00 | 42 / 25 % |
+| dL +2 nm, M3 of the p half (xcg.xm3p) | +71.4 / +67.7 | +69.0 / +70.2 | -2.37 / +2.52 | 2.11 | 28 / 18 % |
+| dL +2 nm, M3c of the p half (xcg.xm3cp) | +64.4 / +69.4 | +63.3 / +68.8 | -1.12 / -0.61 | 0.52 | 45 / 73 % |
+| dL +2 nm, one M4 unit (xng.xm4p_s1_1) | +65.7 / +78.4 | +64.4 / +74.6 | -1.35 / -3.85 | 0.99 | 15 / 12 % |
+| R_L of the p half +1 % (xng.xrlp, m = 1/1.01) | +56.9 / +61.8 | +56.2 / +61.4 | -0.70 / -0.41 | 4.88 | 5 / 4 % |
+| C5 of the p half +1 % (xcs.xc5p, w) | +61.0 / +58.9 | +60.9 / +59.0 | -0.11 / +0.10 | 1.89 | 3 / 1 % |
+| M6 of the p half +1 % W (xcs.xm6p_s1..3) | +63.1 / +63.8 | +63.2 / +64.8 | +0.10 / +1.00 | 1.67 | 3 / 3 % |
+| extraction gp-outn (8.0 fF) doubled | +61.3 / +59.2 | +60.5 / +58.4 | -0.81 / -0.74 | 2.17 | 3 / 1 % |
+| extraction outn-g5p (12.8 fF) removed | +55.4 / +53.9 | +55.2 / +53.7 | -0.29 / -0.17 | 5.02 | 3 / 4 % |
+| extraction gn-vss set to gp-vss's (-8.6 fF) | +70.5 / +69.4 | +68.9 / +68.0 | -1.63 / -1.38 | 1.98 | 9 / 5 % |
+
+The same at ss_hot:
+
+| forced error | transistors | model | difference | \|term\| | term error |
+|---|---|---|---|---|---|
+| none | +66.8 / +69.6 | +65.7 / +71.3 | -1.10 / +1.68 | 1.97 | (0.56 / 0.46 mV/V^2) |
+| dL +2 nm, one M1 instance | +58.8 / +57.6 | +60.7 / +59.1 | +1.86 / +1.49 | 4.44 | 14 / 13 % |
+| dL +2 nm, one M5 instance | +65.3 / +75.5 | +63.6 / +71.9 | -1.78 / -3.60 | 2.12 | 7 / 7 % |
+| dL +2 nm, one M2 unit | +62.6 / +60.7 | +64.9 / +62.9 | +2.33 / +2.17 | 2.12 | 30 / 24 % |
+| dL +2 nm, one M4 unit | +68.3 / +75.4 | +66.4 / +75.8 | -1.88 / +0.35 | 0.61 | 22 / 17 % |
+| R_L of the p half +1 % | +57.4 / +62.6 | +56.3 / +61.8 | -1.06 / -0.82 | 5.32 | 9 / 8 % |
+| C5 of the p half +1 % | +62.6 / +60.1 | +62.4 / +60.4 | -0.11 / +0.27 | 1.45 | 4 / 1 % |
+| M6 of the p half +1 % W | +61.4 / +60.6 | +62.3 / +61.8 | +0.91 / +1.21 | 2.76 | 6 / 6 % |
+| extraction gp-outn doubled | +64.7 / +62.5 | +63.0 / +60.9 | -1.72 / -1.57 | 1.37 | 6 / 6 % |
+| extraction outn-g5p removed | +56.6 / +56.1 | +56.2 / +55.6 | -0.48 / -0.46 | 4.75 | 6 / 11 % |
+
+Seen: the terms that pass through the mirror are the ones the model gets
+wrong in size and phase (M2 unit 25-42 %, M3 18-28 %, M4 unit 12-22 %, and
+M1, whose imbalance reaches the output through gp, 11-14 %); those that do
+not (M5, R_L, C5, M6, the extraction's capacitances) are within 1-11 %. In
+a well-balanced draw the mirror's terms are a large share of the remainder,
+and a quarter to a half of each is then decibels.
+
+Two nets inside the blocks differ between DC and RF and are not among the
+model's eight nodes: the sources of the bypassed mirror units (M3's and
+M4's 300 ohm, bypassed by 0.73 pF, a zero at 0.73 GHz: degenerated at DC,
+partly held at 200-450 MHz), and M1's shared gate vbcg (held by the bias at
+DC, moved at RF by the pins through M1's Cgs). Each was taken away on both
+sides, in the transistors and in the model's netlist alike: every mirror
+unit's bypass MIM shrunk to 1 x 1 um (xng.xcb4*, xcg.xcb3*, or either
+alone), and vbcg held by 10 nF to vss inside the core. Term error (grounded
+/ floating), and for the unforced circuit the model's error in mV/V^2:
+
+| tt | as drawn | vbcg held | M4 bypass removed | M3 bypass removed | M3, M4 bypass removed | both |
+|---|---|---|---|---|---|---|
+| none | 0.43 / 0.36 | 0.14 / 0.13 | 0.17 / 0.17 | 0.35 / 0.29 | 0.15 / 0.17 | 0.03 / 0.04 |
+| M1 dL | 14 / 11 % | 14 / 12 % | - | - | 5 / 4 % | 3 / 3 % |
+| M2 unit dL | 42 / 25 % | 38 / 22 % | 27 / 10 % | 40 / 22 % | 22 / 6 % | 10 / 3 % |
+| M5 dL | 5 / 6 % | - | - | - | 2 / 2 % | 0 / 0 % |
+| M3 dL | 28 / 18 % | - | - | - | - | 8 / 6 % |
+| M4 unit dL | 15 / 12 % | - | - | - | - | 0 / 0 % |
+| R_L +1 % | 5 / 4 % | - | - | - | - | 0 / 1 % |
+| C_N of the p half +1 % | - | - | - | - | - | 2 / 1 % |
+| one M4 unit's resistor +1 % | - | - | - | - | - | 1 / 2 % |
+| M3c dL | 45 / 73 % | - | - | - | - | 96 / 111 % |
+
+| ss_hot | as drawn | M3, M4 bypass removed | both |
+|---|---|---|---|
+| none | 0.56 / 0.46 | 0.13 / 0.14 | 0.03 / 0.04 |
+| M1 dL | 14 / 13 % | 2 / 2 % | 2 / 2 % |
+| M2 unit dL | 30 / 24 % | 6 / 3 % | 2 / 1 % |
+| M5 dL | 7 / 7 % | - | 0 / 0 % |
+| R_L +1 % | 9 / 8 % | - | 1 / 1 % |
+
+The two missed draws at tt, the same header (the draw's seed and mismatch
+libraries), IIP2 transistors against model, and the model's error in
+mV/V^2:
+
+| draw | as drawn | vbcg held | bypass removed | both |
+|---|---|---|---|---|
+| tt draw 1 | +60.4 / +54.9 against +69.4 / +58.5 (2.88 / 2.89) | +60.8 / +55.9 against +67.5 / +59.1 (2.41 / 2.47) | +78.0 / +58.3 against +75.1 / +57.8 (0.28 / 0.36) | +81.65 / +60.37 against +81.66 / +60.60 (0.14 / 0.17) |
+| tt draw 13 | +80.9 / +61.3 against +71.2 / +63.8 (1.13 / 0.94) | +75.5 / +61.7 against +70.8 / +64.0 (0.94 / 0.90) | +61.3 / +63.1 against +61.2 / +65.1 (0.79 / 0.71) | +60.7 / +62.7 against +60.6 / +64.2 (0.64 / 0.66) |
+
+Cause: the model lacks the RF nonlinearity of the devices behind those two
+nets. Its DC sweeps see each mirror unit degenerated by its full resistor
+and vbcg still; its charge runs move one node at DC, which the unit's
+source follows and vbcg does not, and read at 200 MHz how Y moved. What
+they read is not the devices' charge: with the bypass the outputs'
+"capacitance" moves with gp by -4.42 pF/V (a[outp, gp, gp]), against -0.14
+pF/V without it, the bypassed units' RF transconductance moving with a bias
+that at DC moves their source too; and through vbcg a pin's capacitance to
+the other pin moves with the other pin's voltage (a[inn, inp, inn] = +334
+fF/V) while its own does not move with the first pin's (a[inn, inn, inp] =
+-8 fF/V), which no charge function of the node voltages gives (both are 0
+with vbcg held). The mirror's own even-order current, which the diode M2
+cancels against M4 at DC, is left at RF by the bypass, and the model
+misstates that remainder, so every imbalance that reaches gp (M1, M2, M3,
+M4, and the layout's gn-vss 8.6 fF more than gp-vss) carries a share the
+model gets wrong. With both nets taken away, every forced term but M3c's is
+within 0-10 % at tt and 0-2 % at ss_hot, the unforced error falls from 0.43
+to 0.03 mV/V^2, and draw 1, now balanced to +81.65 dBm, agrees within 0.01
+/ 0.23 dB. The bypass is the larger part (draw 1: 2.88 -> 0.28 mV/V^2
+without it, 2.41 with vbcg held); the M4 units' bypass more than M3's (M2
+term: 27 / 10 % and 40 / 22 % with either alone taken away).
+
+A third term remains: M3's cascode M3c, whose term the model makes about
+twice the transistors' (45 / 73 % as drawn, 96 / 111 % with both nets taken
+away; 0.33-0.52 mV/V^2 for 2 nm). Draw 13 keeps 0.64 / 0.66 mV/V^2 with
+both nets taken away, 1.6 dB on the floating source at +62.7 dBm; that
+error is -2.0 times M3c's term error at a phase within 5 degrees, as a
+difference of about 4 nm between the halves' M3c (one instance a half, dL
+sigma 2 nm, and its threshold) would give. Its cause is not isolated: M3c's
+source is the internal net d3p and its drain the other half's pin; the
+cross term between a half's gate gp and the other pin, which the halves'
+polynomials leave out (`halves.joined`), was fitted from one more DC sweep
+and changed M3c's case by 0.01 mV/V^2.
+
+Tried and no cure: the charge at the product's frequency, F_Q = 450 MHz
+instead of 200 MHz (attempt 4's untried item): the M2 term -0.67 - 0.29j
+against -0.74 - 0.35j mV/V^2 at 200 MHz, the transistors' -1.00 - 0.02j;
+the charge as C_ij(v) dv_j/dt instead of d/dt of its integral along the
+ray: the same product within 1e-4 (the tones lie 50 MHz apart, and the two
+forms differ by terms in f2 - f1).
+
+Fix, not made here: the model needs the two nets as nodes. Each half's
+thirteen bypassed sources (M3 and the twelve M4 units: the same unit at the
+same current) driven together as one node, each net held at its own
+operating point, and vbcg as one node shared by the halves; M4's and M3's
+currents then become polynomials in gate, source and output, and M1's in
+pin, gate and vbcg, and the bypass and the bias's output impedance move
+from the polynomials into the measured Y. That changes the block
+simulations (eleven nodes against eight, a node of thirteen nets, a node
+shared by both halves, and more AC and charge runs), each half's
+polynomials and the harmonic balance, and M3c's term wants its own look; it
+is the next attempt, and `model_iip2` stays on the pending list.
