@@ -29,7 +29,11 @@ corner_of = $(strip $(if $(filter ss ff,$(1)),$(1)_$(if $(2),$(shell awk 'BEGIN 
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 RUN_CORNER = $(call corner_of,$(CORNER),$(T))
 
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes its preprocessed modules to the temporary
+# folder under fixed names and deletes them: two builds at once (signoff's
+# fault builds) took each other's files, so each tree gets its own folder.
+KLAYOUT_TMP := $(CURDIR)/build/klayout-tmp
+KLAYOUT := mkdir -p $(KLAYOUT_TMP) && TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: sim twotone mc test layout pex model
 sim: pex

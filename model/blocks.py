@@ -120,8 +120,10 @@ def deck(header: Path, netlist: Path, freqs_hz: np.ndarray, pairs: bool = False)
 alter @{SWEEP[node]}[acmag] = 1
 ac lin 1 1e3 1e3
 write acdc_{node}.raw {saved_v} {saved_i}
+destroy all
 ac lin {k} {df:.12g} {df * k:.12g}
 write ac_{node}.raw {saved_v} {saved_i}
+destroy all
 alter @{SWEEP[node]}[acmag] = 0""")
     charge_runs = []
     for tag, moves in offsets(pairs):
@@ -130,7 +132,8 @@ alter @{SWEEP[node]}[acmag] = 0""")
         charge_runs += [f"\nalter @{SWEEP[n]}[dc] = {d:.6g}" for n, d in moves]
         charge_runs.append(f"""
 sp lin 1 {F_Q:.12g} {F_Q:.12g}
-write q_{tag}.raw {saved_y}""")
+write q_{tag}.raw {saved_y}
+destroy all""")
         charge_runs += [f"\nalter @{SWEEP[n]}[dc] = 0" for n, d in moves]
     sweeps = []
     for half in ("p", "n"):
@@ -139,12 +142,15 @@ write q_{tag}.raw {saved_y}""")
 * sweep A{half}: pin {pin} and mirror gate {gate} (M1 in Vgs and Vds, the diode, M3, M4)
 dc {SWEEP[pin]} {-SPAN_PIN:.6g} {SPAN_PIN + STEP_PIN / 10:.6g} {STEP_PIN:.6g} {SWEEP[gate]} {-SPAN_G:.6g} {SPAN_G + STEP_G / 10:.6g} {STEP_G:.6g}
 write dca{half}.raw {saved_v} {saved_i}
+destroy all
 * sweep C{half}: mirror gate {gate} and output {out} (M3, M4 in Vds, the output's conductance)
 dc {SWEEP[gate]} {-SPAN_G:.6g} {SPAN_G + STEP_G / 10:.6g} {STEP_G:.6g} {SWEEP[out]} {-SPAN_OUT:.6g} {SPAN_OUT + STEP_OUT / 10:.6g} {STEP_OUT:.6g}
 write dcc{half}.raw {saved_v} {saved_i}
+destroy all
 * sweep B{half}: CS gate g5{half} and output {out} (M5 in Vgs and Vds)
 dc {SWEEP['g5' + half]} {-SPAN_G5:.6g} {SPAN_G5 + STEP_G5 / 10:.6g} {STEP_G5:.6g} {SWEEP[out]} {-SPAN_OUT:.6g} {SPAN_OUT + STEP_OUT / 10:.6g} {STEP_OUT:.6g}
-write dcb{half}.raw {saved_v} {saved_i}""")
+write dcb{half}.raw {saved_v} {saved_i}
+destroy all""")
     port = {n: f"portnum {k} z0={Z_PORT:g}" for k, n in enumerate(NODES, 1)}
     holds = []
     for node in ("outp", "outn", "gp", "gn", "g5p", "g5n"):
@@ -250,17 +256,43 @@ def _voltages(plot) -> np.ndarray:
     return np.stack([plot.get(f"v({NETS[n]})") for n in NODES], axis=-1)
 
 
+def _ngspice(folder: Path, deck_name: str, log_name: str) -> int:
+    with open(folder / log_name, "w") as log:
+        return subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT).returncode
+
+
+def nodesets(text: str, folder: Path) -> str:
+    """The deck with .nodeset lines at its own operating point.
+
+    Every analysis of the deck starts from a fresh operating point, and from
+    scratch Newton fails on the bias's replica loop and takes source stepping,
+    about 0.7 s an analysis over the deck's 30 or more. The operating point
+    of the same netlist, found once (blocks_op.sp, op alone), is given to each
+    as its starting guess: the same solution within the deck's tolerances
+    (the currents through the holds agree to their abstol), a fifth of the
+    time, and a tenth of the memory with the plots freed as they are written."""
+    head, control = text.split(".control", 1)
+    (folder / "blocks_op.sp").write_text(head + ".control\nop\nwrite nodes.raw all\n.endc\n.end\n")
+    if _ngspice(folder, "blocks_op.sp", "blocks_op.log") != 0:
+        raise BenchError("model block simulations: the operating point for the nodesets failed "
+                         "(blocks_op.log)")
+    plot = find_plot(read_raw(folder / "nodes.raw"), "")
+    levels = [f"v({name[2:-1]})={complex(plot.get(name)[0]).real:.9g}"
+              for name in plot.names if name.startswith("v(") and "#" not in name]
+    lines = [".nodeset " + " ".join(levels[k:k + 8]) for k in range(0, len(levels), 8)]
+    return head + "\n".join(lines) + "\n.control" + control
+
+
 def run(folder: Path, header: Path, netlist: Path, freqs_hz, pairs: bool = False) -> BlockData:
     """Write the deck in folder, run ngspice, check the operating point, read it all."""
     folder.mkdir(parents=True, exist_ok=True)
     freqs_hz = np.asarray(freqs_hz, float)
-    (folder / "blocks.sp").write_text(deck(header, netlist, freqs_hz, pairs))
-    with open(folder / "blocks.log", "w") as log:
-        proc = subprocess.run(["ngspice", "-b", "blocks.sp"], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT)
+    (folder / "blocks.sp").write_text(nodesets(deck(header, netlist, freqs_hz, pairs), folder))
+    code = _ngspice(folder, "blocks.sp", "blocks.log")
     problems = opcheck.run_checks(folder / "op.raw", folder / "blocks.log", RULES)
-    if proc.returncode != 0:
-        problems.append(f"ngspice exit {proc.returncode}")
+    if code != 0:
+        problems.append(f"ngspice exit {code}")
     if problems:
         raise BenchError("model block simulations: " + "; ".join(problems))
     return read(folder, freqs_hz, pairs)

@@ -220,8 +220,10 @@ cmloop and startup at 14 supply, temperature and process crossings beyond
 the locked corners, outside CI, written to `doc/crossings.md`); `make model
 CORNER=...` (the behavioural model at a corner: its IIP3 against the
 transistors', its NF beside the noise bench's and each device group's share);
-`make datasheet RUN=build/signoff/dilnac` (`doc/datasheet.md` and its plots
-from a finished `signoff run`, with curves it simulates at the five corners).
+`make headroom` (M1's room Vds1 − Vdsat1 on the schematic at the five
+corners, written to `doc/headroom.md`); `make datasheet
+RUN=build/signoff/dilnac` (`doc/datasheet.md` and its plots from a
+finished `signoff run`, with curves it simulates at the five corners).
 
 ## Sign-off
 

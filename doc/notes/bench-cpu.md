@@ -118,3 +118,21 @@ unchanged.
 - Fewer DC sweep points (the sweeps are 1.4 s of a tt draw; fewer points
   would lower the fit's order below seventh, which holds the low
   coefficients against the span's curvature, halves.FIT_ORDER).
+
+## The block simulations after the replica bias
+
+The clean-clone `.ci/run` of 67fbdc8 took 218 CPU-minutes (user + system of
+the whole run, 32 min 20 s on 8 cores), 117 of them in the `iip2` bench's
+205 runs, 34 s a run against 7 s before the bias changed. Cause: from
+scratch Newton no longer finds the operating point of the netlist with the
+bias's replica loop, and each of the deck's 33 analyses took source
+stepping (0.7 s each; gmin stepping and more Newton iterations were slower:
+126 s and 39 s for the deck of tt draw 1 against 25 s); and the deck kept
+every plot in memory, 578 MB a run, which eight runs at once felt. Fix
+(model/blocks.py): the deck's own operating point, found once by an op-only
+copy of it, becomes .nodeset lines, and each plot is destroyed once written.
+The deck of tt draw 1: 25.3 s and 578 MB -> 5.3 s (and 0.9 s for the op) and
+51 MB; its raw files agree but for the holds' currents at their abstol
+(1e-11 to 5e-10 A); `signoff sim signoff/dilnac.toml iip2 --corner tt,ss_hot
+--samples 3`: every IIP2 figure within 0.007 dB of the signoff run of
+ec4a7de on the same draws (15 s on 6 cores for the eight runs).
