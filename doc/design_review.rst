@@ -202,7 +202,9 @@ not built yet stands on signoff/pending.
        an ``iip2_tran`` draw 107-166 s down to 43 s, an ``iip2`` run 12.4 s
        to 7.1 s, a ``model`` corner 325 s to 105 s, the figures within
        0.06 dB on the same draws; these four benches about 178 CPU-minutes
-       of a CI run down to about 87
+       of a CI run down to about 87; with the block simulations started
+       from nodesets, the clean-clone CI run of 56338dd took 16 min 29 s on
+       8 cores and 114 CPU-minutes in all (DR21)
    * - DR14: benches reach into the core by device names that extraction
        drops
      - serious
@@ -296,7 +298,10 @@ not built yet stands on signoff/pending.
        benches (stage 6) are not built yet
      - the clean-clone CI run's CPU-minutes and time on 8 cores, in the
        README
-     - @DR21@
+     - clean-clone CI run of 56338dd: 16 min 29 s on 8 cores, 114
+       CPU-minutes in all (the run of 67fbdc8 before the block simulations'
+       nodesets: 32 min 20 s, 218 CPU-minutes); iip2_tran, iip2 and model
+       figures within 0.06 dB of the slower code on the same draws
    * - DR22: bypass entry and exit overlap paths of opposite sign
      - serious
      - overlap the CM holds, not the RF paths

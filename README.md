@@ -146,21 +146,19 @@ units' drains exchanged between the halves, which LVS must refuse).
 
 ## Results
 
-From `signoff run signoff/dilnac.toml -j 6` on commit ec4a7de, 2026-12-24
-(its spec group 1926 s on a shared 8-core machine; build/signoff/dilnac/spec/table.md
-and each draw's log), the run that `doc/datasheet.md` names: the worst value
-over the five corners of the locked limits (tt; ss_hot, ss_cold, ff_cold,
-ff_hot with their rppd and MIM corners), with the benches' fixtures (100 Ω
-differential source, 1 µH chokes with Q = 30 at 48 MHz, the PGA's
-common-source input as load). Source: "extracted core" is the drawn core's
-merged extraction with the bias block and the CM amplifier on the schematic
-(signoff labels such runs "on the schematic", since two cells are not
-drawn); "model" is the behavioural model, built in each run from block
-simulations of that netlist. That run's pending list was the one before
-this stage's, so it ended SIGNOFF FAIL on four rows that no longer fail
-(iip2, iip2_transistors and the gain and S11 rows over draws: "remove the
-row"); with the pending list as it is, the clean-clone CI run (below) ends
-SIGNOFF OPEN with the same figures, every open item on `signoff/pending`.
+From the clean-clone `.ci/run` of commit 56338dd, 2026-12-24 (empty HOME;
+its `signoff run signoff/dilnac.toml`, spec group 822 s; the run that
+`doc/datasheet.md` names), which ended SIGNOFF OPEN, every open item on
+`signoff/pending`: the worst value over the five corners of the locked
+limits (tt; ss_hot, ss_cold, ff_cold, ff_hot with their rppd and MIM
+corners), with the benches' fixtures (100 Ω differential source, 1 µH
+chokes with Q = 30 at 48 MHz, the PGA's common-source input as load). The
+signoff run of ec4a7de (the same design, block simulations before their
+nodesets) gave every figure within 0.007 dB of it. Source: "extracted core"
+is the drawn core's merged extraction with the bias block and the CM
+amplifier on the schematic (signoff labels such runs "on the schematic",
+since two cells are not drawn); "model" is the behavioural model, built in
+each run from block simulations of that netlist. In the same CI run
 `signoff run signoff/lna_core.toml` ends SIGNOFF PASS (DRC, LVS, the core
 row, the layout fault caught).
 
@@ -199,7 +197,12 @@ mc SEED=7`, made on the schematic before the core was drawn),
 headroom`: M1's room Vds1 − Vdsat1 on the schematic, 0.127 V at ss_hot to
 0.508 V at ff_cold against the 0.1 V budget).
 
-CI time: @CI@
+CI time (DR21): the clean-clone `.ci/run` of 56338dd (empty HOME, `time`
+around it) took 16 min 29 s on 8 cores and 114 CPU-minutes (user 110.8,
+system 3.5), within the 150 CPU-minutes that a 2-core CI machine with 120
+minutes allows. The run before it (67fbdc8) took 32 min 20 s and 218
+CPU-minutes, the model's block simulations then taking source stepping at
+every analysis (doc/notes/bench-cpu.md).
 
 ## Set-up
 
