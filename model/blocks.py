@@ -35,14 +35,13 @@ gates g5p/g5n behind C5. One deck, in its control block:
 
 from __future__ import annotations
 
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from rfmeas import opcheck
-from rfmeas.post import RULES, BenchError
+from rfmeas import deck as rfdeck
+from rfmeas.post import BenchError
 from rfmeas.raw import find_plot, read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -256,12 +255,6 @@ def _voltages(plot) -> np.ndarray:
     return np.stack([plot.get(f"v({NETS[n]})") for n in NODES], axis=-1)
 
 
-def _ngspice(folder: Path, deck_name: str, log_name: str) -> int:
-    with open(folder / log_name, "w") as log:
-        return subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT).returncode
-
-
 def nodesets(text: str, folder: Path) -> str:
     """The deck with .nodeset lines at its own operating point.
 
@@ -272,27 +265,23 @@ def nodesets(text: str, folder: Path) -> str:
     as its starting guess: the same solution within the deck's tolerances
     (the currents through the holds agree to their abstol), a fifth of the
     time, and a tenth of the memory with the plots freed as they are written."""
-    head, control = text.split(".control", 1)
-    (folder / "blocks_op.sp").write_text(head + ".control\nop\nwrite nodes.raw all\n.endc\n.end\n")
-    if _ngspice(folder, "blocks_op.sp", "blocks_op.log") != 0:
+    head, control = text.split("\n.control\n", 1)
+    (folder / "blocks_op.sp").write_text(head + "\n.control\nop\nwrite nodes.raw all\n.endc\n.end\n")
+    if rfdeck.ngspice(folder, "blocks_op") != 0:
         raise BenchError("model block simulations: the operating point for the nodesets failed "
                          "(blocks_op.log)")
     plot = find_plot(read_raw(folder / "nodes.raw"), "")
     levels = [f"v({name[2:-1]})={complex(plot.get(name)[0]).real:.9g}"
               for name in plot.names if name.startswith("v(") and "#" not in name]
     lines = [".nodeset " + " ".join(levels[k:k + 8]) for k in range(0, len(levels), 8)]
-    return head + "\n".join(lines) + "\n.control" + control
+    return head + "\n" + "\n".join(lines) + "\n.control\n" + control
 
 
 def run(folder: Path, header: Path, netlist: Path, freqs_hz, pairs: bool = False) -> BlockData:
     """Write the deck in folder, run ngspice, check the operating point, read it all."""
     folder.mkdir(parents=True, exist_ok=True)
     freqs_hz = np.asarray(freqs_hz, float)
-    (folder / "blocks.sp").write_text(nodesets(deck(header, netlist, freqs_hz, pairs), folder))
-    code = _ngspice(folder, "blocks.sp", "blocks.log")
-    problems = opcheck.run_checks(folder / "op.raw", folder / "blocks.log", RULES)
-    if code != 0:
-        problems.append(f"ngspice exit {code}")
+    problems = rfdeck.run(folder, nodesets(deck(header, netlist, freqs_hz, pairs), folder), "blocks")
     if problems:
         raise BenchError("model block simulations: " + "; ".join(problems))
     return read(folder, freqs_hz, pairs)

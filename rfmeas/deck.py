@@ -34,18 +34,24 @@ def compose(deck: Path, header: Path, netlist: Path, params: dict | None = None)
     return "\n".join(out) + "\n"
 
 
-def run(folder: Path, text: str) -> list[str]:
-    """Write text to folder/run.sp, run ngspice there (log run.log) and return
+def ngspice(folder: Path, name: str) -> int:
+    """Run ngspice on folder/NAME.sp there, its output in NAME.log; its exit code."""
+    with open(folder / f"{name}.log", "w") as log:
+        return subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT).returncode
+
+
+def run(folder: Path, text: str, name: str = "run") -> list[str]:
+    """Write text to folder/NAME.sp, run ngspice there (log NAME.log) and return
     the operating-point check's problems (benches/opcheck.toml, DR4) with a
     non-zero exit of ngspice among them; an empty list is a good run."""
     from . import opcheck
     from .post import RULES
 
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(text)
-    with open(folder / "run.log", "w") as log:
-        proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    problems = opcheck.run_checks(folder / "op.raw", folder / "run.log", RULES)
-    if proc.returncode != 0:
-        problems.append(f"ngspice exit {proc.returncode}")
+    (folder / f"{name}.sp").write_text(text)
+    code = ngspice(folder, name)
+    problems = opcheck.run_checks(folder / "op.raw", folder / f"{name}.log", RULES)
+    if code != 0:
+        problems.append(f"ngspice exit {code}")
     return problems
