@@ -2,14 +2,17 @@
 .include ../cells/lna.spice
 .include fixtures.spice
 .param vdd=1.2
+* gain mode: the number of slices on, 3 high (default), 2 mid, 1 low
+.param mode=3
+.csparam mode={mode}
 * lna with its vctl net opened for the probes at the core's port vctl: the
 * CM amplifier's output is vctl_o, the core's input vctl. The same instances,
 * names and order as cells/lna.spice, ammeters and wire-load estimates
 * included (tests/test_cmloop_copy.py holds them equal), so the
 * operating-point probes and the mismatch draws hold.
-.subckt lna_cmbreak vdd vss inp inn outp outn
+.subckt lna_cmbreak vdd vss inp inn outp outn en_s2 en_s3 chg_s2 chg_s3
 xbias vdd vss vbcg vb5 vbp vcmref bias
-xcore vdd vss inp inn vbcg vb5 vctl outp outn cmo s5p s5n s6p s6n lna_core
+xcore vdd vss inp inn vbcg vb5 vctl outp outn cmo s5p s5n s6p s6n en_s2 en_s3 chg_s2 chg_s3 lna_core
 xcmfb vdd vss cmo vcmref vbp vctl_o cmfb
 vi5p s5p vss 0
 vi5n s5n vss 0
@@ -36,7 +39,8 @@ ix vss vctl_o dc 0 ac 0
 .ends lna_cmbreak
 vdd vdd 0 {vdd}
 vpga vpga 0 {vdd}
-xdut vdd 0 inp inn outp outn lna_cmbreak
+xdut vdd 0 inp inn outp outn en_s2 en_s3 chg_s2 chg_s3 lna_cmbreak
+xmode vdd en_s2 en_s3 chg_s2 chg_s3 0 modeset mode={mode}
 xsrc emfd emfc inp inn 0 srcdiff
 vsd emfd 0 dc 0
 vsc emfc 0 dc 0

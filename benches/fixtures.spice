@@ -51,3 +51,17 @@ xr6 r5 r6 vss rppd w=2u l=2.2u
 xr7 r6 r7 vss rppd w=2u l=2.2u
 xr8 r7 vss vss rppd w=2u l=2.2u
 .ends runit
+*
+* modeset: the core's gain-mode controls as the control block drives them,
+* each a level at vdd through 1 kohm (the block's output stage): mode is the
+* number of slices on, 3 high (the default of every bench), 2 mid, 1 low;
+* the shunt pulses chg_s2 and chg_s3 held low. The levels follow vdd, as the
+* block's supply does (the startup bench ramps it).
+.subckt modeset vdd en_s2 en_s3 chg_s2 chg_s3 vss mode=3
+e2 l2 vss vdd vss {mode > 1.5}
+e3 l3 vss vdd vss {mode > 2.5}
+r2 l2 en_s2 1k
+r3 l3 en_s3 1k
+rc2 vss chg_s2 1k
+rc3 vss chg_s3 1k
+.ends modeset

@@ -1,18 +1,18 @@
 * dilnac operating-point check (DR4), included in each bench's .control block
 * The core (lna_core) is reached only through its ports and named nets, never
 * its device names, so that the same check reads the extracted core (DR14):
-* each mirror unit's current is the voltage across its source resistor over
-* r_unit, the same rppd at this corner and temperature from the deck's last
+* each mirror unit's current is the voltage across its source resistor (from
+* the header's drain hN to the source sN) over r_unit, the same rppd at this corner and temperature from the deck's last
 * instance xrunit (benches/fixtures.spice, eight in series across 1 V); I5 and
 * I6 are the top level's ammeters at the core's ports s5p/s5n, s6p/s6n.
 op
 let r_unit = v(xrunit.top) / (-8 * i(v.xrunit.vr))
-let i_m2p = (v(vdd) - v(xdut.xcore.xcg.s2p_1) + v(vdd) - v(xdut.xcore.xcg.s2p_2) + v(vdd) - v(xdut.xcore.xcg.s2p_3) + v(vdd) - v(xdut.xcore.xcg.s2p_4)) / r_unit
-let i_m2n = (v(vdd) - v(xdut.xcore.xcg.s2n_1) + v(vdd) - v(xdut.xcore.xcg.s2n_2) + v(vdd) - v(xdut.xcore.xcg.s2n_3) + v(vdd) - v(xdut.xcore.xcg.s2n_4)) / r_unit
-let i_m3p = (v(vdd) - v(xdut.xcore.xcg.s3p)) / r_unit
-let i_m3n = (v(vdd) - v(xdut.xcore.xcg.s3n)) / r_unit
-let i_m4p = (v(vdd) - v(xdut.xcore.xng.s4p_s1_1) + v(vdd) - v(xdut.xcore.xng.s4p_s1_2) + v(vdd) - v(xdut.xcore.xng.s4p_s1_3) + v(vdd) - v(xdut.xcore.xng.s4p_s1_4) + v(vdd) - v(xdut.xcore.xng.s4p_s2_1) + v(vdd) - v(xdut.xcore.xng.s4p_s2_2) + v(vdd) - v(xdut.xcore.xng.s4p_s2_3) + v(vdd) - v(xdut.xcore.xng.s4p_s2_4) + v(vdd) - v(xdut.xcore.xng.s4p_s3_1) + v(vdd) - v(xdut.xcore.xng.s4p_s3_2) + v(vdd) - v(xdut.xcore.xng.s4p_s3_3) + v(vdd) - v(xdut.xcore.xng.s4p_s3_4)) / r_unit
-let i_m4n = (v(vdd) - v(xdut.xcore.xng.s4n_s1_1) + v(vdd) - v(xdut.xcore.xng.s4n_s1_2) + v(vdd) - v(xdut.xcore.xng.s4n_s1_3) + v(vdd) - v(xdut.xcore.xng.s4n_s1_4) + v(vdd) - v(xdut.xcore.xng.s4n_s2_1) + v(vdd) - v(xdut.xcore.xng.s4n_s2_2) + v(vdd) - v(xdut.xcore.xng.s4n_s2_3) + v(vdd) - v(xdut.xcore.xng.s4n_s2_4) + v(vdd) - v(xdut.xcore.xng.s4n_s3_1) + v(vdd) - v(xdut.xcore.xng.s4n_s3_2) + v(vdd) - v(xdut.xcore.xng.s4n_s3_3) + v(vdd) - v(xdut.xcore.xng.s4n_s3_4)) / r_unit
+let i_m2p = (v(xdut.xcore.xcg.h2p_1) - v(xdut.xcore.xcg.s2p_1) + v(xdut.xcore.xcg.h2p_2) - v(xdut.xcore.xcg.s2p_2) + v(xdut.xcore.xcg.h2p_3) - v(xdut.xcore.xcg.s2p_3) + v(xdut.xcore.xcg.h2p_4) - v(xdut.xcore.xcg.s2p_4)) / r_unit
+let i_m2n = (v(xdut.xcore.xcg.h2n_1) - v(xdut.xcore.xcg.s2n_1) + v(xdut.xcore.xcg.h2n_2) - v(xdut.xcore.xcg.s2n_2) + v(xdut.xcore.xcg.h2n_3) - v(xdut.xcore.xcg.s2n_3) + v(xdut.xcore.xcg.h2n_4) - v(xdut.xcore.xcg.s2n_4)) / r_unit
+let i_m3p = (v(xdut.xcore.xcg.h3p) - v(xdut.xcore.xcg.s3p)) / r_unit
+let i_m3n = (v(xdut.xcore.xcg.h3n) - v(xdut.xcore.xcg.s3n)) / r_unit
+let i_m4p = (v(xdut.xcore.xng.h4p_s1_1) - v(xdut.xcore.xng.s4p_s1_1) + v(xdut.xcore.xng.h4p_s1_2) - v(xdut.xcore.xng.s4p_s1_2) + v(xdut.xcore.xng.h4p_s1_3) - v(xdut.xcore.xng.s4p_s1_3) + v(xdut.xcore.xng.h4p_s1_4) - v(xdut.xcore.xng.s4p_s1_4) + v(xdut.xcore.xng.h4p_s2_1) - v(xdut.xcore.xng.s4p_s2_1) + v(xdut.xcore.xng.h4p_s2_2) - v(xdut.xcore.xng.s4p_s2_2) + v(xdut.xcore.xng.h4p_s2_3) - v(xdut.xcore.xng.s4p_s2_3) + v(xdut.xcore.xng.h4p_s2_4) - v(xdut.xcore.xng.s4p_s2_4) + v(xdut.xcore.xng.h4p_s3_1) - v(xdut.xcore.xng.s4p_s3_1) + v(xdut.xcore.xng.h4p_s3_2) - v(xdut.xcore.xng.s4p_s3_2) + v(xdut.xcore.xng.h4p_s3_3) - v(xdut.xcore.xng.s4p_s3_3) + v(xdut.xcore.xng.h4p_s3_4) - v(xdut.xcore.xng.s4p_s3_4)) / r_unit
+let i_m4n = (v(xdut.xcore.xng.h4n_s1_1) - v(xdut.xcore.xng.s4n_s1_1) + v(xdut.xcore.xng.h4n_s1_2) - v(xdut.xcore.xng.s4n_s1_2) + v(xdut.xcore.xng.h4n_s1_3) - v(xdut.xcore.xng.s4n_s1_3) + v(xdut.xcore.xng.h4n_s1_4) - v(xdut.xcore.xng.s4n_s1_4) + v(xdut.xcore.xng.h4n_s2_1) - v(xdut.xcore.xng.s4n_s2_1) + v(xdut.xcore.xng.h4n_s2_2) - v(xdut.xcore.xng.s4n_s2_2) + v(xdut.xcore.xng.h4n_s2_3) - v(xdut.xcore.xng.s4n_s2_3) + v(xdut.xcore.xng.h4n_s2_4) - v(xdut.xcore.xng.s4n_s2_4) + v(xdut.xcore.xng.h4n_s3_1) - v(xdut.xcore.xng.s4n_s3_1) + v(xdut.xcore.xng.h4n_s3_2) - v(xdut.xcore.xng.s4n_s3_2) + v(xdut.xcore.xng.h4n_s3_3) - v(xdut.xcore.xng.s4n_s3_3) + v(xdut.xcore.xng.h4n_s3_4) - v(xdut.xcore.xng.s4n_s3_4)) / r_unit
 let i_m5p = i(v.xdut.vi5p)
 let i_m5n = i(v.xdut.vi5n)
 let i_m6p = i(v.xdut.vi6p)
@@ -22,6 +22,8 @@ let v_cmo = v(xdut.cmo)
 let v_vcmref = v(xdut.vcmref)
 let v_gp = v(xdut.xcore.gp)
 let i_vdd = -i(vdd)
-settype notype r_unit i_m2p i_m2n i_m3p i_m3n i_m4p i_m4n i_m5p i_m5n i_m6p i_m6n v_cmo v_vcmref v_gp i_vdd
+* the slices on (the deck's mode), for the ranges that scale with them (DR9)
+let n_on = mode
+settype notype n_on r_unit i_m2p i_m2n i_m3p i_m3n i_m4p i_m4n i_m5p i_m5n i_m6p i_m6n v_cmo v_vcmref v_gp i_vdd
 * judged by benches/opcheck.toml; rfmeas prints no figure when a rule fails
-write op.raw r_unit i_m2p i_m2n i_m3p i_m3n i_m4p i_m4n i_m5p i_m5n i_m6p i_m6n i_start v_cmo v_vcmref v_gp i_vdd
+write op.raw n_on r_unit i_m2p i_m2n i_m3p i_m3n i_m4p i_m4n i_m5p i_m5n i_m6p i_m6n i_start v_cmo v_vcmref v_gp i_vdd

@@ -2,6 +2,9 @@
 .include ../cells/lna.spice
 .include fixtures.spice
 .param vdd=1.2
+* gain mode: the number of slices on, 3 high (default), 2 mid, 1 low
+.param mode=3
+.csparam mode={mode}
 .param f=450e6
 * per-tone power available from the 100 ohm source, dBm; set for each run below
 .param pin=-35
@@ -14,7 +17,8 @@
 .param amp='sqrt(8*100*1e-3*pow(10, pin/10))'
 vdd vdd 0 {vdd}
 vpga vpga 0 {vdd}
-xdut vdd 0 inp inn outp outn lna
+xdut vdd 0 inp inn outp outn en_s2 en_s3 chg_s2 chg_s3 lna
+xmode vdd en_s2 en_s3 chg_s2 chg_s3 0 modeset mode={mode}
 xsrc emfd emfc inp inn 0 srcdiff
 * sine phase: the tones start from 0 V at the operating point
 vt1 emfd emf2 dc 0 sin(0 {amp} {f})

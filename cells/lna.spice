@@ -1,7 +1,9 @@
 * lna: dilnac top level, the drawn core, the bias and the CM amplifier wired
-.subckt lna vdd vss inp inn outp outn
+.subckt lna vdd vss inp inn outp outn en_s2 en_s3 chg_s2 chg_s3
+* en_s2, en_s3, chg_s2, chg_s3: the gain-mode controls of the core (lna_core),
+* logic levels at vdd from the control block
 xbias vdd vss vbcg vb5 vbp vcmref bias
-xcore vdd vss inp inn vbcg vb5 vctl outp outn cmo s5p s5n s6p s6n lna_core
+xcore vdd vss inp inn vbcg vb5 vctl outp outn cmo s5p s5n s6p s6n en_s2 en_s3 chg_s2 chg_s3 lna_core
 xcmfb vdd vss cmo vcmref vbp vctl cmfb
 * Ammeters (0 V) where the core's M5 and M6 sources join the rails, so that
 * a bench reads I5 and I6 of each half at the core's ports (DR14).

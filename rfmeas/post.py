@@ -54,8 +54,8 @@ def ac(folder: Path) -> dict:
     vout = p.get("v(outp)") - p.get("v(outn)")
     gain = _db(vout / (emf / 2))
     s11 = _db(2 * vin / emf - 1)
-    divider = np.minimum(np.abs(p.get("v(xdut.xcore.xcs.g5p)") / p.get("v(inp)")),
-                         np.abs(p.get("v(xdut.xcore.xcs.g5n)") / p.get("v(inn)")))
+    divider = np.minimum(np.abs(p.get("v(xdut.xcore.xcs.g5p_s1)") / p.get("v(inp)")),
+                         np.abs(p.get("v(xdut.xcore.xcs.g5n_s1)") / p.get("v(inn)")))
     # pin capacitance at 860 MHz: each pin's admittance, less its choke's
     w = 2 * np.pi * f
     y_choke = 1 / (1j * w * CHOKE_L) + 1 / CHOKE_R
