@@ -4,11 +4,11 @@
 .param vdd=1.2
 * gain mode: the number of slices on, 3 high (default), 2 mid, 1 low
 .param mode=3
-.csparam mode={mode}
 vdd vdd 0 {vdd}
 vpga vpga 0 {vdd}
 xdut vdd 0 inp inn outp outn en_s2 en_s3 chg_s2 chg_s3 lna
 xmode vdd en_s2 en_s3 chg_s2 chg_s3 0 modeset mode={mode}
+.include nodeset.inc
 xsrc emfd emfc inp inn 0 srcdiff
 vsd emfd 0 dc 0 ac 1
 vsc emfc 0 dc 0 ac 0

@@ -4,7 +4,6 @@
 .param vdd=1.2
 * gain mode: the number of slices on, 3 high (default), 2 mid, 1 low
 .param mode=3
-.csparam mode={mode}
 * lna with its vctl net opened for the probes at the core's port vctl: the
 * CM amplifier's output is vctl_o, the core's input vctl. The same instances,
 * names and order as cells/lna.spice, ammeters and wire-load estimates
@@ -41,6 +40,7 @@ vdd vdd 0 {vdd}
 vpga vpga 0 {vdd}
 xdut vdd 0 inp inn outp outn en_s2 en_s3 chg_s2 chg_s3 lna_cmbreak
 xmode vdd en_s2 en_s3 chg_s2 chg_s3 0 modeset mode={mode}
+.include nodeset.inc
 xsrc emfd emfc inp inn 0 srcdiff
 vsd emfd 0 dc 0
 vsc emfc 0 dc 0

@@ -4,7 +4,6 @@
 .param vdd=1.2
 * gain mode: the number of slices on, 3 high (default), 2 mid, 1 low
 .param mode=3
-.csparam mode={mode}
 * run krun: 1 to 4 with the grounded-centre source, 5 to 8 with the
 * centre-open one (srcfloat), on the same draw in one run; of each four, 1 and
 * 2 at -50 dBm a tone, 3 and 4 at -40 dBm, the even one of each pair with both
@@ -20,6 +19,7 @@ vdd vdd 0 {vdd}
 vpga vpga 0 {vdd}
 xdut vdd 0 inp inn outp outn en_s2 en_s3 chg_s2 chg_s3 lna
 xmode vdd en_s2 en_s3 chg_s2 chg_s3 0 modeset mode={mode}
+.include nodeset.inc
 .if (floating == 1)
 xsrc emfd emfc inp inn 0 srcfloat
 .else

@@ -22,8 +22,9 @@ let v_cmo = v(xdut.cmo)
 let v_vcmref = v(xdut.vcmref)
 let v_gp = v(xdut.xcore.gp)
 let i_vdd = -i(vdd)
-* the slices on (the deck's mode), for the ranges that scale with them (DR9)
-let n_on = mode
+* the slices on, read from the core's enables (1 + en_s2 + en_s3), for the
+* ranges that scale with them (DR9)
+let n_on = 1 + (v(en_s2) gt 0.5*v(vdd)) + (v(en_s3) gt 0.5*v(vdd))
 settype notype n_on r_unit i_m2p i_m2n i_m3p i_m3n i_m4p i_m4n i_m5p i_m5n i_m6p i_m6n v_cmo v_vcmref v_gp i_vdd
 * judged by benches/opcheck.toml; rfmeas prints no figure when a rule fails
 write op.raw n_on r_unit i_m2p i_m2n i_m3p i_m3n i_m4p i_m4n i_m5p i_m5n i_m6p i_m6n i_start v_cmo v_vcmref v_gp i_vdd

@@ -4,7 +4,6 @@
 .param vdd=1.2
 * gain mode: the number of slices on, 3 high (default), 2 mid, 1 low
 .param mode=3
-.csparam mode={mode}
 .param f=450e6
 * per-tone power available from the 100 ohm source, dBm; set for each run below
 .param pin=-35
@@ -19,6 +18,7 @@ vdd vdd 0 {vdd}
 vpga vpga 0 {vdd}
 xdut vdd 0 inp inn outp outn en_s2 en_s3 chg_s2 chg_s3 lna
 xmode vdd en_s2 en_s3 chg_s2 chg_s3 0 modeset mode={mode}
+.include nodeset.inc
 xsrc emfd emfc inp inn 0 srcdiff
 * sine phase: the tones start from 0 V at the operating point
 vt1 emfd emf2 dc 0 sin(0 {amp} {f})
@@ -45,8 +45,9 @@ let twindow = 200n + 800n * (abs(ftone/5e6 - floor(ftone/5e6 + 0.5)) gt 1e-6)
 let tsettle = 100n + 100n * (twindow gt 500n)
 let tstop = tsettle + twindow
 set tstop = $&tstop
-settype notype ftone tsettle twindow
-write tonef.raw ftone tsettle twindow
+let nlevels = levels
+settype notype ftone tsettle twindow nlevels
+write tonef.raw ftone tsettle twindow nlevels
 save v(outp) v(outn)
 * three powers 5 dB apart, where IM3 grows 3 dB/dB (doc/notes/im3-slope.md)
 if levels > 2

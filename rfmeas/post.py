@@ -46,6 +46,18 @@ def _at(freq, values, f0):
     return values[k]
 
 
+def _pin_caps_860(p, f, emf) -> list:
+    """Each pin's capacitance at 860 MHz: its admittance, less its choke's."""
+    w = 2 * np.pi * f
+    y_choke = 1 / (1j * w * CHOKE_L) + 1 / CHOKE_R
+    caps = []
+    for pin, sign in (("v(inp)", 0.5), ("v(inn)", -0.5)):
+        v = p.get(pin)
+        y = (sign * emf - v) / R_HALF / v - y_choke
+        caps.append(_at(f, y.imag / w, 860e6))
+    return caps
+
+
 def ac(folder: Path) -> dict:
     p = _plot(folder, "ac.raw")
     f = p.scale.real
@@ -57,13 +69,7 @@ def ac(folder: Path) -> dict:
     divider = np.minimum(np.abs(p.get("v(xdut.xcore.xcs.g5p_s1)") / p.get("v(inp)")),
                          np.abs(p.get("v(xdut.xcore.xcs.g5n_s1)") / p.get("v(inn)")))
     # pin capacitance at 860 MHz: each pin's admittance, less its choke's
-    w = 2 * np.pi * f
-    y_choke = 1 / (1j * w * CHOKE_L) + 1 / CHOKE_R
-    caps = []
-    for pin, sign in (("v(inp)", 0.5), ("v(inn)", -0.5)):
-        v = p.get(pin)
-        y = (sign * emf - v) / R_HALF / v - y_choke
-        caps.append(_at(f, y.imag / w, 860e6))
+    caps = _pin_caps_860(p, f, emf)
     dm = _plot(folder, "acdm100.raw")
     vd = dm.get("v(inp)") - dm.get("v(inn)")
     z_dm = R_SOURCE * vd / (dm.get("v(emfd)") - vd)      # port, differential
@@ -86,6 +92,77 @@ def ac(folder: Path) -> dict:
         "g5_divider_min": divider.min(), "g5_divider_860": _at(f, divider, 860e6),
         "pin_cap_860_pf": max(caps) * 1e12,
     }
+
+
+MODES = (("high", 3), ("mid", 2), ("low", 1))
+F_REF, F_EDGE = 100e6, 860e6
+
+
+def _cg_cs(p, op) -> tuple:
+    """The CG and CS paths' differential RF currents into the outputs (shorted).
+
+    CG: the current into the M4 units' sources, the unit's resistor's
+    (v(hN) - v(sN)) / r_unit plus its bypass MIM's -j w c_unit v(sN) (vdd is
+    the MIM's RF ground), summed over the twelve units of a half (off units
+    carry next to nothing); it differs from the drain current by the units'
+    Cgs current into gp, a few per cent at 860 MHz. CS: M5's current at its
+    ammeter, out of the output. Both fall as inp rises, so in phase at low
+    frequency they add; differential: (p - n) / 2.
+    """
+    f = p.scale.real
+    w = 2 * np.pi * f
+    r_unit = float(op.get("r_unit")[0].real)
+    c_unit = np.abs(p.get("i(v.xcunit.vc)")) / w
+    i_cg = {}
+    for h in "pn":
+        total = 0
+        for s in (1, 2, 3):
+            for k in (1, 2, 3, 4):
+                vh = p.get(f"v(xdut.xcore.xng.h4{h}_s{s}_{k})")
+                vs = p.get(f"v(xdut.xcore.xng.s4{h}_s{s}_{k})")
+                total = total + (vh - vs) / r_unit - 1j * w * c_unit * vs
+        i_cg[h] = total
+    cg = (i_cg["p"] - i_cg["n"]) / 2
+    cs = -(p.get("i(v.xdut.vi5p)") - p.get("i(v.xdut.vi5n)")) / 2
+    return cg, cs
+
+
+def modes(folder: Path) -> dict:
+    """The modes bench: each mode's gain, S11, pin capacitance, power and CG/CS paths."""
+    out, gains = {}, {}
+    for name, slices in MODES:
+        op = _plot(folder, f"op_{name}.raw")
+        problems = opcheck.run_checks(folder / f"op_{name}.raw", folder / "run.log", RULES)
+        if problems:
+            raise BenchError(f"the operating-point check of mode {name} failed: " + "; ".join(problems))
+        n_on = float(op.get("n_on")[0].real)
+        if n_on != slices:
+            raise BenchError(f"mode {name}: {n_on:g} slices on at the enables, not {slices}")
+        p = _plot(folder, f"modes_{name}.raw")
+        f = p.scale.real
+        emf = p.get("v(emfd)")
+        vin = p.get("v(inp)") - p.get("v(inn)")
+        vout = p.get("v(outp)") - p.get("v(outn)")
+        gains[name] = _db(vout / (emf / 2))
+        paths = _plot(folder, f"paths_{name}.raw")
+        fp = paths.scale.real
+        cg, cs = _cg_cs(paths, op)
+        h_cg = cg / paths.get("v(emfd)")
+        vdd = float(op.get("v(vdd)")[0].real)
+        out.update({
+            f"gain_min_{name}_db": gains[name].min(),
+            f"s11_max_{name}_db": _db(2 * vin / emf - 1).max(),
+            f"pin_cap_860_{name}_pf": max(_pin_caps_860(p, f, emf)) * 1e12,
+            f"power_{name}_mw": vdd * float(op.get("i_vdd")[0].real) * 1e3,
+            f"cg_flat_{name}_db": float(_db(_at(fp, h_cg, F_EDGE) / _at(fp, h_cg, F_REF))),
+            f"cg_cs_phase_{name}_deg": float(np.degrees(np.angle(_at(fp, cg, F_EDGE) / _at(fp, cs, F_EDGE)))),
+        })
+    # gain steps: at the frequency where each strays furthest from its ratio
+    for key, a, b, ideal in (("hm", "high", "mid", 20 * np.log10(3 / 2)), ("ml", "mid", "low", 20 * np.log10(2))):
+        step = gains[a] - gains[b]
+        k = int(np.argmax(np.abs(step - ideal)))
+        out[f"gain_step_{key}_db"] = step[k]
+    return out
 
 
 def noise_(folder: Path) -> dict:
@@ -154,6 +231,13 @@ def _twotone_run(folder: Path, pin: float, t_stop: float):
 
 def twotone_(folder: Path) -> dict:
     f1, f2, t_start, t_stop = _twotone_plan(folder)
+    levels = int(round(float(_plot(folder, "tonef.raw").get("nlevels")[0].real)))
+    if levels == 1:
+        # the -35 dBm run alone (the gain modes' rows): the intercept only; its
+        # slope check is the three-level run's, in high mode
+        return {"iip3_dbm": twotone_iip3_dbm(folder)}
+    if levels != 3:
+        raise BenchError(f"the twotone deck ran {levels} levels; the post reads 3 or 1")
     runs = [_twotone_run(folder, pin, t_stop) for pin in TWOTONE_PINS]
     r = twotone.two_tone_iip3(TWOTONE_PINS, runs, f1, f2, t_start, t_stop, drift=TWOTONE_DRIFT)
     im3 = np.concatenate([r.spur_dbc["2f1-f2"], r.spur_dbc["2f2-f1"]])
@@ -269,7 +353,7 @@ def headroom(folder: Path) -> dict:
             "m1_vov_v": value["vov"], "m1_gm_gds": value["gmgds"]}
 
 
-BENCHES = {"ac": ac, "noise": noise_, "twotone": twotone_, "zin": zin, "cmloop": cmloop, "startup": startup, "headroom": headroom}
+BENCHES = {"ac": ac, "modes": modes, "noise": noise_, "twotone": twotone_, "zin": zin, "cmloop": cmloop, "startup": startup, "headroom": headroom}
 
 
 def main(argv=None) -> int:
