@@ -148,14 +148,25 @@ def modes(folder: Path) -> dict:
         fp = paths.scale.real
         cg, cs = _cg_cs(paths, op)
         h_cg = cg / paths.get("v(emfd)")
+        h_cs = cs / paths.get("v(emfd)")
+        rho = (_at(fp, cg, F_EDGE) / _at(fp, cs, F_EDGE)) / (_at(fp, cg, F_REF) / _at(fp, cs, F_REF))
         vdd = float(op.get("v(vdd)")[0].real)
         out.update({
             f"gain_min_{name}_db": gains[name].min(),
             f"s11_max_{name}_db": _db(2 * vin / emf - 1).max(),
             f"pin_cap_860_{name}_pf": max(_pin_caps_860(p, f, emf)) * 1e12,
             f"power_{name}_mw": vdd * float(op.get("i_vdd")[0].real) * 1e3,
-            f"cg_flat_{name}_db": float(_db(_at(fp, h_cg, F_EDGE) / _at(fp, h_cg, F_REF))),
+            # DR25: rho, the CG path's current over the CS path's (outputs
+            # shorted at RF) at 860 MHz against 100 MHz; M1's noise, which the
+            # two paths carry in opposite sign, stays cancelled at 860 MHz by
+            # -20 log |1 - rho|. cg_flat is |rho| in dB (the CG path's
+            # flatness against the CS path), cg_cs_phase its angle (the two
+            # paths. phase difference at 860 MHz)
+            f"cg_flat_{name}_db": float(_db(rho)),
             f"cg_cs_phase_{name}_deg": float(np.degrees(np.angle(_at(fp, cg, F_EDGE) / _at(fp, cs, F_EDGE)))),
+            f"cancel_860_{name}_db": float(-_db(1 - rho)),
+            f"cg_alone_flat_{name}_db": float(_db(_at(fp, h_cg, F_EDGE) / _at(fp, h_cg, F_REF))),
+            f"cs_alone_flat_{name}_db": float(_db(_at(fp, h_cs, F_EDGE) / _at(fp, h_cs, F_REF))),
         })
     # gain steps: at the frequency where each strays furthest from its ratio
     for key, a, b, ideal in (("hm", "high", "mid", 20 * np.log10(3 / 2)), ("ml", "mid", "low", 20 * np.log10(2))):
