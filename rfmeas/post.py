@@ -261,6 +261,65 @@ def startup(folder: Path) -> dict:
     return out
 
 
+# The modestep bench: the output common mode through the gain steps high -> mid
+# -> low -> mid -> high (DR18). Each step's excursion is the largest |vcm - vcm at
+# the move| in the dwell after it; its settling, the time from the move until vcm
+# stays within MODESTEP_BAND of its value at the dwell's end. A step whose vcm
+# leaves that band in the dwell's last MODESTEP_HOLD has not settled: the bench
+# then prints no figure.
+MODESTEP_BAND = 5e-3        # V
+MODESTEP_HOLD = 0.25        # of the dwell
+
+
+def _modestep_plan(folder: Path) -> tuple[float, float, list[float]]:
+    plan = _plot(folder, "modestep_plan.raw")
+    lead, dwell = (float(plan.get(name)[0].real) for name in ("lead", "dwell"))
+    moves = [float(plan.get(f"move{k}")[0].real) for k in range(1, 5)]
+    if not (0 < lead <= moves[0] and dwell > 0
+            and all(b - a >= dwell * (1 - 1e-9) for a, b in zip(moves, moves[1:]))):
+        raise BenchError(f"a plan of lead {lead:g} s, dwell {dwell:g} s and moves at {moves} s "
+                         "does not give each step its dwell")
+    return lead, dwell, moves
+
+
+def modestep(folder: Path) -> dict:
+    """excursion_step<k>_mv and settle_step<k>_us of the four steps, and their worst."""
+    lead, dwell, moves = _modestep_plan(folder)
+    p = _plot(folder, "modestep.raw")
+    t, vcm = p.scale.real, p.get("vcm").real
+    if t[-1] < (moves[-1] + dwell) * (1 - 1e-9):
+        raise BenchError(f"modestep.raw ends at {t[-1]:.6g} s, before the last dwell's end "
+                         f"{moves[-1] + dwell:.6g} s")
+    before = t < moves[0]
+    drift = np.abs(vcm[before] - vcm[0]).max()
+    if drift > MODESTEP_BAND:
+        raise BenchError(f"vcm moves by {drift * 1e3:.1f} mV before the first move: "
+                         "the run did not start from a settled operating point")
+    out = {}
+    for k, move in enumerate(moves, 1):
+        end = move + dwell
+        inside = (t >= move) & (t <= end)
+        tw, xw = t[inside], vcm[inside]
+        start, final = np.interp(move, t, vcm), np.interp(end, t, vcm)
+        outside = np.nonzero(np.abs(xw - final) > MODESTEP_BAND)[0]
+        # settled from the first point after the last one outside the band
+        if not outside.size:
+            settled = move
+        elif outside[-1] + 1 < tw.size:
+            settled = tw[outside[-1] + 1]
+        else:
+            settled = np.inf
+        if settled > end - MODESTEP_HOLD * dwell:
+            raise BenchError(f"step {k}: vcm still leaves {MODESTEP_BAND * 1e3:g} mV of its final "
+                             f"{final:.4f} V at {tw[outside[-1]] - move:.3g} s after the move, "
+                             f"in the last {MODESTEP_HOLD:g} of the {dwell:g} s dwell: not settled")
+        out[f"excursion_step{k}_mv"] = np.abs(np.append(xw, final) - start).max() * 1e3
+        out[f"settle_step{k}_us"] = (settled - move) * 1e6
+    out["excursion_max_mv"] = max(out[f"excursion_step{k}_mv"] for k in range(1, 5))
+    out["settle_max_us"] = max(out[f"settle_step{k}_us"] for k in range(1, 5))
+    return out
+
+
 def headroom(folder: Path) -> dict:
     """M1's room on the schematic: the least PSP vsat (Vds - Vdss) over its instances."""
     p = _plot(folder, "headroom.raw")
@@ -269,7 +328,8 @@ def headroom(folder: Path) -> dict:
             "m1_vov_v": value["vov"], "m1_gm_gds": value["gmgds"]}
 
 
-BENCHES = {"ac": ac, "noise": noise_, "twotone": twotone_, "zin": zin, "cmloop": cmloop, "startup": startup, "headroom": headroom}
+BENCHES = {"ac": ac, "noise": noise_, "twotone": twotone_, "zin": zin, "cmloop": cmloop, "startup": startup, "headroom": headroom,
+           "modestep": modestep}
 
 
 def main(argv=None) -> int:
