@@ -263,7 +263,15 @@ not built yet stands on signoff/pending.
      - a shunt switch of about 1 kohm across each slice's Rb, closed for
        about 100 ns at each move
      - the mode-step bench's excursion row, at most 50 mV at tt and ss_hot
-     - not built yet (stage 6, gain modes); on signoff/pending
+       (``modestep``, high -> mid -> low -> mid -> high, each move with its
+       chg pulse; tests/test_modestep.py)
+     - schematic: fails, 365.9 mV at tt and 362.1 mV at ss_hot, both at the
+       up-steps (without the shunt 325.8 and 309.0 mV); the shunt makes the
+       new slice's gate follow vb5, but vb5 sags from 0.505 to 0.21 V (tt)
+       as its MIM shares charge with the slice's C5 and comes back at the
+       replica amplifier's slew in 75-100 ns, while the headers switch in
+       2 ns; fix proposed, not built (doc/notes/modestep.md); on
+       signoff/pending
    * - DR19: the I6 budget ignored the I6/I4 rule
      - lesser
      - nominal I6 0.8-1.4 mA and I6/I4 at most 0.3 at every corner and
@@ -294,8 +302,10 @@ not built yet stands on signoff/pending.
        IIP3 from the twotone deck's -35 dBm run alone. Not done: one
        command bench for ``twotone`` and ``model``, since the locked rows
        name both twotone.iip3_dbm and model.iip3_error_db and signoff
-       takes a row's figure from the bench its name gives; the mode-step
-       benches (stage 6) are not built yet
+       takes a row's figure from the bench its name gives. The mode-step
+       bench without the 10 ps step: ngspice's own step, 2 ns at most,
+       12.5 us, 25-33 CPU-s a corner (doc/notes/modestep.md); the control
+       block in it through d_cosim is stage 7
      - the clean-clone CI run's CPU-minutes and time on 8 cores, in the
        README
      - clean-clone CI run of 56338dd: 16 min 29 s on 8 cores, 114
