@@ -31,6 +31,7 @@
 vdd vdd 0 {vdd}
 vpga vpga 0 {vdd}
 xdut vdd 0 inp inn outp outn en_s2 en_s3 chg_s2 chg_s3 lna
+.include nodeset.inc
 * The control block's outputs: each a level at vdd through 1 kohm (its output
 * stage), 1 ns edges. Step 1 (t1, high -> mid): en_s3 falls; step 2 (t2,
 * mid -> low): en_s2 falls; step 3 (t3, low -> mid): en_s2 rises; step 4
