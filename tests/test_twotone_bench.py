@@ -18,7 +18,7 @@ from rfmeas.raw import read_raw
 
 BENCH = Path(__file__).resolve().parents[1] / "benches" / "twotone.sp"
 IIP3_DBM = 0.0                          # per-tone available power from 100 ohm
-DUT = ("vdd", "vpga", "xdut", "xsrc", "xchp", "xchn", "xload", "xrunit")
+DUT = ("vdd", "vpga", "xdut", "xmode", "xsrc", "xchp", "xchn", "xload", "xrunit")
 
 
 def cubic_deck(f):

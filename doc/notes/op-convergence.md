@@ -1,0 +1,34 @@
+# Operating points that ngspice could not find (gain modes)
+
+**Symptom.** With the gain modes' switches in the core, the benches'
+operating point fell back to ngspice's transient operating point (which the
+operating-point check refuses, rfmeas/opcheck.py) at some corner and mode:
+ac at ff_cold in high and mid, ss_cold in low; the modes bench at ff_cold
+after its `reset` to mid. Newton's first try and gmin stepping had failed at
+most corners before the switches too; source stepping had carried them, and
+now failed at these.
+
+**Tried.** `itl1=1000` (more iterations a step) alone: ff_cold high
+converged, ff_cold mid did not. `pivrel=1e-2` or `klu`: one case mended,
+another broken. `rshunt=1e9` (1 Gohm from every node to ground): every case
+converged, but it moved I6 by 5 % at tt and 19 % at ss_cold through the bias
+block's high-impedance nodes: not the circuit any more.
+
+**Cause.** Two things together: the operating point was on the edge of what
+the steppers reach (the bias block's loops, the CM loop and the
+cross-coupled input pair), and the switches add nodes that an off slice
+leaves almost floating (the headers' drains, the M4 units' sources of off
+units, held by leakage alone), which make gmin stepping's matrices poorly
+conditioned.
+
+**Fix.** `rshunt=1e11` and `itl1=1000` in the project's ngspice options
+(signoff/dilnac.toml): 100 Gohm defines the floating nodes and moves I6 by
+0.05 % at tt; and `benches/nodeset.inc`, included by every bench of the
+`lna` netlist, seeds the output common mode at 0.45 vdd and the bias
+block's vb5 and vbcg at 0.5 and 0.37 V. The nodesets act only in the first
+iterations; the operating point they lead to is the same as source
+stepping's to 3e-8 V at ff_cold. With them the modes bench converges at
+tt, ss_hot, ff_cold and ff_hot in Newton's first try, at ss_cold through
+stepping, and no run falls back to the transient operating point
+(`signoff sim signoff/dilnac.toml modes --corner tt,ss_hot,ss_cold,ff_cold,ff_hot
+--schematic --samples 0`), and the bench takes 56 s instead of 116 s.
