@@ -12,7 +12,9 @@ ecm vctl_i 0 cmo 0 20
 vcmref vctl_r vctl_i -10.25
 rcm vctl_r vctl 1meg
 ccm vctl 0 1u
-xdut vdd 0 inp inn vbcg vb5 vctl outp outn cmo 0 0 vdd vdd lna_core
+* high gain (all three slices on), as the top level's benches by default
+xdut vdd 0 inp inn vbcg vb5 vctl outp outn cmo 0 0 vdd vdd en_s2 en_s3 chg_s2 chg_s3 lna_core
+xmode vdd en_s2 en_s3 chg_s2 chg_s3 0 modeset mode=3
 xsrc emfd emfc inp inn 0 srcdiff
 vsd emfd 0 dc 0 ac 1
 vsc emfc 0 dc 0 ac 0

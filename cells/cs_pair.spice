@@ -127,15 +127,15 @@ xm5n_s3_8 outn g5n_s3 s5n vss sg13_lv_nmos w=27u l=0.13u ng=4
 * between the slice's source h6 and the port s6: slice 1 always on, slices 2
 * and 3 on their enables' complements.
 xm6p_s1 outp vctl h6p_s1 vdd sg13_lv_pmos w=36u l=0.3u ng=6
-xh6p_s1 h6p_s1 vss s6p vdd sg13_lv_pmos w=300u l=0.13u ng=60
+xh6p_s1 h6p_s1 vss s6p vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm6p_s2 outp vctl h6p_s2 vdd sg13_lv_pmos w=36u l=0.3u ng=6
-xh6p_s2 h6p_s2 en_s2b s6p vdd sg13_lv_pmos w=300u l=0.13u ng=60
+xh6p_s2 h6p_s2 en_s2b s6p vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm6p_s3 outp vctl h6p_s3 vdd sg13_lv_pmos w=36u l=0.3u ng=6
-xh6p_s3 h6p_s3 en_s3b s6p vdd sg13_lv_pmos w=300u l=0.13u ng=60
+xh6p_s3 h6p_s3 en_s3b s6p vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm6n_s1 outn vctl h6n_s1 vdd sg13_lv_pmos w=36u l=0.3u ng=6
-xh6n_s1 h6n_s1 vss s6n vdd sg13_lv_pmos w=300u l=0.13u ng=60
+xh6n_s1 h6n_s1 vss s6n vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm6n_s2 outn vctl h6n_s2 vdd sg13_lv_pmos w=36u l=0.3u ng=6
-xh6n_s2 h6n_s2 en_s2b s6n vdd sg13_lv_pmos w=300u l=0.13u ng=60
+xh6n_s2 h6n_s2 en_s2b s6n vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm6n_s3 outn vctl h6n_s3 vdd sg13_lv_pmos w=36u l=0.3u ng=6
-xh6n_s3 h6n_s3 en_s3b s6n vdd sg13_lv_pmos w=300u l=0.13u ng=60
+xh6n_s3 h6n_s3 en_s3b s6n vdd sg13_lv_pmos w=300u l=0.13u ng=20
 .ends cs_pair

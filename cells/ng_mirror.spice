@@ -17,100 +17,100 @@
 xm4p_s1_1 outp gp s4p_s1_1 vdd sg13_lv_pmos w=28u l=0.13u ng=10
 xcb4p_s1_1 vdd s4p_s1_1 cap_cmim w=11u l=44u
 xr4p_s1_1 s4p_s1_1 h4p_s1_1 vss rppd w=2u l=2.2u
-xh4p_s1_1 h4p_s1_1 vss vdd vdd sg13_lv_pmos w=300u l=0.13u ng=60
+xh4p_s1_1 h4p_s1_1 vss vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4p_s1_2 outp gp s4p_s1_2 vdd sg13_lv_pmos w=28u l=0.13u ng=10
 xcb4p_s1_2 vdd s4p_s1_2 cap_cmim w=11u l=44u
 xr4p_s1_2 s4p_s1_2 h4p_s1_2 vss rppd w=2u l=2.2u
-xh4p_s1_2 h4p_s1_2 vss vdd vdd sg13_lv_pmos w=300u l=0.13u ng=60
+xh4p_s1_2 h4p_s1_2 vss vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4p_s1_3 outp gp s4p_s1_3 vdd sg13_lv_pmos w=28u l=0.13u ng=10
 xcb4p_s1_3 vdd s4p_s1_3 cap_cmim w=11u l=44u
 xr4p_s1_3 s4p_s1_3 h4p_s1_3 vss rppd w=2u l=2.2u
-xh4p_s1_3 h4p_s1_3 vss vdd vdd sg13_lv_pmos w=300u l=0.13u ng=60
+xh4p_s1_3 h4p_s1_3 vss vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4p_s1_4 outp gp s4p_s1_4 vdd sg13_lv_pmos w=28u l=0.13u ng=10
 xcb4p_s1_4 vdd s4p_s1_4 cap_cmim w=11u l=44u
 xr4p_s1_4 s4p_s1_4 h4p_s1_4 vss rppd w=2u l=2.2u
-xh4p_s1_4 h4p_s1_4 vss vdd vdd sg13_lv_pmos w=300u l=0.13u ng=60
+xh4p_s1_4 h4p_s1_4 vss vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4p_s2_1 outp gp s4p_s2_1 vdd sg13_lv_pmos w=28u l=0.13u ng=10
 xcb4p_s2_1 vdd s4p_s2_1 cap_cmim w=11u l=44u
 xr4p_s2_1 s4p_s2_1 h4p_s2_1 vss rppd w=2u l=2.2u
-xh4p_s2_1 h4p_s2_1 en_s2b vdd vdd sg13_lv_pmos w=300u l=0.13u ng=60
+xh4p_s2_1 h4p_s2_1 en_s2b vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4p_s2_2 outp gp s4p_s2_2 vdd sg13_lv_pmos w=28u l=0.13u ng=10
 xcb4p_s2_2 vdd s4p_s2_2 cap_cmim w=11u l=44u
 xr4p_s2_2 s4p_s2_2 h4p_s2_2 vss rppd w=2u l=2.2u
-xh4p_s2_2 h4p_s2_2 en_s2b vdd vdd sg13_lv_pmos w=300u l=0.13u ng=60
+xh4p_s2_2 h4p_s2_2 en_s2b vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4p_s2_3 outp gp s4p_s2_3 vdd sg13_lv_pmos w=28u l=0.13u ng=10
 xcb4p_s2_3 vdd s4p_s2_3 cap_cmim w=11u l=44u
 xr4p_s2_3 s4p_s2_3 h4p_s2_3 vss rppd w=2u l=2.2u
-xh4p_s2_3 h4p_s2_3 en_s2b vdd vdd sg13_lv_pmos w=300u l=0.13u ng=60
+xh4p_s2_3 h4p_s2_3 en_s2b vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4p_s2_4 outp gp s4p_s2_4 vdd sg13_lv_pmos w=28u l=0.13u ng=10
 xcb4p_s2_4 vdd s4p_s2_4 cap_cmim w=11u l=44u
 xr4p_s2_4 s4p_s2_4 h4p_s2_4 vss rppd w=2u l=2.2u
-xh4p_s2_4 h4p_s2_4 en_s2b vdd vdd sg13_lv_pmos w=300u l=0.13u ng=60
+xh4p_s2_4 h4p_s2_4 en_s2b vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4p_s3_1 outp gp s4p_s3_1 vdd sg13_lv_pmos w=28u l=0.13u ng=10
 xcb4p_s3_1 vdd s4p_s3_1 cap_cmim w=11u l=44u
 xr4p_s3_1 s4p_s3_1 h4p_s3_1 vss rppd w=2u l=2.2u
-xh4p_s3_1 h4p_s3_1 en_s3b vdd vdd sg13_lv_pmos w=300u l=0.13u ng=60
+xh4p_s3_1 h4p_s3_1 en_s3b vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4p_s3_2 outp gp s4p_s3_2 vdd sg13_lv_pmos w=28u l=0.13u ng=10
 xcb4p_s3_2 vdd s4p_s3_2 cap_cmim w=11u l=44u
 xr4p_s3_2 s4p_s3_2 h4p_s3_2 vss rppd w=2u l=2.2u
-xh4p_s3_2 h4p_s3_2 en_s3b vdd vdd sg13_lv_pmos w=300u l=0.13u ng=60
+xh4p_s3_2 h4p_s3_2 en_s3b vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4p_s3_3 outp gp s4p_s3_3 vdd sg13_lv_pmos w=28u l=0.13u ng=10
 xcb4p_s3_3 vdd s4p_s3_3 cap_cmim w=11u l=44u
 xr4p_s3_3 s4p_s3_3 h4p_s3_3 vss rppd w=2u l=2.2u
-xh4p_s3_3 h4p_s3_3 en_s3b vdd vdd sg13_lv_pmos w=300u l=0.13u ng=60
+xh4p_s3_3 h4p_s3_3 en_s3b vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4p_s3_4 outp gp s4p_s3_4 vdd sg13_lv_pmos w=28u l=0.13u ng=10
 xcb4p_s3_4 vdd s4p_s3_4 cap_cmim w=11u l=44u
 xr4p_s3_4 s4p_s3_4 h4p_s3_4 vss rppd w=2u l=2.2u
-xh4p_s3_4 h4p_s3_4 en_s3b vdd vdd sg13_lv_pmos w=300u l=0.13u ng=60
+xh4p_s3_4 h4p_s3_4 en_s3b vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 * M4n: I4 = N_G I1, about 4.8 mA into outn.
 xm4n_s1_1 outn gn s4n_s1_1 vdd sg13_lv_pmos w=28u l=0.13u ng=10
 xcb4n_s1_1 vdd s4n_s1_1 cap_cmim w=11u l=44u
 xr4n_s1_1 s4n_s1_1 h4n_s1_1 vss rppd w=2u l=2.2u
-xh4n_s1_1 h4n_s1_1 vss vdd vdd sg13_lv_pmos w=300u l=0.13u ng=60
+xh4n_s1_1 h4n_s1_1 vss vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4n_s1_2 outn gn s4n_s1_2 vdd sg13_lv_pmos w=28u l=0.13u ng=10
 xcb4n_s1_2 vdd s4n_s1_2 cap_cmim w=11u l=44u
 xr4n_s1_2 s4n_s1_2 h4n_s1_2 vss rppd w=2u l=2.2u
-xh4n_s1_2 h4n_s1_2 vss vdd vdd sg13_lv_pmos w=300u l=0.13u ng=60
+xh4n_s1_2 h4n_s1_2 vss vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4n_s1_3 outn gn s4n_s1_3 vdd sg13_lv_pmos w=28u l=0.13u ng=10
 xcb4n_s1_3 vdd s4n_s1_3 cap_cmim w=11u l=44u
 xr4n_s1_3 s4n_s1_3 h4n_s1_3 vss rppd w=2u l=2.2u
-xh4n_s1_3 h4n_s1_3 vss vdd vdd sg13_lv_pmos w=300u l=0.13u ng=60
+xh4n_s1_3 h4n_s1_3 vss vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4n_s1_4 outn gn s4n_s1_4 vdd sg13_lv_pmos w=28u l=0.13u ng=10
 xcb4n_s1_4 vdd s4n_s1_4 cap_cmim w=11u l=44u
 xr4n_s1_4 s4n_s1_4 h4n_s1_4 vss rppd w=2u l=2.2u
-xh4n_s1_4 h4n_s1_4 vss vdd vdd sg13_lv_pmos w=300u l=0.13u ng=60
+xh4n_s1_4 h4n_s1_4 vss vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4n_s2_1 outn gn s4n_s2_1 vdd sg13_lv_pmos w=28u l=0.13u ng=10
 xcb4n_s2_1 vdd s4n_s2_1 cap_cmim w=11u l=44u
 xr4n_s2_1 s4n_s2_1 h4n_s2_1 vss rppd w=2u l=2.2u
-xh4n_s2_1 h4n_s2_1 en_s2b vdd vdd sg13_lv_pmos w=300u l=0.13u ng=60
+xh4n_s2_1 h4n_s2_1 en_s2b vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4n_s2_2 outn gn s4n_s2_2 vdd sg13_lv_pmos w=28u l=0.13u ng=10
 xcb4n_s2_2 vdd s4n_s2_2 cap_cmim w=11u l=44u
 xr4n_s2_2 s4n_s2_2 h4n_s2_2 vss rppd w=2u l=2.2u
-xh4n_s2_2 h4n_s2_2 en_s2b vdd vdd sg13_lv_pmos w=300u l=0.13u ng=60
+xh4n_s2_2 h4n_s2_2 en_s2b vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4n_s2_3 outn gn s4n_s2_3 vdd sg13_lv_pmos w=28u l=0.13u ng=10
 xcb4n_s2_3 vdd s4n_s2_3 cap_cmim w=11u l=44u
 xr4n_s2_3 s4n_s2_3 h4n_s2_3 vss rppd w=2u l=2.2u
-xh4n_s2_3 h4n_s2_3 en_s2b vdd vdd sg13_lv_pmos w=300u l=0.13u ng=60
+xh4n_s2_3 h4n_s2_3 en_s2b vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4n_s2_4 outn gn s4n_s2_4 vdd sg13_lv_pmos w=28u l=0.13u ng=10
 xcb4n_s2_4 vdd s4n_s2_4 cap_cmim w=11u l=44u
 xr4n_s2_4 s4n_s2_4 h4n_s2_4 vss rppd w=2u l=2.2u
-xh4n_s2_4 h4n_s2_4 en_s2b vdd vdd sg13_lv_pmos w=300u l=0.13u ng=60
+xh4n_s2_4 h4n_s2_4 en_s2b vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4n_s3_1 outn gn s4n_s3_1 vdd sg13_lv_pmos w=28u l=0.13u ng=10
 xcb4n_s3_1 vdd s4n_s3_1 cap_cmim w=11u l=44u
 xr4n_s3_1 s4n_s3_1 h4n_s3_1 vss rppd w=2u l=2.2u
-xh4n_s3_1 h4n_s3_1 en_s3b vdd vdd sg13_lv_pmos w=300u l=0.13u ng=60
+xh4n_s3_1 h4n_s3_1 en_s3b vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4n_s3_2 outn gn s4n_s3_2 vdd sg13_lv_pmos w=28u l=0.13u ng=10
 xcb4n_s3_2 vdd s4n_s3_2 cap_cmim w=11u l=44u
 xr4n_s3_2 s4n_s3_2 h4n_s3_2 vss rppd w=2u l=2.2u
-xh4n_s3_2 h4n_s3_2 en_s3b vdd vdd sg13_lv_pmos w=300u l=0.13u ng=60
+xh4n_s3_2 h4n_s3_2 en_s3b vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4n_s3_3 outn gn s4n_s3_3 vdd sg13_lv_pmos w=28u l=0.13u ng=10
 xcb4n_s3_3 vdd s4n_s3_3 cap_cmim w=11u l=44u
 xr4n_s3_3 s4n_s3_3 h4n_s3_3 vss rppd w=2u l=2.2u
-xh4n_s3_3 h4n_s3_3 en_s3b vdd vdd sg13_lv_pmos w=300u l=0.13u ng=60
+xh4n_s3_3 h4n_s3_3 en_s3b vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4n_s3_4 outn gn s4n_s3_4 vdd sg13_lv_pmos w=28u l=0.13u ng=10
 xcb4n_s3_4 vdd s4n_s3_4 cap_cmim w=11u l=44u
 xr4n_s3_4 s4n_s3_4 h4n_s3_4 vss rppd w=2u l=2.2u
-xh4n_s3_4 h4n_s3_4 en_s3b vdd vdd sg13_lv_pmos w=300u l=0.13u ng=60
+xh4n_s3_4 h4n_s3_4 en_s3b vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 * R_L: about 55 ohm; R_L || r_o about 50 ohm a half, gain 2 gm1 N_G R_L'.
 * rppd 10 um wide (DR6: a narrow pair mismatches too much for IIP2).
 xrlp outp cmo vss rppd w=10u l=2.6u

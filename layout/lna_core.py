@@ -1,21 +1,31 @@
-# lna_core layout: cg_pair + ng_mirror + cs_pair of dilnac, drawn with the
-# kit's PCells (SG13_dev) and straight wires. Run by `make layout`:
+# lna_core layout: cg_pair + ng_mirror + cs_pair of dilnac with the gain-mode
+# switches, drawn with the kit's PCells (SG13_dev) and straight wires. Run by `make layout`:
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/lna_core.py -rd out=build/layout/lna_core.gds
 #
 # Floorplan, bottom to top (rows of devices, each with a band of horizontal
 # Metal3 buses above it; Metal2 jumpers rise from each device to its bus;
 # Metal4 trunks at the left (p half) and right (n half) join the rows):
-#   R0  Rb+- (rppd 1 x 150 um, laid flat, a matched pair)
+#   R0  the six slices of M5's gate bias, each its Rb (rppd 0.5 x 37.4 um,
+#       five bends, laid flat) with its three switches at Rb's DC end, p
+#       slices 3 2 1 at the left and n slices 1 2 3 at the right as their
+#       mirror image; the enables' two inverters between them
 #   R1  M1+- (16 instances in pairs p n n p ..., dummies at the ends)
-#   R2  M5+- (48 instances in fours p n n p ..., dummies at the ends)
-#   R3  M6+- (six slices p n n p p n), M3c+-, R_L+- (a matched rppd pair)
+#   R2  M5+- (48 instances in fours p n n p ..., dummies at the ends; each
+#       four on one slice's gate, every slice's p and n fours side by side
+#       and centred on the row)
+#   R3  M6 slices p n n p p n, each with its header to its right; M3c+-,
+#       R_L+- (a matched rppd pair), the dummy loads of slices 2 and 3
 #   R4, R5  the PMOS mirror units M2, M3, M4 of both halves in one
 #       common-centroid array (row R5 is row R4 turned by 180 degrees with
-#       p and n exchanged), one dummy at each end of each row; each unit's
-#       rppd source resistor beside it and its bypass MIM (11 x 44 um) over it.
-# C5+-, C_cm and C_N+- are MIM over rows R0-R3 and reach their buses by via
-# stacks. The input pins (trunks inp/inn) run straight down the sides to
-# M1's sources in R1 and to C5.
+#       p and n exchanged), one dummy at each end of each row. Each unit is
+#       a tile: its PMOS and its rppd source resistor under the row's band,
+#       its bypass MIM (11 x 44 um) over it, its header (300 um PMOS) above
+#       the band, the resistor's foot hN rising through the band to it.
+#       Each M4 slice's four units (and so its p and n halves) have the
+#       array's centre as centroid.
+# C5 (six, one a slice) is MIM over R2's band, C_N over R0's, C_cm over R3;
+# each reaches its buses by via stacks. The input pins (trunks inp/inn) run
+# straight down the sides to M1's sources in R1 and to C5.
 import os
 import pya
 
@@ -79,6 +89,8 @@ VIA_ABOVE = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Vi
 
 def cuts(cut, x1, y1, x2, y2):
     """Fill a box with cuts, centred, as many as fit."""
+    x1, x2 = min(x1, x2), max(x1, x2)
+    y1, y2 = min(y1, y2), max(y1, y2)
     size, space, enc, wide, most = CUTS[cut]
 
     def count(span, gap):
@@ -121,7 +133,8 @@ def label(layer, text, x, y):
 # Rows and their buses
 
 BUS_SPACE = 0.6
-XL, XR = 0.0, 312.0          # every bus runs the full width, over both trunk zones
+XL, XR = 0.0, 320.0          # every bus runs the full width, over both trunk zones
+XC = (XL + XR) / 2           # the axis of the halves' mirror-image parts (R0, the MIM tiers)
 TRUNK_W = 1.6
 
 
@@ -140,9 +153,9 @@ class Row:
         self.top = y
 
     def jumper(self, net, x1, x2, y_from):
-        """Metal2 from y_from up to the bus of net, with a via onto it."""
+        """Metal2 from y_from (below or above the band) to the bus of net, with a via onto it."""
         b1, b2 = self.bus[net]
-        rect("Metal2", x1, y_from, x2, b2)
+        rect("Metal2", x1, y_from, x2, b2 if y_from < b1 else b1)
         via("Metal2", "Metal3", x1, b1, x2, b2)
 
     def drop(self, net, x1, x2, top_metal="Metal5"):
@@ -206,6 +219,7 @@ def drain(odds, ym, xr, row, net):
 
 
 def mos_group(kind, x, y, w, l, ng, count, row, g, s, d, body):
+    """s None: the sources' bar is left for the caller to wire (a net of no bus)."""
     cell = pcell(kind, w=w, l=l, ng=str(ng))
     act = shapes_of(cell, "Activ", pya.DTrans())[0]
     aw, fw = act.width(), act.height()
@@ -227,9 +241,10 @@ def mos_group(kind, x, y, w, l, ng, count, row, g, s, d, body):
     # drains: a via on each odd strip, Metal2 bar across, jumper at the right
     drain(odds, y + fw / 2, xr, row, d)
     xc = round((x + xr) / 2, 2)
-    cuts("Via1", xc - JW / 2, sb1, xc + JW / 2, sb2)
-    rect("Metal1", xc - JW / 2, sb1 - 0.05, xc + JW / 2, sb2 + 0.05)
-    row.jumper(s, xc - JW / 2, xc + JW / 2, sb1 - 0.05)
+    if s is not None:
+        cuts("Via1", xc - JW / 2, sb1, xc + JW / 2, sb2)
+        rect("Metal1", xc - JW / 2, sb1, xc + JW / 2, sb2 + 0.05)
+        row.jumper(s, xc - JW / 2, xc + JW / 2, sb1 - 0.05)
     # tap at the left: ntap in an NWell for PMOS, ptap for NMOS
     tx, ty = x - 3.0, y + 0.3
     place(pcell("ntap1" if kind == "pmos" else "ptap1", w="1u", l="1u"), tx, ty)
@@ -238,7 +253,7 @@ def mos_group(kind, x, y, w, l, ng, count, row, g, s, d, body):
     row.jumper(body, tx + 0.15, tx + 0.85, ty + 0.1)
     if kind == "pmos":
         rect("NWell", tx - 0.31, y - 0.31, xr + 0.31, y + fw + 0.31)
-    return {"x": x, "xr": xr, "sb": (sb1, sb2), "strips": strips, "fw": fw}
+    return {"x": x, "xr": xr, "xc": xc, "sb": (sb1, sb2), "strips": strips, "fw": fw, "evens": evens, "odds": odds}
 
 
 def resistor(w, l, x, y, rot, ends, row, jx):
@@ -257,15 +272,77 @@ def resistor(w, l, x, y, rot, ends, row, jx):
 
 
 # ----------------------------------------------------------------------------
-# Mirror unit: PMOS 28/0.13 ng=10 (one instance), rppd 2 x 2.2 source
-# resistor to its right, ntap under the gate bar, bypass MIM over the tile.
+# The header: the 300 um PMOS series switch of every PMOS unit (cells:
+# cg_pair, ng_mirror, cs_pair). 20 fingers of 15 um, so that it fits a mirror
+# tile's 12.6 um width above the band (60 fingers of 5 um were 31 um wide).
 
-TILE_X, TILE_Y = 12.6, 45.8
+HEADER = {"w": "300u", "l": "0.13u", "ng": "20"}
+HEADER_FW = 15.0
+
+
+def header(hx, hy, row, g, h):
+    """A header above a band, turned towards it: its sources (even strips, vdd) by a Metal1 bar under it
+    with its ntap and a jumper down to the band's top rail (vdd), its gate by a poly bar over it with a
+    jumper down the left side to the bus of g, its drains (odd strips) by a Metal2 bar at mid-height,
+    which the unit's hN column meets from below. g None: a dummy, every terminal on vdd.
+    Returns the drain bar's height."""
+    cell = pcell("pmos", **HEADER)
+    t = place(cell, hx, hy)
+    strips = shapes_of(cell, "Metal1", t)
+    fingers = shapes_of(cell, "GatPoly", t)
+    xr = max(st.right for st in strips) + 0.07
+    evens = [st for k, st in enumerate(strips) if k % 2 == 0]
+    odds = [st for k, st in enumerate(strips) if k % 2 == 1]
+    # gate: a poly bar over the fingers, its pad at the top left
+    pt = max(f.top for f in fingers)
+    rect("GatPoly", hx - 1.3, pt, fingers[-1].right, pt + 0.4)
+    rect("GatPoly", hx - 1.3, pt, hx - 0.6, pt + 0.75)
+    cuts("Cont", hx - 1.3, pt, hx - 0.6, pt + 0.75)
+    rect("Metal1", hx - 1.3, pt, hx - 0.6, pt + 0.75)
+    # sources (and, in a dummy, every strip) down to a Metal1 bar under the header
+    sb1, sb2 = hy - 0.85, hy - 0.35
+    for st in (strips if g is None else evens):
+        rect("Metal1", st.left, sb2, st.right, st.bottom)
+    rect("Metal1", evens[0].left, sb1, evens[-1].right, sb2)
+    # the ntap under the source bar, and the jumper from both down to the band's top rail (vdd)
+    tx, ty = round((hx + xr) / 2 - 0.5, 2), hy - 2.15
+    place(pcell("ntap1", w="1u", l="1u"), tx, ty)
+    rect("Metal1", tx + 0.08, ty + 0.03, tx + 0.92, sb2)
+    cuts("Via1", tx + 0.15, ty + 0.1, tx + 0.85, ty + 0.8)
+    net, b1, b2 = row.all[-1]
+    assert net == "vdd"
+    rect("Metal2", tx + 0.15, b1, tx + 0.85, ty + 0.8)
+    via("Metal2", "Metal3", tx + 0.15, b1, tx + 0.85, b2)
+    rect("NWell", hx - 0.31, ty - 0.24, xr + 0.31, hy + HEADER_FW + 0.31)
+    if g is None:
+        # dummy: the gate's pad down the left side to the source bar
+        rect("Metal1", hx - 1.3, sb1, hx - 0.6, pt + 0.75)
+        rect("Metal1", hx - 1.3, sb1, evens[0].left, sb2)
+        return None
+    cuts("Via1", hx - 1.3, pt, hx - 0.6, pt + 0.75)
+    row.jumper(g, hx - 1.3, hx - 0.6, pt + 0.75)
+    # drains: a via on each odd strip, a Metal2 bar across them
+    ym = snap(hy + HEADER_FW / 2)
+    for st in odds:
+        c = snap(st.center().x)
+        rect("Metal1", c - 0.15, ym - 0.2, c + 0.15, ym + 0.2)
+        rect("Via1", c - 0.095, ym - 0.095, c + 0.095, ym + 0.095)
+    rect("Metal2", odds[0].left - 0.1, ym - 0.3, odds[-1].right + 0.1, ym + 0.3)
+    return ym
+
+
+# ----------------------------------------------------------------------------
+# Mirror unit: PMOS 28/0.13 ng=10 (one instance), rppd 2 x 2.2 source
+# resistor to its right, ntap under the gate bar, bypass MIM over the tile,
+# the header above the band.
+
+TILE_X, TILE_Y = 12.6, 56.0
 
 
 def mirror_unit(x0, y0, row, unit):
-    """unit: (kind, gate net, drain net, has a cap, source net), or None for a dummy (every terminal on vdd).
-    The source net's label carries the schematic's name, so that the extraction keeps it (DR14)."""
+    """unit: (kind, gate net, drain net, has a cap, header's gate net, source net, header's drain net), or
+    None for a dummy (every terminal on vdd). The source and the header's drain carry the schematic's
+    names as labels, so that the extraction keeps them (DR14)."""
     x, y = x0 + 2.0, y0 + 4.0
     cell = pcell("pmos", w="28u", l="0.13u", ng="10")
     t = place(cell, x, y)
@@ -285,30 +362,36 @@ def mirror_unit(x0, y0, row, unit):
     place(pcell("ntap1", w="1u", l="1u"), tx, ty)
     rect("Metal1", tx + 0.08, ty + 0.03, tx + 0.92, ty + 0.97)
     rect("NWell", x - 0.31, ty - 0.31, xr + 0.31, y + fw + 0.31)
+    hx, hy = x0 + 1.6, row.top + 2.4
     if unit is None:
-        # dummy: sources, drains and well on vdd through one jumper at the right
+        # dummy: sources, drains and well on vdd through one jumper at the right; its header likewise
         rect("Metal1", evens[0].left, sb1, xr + 1.3, sb2)
         rect("Metal1", tx + 0.08, ty + 0.2, xr + 1.3, ty + 0.7)
         rect("Metal1", xr + 0.6, ty + 0.2, xr + 1.3, sb2)
         cuts("Via1", xr + 0.6, sb1, xr + 1.3, sb2)
         row.jumper("vdd", xr + 0.6, xr + 1.3, sb1)
+        header(hx, hy, row, None, None)
         return
     drain(odds, y + fw / 2, xr, row, d)
-    # source resistor: top head on the source bar, bottom head to vdd
+    # source resistor: top head on the source bar, bottom head (hN) up through the band to the header
     rx = xr + 2.2
     rcell = pcell("rppd", w="2u", l="2.2u")
     rt = place(rcell, rx, y + 1.0)
     low, high = shapes_of(rcell, "Metal1", rt)
     rect("Metal1", evens[0].left, sb1, high.right, sb2)
     rect("Metal1", high.left, high.bottom, high.right, sb2)
+    ym = header(hx, hy, row, unit[4], unit[6])
     vx = rx + 0.65
     rect("Metal1", vx, low.bottom - 0.1, vx + JW, low.top + 0.1)
     cuts("Via1", vx, low.bottom - 0.1, vx + JW, low.top + 0.1)
-    row.jumper("vdd", vx, vx + JW, low.bottom - 0.1)
-    # the well's tap to the resistor's vdd head
-    rect("Metal1", tx + 0.08, ty + 0.2, vx + JW, ty + 0.7)
-    rect("Metal1", vx, ty + 0.2, vx + JW, low.top + 0.1)
-    label("Metal1", unit[4], high.center().x, (sb1 + sb2) / 2)
+    rect("Metal2", vx, low.bottom - 0.1, vx + JW, ym + 0.3)
+    # the well's tap to vdd: Metal1 to the tile's right edge, a jumper up to the band's first rail
+    kx = x0 + 11.6
+    rect("Metal1", tx + 0.08, ty + 0.2, kx + 0.6, ty + 0.7)
+    cuts("Via1", kx, ty + 0.2, kx + 0.6, ty + 0.7)
+    row.jumper("vdd", kx, kx + 0.6, ty + 0.2)
+    label("Metal1", unit[5], high.center().x, (sb1 + sb2) / 2)
+    label("Metal1", unit[6], low.center().x, low.center().y)
     if cap:
         # bypass MIM over the tile: bottom plate (Metal5) on the source node, top plate (TopMetal1) on vdd
         xc = x + 1.6
@@ -317,19 +400,119 @@ def mirror_unit(x0, y0, row, unit):
 
 
 # ----------------------------------------------------------------------------
+# Mirror-image drawing: a frame whose x runs to the right (p half) or to the
+# left (n half) of its origin, so that a half's part is the other's mirror image.
+
+class Frame:
+    def __init__(self, ox, oy, flip):
+        self.ox, self.oy, self.s = ox, oy, (-1 if flip else 1)
+
+    def x(self, v):
+        return self.ox + self.s * v
+
+    def rect(self, layer, x1, y1, x2, y2):
+        rect(layer, self.x(x1), self.oy + y1, self.x(x2), self.oy + y2)
+
+    def cuts(self, cut, x1, y1, x2, y2):
+        cuts(cut, self.x(x1), self.oy + y1, self.x(x2), self.oy + y2)
+
+    def place(self, cell, x, y, rot=0):
+        flip = pya.DTrans(2, True, 0, 0) if self.s < 0 else pya.DTrans()
+        t = pya.DTrans(self.ox, self.oy) * flip * pya.DTrans(rot, False, x, y)
+        top.insert(pya.DCellInstArray(cell.cell_index(), t))
+
+    def jumper(self, row, net, x1, x2, y_from):
+        a, b = sorted((self.x(x1), self.x(x2)))
+        row.jumper(net, a, b, self.oy + y_from)
+
+    def label(self, layer, text, x, y):
+        label(layer, text, self.x(x), self.oy + y)
+
+
+def local(cell, layer, rot=0, x=0.0, y=0.0):
+    """A PCell's shapes on one layer in its frame's coordinates."""
+    return shapes_of(cell, layer, pya.DTrans(rot, False, x, y))
+
+
+def rb_slice(f, row, half, s):
+    """One slice's Rb and switches in frame f. Rb (rppd 0.5 x 37.4 um, five bends) lies flat from x = 0,
+    its heads at the left: the upper one is the DC end b5, the lower one the gate g5. Above Rb's left
+    end, left to right: xsh (g5 to b5, gate chg), xsb (b5 to vb5, gate en), xsd (b5 to vss, gate en's
+    complement); slice 1's gates are tied (pass on, pull and shunt off). Each switch's left strip is b5,
+    joined under the switches to Rb's upper head; its right strip and its gate have jumpers to the band."""
+    g5, b5 = "g5%s_s%d" % (half, s), "xcs_b5%s_s%d" % (half, s)
+    gates = {"xsh": "vss", "xsb": "vdd", "xsd": "vss"} if s == 1 else \
+        {"xsh": "chg_s%d" % s, "xsb": "en_s%d" % s, "xsd": "en_s%db" % s}
+    rcell = pcell("rppd", w="0.5u", l="37.4u", b="5")
+    f.place(rcell, 0.0, 4.1, 3)
+    upper, lower = sorted(local(rcell, "Metal1", 3, 0.0, 4.1), key=lambda b: -b.center().y)
+    # g5: a pad left of the lower head, a jumper up to the band
+    f.rect("Metal1", -1.25, lower.bottom, lower.right, lower.top)
+    f.cuts("Via1", -1.2, lower.bottom, -0.5, lower.top)
+    f.jumper(row, g5, -1.2, -0.5, lower.bottom)
+    ncell = pcell("nmos", w="2u", l="0.13u", ng="1")
+    ys = 6.6
+    pb = ys - 0.18
+    bar = (4.9, 5.3)
+    for k, (name, out) in enumerate([("xsh", g5), ("xsb", "vb5"), ("xsd", "vss")]):
+        x = 2.0 + 3.0 * k
+        f.place(ncell, x, ys)
+        left, right = local(ncell, "Metal1", 0, x, ys)
+        finger = local(ncell, "GatPoly", 0, x, ys)[0]
+        # gate: poly bar under the finger, pad at the left, jumper up
+        f.rect("GatPoly", x - 1.3, pb - 0.4, finger.right, pb)
+        f.rect("GatPoly", x - 1.3, pb - 0.75, x - 0.6, pb)
+        f.cuts("Cont", x - 1.3, pb - 0.75, x - 0.6, pb)
+        f.rect("Metal1", x - 1.3, pb - 0.75, x - 0.6, pb)
+        f.cuts("Via1", x - 1.3, pb - 0.75, x - 0.6, pb)
+        f.jumper(row, gates[name], x - 1.3, x - 0.6, pb - 0.75)
+        # left strip (b5) down to the bar under the switches
+        f.rect("Metal1", left.left, bar[0], left.right, left.bottom)
+        # right strip up to a pad, a jumper up to its bus
+        f.rect("Metal1", right.left, right.top, right.right, ys + 3.0)
+        f.rect("Metal1", x + 0.45, ys + 2.3, x + 1.15, ys + 3.0)
+        f.cuts("Via1", x + 0.45, ys + 2.3, x + 1.15, ys + 3.0)
+        f.jumper(row, out, x + 0.45, x + 1.15, ys + 2.3)
+    # b5: the bar, and Rb's upper head up to it
+    f.rect("Metal1", upper.left - 0.02, bar[0], 8.25, bar[1])
+    f.rect("Metal1", upper.left - 0.02, upper.bottom, upper.right + 0.02, bar[1])
+    f.label("Metal1", b5, 4.0, (bar[0] + bar[1]) / 2)
+    # the switches' substrate tap, on xsd's vss pad
+    f.place(pcell("ptap1", w="1u", l="1u"), 9.6, ys + 0.5)
+    f.rect("Metal1", 9.68, ys + 0.53, 10.52, ys + 1.47)
+    f.rect("Metal1", 9.15, ys + 2.3, 10.52, ys + 3.0)
+    f.rect("Metal1", 9.68, ys + 1.4, 10.52, ys + 3.0)
+
+
+# ----------------------------------------------------------------------------
 # The rows
 
 # Rows from the bottom; each row's devices sit 2.6 um above the band below
 # (the gate contacts reach 0.93 um under a device), its band 2.5 um above them.
-# R0: Rb+- laid flat (turned by 90 degrees, body along x), a matched pair.
-R0 = Row(12.0, shielded([("g5p", 0.8), ("vb5", 0.8), ("g5n", 0.8)], ["vss"]))
-resistor("1u", "150u", 232.0, 4.0, 1, ["g5p", "vb5"], R0, [None, None])
-resistor("1u", "150u", 235.0, 8.0, 1, ["g5n", "vb5"], R0, [None, None])
+# R0: the six slices' Rb and switches, mirror images about the axis XC, the
+# inverters between them. Its band: the controls (digital, side by side),
+# then M5's gates, vb5 and the outputs shielded (C_N reaches the outputs and
+# the gates here).
+Y0 = 4.0
+CONTROLS = [("vss", 1.6), ("vdd", 0.8), ("en_s2", 0.6), ("en_s3", 0.6), ("chg_s2", 0.6), ("chg_s3", 0.6),
+            ("en_s2b", 0.6), ("en_s3b", 0.6)]
+G5 = [("g5%s_s%d" % (h, s), 0.8) for s in (1, 2, 3) for h in "pn"]
+R0 = Row(Y0 + 9.6 + 2.5, CONTROLS + shielded([("outp", 1.2), ("outn", 1.2), ("vb5", 0.8)] + G5, ["vss"], first=0.6))
+RB_PITCH = 41.5
+for s in (1, 2, 3):
+    rb_slice(Frame(XC - 17.0 - 38.6 - (s - 1) * RB_PITCH, Y0, False), R0, "p", s)
+    rb_slice(Frame(XC + 17.0 + 38.6 + (s - 1) * RB_PITCH, Y0, True), R0, "n", s)
+# the enables' inverters: en_s2 -> en_s2b at the left of the axis, en_s3 -> en_s3b at its right
+x = XC - 13.0
+for n in (2, 3):
+    mos_group("nmos", x, Y0 + 2.0, "10u", "0.13u", 2, 1, R0, "en_s%d" % n, "vss", "en_s%db" % n, "vss")
+    mos_group("pmos", x + 7.0, Y0 + 2.0, "20u", "0.13u", 4, 1, R0, "en_s%d" % n, "vdd", "en_s%db" % n, "vdd")
+    x += 15.0
 
 # R1: M1+- as pairs of instances, p n n p p n n p, dummies at the ends.
 Y1 = R0.top + 2.6
 R1 = Row(Y1 + 4.805 + 3.4, shielded([("gp", 1.2), ("vbcg", 0.8), ("gn", 1.2), ("inp", 2.0), ("inn", 2.0)], ["vss"]))
-x = 40.0
+x = XC - (2 * 7.84 + 6.0 + 8 * (2 * 7.84 + GAP + 6.0)) / 2 + 3.0
 mos_group("nmos", x, Y1, "62.5u", "0.2u", 13, 1, R1, "vss", "vss", "vss", "vss")
 x += 7.84 + 6.0
 for half in "pnnppnnp":
@@ -337,33 +520,130 @@ for half in "pnnppnnp":
     x += 2 * 7.84 + GAP + 6.0
 mos_group("nmos", x, Y1, "62.5u", "0.2u", 13, 1, R1, "vss", "vss", "vss", "vss")
 
-# R2: M5+- as fours, p n n p p n n p p n n p, dummies at the ends.
+# R2: M5+- as fours, p n n p p n n p p n n p, dummies at the ends. Each four
+# is on one slice's gate: slice 1 at the ends, slice 3 in the middle, every
+# slice's p and n fours side by side and mirrored about the row's centre.
 Y2 = R1.top + 2.6
-R2 = Row(Y2 + 6.75 + 3.4, shielded([("outp", 2.0), ("outn", 2.0), ("g5p", 1.0), ("g5n", 1.0), ("s5p", 1.6),
-                                      ("s5n", 1.6), ("inp", 1.0), ("inn", 1.0)], ["vss"]))
-x = 44.0
+R2 = Row(Y2 + 6.75 + 3.4, shielded([("outp", 2.0), ("outn", 2.0)] + [(n, 1.0) for n, _ in G5] +
+                                   [("s5p", 1.6), ("s5n", 1.6), ("inp", 1.0), ("inn", 1.0)], ["vss"]))
+M5_SLICES = [1, 1, 2, 2, 3, 3, 3, 3, 2, 2, 1, 1]
+x = XC - (2 * 2.34 + 6.0 + 12 * (4 * 2.34 + 3 * GAP + 6.0)) / 2 + 3.0
 mos_group("nmos", x, Y2, "27u", "0.13u", 4, 1, R2, "vss", "vss", "vss", "vss")
 x += 2.34 + 6.0
-for half in "pnnppnnppnnp":
-    mos_group("nmos", x, Y2, "27u", "0.13u", 4, 4, R2, "g5" + half, "s5" + half, "out" + half, "vss")
+for half, s in zip("pnnppnnppnnp", M5_SLICES):
+    mos_group("nmos", x, Y2, "27u", "0.13u", 4, 4, R2, "g5%s_s%d" % (half, s), "s5" + half, "out" + half, "vss")
     x += 4 * 2.34 + 3 * GAP + 6.0
 mos_group("nmos", x, Y2, "27u", "0.13u", 4, 1, R2, "vss", "vss", "vss", "vss")
 
-# R3: M6 slices p n n p p n, M3c+- and R_L+- (a matched pair side by side).
+# R3: M6 slices p n n p p n, each with its header, M3c+-, R_L+- (a matched
+# pair side by side), the dummy loads of slices 2 and 3.
 Y3 = R2.top + 2.6
-R3 = Row(Y3 + 6.5 + 3.4, shielded([("outp", 2.0), ("outn", 2.0), ("vctl", 0.8), ("s6p", 1.2), ("s6n", 1.2),
-                                     ("d3p", 0.8), ("d3n", 0.8), ("inp", 1.0), ("inn", 1.0), ("cmo", 1.0),
-                                     ("g5p", 1.0), ("g5n", 1.0)], ["vdd", "vss"]))
-x = 44.0
-for half in "pnnppn":
-    mos_group("pmos", x, Y3, "36u", "0.3u", 6, 1, R3, "vctl", "s6" + half, "out" + half, "vdd")
-    x += 4.38 + 7.0
+R3 = Row(Y3 + HEADER_FW + 3.4, shielded([("outp", 2.0), ("outn", 2.0), ("vctl", 0.8), ("s6p", 1.2), ("s6n", 1.2),
+                                           ("d3p", 0.8), ("d3n", 0.8), ("inp", 1.0), ("inn", 1.0), ("cmo", 1.0),
+                                           ("en_s2b", 0.6), ("en_s3b", 0.6)], ["vdd", "vss"]))
+HEADER_GATE = {1: "vss", 2: "en_s2b", 3: "en_s3b"}
+
+
+def m6_slice(x, half, s):
+    """M6 of one slice (source h6, no bus) and its header to its right: the header's even strips (h6)
+    by a Metal1 bar over it, joined over M6 to M6's source bar; its odd strips (the port s6) by a Metal2
+    bar with a jumper up; its own ntap at its right; one well for both."""
+    m6 = mos_group("pmos", x, Y3, "36u", "0.3u", 6, 1, R3, "vctl", None, "out" + half, "vdd")
+    hx = m6["xr"] + 3.2
+    cell = pcell("pmos", **HEADER)
+    t = place(cell, hx, Y3)
+    strips = shapes_of(cell, "Metal1", t)
+    fingers = shapes_of(cell, "GatPoly", t)
+    xr = max(st.right for st in strips) + 0.07
+    gate(hx, fingers, R3, HEADER_GATE[s])
+    evens = [st for k, st in enumerate(strips) if k % 2 == 0]
+    odds = [st for k, st in enumerate(strips) if k % 2 == 1]
+    hb1, hb2 = Y3 + HEADER_FW + 0.35, Y3 + HEADER_FW + 0.85
+    for st in evens:
+        rect("Metal1", st.left, st.top, st.right, hb1)
+    rect("Metal1", evens[0].left, hb1, evens[-1].right, hb2)
+    drain(odds, Y3 + HEADER_FW / 2, xr, R3, "s6" + half)
+    xc, (sb1, sb2) = m6["xc"], m6["sb"]
+    rect("Metal1", xc - 0.35, sb1, xc + 0.35, hb2)
+    rect("Metal1", xc - 0.35, hb1, evens[0].left + 0.1, hb2)
+    label("Metal1", "xcs_h6%s_s%d" % (half, s), xc, (hb1 + hb2) / 2)
+    tx = xr + 1.9
+    place(pcell("ntap1", w="1u", l="1u"), tx, Y3 + 0.3)
+    rect("Metal1", tx + 0.08, Y3 + 0.33, tx + 0.92, Y3 + 1.27)
+    cuts("Via1", tx + 0.08, Y3 + 0.4, tx + 0.92, Y3 + 1.2)
+    R3.jumper("vdd", tx + 0.15, tx + 0.85, Y3 + 0.4)
+    rect("NWell", m6["x"] - 3.31, Y3 - 0.31, tx + 1.31, Y3 + HEADER_FW + 0.31)
+    return tx + 1.31
+
+
+def dummy_load(x, s, a, b):
+    """Slice s's dummy load at x: rppd (a's output to a's node), the 40 um NMOS switch (gate en_sNb;
+    even strips a's node by a Metal1 bar over it, odd strips b's by a Metal2 bar), rppd (b's node to
+    b's output). a, b: the halves' letters in drawn order (slice 3 is slice 2's mirror in its nets)."""
+    na, nb = "xng_x%s_s%d" % (a, s), "xng_x%s_s%d" % (b, s)
+    rcell = pcell("rppd", w="2u", l="3.6u")
+    ra = place(rcell, x, Y3 + 1.3)
+    alow, ahigh = shapes_of(rcell, "Metal1", ra)
+    nx = x + 5.0
+    cell = pcell("nmos", w="40u", l="0.13u", ng="8")
+    t = place(cell, nx, Y3)
+    strips = shapes_of(cell, "Metal1", t)
+    fingers = shapes_of(cell, "GatPoly", t)
+    fw = 5.0
+    xr = max(st.right for st in strips) + 0.07
+    gate(nx, fingers, R3, "en_s%db" % s)
+    evens = [st for k, st in enumerate(strips) if k % 2 == 0]
+    odds = [st for k, st in enumerate(strips) if k % 2 == 1]
+    sb1, sb2 = Y3 + fw + 0.35, Y3 + fw + 0.85
+    for st in evens:
+        rect("Metal1", st.left, st.top, st.right, sb1)
+    rect("Metal1", ahigh.left, sb1, evens[-1].right, sb2)
+    rect("Metal1", ahigh.left, ahigh.bottom, ahigh.right, sb2)
+    label("Metal1", na, ahigh.center().x, (sb1 + sb2) / 2)
+    # a's output: a jumper from the lower head
+    cx = alow.left + 0.65
+    rect("Metal1", cx, alow.bottom - 0.1, cx + JW, alow.top + 0.2)
+    cuts("Via1", cx, alow.bottom - 0.1, cx + JW, alow.top + 0.2)
+    R3.jumper("out" + a, cx, cx + JW, alow.bottom - 0.1)
+    # b's node: the drain bar to the second resistor's lower head
+    ym = snap(Y3 + fw / 2)
+    for st in odds:
+        c = snap(st.center().x)
+        rect("Metal1", c - 0.15, ym - 0.2, c + 0.15, ym + 0.2)
+        rect("Via1", c - 0.095, ym - 0.095, c + 0.095, ym + 0.095)
+    rbx = xr + 1.6
+    rb = place(rcell, rbx, ym + 0.28)
+    blow, bhigh = shapes_of(rcell, "Metal1", rb)
+    rect("Metal1", blow.left, blow.bottom - 0.15, blow.right, blow.top)
+    cuts("Via1", blow.left + 0.3, ym - 0.3, blow.left + 1.0, ym + 0.3)
+    rect("Metal2", odds[0].left - 0.1, ym - 0.3, blow.left + 1.0, ym + 0.3)
+    label("Metal1", nb, blow.center().x, ym)
+    cx = bhigh.left + 0.65
+    rect("Metal1", cx, bhigh.bottom - 0.1, cx + JW, bhigh.top + 0.2)
+    cuts("Via1", cx, bhigh.bottom - 0.1, cx + JW, bhigh.top + 0.2)
+    R3.jumper("out" + b, cx, cx + JW, bhigh.bottom - 0.1)
+    # substrate tap at the right
+    tx = rbx + 3.0
+    place(pcell("ptap1", w="1u", l="1u"), tx, Y3 + 0.3)
+    rect("Metal1", tx + 0.08, Y3 + 0.33, tx + 0.92, Y3 + 1.27)
+    cuts("Via1", tx + 0.08, Y3 + 0.4, tx + 0.92, Y3 + 1.2)
+    R3.jumper("vss", tx + 0.15, tx + 0.85, Y3 + 0.4)
+    return tx + 1.0
+
+
+x = 38.0
+for half, s in zip("pnnppn", [1, 1, 2, 2, 3, 3]):
+    x = m6_slice(x, half, s) + 5.0
+x += 2.0
 mos_group("pmos", x, Y3, "26u", "0.13u", 4, 1, R3, "vss", "d3p", "inn", "vdd")
 x += 2.34 + 7.0
 mos_group("pmos", x, Y3, "26u", "0.13u", 4, 1, R3, "vss", "d3n", "inp", "vdd")
 x += 2.34 + 6.0
 resistor("10u", "2.6u", x, Y3 + 1.0, 0, ["outp", "cmo"], R3, [2.0, 7.0])
 resistor("10u", "2.6u", x + 12.0, Y3 + 1.0, 0, ["outn", "cmo"], R3, [2.0, 7.0])
+x += 26.0
+x = dummy_load(x, 2, "p", "n") + 3.0
+dummy_load(x, 3, "n", "p")
 
 # R4, R5: the mirror array. Units: (name, gate, drain, has a cap).
 A = ("m2p", "gp", "gp", False)
@@ -376,30 +656,45 @@ ROW4 = [E, F, A, F, E, B, E, F, C, F, E, B, E, F, A, F, E]
 SWAP = {A: B, B: A, C: D, D: C, E: F, F: E}
 ROW5 = [SWAP[u] for u in reversed(ROW4)]
 MIRROR_NETS = shielded([("outp", 2.0), ("outn", 2.0), ("gp", 1.0), ("gn", 1.0), ("d3p", 0.8), ("d3n", 0.8)], ["vdd"],
-                       first=2.0)
-ARRAY_X, ARRAY_Y = 36.0, R3.top + 2.0
-# The schematic's source net of each unit, in the order the units are met:
-# M2 and M3 by half, M4 slice by slice.
-SOURCE = {"m2p": ["xcg_s2p_%d" % k for k in range(1, 5)], "m2n": ["xcg_s2n_%d" % k for k in range(1, 5)],
-          "m3p": ["xcg_s3p"], "m3n": ["xcg_s3n"],
-          "m4p": ["xng_s4p_s%d_%d" % (s, k) for s in range(1, 4) for k in range(1, 5)],
-          "m4n": ["xng_s4n_s%d_%d" % (s, k) for s in range(1, 4) for k in range(1, 5)]}
+                       first=2.0) + [("vss", 0.6), ("en_s2b", 0.6), ("en_s3b", 0.6), ("vdd", 1.0)]
+ARRAY_X, ARRAY_Y = XC - 9.5 * TILE_X, R3.top + 2.0
+# M4's slices over the array (row, column): each slice's two pairs of p units
+# are mirrored about the middle column, one pair a row, and their spreads
+# (the sums of their distances from the middle) are equal; the n units are
+# the p units turned by 180 degrees.
+M4P_SLICE = {(0, 0): 1, (0, 16): 1, (1, 7): 1, (1, 9): 1, (0, 4): 2, (0, 12): 2, (1, 3): 2, (1, 13): 2,
+             (0, 6): 3, (0, 10): 3, (1, 1): 3, (1, 15): 3}
+M4_SLICE = {("m4p",) + rc: s for rc, s in M4P_SLICE.items()}
+M4_SLICE.update({("m4n", 1 - r, 16 - c): s for (r, c), s in M4P_SLICE.items()})
+# The schematic's source and header nets of each unit, in the order the units are met.
+SOURCE = {"m2p": ["xcg_%s2p_%d" % ("%s", k) for k in range(1, 5)], "m2n": ["xcg_%s2n_%d" % ("%s", k) for k in range(1, 5)],
+          "m3p": ["xcg_%s3p"], "m3n": ["xcg_%s3n"]}
+for h in "pn":
+    for s in (1, 2, 3):
+        SOURCE["m4%s_s%d" % (h, s)] = ["xng_%s4" + "%s_s%d_%d" % (h, s, k) for k in range(1, 5)]
 mirror_rows = []
 for r, units in enumerate([ROW4, ROW5]):
     y0 = ARRAY_Y + r * TILE_Y
     row = Row(y0 + 12.0, MIRROR_NETS)
     mirror_rows.append(row)
     for c, unit in enumerate([None] + units + [None]):
-        mirror_unit(ARRAY_X + c * TILE_X, y0, row, unit and unit + (SOURCE[unit[0]].pop(0),))
+        if unit:
+            s = M4_SLICE.get((unit[0], r, c - 1), 1)
+            key = unit[0] + ("_s%d" % s if unit[0].startswith("m4") else "")
+            name = SOURCE[key].pop(0)
+            unit = unit + (HEADER_GATE[s], name % "s", name % "h")
+        mirror_unit(ARRAY_X + c * TILE_X, y0, row, unit)
     # vdd: a TopMetal1 bar across the row, over its vdd bus, joins the caps' top plates
     b1, b2 = row.bus["vdd"]
     rect("TopMetal1", XL + 1.0, b1 - 0.5, XR - 1.0, b2 + 0.5)
+assert not any(SOURCE.values()), SOURCE
 
 ROWS = [R0, R1, R2, R3] + mirror_rows
 
-# Trunks (Metal4): p half at the left, n half at the right; vdd and vss on both.
-LEFT = ["vss", "vdd", "outp", "gp", "d3p", "inp", "g5p"]
-RIGHT = ["vss", "vdd", "outn", "gn", "d3n", "inn", "g5n"]
+# Trunks (Metal4): p half at the left, n half at the right; vdd and vss on both;
+# en_s2b at the left, en_s3b at the right.
+LEFT = ["vss", "vdd", "outp", "gp", "d3p", "inp", "g5p_s1", "g5p_s2", "g5p_s3", "en_s2b"]
+RIGHT = ["vss", "vdd", "outn", "gn", "d3n", "inn", "g5n_s1", "g5n_s2", "g5n_s3", "en_s3b"]
 TRUNK_X = {}
 for k, net in enumerate(LEFT):
     TRUNK_X.setdefault(net, []).append(2.0 + 3.0 * k)
@@ -417,44 +712,61 @@ for row in mirror_rows:
         topvia(x1 - 0.3, b1 - 0.5, x1 + TRUNK_W + 0.3, b2 + 0.5)
 
 # ----------------------------------------------------------------------------
-# MIM capacitors over rows R0-R3, each plate dropped onto a bus beneath.
+# MIM capacitors, each plate dropped onto a bus beneath.
 
 
-def mim(w, l, x, y, top_net, bottom_net, top_row, bottom_row, island_x, bottom_x, strip_y):
-    """cap_cmim with its MIM at (x, y): the bottom plate (Metal5) drops at bottom_x onto its bus; the top
-    plate (TopMetal1) runs at strip_y to a Metal5 island at island_x, which drops onto its bus."""
-    place(pcell("cmim", w=w, l=l), x, y)
+def mim(w, x, y, top_net, bottom_net, top_row, bottom_row, island_x, bottom_x, strip_y):
+    """cap_cmim (w x w) with its MIM at (x, y): the bottom plate (Metal5) drops at bottom_x onto its bus;
+    the top plate (TopMetal1) runs at strip_y to island_x and along x = island_x to a Metal5 island
+    over its bus, which drops onto it."""
+    place(pcell("cmim", w=w, l=w), x, y)
     bottom_row.drop(bottom_net, bottom_x, bottom_x + 1.2)
     t1, t2 = top_row.bus[top_net]
     wcap = float(w[:-1])
-    inside = x + wcap - 4.0 if island_x > x else x + 4.0
+    inside = min(max(island_x, x + 4.0), x + wcap - 4.0)
     rect("TopMetal1", inside, strip_y, island_x + 0.6, strip_y + 2.0)
     rect("TopMetal1", island_x - 0.6, min(strip_y, t1 - 0.6), island_x + 1.8, max(strip_y + 2.0, t2 + 0.6))
     top_row.drop(top_net, island_x, island_x + 1.2)
     topvia(island_x - 0.2, t1 - 0.4, island_x + 1.4, t2 + 0.4)
 
 
-# Lower tier, over R0-R2: C5p and C5n (70 x 70 um; top plate on the pin, bottom
-# plate on M5's gate) at the sides, next to the pins' trunks; C_cm between them
-# as two of 58 x 58 um (the kit's MIM.g allows 5625 um2 a device), top plate
-# on cmo, bottom plate on vss.
-YC5 = R2.y0 - 8.0
-mim("70u", "70u", 4.0, YC5, "inp", "g5p", R2, R2, 77.5, 40.0, YC5 + 30.0)
-mim("70u", "70u", 238.0, YC5, "inn", "g5n", R2, R2, 232.0, 270.0, YC5 + 30.0)
-YCM = R1.y0 - 6.0
-mim("58u", "58u", 84.0, YCM, "cmo", "vss", R3, R1, 145.0, 110.0, YCM + 40.0)
-mim("58u", "58u", 150.0, YCM, "cmo", "vss", R3, R1, 211.0, 180.0, YCM + 40.0)
-# Upper tier, over R3's buses: C_N, each gate to the other half's output
-# (16 x 16 um; top plate on the gate, bottom plate on the output).
-YCN = R3.y0 + 1.0
-mim("16u", "16u", 84.0, YCN, "g5p", "outn", R3, R3, 103.0, 92.0, YCN + 6.0)
-mim("16u", "16u", 190.0, YCN, "g5n", "outp", R3, R3, 186.0, 198.0, YCN + 6.0)
+# C5, one a slice (40.4 x 40.4 um; top plate on the pin, bottom plate on the
+# slice's gate), over R2's band, p slices 3 2 1 at the left of the axis and
+# n slices 1 2 3 at its right; each top plate rises to an island on R2's pin
+# bus above the caps.
+C5_W, C5_PITCH = 40.4, 43.6
+YC5 = R2.bus["inp"][0] - 1.6 - 0.6 - C5_W
+for s in (1, 2, 3):
+    for half, sign in (("p", -1), ("n", 1)):
+        xc = XC + sign * (C5_PITCH / 2 + (s - 1) * C5_PITCH)
+        x0 = xc - C5_W / 2
+        mim("40.4u", x0, YC5, "in" + half, "g5%s_s%d" % (half, s), R2, R2, xc - 0.6 + sign * 8.0,
+            xc - 0.6 - sign * 8.0, YC5 + C5_W - 6.0)
+# C_N, one a slice (9.2 x 9.2 um; top plate on the slice's gate, bottom plate
+# on the other half's output), over R0's outputs, mirrored like C5; each top
+# plate rises to an island on R0's gate bus above.
+CN_W, CN_PITCH = 9.2, 14.0
+YCN = R0.bus["outp"][0] - 4.0
+for s in (1, 2, 3):
+    for half, other, sign in (("p", "n", -1), ("n", "p", 1)):
+        xc = XC + sign * (CN_PITCH / 2 + (s - 1) * CN_PITCH)
+        mim("9.2u", xc - CN_W / 2, YCN, "g5%s_s%d" % (half, s), "out" + other, R0, R0, xc - 0.6, xc - 0.6,
+            YCN + 3.0)
+# C_cm: two of 58 x 58 um over R3 (the kit's MIM.g allows 5625 um2 a
+# device), top plate on cmo (one island between them), bottom plate on vss.
+YCM = Y3 - 2.0
+mim("58u", XC - 3.6 - 58.0, YCM, "cmo", "vss", R3, R3, XC - 0.6, XC - 32.0, YCM + 30.0)
+mim("58u", XC + 3.6, YCM, "cmo", "vss", R3, R3, XC - 0.6, XC + 32.0, YCM + 30.0)
 
-# Port labels on their Metal3 buses
+# Port labels on their Metal3 buses; M5's gates named as the schematic does
 for net, row in [("vdd", R3), ("vss", R1), ("inp", R1), ("inn", R1), ("vbcg", R1), ("vb5", R0), ("vctl", R3),
-                 ("outp", R2), ("outn", R2), ("cmo", R3), ("s5p", R2), ("s5n", R2), ("s6p", R3), ("s6n", R3)]:
+                 ("outp", R2), ("outn", R2), ("cmo", R3), ("s5p", R2), ("s5n", R2), ("s6p", R3), ("s6n", R3),
+                 ("en_s2", R0), ("en_s3", R0), ("chg_s2", R0), ("chg_s3", R0)]:
     b1, b2 = row.bus[net]
     label("Metal3", net, 30.0, (b1 + b2) / 2)
-print("written", OUT)
+for net, _ in G5:
+    b1, b2 = R2.bus[net]
+    label("Metal3", "xcs_" + net, 40.0, (b1 + b2) / 2)
+print("written", OUT, "size %.1f x %.1f um" % (top.dbbox().width(), top.dbbox().height()))
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 ly.write(OUT)

@@ -76,12 +76,16 @@ def subcircuits(paths):
 
 
 def schematic():
-    """The core's devices flattened one level, in netlist order: (name, nodes, model, params)."""
+    """The core's devices flattened one level, in netlist order: (name, nodes, model, params). The top
+    cell's own devices (the enables' inverters) stand as they are, its blocks' devices under their names."""
     parts = subcircuits([CELLS + f for f in ("lna_core.spice", "cg_pair.spice", "ng_mirror.spice", "cs_pair.spice")])
     top = parts[TOP.lower()]
     flat = []
     for line in top["lines"]:
         words = line.split()
+        if any(w.lower() in MODELS for w in words):
+            flat.append(element(line))
+            continue
         inst, nodes, model = words[0], words[1:-1], words[-1]
         child = parts[model.lower()]
         outer = dict(zip(child["ports"], nodes))
