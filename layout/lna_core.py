@@ -142,13 +142,16 @@ class Row:
     """A band of Metal3 buses above a row of devices. Jumpers (Metal2) end on their bus with a via.
     A rail may stand in the band more than once; jumpers and drops take its first bus."""
 
-    def __init__(self, y0, nets):
+    def __init__(self, y0, nets, spans=None):
+        """spans: the x extent of a net's bus where it need not run the full width (M5's gates, whose
+        wiring capacitance C5 puts on the pin); a p net's from the left edge, an n net's to the right."""
         self.bus, self.all = {}, []
         self.y0 = y = y0
         for net, width in nets:
             self.bus.setdefault(net, (y, y + width))
             self.all.append((net, y, y + width))
-            rect("Metal3", XL, y, XR, y + width)
+            x1, x2 = (spans or {}).get(net, (XL, XR))
+            rect("Metal3", x1, y, x2, y + width)
             y += width + BUS_SPACE
         self.top = y
 
@@ -497,7 +500,12 @@ Y0 = 4.0
 CONTROLS = [("vss", 1.6), ("vdd", 0.8), ("en_s2", 0.6), ("en_s3", 0.6), ("chg_s2", 0.6), ("chg_s3", 0.6),
             ("en_s2b", 0.6), ("en_s3b", 0.6)]
 G5 = [("g5%s_s%d" % (h, s), 0.8) for s in (1, 2, 3) for h in "pn"]
-R0 = Row(Y0 + 9.6 + 2.5, CONTROLS + shielded([("outp", 1.2), ("outn", 1.2), ("vb5", 0.8)] + G5, ["vss"], first=0.6))
+# M5's gates and the outputs reach only as far as their devices and caps: each
+# half's gates to the axis, each output to the far half's C_N.
+R0_SPANS = {n: ((XL, XC - 2.0) if "p_" in n else (XC + 2.0, XR)) for n, _ in G5}
+R0_SPANS.update({"outp": (XL, XC + 45.0), "outn": (XC - 45.0, XR)})
+R0 = Row(Y0 + 9.6 + 2.5, CONTROLS + shielded([("outp", 1.2), ("outn", 1.2), ("vb5", 0.8)] + G5, ["vss"], first=0.6),
+         R0_SPANS)
 RB_PITCH = 41.5
 for s in (1, 2, 3):
     rb_slice(Frame(XC - 17.0 - 38.6 - (s - 1) * RB_PITCH, Y0, False), R0, "p", s)
@@ -523,17 +531,23 @@ mos_group("nmos", x, Y1, "62.5u", "0.2u", 13, 1, R1, "vss", "vss", "vss", "vss")
 # R2: M5+- as fours, p n n p p n n p p n n p, dummies at the ends. Each four
 # is on one slice's gate: slice 1 at the ends, slice 3 in the middle, every
 # slice's p and n fours side by side and mirrored about the row's centre.
+# Each gate's bus reaches from its trunk to its farthest four; a slice's p and
+# n buses are of one length.
 Y2 = R1.top + 2.6
-R2 = Row(Y2 + 6.75 + 3.4, shielded([("outp", 2.0), ("outn", 2.0)] + [(n, 1.0) for n, _ in G5] +
-                                   [("s5p", 1.6), ("s5n", 1.6), ("inp", 1.0), ("inn", 1.0)], ["vss"]))
 M5_SLICES = [1, 1, 2, 2, 3, 3, 3, 3, 2, 2, 1, 1]
-x = XC - (2 * 2.34 + 6.0 + 12 * (4 * 2.34 + 3 * GAP + 6.0)) / 2 + 3.0
-mos_group("nmos", x, Y2, "27u", "0.13u", 4, 1, R2, "vss", "vss", "vss", "vss")
-x += 2.34 + 6.0
-for half, s in zip("pnnppnnppnnp", M5_SLICES):
+X2 = XC - (2 * 2.34 + 6.0 + 12 * (4 * 2.34 + 3 * GAP + 6.0)) / 2 + 3.0
+M5_X = [X2 + 2.34 + 6.0 + k * (4 * 2.34 + 3 * GAP + 6.0) for k in range(12)]
+R2_SPANS = {}
+for s in (1, 2, 3):
+    reach = max(max(x - XL for x, h, k in zip(M5_X, "pnnppnnppnnp", M5_SLICES) if h == "p" and k == s),
+                max(XR - (x - 1.3) for x, h, k in zip(M5_X, "pnnppnnppnnp", M5_SLICES) if h == "n" and k == s)) + 1.0
+    R2_SPANS["g5p_s%d" % s], R2_SPANS["g5n_s%d" % s] = (XL, XL + reach), (XR - reach, XR)
+R2 = Row(Y2 + 6.75 + 3.4, shielded([("outp", 2.0), ("outn", 2.0)] + [(n, 1.0) for n, _ in G5] +
+                                   [("s5p", 1.6), ("s5n", 1.6), ("inp", 1.0), ("inn", 1.0)], ["vss"]), R2_SPANS)
+mos_group("nmos", X2, Y2, "27u", "0.13u", 4, 1, R2, "vss", "vss", "vss", "vss")
+for x, half, s in zip(M5_X, "pnnppnnppnnp", M5_SLICES):
     mos_group("nmos", x, Y2, "27u", "0.13u", 4, 4, R2, "g5%s_s%d" % (half, s), "s5" + half, "out" + half, "vss")
-    x += 4 * 2.34 + 3 * GAP + 6.0
-mos_group("nmos", x, Y2, "27u", "0.13u", 4, 1, R2, "vss", "vss", "vss", "vss")
+mos_group("nmos", M5_X[-1] + 4 * 2.34 + 3 * GAP + 6.0, Y2, "27u", "0.13u", 4, 1, R2, "vss", "vss", "vss", "vss")
 
 # R3: M6 slices p n n p p n, each with its header, M3c+-, R_L+- (a matched
 # pair side by side), the dummy loads of slices 2 and 3.
