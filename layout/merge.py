@@ -6,7 +6,8 @@ in netlist order, so that netlist would draw other mismatch than the
 schematic and cost a device per finger in every transient (DR13, DR15).
 This writes the same circuit with the schematic's instances, in the
 schematic's order and with its names (xcg.xm1p_1, net xcg.s2p_1, exactly
-as ngspice names them on the schematic), each instance the sum of the
+as ngspice names them on the schematic; the top cell's own devices, the
+enables' inverters, as xinv2n), each instance the sum of the
 fingers that Magic found on its nets (w and ng as drawn), and with every
 capacitance Magic found between the nets. Dummies (every terminal on one
 rail) are dropped, as LVS drops them.

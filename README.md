@@ -123,16 +123,21 @@ and the picture below; the GDS and the extraction are never committed.
 
 ![lna_core layout](doc/lna_core_layout.png)
 
-Bottom to top: Rb± (rppd 1 × 150 µm, flat, a matched pair); M1± as pairs of
-instances interdigitated p n n p …, with dummies; M5± as fours, p n n p …,
-with dummies; M6± (three slices a half, p n n p p n), M3c± and R_L± (a
-matched pair); then the PMOS mirror units M2, M3, M4 of both halves in one
-common-centroid array of two rows (the second row is the first turned by
-180° with p and n exchanged), a dummy at each end of each row, each unit
-with its rppd source resistor beside it and its bypass MIM over it. Each
-row has a band of Metal3 buses above it; Metal4 trunks at the left (p half)
-and right (n half) join the rows; C5±, C_cm (two MIMs) and C_N± lie over
-the lower rows and drop onto their buses. 72,152 µm² (signoff run of signoff/lna_core.toml).
+Bottom to top: the six slices of M5's gate bias, each its Rb (rppd 0.5 ×
+37.4 µm, five bends, flat) with its three switches at Rb's DC end, the p
+slices the n slices' mirror image, the enables' two inverters between them;
+M1± as pairs of instances interdigitated p n n p …, with dummies; M5± as
+fours, p n n p …, each four on one slice's gate, with dummies; M6± (three
+slices a half, p n n p p n), each with its 300 µm header, M3c±, R_L± (a
+matched pair) and the dummy loads of slices 2 and 3; then the PMOS mirror
+units M2, M3, M4 of both halves in one common-centroid array of two rows
+(the second row is the first turned by 180° with p and n exchanged, each M4
+slice centred on the array), a dummy at each end of each row, each unit a
+tile with its rppd source resistor beside it, its bypass MIM over it and
+its header above the row's buses. Each row has a band of Metal3 buses above
+it; Metal4 trunks at the left (p half) and right (n half) join the rows;
+C5 (one a slice), C_N and C_cm lie over the lower rows and drop onto their
+buses. 96,507 µm², 320 × 302 µm (signoff run of signoff/lna_core.toml).
 
 `make pex` runs `signoff extract` (Magic, a device a finger) and
 `layout/merge.py`, which merges the fingers back into the schematic's

@@ -56,3 +56,60 @@ um2 against 62,338, and 4.5 pF of wiring against 3.5 (mostly to the rails);
 gain 16.96 dB at tt and 15.66 dB at ss_cold, S11 -11.18 and -10.72 dB.
 ss_hot draw 3 stays at +34.8 dBm, as on the schematic without wiring
 (+34.6 dBm, the same draw): it is the draw, not the layout.
+
+## The gain-mode switches drawn
+
+**What was drawn.** The core's schematic gained a 300 um PMOS header in
+every PMOS unit (M2, M3, M4, M6), M5's C5, Rb and C_N split a slice with
+three switches at each Rb's DC end, the enables' inverters and the dummy
+loads of slices 2 and 3. `layout/lna_core.py` now draws:
+
+- each mirror tile with its header above the row's band (the band gained
+  vss, en_s2b and en_s3b for the headers' gates); the unit's resistor foot
+  hN rises through the band in Metal2 to the header's drains, and the
+  unit's own ntap takes a jumper of its own to vdd (it had shared the foot,
+  which is vdd no more). Tiles 56 um tall (45.8 before); the dummy tiles'
+  headers have every terminal on vdd, as the dummies' PMOS have;
+- M4's slices over the array: each slice's p units are two pairs mirrored
+  about the middle column, one pair a row, with equal spreads (8 + 1,
+  4 + 5, 2 + 7 columns), the n units the p units turned by 180 degrees, so
+  every slice of each half has the array's centre as centroid;
+- R0: each slice's Rb (flat) with xsh, xsb, xsd above its heads; the p
+  slices are the n slices' mirror image about the axis, the inverters
+  between them; R2: each four of M5 on one slice's gate, a slice's p and n
+  fours side by side (slice 1 at the ends, slice 3 in the middle); R3: each
+  M6 slice with its header at its right, the dummy loads after R_L (slice
+  3's is slice 2's with p and n exchanged, so their strip capacitances
+  average out);
+- C5 (six of 40.4 um) over R2's band, C_N (six of 9.2 um) over R0's, where
+  the outputs now have buses, C_cm over R3.
+
+Sign-off: `signoff run signoff/lna_core.toml` passes (DRC, LVS: 256
+instances from 1,870 drawn devices, core_gain 17.07 dB at tt, the planted
+fault caught by LVS); 96,507 um2 (320 x 302 um) against 72,152, 7.65 pF of
+wiring against 4.54 (most of the new part between vdd and vss). The
+largest difference between a coupling and its mirror is still gn-vss
+against gp-vss, 5.5 fF.
+
+| failure | cause | fix |
+|---|---|---|
+| the header does not fit its tile | 60 fingers of 5 um are 31 um wide, the tile 12.6 um | 20 fingers of 15 um (10.5 um wide), schematic ng=20 in every header; the same w |
+| NBL.a in R3 (12 places) | the kit's ntap1 draws nBuLay around itself, and the deck also makes nBuLay from wide NWell; where the header's well ended flush with its tap's square, the two left slivers under 1 um | the well reaches 0.07 um past the tap, as every other tap's does |
+| NBL.b in R3 | the header's tap 0.76 um from the next slice's M6 tap (nBuLay space 1.5 um) | slices 1 um further apart |
+| M1.b at the inverters | the source jumper's pad reached 0.05 um under the source bar, a notch against the even strips of a 2-finger device | the pad starts at the bar |
+| `make pex`: merge.py stopped (KeyError) | it took every line of lna_core as a block instance; the inverters are the top cell's own devices | merge.py keeps such a device as it stands |
+| core_gain could not run | benches/core_ac.sp still had the 14 ports | it drives the mode ports through the fixture modeset (high gain) |
+
+**The gates' buses put capacitance on the pin.** First extraction
+(`make pex`, then `signoff sim signoff/dilnac.toml ac --corner tt`):
+pin capacitance 2.42 pF at 860 MHz against 2.17 on the schematic, S11
+-10.27 dB against -11.24, gain at 860 MHz 16.64 dB against 17.13. Cause:
+each slice's gate had two buses running the full 320 um width between
+shield rails (R0 and R2), 204 fF a slice, 612 fF a half against the
+single gate's 385 fF before; C5 puts a gate's capacitance on the pin
+almost whole. Fix: a bus may stop where its devices end (`Row(...,
+spans)`): in R0 each half's gates reach the axis, in R2 a slice's p and n
+buses reach their farthest four and are of one length, R0's outputs reach
+the far half's C_N. Then 154 to 161 fF a slice; ac at tt: pin capacitance
+2.30 pF, S11 -10.70 dB, gain 16.78 dB at 860 MHz and 17.65 dB at most
+(droop 0.87 dB), divider 0.948, zin_dm 48.7 ohm.
