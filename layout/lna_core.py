@@ -542,7 +542,10 @@ for s in (1, 2, 3):
     reach = max(max(x - XL for x, h, k in zip(M5_X, "pnnppnnppnnp", M5_SLICES) if h == "p" and k == s),
                 max(XR - (x - 1.3) for x, h, k in zip(M5_X, "pnnppnnppnnp", M5_SLICES) if h == "n" and k == s)) + 1.0
     R2_SPANS["g5p_s%d" % s], R2_SPANS["g5n_s%d" % s] = (XL, XL + reach), (XR - reach, XR)
-R2 = Row(Y2 + 6.75 + 3.4, shielded([("outp", 2.0), ("outn", 2.0)] + [(n, 1.0) for n, _ in G5] +
+# The gates' buses stand n above p here and p above n in R0, so that each
+# half's gate jumpers cross the other half's bus alike.
+R2 = Row(Y2 + 6.75 + 3.4, shielded([("outp", 2.0), ("outn", 2.0)] +
+                                   [("g5%s_s%d" % (h, s), 1.0) for s in (1, 2, 3) for h in "np"] +
                                    [("s5p", 1.6), ("s5n", 1.6), ("inp", 1.0), ("inn", 1.0)], ["vss"]), R2_SPANS)
 mos_group("nmos", X2, Y2, "27u", "0.13u", 4, 1, R2, "vss", "vss", "vss", "vss")
 for x, half, s in zip(M5_X, "pnnppnnppnnp", M5_SLICES):
@@ -686,10 +689,14 @@ SOURCE = {"m2p": ["xcg_%s2p_%d" % ("%s", k) for k in range(1, 5)], "m2n": ["xcg_
 for h in "pn":
     for s in (1, 2, 3):
         SOURCE["m4%s_s%d" % (h, s)] = ["xng_%s4" + "%s_s%d_%d" % (h, s, k) for k in range(1, 5)]
+# Row R5's band is R4's with p and n exchanged, as its units are, so that each
+# n unit's jumpers in R5 are a p unit's in R4 and the halves' nets are loaded alike.
+PN = {"outp": "outn", "outn": "outp", "gp": "gn", "gn": "gp", "d3p": "d3n", "d3n": "d3p"}
+MIRROR_BANDS = [MIRROR_NETS, [(PN.get(n, n), w) for n, w in MIRROR_NETS]]
 mirror_rows = []
 for r, units in enumerate([ROW4, ROW5]):
     y0 = ARRAY_Y + r * TILE_Y
-    row = Row(y0 + 12.0, MIRROR_NETS)
+    row = Row(y0 + 12.0, MIRROR_BANDS[r])
     mirror_rows.append(row)
     for c, unit in enumerate([None] + units + [None]):
         if unit:

@@ -87,9 +87,7 @@ loads of slices 2 and 3. `layout/lna_core.py` now draws:
 Sign-off: `signoff run signoff/lna_core.toml` passes (DRC, LVS: 256
 instances from 1,870 drawn devices, core_gain 17.07 dB at tt, the planted
 fault caught by LVS); 96,507 um2 (320 x 302 um) against 72,152, 7.65 pF of
-wiring against 4.54 (most of the new part between vdd and vss). The
-largest difference between a coupling and its mirror is still gn-vss
-against gp-vss, 5.5 fF.
+wiring against 4.54 (most of the new part between vdd and vss).
 
 | failure | cause | fix |
 |---|---|---|
@@ -113,3 +111,38 @@ buses reach their farthest four and are of one length, R0's outputs reach
 the far half's C_N. Then 154 to 161 fF a slice; ac at tt: pin capacitance
 2.30 pF, S11 -10.70 dB, gain 16.78 dB at 860 MHz and 17.65 dB at most
 (droop 0.87 dB), divider 0.948, zin_dm 48.7 ohm.
+
+## The halves' loads did not match again (IIP2)
+
+**Symptom.** Nominal transistor IIP2 of the extracted core at tt
+(`signoff sim signoff/dilnac.toml iip2_tran --corner tt --samples 0`, the
+transistor figures of rfmeas.iip2_tran): +58.3 dBm with the floating
+source, +63.9 grounded; the schematic gives +87.8 (the simulator's floor),
+the core drawn before the switches +66.1.
+
+**How it was found.** The same run by hand on copies of the merged core
+with groups of its wiring capacitances taken out: none, +87.3 dBm; only
+those to vdd and vss, +62.2; only those between signals, +66.4; only gp's
+and gn's to vdd and vss, +66.2; only the gates' (g5), +72.2. Summed per
+half, gn had 7.5 fF more to the rails than gp, g5n 4.3 fF more than g5p.
+
+**Cause.** Every band holds a pair's p bus under its n bus, so each n
+device's jumper is the longer one and crosses the p bus: with the headers'
+nets and the slices' gates the array's and R2's bands grew, and so did the
+difference. R5's band was R4's, though its units are R4's turned with p and
+n exchanged.
+
+**Fix.** R5's band is R4's with p and n exchanged; R2's gate buses stand n
+above p (R0's p above n). gn against gp 2.1 fF, outn against outp 1.2 fF,
+the gates within 1 fF. Nominal IIP2 +64.3 dBm after the first, +69.6 dBm
+(grounded +74.1) after both. ac at tt on the extracted core: gain 16.78 dB
+at 860 MHz (17.65 at most, droop 0.87 dB), S11 -10.70 dB, zin_dm 48.7 ohm,
+pin capacitance 2.29 pF, divider 0.948.
+
+**Open.** tests/test_extracted_draws.py fails on the extracted core:
+seed 5's first draw finds no operating point by gmin or source stepping and
+falls back to a transient operating point, which the operating-point check
+refuses (the same currents within 0.03 % of the schematic's). On the
+schematic gmin stepping fails in every run at tt (da7f539's ac too) and
+source stepping finds the point; the extracted netlist's other node order
+loses it in this draw. The bench's DC start is not mended here.
