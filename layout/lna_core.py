@@ -17,7 +17,7 @@
 #       R_L+- (a matched rppd pair), the dummy loads of slices 2 and 3
 #   R4, R5  the PMOS mirror units M2, M3, M4 of both halves in one
 #       common-centroid array (row R5 is row R4 turned by 180 degrees with
-#       p and n exchanged), one dummy at each end of each row. Each unit is
+#       p and n exchanged, its band too), one dummy at each end of each row. Each unit is
 #       a tile: its PMOS and its rppd source resistor under the row's band,
 #       its bypass MIM (11 x 44 um) over it, its header (300 um PMOS) above
 #       the band, the resistor's foot hN rising through the band to it.

@@ -131,8 +131,8 @@ fours, p n n p …, each four on one slice's gate, with dummies; M6± (three
 slices a half, p n n p p n), each with its 300 µm header, M3c±, R_L± (a
 matched pair) and the dummy loads of slices 2 and 3; then the PMOS mirror
 units M2, M3, M4 of both halves in one common-centroid array of two rows
-(the second row is the first turned by 180° with p and n exchanged, each M4
-slice centred on the array), a dummy at each end of each row, each unit a
+(the second row is the first turned by 180° with p and n exchanged, its
+buses too, each M4 slice centred on the array), a dummy at each end of each row, each unit a
 tile with its rppd source resistor beside it, its bypass MIM over it and
 its header above the row's buses. Each row has a band of Metal3 buses above
 it; Metal4 trunks at the left (p half) and right (n half) join the rows;
