@@ -283,7 +283,7 @@ HEADER = {"w": "300u", "l": "0.13u", "ng": "20"}
 HEADER_FW = 15.0
 
 
-def header(hx, hy, row, g, h):
+def header(hx, hy, row, g):
     """A header above a band, turned towards it: its sources (even strips, vdd) by a Metal1 bar under it
     with its ntap and a jumper down to the band's top rail (vdd), its gate by a poly bar over it with a
     jumper down the left side to the bus of g, its drains (odd strips) by a Metal2 bar at mid-height,
@@ -373,7 +373,7 @@ def mirror_unit(x0, y0, row, unit):
         rect("Metal1", xr + 0.6, ty + 0.2, xr + 1.3, sb2)
         cuts("Via1", xr + 0.6, sb1, xr + 1.3, sb2)
         row.jumper("vdd", xr + 0.6, xr + 1.3, sb1)
-        header(hx, hy, row, None, None)
+        header(hx, hy, row, None)
         return
     drain(odds, y + fw / 2, xr, row, d)
     # source resistor: top head on the source bar, bottom head (hN) up through the band to the header
@@ -383,7 +383,7 @@ def mirror_unit(x0, y0, row, unit):
     low, high = shapes_of(rcell, "Metal1", rt)
     rect("Metal1", evens[0].left, sb1, high.right, sb2)
     rect("Metal1", high.left, high.bottom, high.right, sb2)
-    ym = header(hx, hy, row, unit[4], unit[6])
+    ym = header(hx, hy, row, unit[4])
     vx = rx + 0.65
     rect("Metal1", vx, low.bottom - 0.1, vx + JW, low.top + 0.1)
     cuts("Via1", vx, low.bottom - 0.1, vx + JW, low.top + 0.1)
