@@ -145,4 +145,8 @@ falls back to a transient operating point, which the operating-point check
 refuses (the same currents within 0.03 % of the schematic's). On the
 schematic gmin stepping fails in every run at tt (da7f539's ac too) and
 source stepping finds the point; the extracted netlist's other node order
-loses it in this draw. The bench's DC start is not mended here.
+loses it in this draw. At ss_cold (`signoff sim signoff/dilnac.toml ac
+--corner ss_cold`, six draws) the schematic itself falls back in draw 4,
+the extracted core in draw 6, so the rows gain_mismatch and s11_mismatch
+go unmeasured there on either netlist. The bench's DC start is not mended
+here.
