@@ -46,8 +46,12 @@ from rfmeas.raw import RawFileError, find_plot, read_raw  # noqa: E402
 CONFIG = "signoff/dilnac.toml"
 OUT_MD = ROOT / "doc" / "datasheet.md"
 PNG = {name: ROOT / "doc" / f"datasheet_{name}.png"
-       for name in ("gain_s11", "nf", "zin", "startup", "iip2")}
-CURVE_BENCHES = ["ac", "noise", "zin", "startup"]
+       for name in ("gain_s11", "nf", "zin", "startup", "iip2", "modes")}
+CURVE_BENCHES = ["ac", "noise", "zin", "startup", "modes"]
+# the gain modes' noise curves: the noise bench at tt in mid and low (mode = the
+# slices on), into a folder of their own (a signoff sim empties its --out)
+MODES = (("high", 3), ("mid", 2), ("low", 1))
+MODE_COLOURS = {"high": "black", "mid": "tab:green", "low": "tab:purple"}
 WIDTH, HEIGHT, DPI = 8.0, 5.0, 100        # 800 x 500 px
 
 # Where a row's figure comes from, by bench: the transistor benches run the
@@ -247,6 +251,12 @@ class RowFigures:
 def sim_command(curves_name: str, corners: list) -> list:
     """The curve runs' command, without its core count."""
     return ["signoff", "sim", CONFIG, *CURVE_BENCHES, "--corner", ",".join(corners), "--samples", "0", "--out", curves_name]
+
+
+def modes_command(curves_name: str) -> list:
+    """The noise bench at tt in mid and low mode, for the modes' NF curves."""
+    return ["signoff", "sim", CONFIG, "noise", "--corner", "tt", "--at", "mode=2,1", "--samples", "0",
+            "--out", curves_name + "-modes"]
 
 
 def simulate(command: list, jobs: int):
@@ -550,6 +560,84 @@ def is_met(name: str, statuses: dict) -> bool:
     return name in statuses and (statuses[name][0] == "pass" or statuses[name][0].startswith("met"))
 
 
+def mode_noise(curves: Path, name: str, slices: int):
+    """The noise run of one mode at tt: high from the corner curves, mid and low
+    from the modes' own folder."""
+    if slices == 3:
+        return load_plot(curves, "noise", "tt", "noise.raw", "noise spectral density"), curves / "spec" / "noise" / "tt"
+    folders = sorted((curves.parent / (curves.name + "-modes") / "spec" / "noise").glob(f"tt_mode_{slices}*"))
+    if not folders:
+        return (None, f"no noise run of mode {name} under {curves.name}-modes"), None
+    folder = folders[0]
+    try:
+        return (find_plot(read_raw(folder / "noise.raw"), "noise spectral density"), None), folder
+    except (RawFileError, OSError, KeyError) as error:
+        return (None, str(error)), folder
+
+
+def plot_modes(curves, missing, footer):
+    """Gain and spot NF of each gain mode at tt."""
+    fig, (ax1, ax2) = plt.subplots(2, 1, figsize=(WIDTH, HEIGHT), sharex=True)
+    for name, slices in MODES:
+        colour = MODE_COLOURS[name]
+        p, why = load_plot(curves, "modes", "tt", f"modes_{name}.raw")
+        if p is None:
+            missing.append(f"modes at tt, {name}: {why}")
+        else:
+            emf = p.get("v(emfd)")
+            gain = 20 * np.log10(np.abs((p.get("v(outp)") - p.get("v(outn)")) / (emf / 2)))
+            ax1.plot(p.scale.real / 1e6, gain, color=colour, label=f"{name} (N_G = {slices})")
+        (q, why), folder = mode_noise(curves, name, slices)
+        if q is None:
+            missing.append(f"noise at tt, {name}: {why}")
+            continue
+        factor = rfnoise.noise_factor(q.get("inoise_spectrum"), 100.0)
+        avg = None
+        if folder is not None:
+            try:
+                avg = read_log(folder / "post.log")[0].get("nf_avg_db")
+            except Missing:
+                avg = None
+        label = name + (f", band average {avg:.2f} dB" if avg is not None else "")
+        ax2.plot(q.scale.real / 1e6, 10 * np.log10(factor), color=colour, label=label)
+    ax1.set_ylabel("gain, dB")
+    ax2.set_ylabel("NF, dB")
+    ax2.set_xlabel("frequency, MHz")
+    ax1.set_title("Gain modes at tt: gain (EMF/2 to output) and spot noise figure", fontsize=10)
+    for ax in (ax1, ax2):
+        ax.grid(alpha=0.3)
+        ax.legend(fontsize=8)
+    save(fig, PNG["modes"], footer)
+
+
+def modes_table(curves: Path, figures: dict, run_name: str) -> list:
+    """Each mode's figures at tt: the curves' own (gain, S11) and the signoff run's rows."""
+    def curve(name):
+        return figure_of(curves, "modes", "tt", name)
+
+    def row(name):
+        fig = figures.get(name)
+        if fig is None:
+            return None
+        got, _ = fig.draws("tt")
+        values = [v for _, v in got]
+        return min(values, key=lambda v: margin(fig.row, v)) if values else None
+
+    def show(value, form):
+        return "—" if value is None else form.format(value)
+
+    rows = {"high": ("nf", "iip3", "power_high", "iip2"), "mid": ("nf_mid", "iip3_mid", "power_mid", "iip2_mid"),
+            "low": ("nf_low", "iip3_low", "power_low", None)}
+    L = ["| mode | slices on (N_G) | gain, dB | NF, dB | S11, dB | IIP3, dBm | power, mW | IIP2 (model, worst of its draws), dBm |",
+         "|---|---|---|---|---|---|---|---|"]
+    for name, slices in MODES:
+        nf, iip3, power, iip2 = rows[name]
+        L.append(f"| {name} | {slices} | {show(curve(f'gain_min_{name}_db'), '{:.2f}')} | {show(row(nf), '{:.2f}')} | "
+                 f"{show(curve(f's11_max_{name}_db'), '{:.2f}')} | {show(row(iip3), '{:+.1f}')} | {show(row(power), '{:.1f}')} | "
+                 f"{show(row(iip2) if iip2 else None, '{:+.1f}')} |")
+    return L
+
+
 def curves_section(curves_name, curves_date, curves_tree, sim_words, run_name, run_date, model_shown, tran_shown,
                    pending_rows, statuses, missing) -> list:
     made = f"`{sim_words}`"
@@ -707,8 +795,10 @@ def main(argv=None) -> int:
     # the curves
     command = sim_command(curves_name, corners)
     sim_words = " ".join(command)
+    modes_words = " ".join(modes_command(curves_name))
     if not args.no_sim:
         simulate(command, args.jobs)
+        simulate(modes_command(curves_name), args.jobs)
         (curves / "tree.txt").write_text(git_state() + "\n")
     stamps = [p.stat().st_mtime for p in (curves / "spec").glob("*/*/post.log")] if (curves / "spec").is_dir() else []
     if not stamps:
@@ -722,6 +812,7 @@ def main(argv=None) -> int:
     plot_nf(curves, corners, missing)
     plot_zin(curves, corners, missing)
     plot_startup(curves, corners, rows_by_name, missing)
+    plot_modes(curves, missing, f"{sim_words} and {modes_words}, {curves_date}")
     model_shown, tran_shown = plot_iip2(corners, figures.get("iip2"), figures.get("iip2_transistors"),
                                         figures.get("iip2_transistors_typical"), rows_by_name,
                                         f"the signoff run in {run_name}, {run_date}")
@@ -815,6 +906,23 @@ def main(argv=None) -> int:
     ]
     L += curves_section(curves_name, curves_date, curves_tree, sim_words, run_name, run_date, model_shown, tran_shown,
                         pending_rows, statuses, missing)
+    L += [
+        "## Gain modes",
+        "",
+        "Three gain modes switch slices 2 and 3 of M4, M5 and M6 together (en_s2, en_s3), so that",
+        "gm5 = gm1·N_G holds in each; M1 to M3 and so the match do not switch. At tt: gain (its least",
+        f"from 48 to 860 MHz) and S11 (its worst) from the curve run `{sim_words}`; NF (band average),",
+        f"IIP3, power and the model's IIP2 (worst of its draws) from the rows of the signoff run in `{run_name}`",
+        "(nf, nf_mid, nf_low; iip3, iip3_mid, iip3_low; power_high, power_mid, power_low; iip2, iip2_mid).",
+        "\"—\": no figure (the model's IIP2 is not run in low mode).",
+        "",
+        *modes_table(curves, figures, run_name),
+        "",
+        "![gain modes](datasheet_modes.png)",
+        "",
+        f"*Gain and spot noise figure of each mode at tt (benches modes and noise: `{sim_words}` and `{modes_words}`).*",
+        "",
+    ]
     L += not_met_section(rows, figures, statuses, pending, pending_rows, report["name"])
     L += estimates_section(rows, figures, schematic_only)
     OUT_MD.write_text("\n".join(L))
