@@ -99,3 +99,85 @@ Trials on a scratch copy of the schematic at tt (worst steps, mV):
   with every slice's gate held at vb5, so a move moves no gate charge: all
   steps settle within 50 ns but swing 147-283 mV, from sub-nanosecond
   mismatch of the drain switches' and the headers' edges.
+
+## Three attempts at a fix (scratch copies of the deck, not in cells/)
+
+Each attempt was run on a copy of the modestep deck as signoff writes it
+(same corners, bench sources and post rule; dwells of 1 us, which at tt give
+the same figures as 3 us: 39.6 against 39.2 mV for attempt 2), with the
+variant cells substituted. Figures are each step's excursion, signed (+ =
+vcm up), steps 1-4 as above; "ideal" means vb5 buffered by a unity-gain
+controlled source, a diagnostic only.
+
+A first finding changes the picture of the cause. The output common mode
+is not only C_cm: the devices' r_o load it to about 100 ohm a half, so an
+imbalance of I4 + I6 - I5 shows at once as about 0.1 V per mA a half, and
+the CM loop (about 10 MHz) removes it within about 50 ns: a current of
+0.5 mA a half injected into each output in 1 us moved vcm by 2 mV, and
+removed in 50 ns by 11 mV. The loop's range is the other limit: it can only
+cut I6, 0.37 mA a half in low mode, so at the low -> mid step the new
+slice's M4 and M6 must never lead its M5 by more than about 0.3 mA, while
+M5 leading is absorbed by a larger I6 (vctl down). A second effect is the
+pin: the new gate's charge passes C5 into the pin, whose rise lowers I1 and
+raises the other slices' I5 (both pull vcm down), so the faster the gate
+moves, the larger a negative kick.
+
+| attempt | tt: steps 1, 2, 3, 4 (mV) | ss_hot: steps 1, 2, 3, 4 (mV) | worst |
+|---|---|---|---|
+| none (the bench above) | +62.0, +56.3, +366.1, +238.2 | +39.0, -43.4, +362.2, +294.3 | 366 |
+| ideal vb5 only | +62.0, +56.3, +284.8, +157.7 | | 285 |
+| 1: stiff vb5 | +62.0, +56.3, +304.1, +173.8 | +38.9, -42.7, +299.3, +177.6 | 304 |
+| 2: slow up-step | +32.2, +36.6, +39.2, +24.0 | -50.1, -84.3, +121.2, +95.8 | 121 |
+| 3: rate resistor | +44.8, +53.2, -34.2, -20.9 | -40.8, -69.8, -74.7, -43.9 | 75 |
+
+1. Stiff vb5 (bias block only): the replica amplifier's tail from 40 to
+   160 uA (eight vbp units), its NMOS mirror 12u -> 48u / 4u so its Vgs
+   stays, and vb5's MIM from 3 to 10.8 pF (two of 60 x 60 um) so the loop's
+   unity gain stays. vb5 then falls to 0.465 V for a few ns instead of
+   0.21 V, and the up-steps drop by only 60 mV: with a stiff vb5 the new
+   gate still settles through the pass switch and the shunt (about 2 kohm,
+   5.6 ns) while the headers switch in 2 ns, and with the ideal vb5 the
+   up-steps still read 285 and 158 mV. The stiff vb5 is needed by the next
+   two attempts, not enough alone.
+2. Slow up-step (attempt 1's bias, core sizes changed): the M4 and M6
+   headers of slices 2 and 3 on their own inverter, a starved NMOS
+   (0.3u / 2u, about 20 uA into the ten headers' 2.4 pF) and a 60 um PMOS,
+   so the headers turn on over about 60 ns and off in about 2 ns; xsd and
+   the dummy-load switch stay on the present inverter, its PMOS 2u (a delay
+   of the pull-down's turn-on matching the headers' turn-off); xsb 0.5u,
+   xsd 0.3u, xsh 2u; the bench's chg pulses of the up-steps a clock (37 ns)
+   after en, those of the down-steps with en. At tt the new slice's M5 and
+   M4 then rise together from +50 to +100 ns, every step within 40 mV. At
+   ss_hot the pass switch and the shunt, NMOS at about 0.55 V of Vgs near
+   vb5 with vdd at 1.08 V, leave the new gate at 0.434 V of 0.528 when the
+   pulse ends, so M4 overtakes M5, I6 is cut to zero and vcm stays about
+   100 mV high from +180 to +400 ns; and the down-steps reverse sign (-50,
+   -84 mV): the headers' turn-off and the pull-down's delay, both fixed to a
+   nanosecond at tt, do not track to ss_hot.
+3. Rate resistor (attempt 2's headers and bias): the new gate's rate set by
+   a resistor rather than by a switch: 4 kohm of rppd (0.5u x 7.7u) between
+   the shunt and b5, xsb and xsh 4u so that neither limits at ss_hot, and
+   xsd moved to the shunt's side of that resistor (0.3u), so the down-step
+   discharges the gate without it; the present inverter's PMOS back to 20u.
+   The up-steps then keep within -34 mV at tt but lead by -75 mV at ss_hot
+   (the starved NMOS slows there more than the resistor); the down-steps
+   read +45, +53 mV at tt and -41, -70 mV at ss_hot. Slower header
+   turn-offs (the header inverter's PMOS 6u or 3u) halve the corners'
+   spread of the down-steps but put them at +78 to +265 mV, and a delayed
+   pull-down (present inverter's PMOS 0.3u, 0.5u with xsd 1u) does not
+   bring them back (+139 to +271 mV).
+
+The row stays unmet: the best worst-step is 75 mV (attempt 3) over tt and
+ss_hot, 39.2 mV at tt alone (attempt 2). What remains is the down-step: the
+slice's M5 falls with its gate at once (its current is exponential in the
+gate's drop), while M4 and M6 fall only once the header gate passes the
+PMOS threshold, and the timing between the two, fixed to a nanosecond by
+device sizes at one corner, moves by 1-2 ns to the other, about 100 mV of
+excursion; and on the up-step, a header ramp timed by a starved NMOS against
+a gate timed by a resistor. A fix wants both edges timed by one mechanism:
+for instance the headers' gate line and M5's gate both driven by the same
+ramp (a current into a capacitor that the chg pulse starts), or the
+switched slice's M5 and headers sequenced by the control block in whole
+clocks (M5's gate first on an up-step, last on a down-step, each edge slow
+enough for the CM loop), which needs a second control per slice. None of
+the three is in cells/; the figures above are the measurement of record.
