@@ -270,8 +270,12 @@ not built yet stands on signoff/pending.
        new slice's gate follow vb5, but vb5 sags from 0.505 to 0.21 V (tt)
        as its MIM shares charge with the slice's C5 and comes back at the
        replica amplifier's slew in 75-100 ns, while the headers switch in
-       2 ns; fix proposed, not built (doc/notes/modestep.md); on
-       signoff/pending
+       2 ns; three attempts on copies of the deck, none in cells/: a
+       stiff vb5 alone 304 mV at tt; the headers on a starved inverter
+       and chg a clock after en on up-steps 39.2 mV at tt, 121 mV at
+       ss_hot; a rate resistor before the shunt 53 mV at tt, 75 mV at
+       ss_hot, the down-steps' M5 and header turn-offs moving by 1-2 ns
+       between the corners (doc/notes/modestep.md); on signoff/pending
    * - DR19: the I6 budget ignored the I6/I4 rule
      - lesser
      - nominal I6 0.8-1.4 mA and I6/I4 at most 0.3 at every corner and
