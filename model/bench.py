@@ -2,9 +2,11 @@
 
 signoff runs each once for each corner and sample, in $SIGNOFF_DIR, with
 $SIGNOFF_HEADER (corner, seed, mismatch) and $SIGNOFF_NETLIST (the cells, the
-core extracted). Every parameter comes from block simulations of this run
-(model/blocks.py), so the model and the transistor benches see the same draw of
-the same netlist (DR7). When a simulation or its operating-point check fails,
+core extracted), at the gain mode of $SIGNOFF_MODE (the slices on, a row's
+`at = {mode = N}`; 3 where it is absent, rfmeas.deck.mode). Every parameter
+comes from block simulations of this run (model/blocks.py), so the model and
+the transistor benches see the same draw of the same netlist in the same mode
+(DR7). When a simulation or its operating-point check fails,
 nothing is printed but the reason and the exit code is 1.
 
 iip2, one mismatch draw:
@@ -46,18 +48,21 @@ N_IIP2, N_IIP3 = 128, 1024
 SAME_DRAW = 1e-4
 
 
-def env() -> tuple[Path, Path, Path]:
-    """$SIGNOFF_DIR, $SIGNOFF_HEADER and $SIGNOFF_NETLIST of a command bench."""
+def env() -> tuple[Path, Path, Path, int]:
+    """$SIGNOFF_DIR, $SIGNOFF_HEADER and $SIGNOFF_NETLIST of a command bench,
+    and its gain mode ($SIGNOFF_MODE, 3 where it is absent)."""
     try:
-        return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
-                Path(os.environ["SIGNOFF_NETLIST"]))
+        paths = (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
+                 Path(os.environ["SIGNOFF_NETLIST"]))
     except KeyError as missing:
         raise BenchError(f"{missing} is not set (run it through signoff)") from None
+    return (*paths, deck.mode())
 
 
-def build(folder: Path, header: Path, netlist: Path, grid, pairs: bool = False):
+def build(folder: Path, header: Path, netlist: Path, grid, pairs: bool = False,
+          mode: int = deck.DEFAULT_MODE):
     """Block simulations, then the model's network and halves."""
-    data = blocks.run(folder, header, netlist, grid, pairs)
+    data = blocks.run(folder, header, netlist, grid, pairs, mode)
     return data, halves.network_from(data), halves.halves_from(data)
 
 
@@ -80,9 +85,10 @@ def same_draw(model_op: dict, bench_op: dict) -> None:
                              f"{model_op[key]:.6g} against the bench's {value:.6g}")
 
 
-def iip2_draw(folder: Path, header: Path, netlist: Path) -> tuple[dict, dict]:
+def iip2_draw(folder: Path, header: Path, netlist: Path,
+              mode: int = deck.DEFAULT_MODE) -> tuple[dict, dict]:
     """The model's IIP2 of one draw: (figures, the block simulations' op values)."""
-    data, net, hs = build(folder, header, netlist, GRID_IIP2)
+    data, net, hs = build(folder, header, netlist, GRID_IIP2, mode=mode)
     out = figures.iip2_both(net, hs, n=N_IIP2)
     out.update(half_figures(hs))
     return out, data.op
@@ -96,20 +102,21 @@ def _run_deck(name: str, folder: Path, text: str) -> Path:
     return run
 
 
-def model_corner(folder: Path, header: Path, netlist: Path) -> dict:
-    data, net, hs = build(folder / "blocks", header, netlist, GRID_MODEL, pairs=True)
+def model_corner(folder: Path, header: Path, netlist: Path, mode: int = deck.DEFAULT_MODE) -> dict:
+    data, net, hs = build(folder / "blocks", header, netlist, GRID_MODEL, pairs=True, mode=mode)
     out = {}
     m = figures.iip3(net, hs, n=N_IIP3)
     # the transistors' intercept comes from the -35 dBm run alone (twotone_iip3_dbm):
     # the deck's other two levels serve the twotone bench's slope check
     run = _run_deck("twotone", folder, deck.compose(ROOT / "benches" / "twotone.sp", header, netlist,
-                                                   {"f": "450e6", "levels": "1"}))
+                                                   {"f": "450e6", "levels": "1", "mode": mode}))
     tran = post.twotone_iip3_dbm(run)
     out["iip3_model_dbm"] = m.iip_dbm
     out["iip3_tran_dbm"] = tran
     out["iip3_error_db"] = figures.abs_error_db(m.iip_dbm, tran)
     out["im3_slope_model"] = min(m.slopes.values(), key=lambda s: abs(s - 3))
-    run = _run_deck("noise", folder, deck.compose(ROOT / "benches" / "noise.sp", header, netlist))
+    run = _run_deck("noise", folder, deck.compose(ROOT / "benches" / "noise.sp", header, netlist,
+                                                 {"mode": mode}))
     p = find_plot(read_raw(run / "noise.raw"), "noise spectral density")
     f = p.scale.real
     contrib = noise.device_totals(noise.contributions(p))
@@ -128,7 +135,7 @@ def model_corner(folder: Path, header: Path, netlist: Path) -> dict:
     return out
 
 
-BENCHES = {"iip2": lambda f, h, n: iip2_draw(f, h, n)[0], "model": model_corner}
+BENCHES = {"iip2": lambda f, h, n, m: iip2_draw(f, h, n, m)[0], "model": model_corner}
 
 
 def main(argv=None) -> int:
@@ -140,8 +147,8 @@ def main(argv=None) -> int:
 
 
 def run(name: str, measure) -> int:
-    """A command bench's figures: measure(folder, header, netlist) on signoff's
-    environment, printed; when a simulation, its check or the model fails,
+    """A command bench's figures: measure(folder, header, netlist, mode) on
+    signoff's environment, printed; when a simulation, its check or the model fails,
     nothing but the reason, and the exit code 1."""
     try:
         figs = measure(*env())

@@ -8,29 +8,45 @@ kit draws the same mismatch here as in them (DR7, DR15). The benches' source
 and chokes hold no kit device; here the pins are held at the chokes' DC level
 (0 V) by voltage sources instead, which at DC is the same circuit.
 
-The model's nodes are eight nets that keep their names in the extraction
-(DR14): the pins inp/inn, the outputs outp/outn, the mirror gates gp/gn, where
-M1's drain current meets the diode M2 and the gates of M3 and M4, and the CS
-gates g5p/g5n behind C5. One deck, in its control block:
+The deck instantiates `lna` with its gain-mode controls driven by `modeset` at
+the run's mode (`.param mode`, the slices on: 3 high, 2 mid, 1 low; from
+$SIGNOFF_MODE through rfmeas.deck.mode), as every bench does.
+
+The model's nodes are twelve nets (DR14): the pins inp/inn, the outputs
+outp/outn, the mirror gates gp/gn, where M1's drain current meets the diode
+M2 and the gates of M3 and M4, and the CS gates behind C5, three a half: each
+slice k of M5 has its own gate g5p_sk/g5n_sk with its own C5 from the pin,
+Rb and C_N to the other output (cells/cs_pair.spice). The three gates of a
+half are three nodes, not one: their voltages differ by their slices' own
+C5, Cgs5 and C_N (the draw's mismatch), and in a lower mode an off slice's
+gate sits at 0 V, its M5 off, while its C5 still loads the pin and its C_N
+the other output: its node keeps that load in Y and its gate charge in the
+charge runs. Every slice is a node in every mode, on or off. One deck, in its
+control block:
   1. The operating point with the operating-point check (benches/opcheck.inc,
      DR4): every bench's circuit at DC.
-  2. The outputs and the mirror and CS gates held at their operating point
-     through 0.1 mohm, each hold a fixed source in series with a swept one at
-     0 V (the CM loop stays closed); AC at each of the eight nodes in turn:
-     the node admittance matrix Y(f) of lna with its PGA load. Then Y at F_Q
-     alone, the CM loop opened at its operating point (vctl held), with each
-     node in turn off its operating point: how each capacitance moves with
-     each node's voltage (the devices' junction and gate charge). These runs
-     take Y from ngspice's S-parameter analysis (`sp`), the eight sweep
-     sources its ports: one operating point for all eight columns, where
-     eight AC runs each solved it again.
+  2. The outputs, the mirror gates and the six CS gates held at their
+     operating point through 0.1 mohm, each hold a fixed source in series
+     with a swept one at 0 V (the CM loop stays closed); AC at each of the
+     twelve nodes in turn: the node admittance matrix Y(f) of lna with its
+     PGA load. Then Y at F_Q alone, the CM loop opened at its operating point
+     (vctl held), with each node in turn off its operating point: how each
+     capacitance moves with each node's voltage (the devices' junction and
+     gate charge). These are AC runs at F_Q too, one a node driven, each
+     solving the offset operating point again from the deck's nodesets (a
+     hundredth of a second each): ngspice's S-parameter analysis, which gave
+     all columns from one operating point, does not return with more than ten
+     ports (doc/notes/model-modes.md).
   3. vctl held too (the CM loop opened at its operating point), and DC
      sweeps, each relative to the operating point, of two nodes at a time: for
      each half its pin with its mirror gate (M1 in its Vgs and Vds, the diode
      M2, M3 into the other pin, M4), its mirror gate with its output (M3 and
-     M4 in their Vds, the output's own conductance), and its CS gate with its
-     output (M5 in its Vgs and Vds). No device sees both a pin and an output,
-     so the first two give each node's current in pin, mirror gate and output.
+     M4 in their Vds, the output's own conductance), and each CS gate with
+     its output (that slice's M5 in its Vgs and Vds: three sweeps a half). No
+     device sees both a pin and an output, so the first two give each node's
+     current in pin, mirror gate and output; no device sees two CS gates, so
+     the output's current is a sum of one function of each gate (with the
+     output) and the rest (model/halves.py).
 """
 
 from __future__ import annotations
@@ -49,25 +65,29 @@ FIXTURES = ROOT / "benches" / "fixtures.spice"
 TOP = ROOT / "cells" / "lna.spice"          # the top level; its leaf cells come in $SIGNOFF_NETLIST
 OPCHECK = ROOT / "benches" / "opcheck.inc"
 
-NODES = ("inp", "inn", "outp", "outn", "gp", "gn", "g5p", "g5n")
+SLICES = 3              # slices of M5 a half, each with its own gate (cells/cs_pair.spice)
+GATES5 = {h: tuple(f"g5{h}_s{k}" for k in range(1, SLICES + 1)) for h in "pn"}
+NODES = ("inp", "inn", "outp", "outn", "gp", "gn") + GATES5["p"] + GATES5["n"]
 NETS = {"inp": "inp", "inn": "inn", "outp": "outp", "outn": "outn",
         "gp": "xdut.xcore.gp", "gn": "xdut.xcore.gn",
-        "g5p": "xdut.xcore.xcs.g5p", "g5n": "xdut.xcore.xcs.g5n"}
+        **{g: f"xdut.xcore.xcs.{g}" for h in "pn" for g in GATES5[h]}}
+# the held nodes' sources are named after them (vf<s>, vd<s>, rf<s>), the outputs' as o<half>
+_TAG = {n: ("o" + n[-1] if n.startswith("out") else n) for n in NODES[2:]}
 # the source that sets each node's deviation, and the one that carries its current
-SWEEP = {"inp": "vfp", "inn": "vfn", "outp": "vdop", "outn": "vdon", "gp": "vdgp", "gn": "vdgn",
-         "g5p": "vdg5p", "g5n": "vdg5n"}
-HOLD = {"inp": "vfp", "inn": "vfn", "outp": "vfop", "outn": "vfon", "gp": "vfgp", "gn": "vfgn",
-        "g5p": "vfg5p", "g5n": "vfg5n"}
+SWEEP = {"inp": "vfp", "inn": "vfn", **{n: f"vd{t}" for n, t in _TAG.items()}}
+HOLD = {"inp": "vfp", "inn": "vfn", **{n: f"vf{t}" for n, t in _TAG.items()}}
 # the charge: each node's capacitance to every node, at the operating point and
-# with the nodes moved off it (offsets()), from sp at F_Q (Im Y / w)
+# with the nodes moved off it (offsets()), from AC at F_Q (Im Y / w)
 DELTA_Q = 0.02           # V: central differences (IIP3: the second derivative too)
 DELTA_Q1 = 0.002         # V: one-sided differences (IIP2: the first derivative alone)
 F_Q = 200e6
 # the two-node moves for the charge's mixed third order: the nodes of a half
-# (a device's terminals lie within one half)
+# (a device's terminals lie within one half), but no two CS gates of a half,
+# which no device shares: their mixed term is zero
 PAIRS = [(a, b) for half in ("p", "n")
-         for i, a in enumerate((f"in{half}", f"out{half}", f"g{half}", f"g5{half}"))
-         for b in (f"in{half}", f"out{half}", f"g{half}", f"g5{half}")[i + 1:]]
+         for group in [(f"in{half}", f"out{half}", f"g{half}", g5) for g5 in GATES5[half]]
+         for i, a in enumerate(group) for b in group[i + 1:]]
+PAIRS = list(dict.fromkeys(PAIRS))
 # DC sweep spans, volts either side of the operating point: about 2.5 times the
 # largest swing the model evaluates (-30 dBm a tone: about 15 mV at a pin,
 # 25 mV at a mirror gate, 60 mV at an output, 15 mV at a CS gate), so a
@@ -77,11 +97,6 @@ SPAN_G, STEP_G = 0.06, 0.015
 SPAN_OUT, STEP_OUT = 0.12, 0.06
 SPAN_G5, STEP_G5 = 0.04, 0.01
 R_HOLD = 1e-4            # ohm: a held node's series resistance (0.1 mohm against R_L's 55 ohm)
-# ohm: the sp ports' reference impedance, a hold's own 0.1 mohm. A port's z0 is
-# in series with it in every analysis, so it must stay as small as a hold: the
-# pins' 2 mA of DC move them by 0.2 uV. Y from sp is then the held network's,
-# within 2e-6 of the AC runs' and their operating points' own spread
-Z_PORT = 1e-4
 R_OPEN = 1e12            # ohm: a hold not yet applied
 
 
@@ -101,17 +116,27 @@ def offsets(pairs: bool):
     return out
 
 
-def deck(header: Path, netlist: Path, freqs_hz: np.ndarray, pairs: bool = False) -> str:
+def sweep_tags() -> list:
+    """The DC sweeps' names: a<half> (pin, mirror gate), c<half> (mirror gate,
+    output) and b<half>_s<k> (slice k's CS gate, output)."""
+    return [tag for h in "pn" for tag in
+            [f"a{h}", f"c{h}"] + [f"b{h}_s{k}" for k in range(1, SLICES + 1)]]
+
+
+def deck(header: Path, netlist: Path, freqs_hz: np.ndarray, pairs: bool = False,
+         mode: int = rfdeck.DEFAULT_MODE) -> str:
     """The block-simulation deck. freqs_hz: a uniform grid k*df, k = 1..K (the
     model's harmonic grid); AC also runs at 1 kHz for the grid's DC point.
-    pairs: the charge's mixed third-order terms too (for IIP3)."""
+    pairs: the charge's mixed third-order terms too (for IIP3). mode: the
+    gain mode, the slices on (rfmeas.deck.mode)."""
+    if mode not in rfdeck.MODES:
+        raise ValueError(f"mode {mode!r}: one of {rfdeck.MODES}")
     df = float(freqs_hz[0])
     k = len(freqs_hz)
     if not np.allclose(freqs_hz, df * np.arange(1, k + 1), rtol=1e-9):
         raise ValueError("the AC grid must be k * df, k = 1..K")
     saved_v = " ".join(f"v({NETS[n]})" for n in NODES)
     saved_i = " ".join(f"i({HOLD[n]})" for n in NODES)
-    saved_y = " ".join(_y_name(i, j) for i in range(len(NODES)) for j in range(len(NODES)))
     ac_runs = []
     for node in NODES:
         ac_runs.append(f"""
@@ -129,10 +154,13 @@ alter @{SWEEP[node]}[acmag] = 0""")
         charge_runs.append(f"""
 * charge: {', '.join(f'{n} {d:+.3f} V' for n, d in moves)} from the operating point""")
         charge_runs += [f"\nalter @{SWEEP[n]}[dc] = {d:.6g}" for n, d in moves]
-        charge_runs.append(f"""
-sp lin 1 {F_Q:.12g} {F_Q:.12g}
-write q_{tag}.raw {saved_y}
-destroy all""")
+        for node in NODES:
+            charge_runs.append(f"""
+alter @{SWEEP[node]}[acmag] = 1
+ac lin 1 {F_Q:.12g} {F_Q:.12g}
+write q_{tag}_{node}.raw {saved_v} {saved_i}
+destroy all
+alter @{SWEEP[node]}[acmag] = 0""")
         charge_runs += [f"\nalter @{SWEEP[n]}[dc] = 0" for n, d in moves]
     sweeps = []
     for half in ("p", "n"):
@@ -145,30 +173,38 @@ destroy all
 * sweep C{half}: mirror gate {gate} and output {out} (M3, M4 in Vds, the output's conductance)
 dc {SWEEP[gate]} {-SPAN_G:.6g} {SPAN_G + STEP_G / 10:.6g} {STEP_G:.6g} {SWEEP[out]} {-SPAN_OUT:.6g} {SPAN_OUT + STEP_OUT / 10:.6g} {STEP_OUT:.6g}
 write dcc{half}.raw {saved_v} {saved_i}
-destroy all
-* sweep B{half}: CS gate g5{half} and output {out} (M5 in Vgs and Vds)
-dc {SWEEP['g5' + half]} {-SPAN_G5:.6g} {SPAN_G5 + STEP_G5 / 10:.6g} {STEP_G5:.6g} {SWEEP[out]} {-SPAN_OUT:.6g} {SPAN_OUT + STEP_OUT / 10:.6g} {STEP_OUT:.6g}
-write dcb{half}.raw {saved_v} {saved_i}
 destroy all""")
-    port = {n: f"portnum {k} z0={Z_PORT:g}" for k, n in enumerate(NODES, 1)}
-    holds = []
-    for node in ("outp", "outn", "gp", "gn", "g5p", "g5n"):
-        s = node if node.startswith("g") else "o" + node[-1]
-        holds.append(f"vf{s} hf{s} 0 dc 0 ac 0\nvd{s} hd{s} hf{s} dc 0 ac 0 {port[node]}\n"
+        for k, g5 in enumerate(GATES5[half], 1):
+            sweeps.append(f"""
+* sweep B{half}_s{k}: CS gate {g5} and output {out} (slice {k} of M5 in Vgs and Vds)
+dc {SWEEP[g5]} {-SPAN_G5:.6g} {SPAN_G5 + STEP_G5 / 10:.6g} {STEP_G5:.6g} {SWEEP[out]} {-SPAN_OUT:.6g} {SPAN_OUT + STEP_OUT / 10:.6g} {STEP_OUT:.6g}
+write dcb{half}_s{k}.raw {saved_v} {saved_i}
+destroy all""")
+    holds, levels, sets = [], [], []
+    for node, s in _TAG.items():
+        holds.append(f"vf{s} hf{s} 0 dc 0 ac 0\nvd{s} hd{s} hf{s} dc 0 ac 0\n"
                      f"rf{s} hd{s} {NETS[node]} {R_OPEN:g}")
+        levels.append(f"let v_{node} = v({NETS[node]})")
+        sets.append(f"alter @vf{s}[dc] = v_{node}")
     holds = "\n".join(holds)
+    held = " ".join(f"v_{node}" for node in _TAG)
+    hold_on = "\n".join(f"alter @rf{s}[resistance] = {R_HOLD:g}" for s in _TAG.values())
     return f"""* dilnac model: block simulations on the full lna netlist (model/blocks.py)
 .include {header}
 .include {netlist}
 .include {TOP}
 .include {FIXTURES}
+* gain mode: the number of slices on, 3 high, 2 mid, 1 low
+.param mode={mode}
+.csparam mode={{mode}}
 vdd vdd 0 {{vdd}}
 vpga vpga 0 {{vdd}}
-xdut vdd 0 inp inn outp outn lna
+xdut vdd 0 inp inn outp outn en_s2 en_s3 chg_s2 chg_s3 lna
+xmode vdd en_s2 en_s3 chg_s2 chg_s3 0 modeset mode={{mode}}
 xload outp outn vpga 0 pgaload
-* the pins at the chokes' DC level; the sweep sources are the sp ports too
-vfp inp 0 dc 0 ac 0 {port['inp']}
-vfn inn 0 dc 0 ac 0 {port['inn']}
+* the pins at the chokes' DC level
+vfp inp 0 dc 0 ac 0
+vfn inn 0 dc 0 ac 0
 * holds for the outputs, the mirror gates and the CS gates (a fixed source set
 * to the operating point, a swept one at 0 V) and the CM loop's control vctl:
 * open for the operating point
@@ -184,29 +220,14 @@ xrunit 0 runit
 .option method=gear reltol=1e-6 abstol=1e-12 vntol=1e-6 itl1=100 itl2=500 gminsteps=0
 .control
 .include {OPCHECK}
-let v_outp = v(outp)
-let v_outn = v(outn)
-let v_gp = v(xdut.xcore.gp)
-let v_gn = v(xdut.xcore.gn)
-let v_g5p = v(xdut.xcore.xcs.g5p)
-let v_g5n = v(xdut.xcore.xcs.g5n)
+{chr(10).join(levels)}
 let v_ctl = v(xdut.vctl)
-settype notype v_outp v_outn v_gp v_gn v_g5p v_g5n v_ctl
-write opm.raw v_outp v_outn v_gp v_gn v_g5p v_g5n v_ctl
+settype notype {held} v_ctl
+write opm.raw {held} v_ctl
 * the outputs and the gates held at their operating point; the CM loop closed
-alter @vfop[dc] = v_outp
-alter @vfon[dc] = v_outn
-alter @vfgp[dc] = v_gp
-alter @vfgn[dc] = v_gn
-alter @vfg5p[dc] = v_g5p
-alter @vfg5n[dc] = v_g5n
+{chr(10).join(sets)}
 alter @vfct[dc] = v_ctl
-alter @rfop[resistance] = {R_HOLD:g}
-alter @rfon[resistance] = {R_HOLD:g}
-alter @rfgp[resistance] = {R_HOLD:g}
-alter @rfgn[resistance] = {R_HOLD:g}
-alter @rfg5p[resistance] = {R_HOLD:g}
-alter @rfg5n[resistance] = {R_HOLD:g}
+{hold_on}
 {''.join(ac_runs)}
 * the CM loop opened at its operating point, for the charge and the sweeps: a
 * node moved at DC must not move vctl, as an RF swing does not
@@ -224,13 +245,14 @@ class BlockData:
 
     op: the operating-point check's values (op.raw) and the held levels (opm.raw).
     freqs: the AC grid, DC first (its point at 1 kHz stands for DC).
-    ac_v[j], ac_i[j]: node voltages and currents INTO lna at each node (f, 8)
+    ac_v[j], ac_i[j]: node voltages and currents INTO lna at each node (f, 12)
     with node j driven.
-    q_y[tag]: Y (8, 8) at F_Q, currents into lna per volt at each node, at each
+    q_y[tag]: Y (12, 12) at F_Q, currents into lna per volt at each node, at each
     operating point of offsets() (one node moved up, or up and down, or two
-    nodes of a half up), from sp.
-    dc: sweep name -> dict of vectors: node deviations from the operating point
-    (NODES), currents into lna (i_<node>).
+    nodes of a half up), I V^-1 over the twelve AC runs at F_Q.
+    dc: sweep name (sweep_tags) -> dict of vectors: node deviations from the
+    operating point (NODES), currents into lna (i_<node>).
+    mode: the gain mode the deck ran at.
     """
     op: dict
     freqs: np.ndarray
@@ -238,11 +260,7 @@ class BlockData:
     ac_i: list
     q_y: dict
     dc: dict
-
-
-def _y_name(i: int, j: int) -> str:
-    """sp's vector of Y[i, j] (ports numbered from 1 in NODES' order)."""
-    return f"y_{i + 1}_{j + 1}"
+    mode: int = rfdeck.DEFAULT_MODE
 
 
 def _currents_into_lna(plot) -> np.ndarray:
@@ -277,17 +295,19 @@ def nodesets(text: str, folder: Path) -> str:
     return head + "\n" + "\n".join(lines) + "\n.control\n" + control
 
 
-def run(folder: Path, header: Path, netlist: Path, freqs_hz, pairs: bool = False) -> BlockData:
+def run(folder: Path, header: Path, netlist: Path, freqs_hz, pairs: bool = False,
+        mode: int = rfdeck.DEFAULT_MODE) -> BlockData:
     """Write the deck in folder, run ngspice, check the operating point, read it all."""
     folder.mkdir(parents=True, exist_ok=True)
     freqs_hz = np.asarray(freqs_hz, float)
-    problems = rfdeck.run(folder, nodesets(deck(header, netlist, freqs_hz, pairs), folder), "blocks")
+    problems = rfdeck.run(folder, nodesets(deck(header, netlist, freqs_hz, pairs, mode), folder),
+                          "blocks")
     if problems:
         raise BenchError("model block simulations: " + "; ".join(problems))
-    return read(folder, freqs_hz, pairs)
+    return read(folder, freqs_hz, pairs, mode)
 
 
-def read(folder: Path, freqs_hz, pairs: bool = False) -> BlockData:
+def read(folder: Path, freqs_hz, pairs: bool = False, mode: int = rfdeck.DEFAULT_MODE) -> BlockData:
     """The raw files of a finished run of the deck."""
     freqs_hz = np.asarray(freqs_hz, float)
     op = {}
@@ -303,19 +323,19 @@ def read(folder: Path, freqs_hz, pairs: bool = False) -> BlockData:
         ac_v.append(np.concatenate([_voltages(p) for p in (lo, hi)]))
         ac_i.append(np.concatenate([_currents_into_lna(p) for p in (lo, hi)]))
     q_y = {}
-    n = len(NODES)
     for tag, _ in offsets(pairs):
-        p = read_raw(folder / f"q_{tag}.raw")[-1]
-        q_y[tag] = np.array([[p.get(_y_name(i, j))[0] for j in range(n)] for i in range(n)])
+        plots = [read_raw(folder / f"q_{tag}_{node}.raw")[-1] for node in NODES]
+        v = np.stack([_voltages(p)[0] for p in plots], axis=-1)
+        i = np.stack([_currents_into_lna(p)[0] for p in plots], axis=-1)
+        q_y[tag] = i @ np.linalg.inv(v)
     level = np.array([0.0, 0.0] + [op[f"v_{n}"] for n in NODES[2:]])
     dc = {}
-    for half in "pn":
-        for kind in "acb":
-            p = read_raw(folder / f"dc{kind}{half}.raw")[-1]
-            dv = _voltages(p).real - level
-            cur = _currents_into_lna(p).real
-            vec = {n: dv[:, j] for j, n in enumerate(NODES)}
-            vec.update({f"i_{n}": cur[:, j] for j, n in enumerate(NODES)})
-            dc[kind + half] = vec
+    for tag in sweep_tags():
+        p = read_raw(folder / f"dc{tag}.raw")[-1]
+        dv = _voltages(p).real - level
+        cur = _currents_into_lna(p).real
+        vec = {n: dv[:, j] for j, n in enumerate(NODES)}
+        vec.update({f"i_{n}": cur[:, j] for j, n in enumerate(NODES)})
+        dc[tag] = vec
     freqs = np.concatenate([[0.0], freqs_hz])
-    return BlockData(op, freqs, ac_v, ac_i, q_y, dc)
+    return BlockData(op, freqs, ac_v, ac_i, q_y, dc, mode)

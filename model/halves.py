@@ -2,10 +2,10 @@
 
 Sign convention: every current is the current flowing INTO lna at a node, as a
 function of the deviations of the node voltages from the operating point. One
-half (p shown; n mirrored) has four nodes: its pin (v), its mirror gate gp (g),
+half (p shown; n mirrored) has six nodes: its pin (v), its mirror gate gp (g),
 where M1's drain current meets the diode M2 and the gates of M3 and M4, its
-output (o), and its CS gate g5 (c) behind C5. At DC, to fifth order
-(model/blocks.py's sweeps):
+output (o), and the gates c_1, c_2, c_3 of M5's three slices, g5p_s1..s3, each
+behind its own C5. At DC, to fifth order (model/blocks.py's sweeps):
 
     pin     i_pin(v, g, o)     M1's source current leaves lna at the pin and
                                falls as v rises (Vgs1 = vbcg - v): + gm1 v
@@ -14,7 +14,20 @@ output (o), and its CS gate g5 (c) behind C5. At DC, to fifth order
     other   i_other(v, g, o)   M3's copy into the OTHER pin: + N_PF g_d g
     output  i_out(v, g, o)     M4's copy and the output's own conductance:
                                + N_G g_d g + g_o o
-    cs      i_cs(c, o)         M5 sinks from the output: + gm5 c
+    cs      sum_k i_cs,k(c_k, o)   slice k of M5 sinks from the output:
+                               + gm5,k c_k;  gm5 = gm5,1 + gm5,2 + gm5,3
+
+The CS term is a sum over the slices, exactly: no device has terminals on
+two CS gates, so with the output held (every sweep holds it) the output's
+current has no term in c_k c_l, and each slice's sweep (its gate with the
+output, the others held) gives its i_cs,k, whose terms in c_k enter once (the
+terms in o alone come from the mirror-gate sweep). In a lower gain mode an off
+slice's gate sits at 0 V, its M5 off: its i_cs,k is M5's leakage, about 0,
+and its node stays, with its C5 on the pin and its C_N on the other output in
+the network below. The three gates are not merged into one: their voltages
+v(c_k) = v . C5,k / (C5,k + Cgs5,k + C_N,k ...) differ with the draw's C5
+and Cgs5 and, in a lower mode, with the off slice's Cgs5 at 0 V, so one node
+would be exact only where they are equal.
 
 With the gate free (i_gate = 0), g = gm1 v / g_d and the pin sees gm1, the
 other pin N_PF gm1 and the output N_G gm1 + gm5: the differential input is
@@ -27,7 +40,7 @@ up of the polynomials enter the harmonic balance as currents injected at the
 nodes (model/hb.py), so the mirror's own distortion, which the diode and M4
 cancel at DC, is left as far uncancelled at RF as gp's capacitance leaves it.
 The devices' charge is nonlinear too: each node's capacitance to every node,
-C_ij, moves with the node voltages (`Charge`, from sp at offset operating
+C_ij, moves with the node voltages (`Charge`, from AC at offset operating
 points), and its charge beyond the linear one enters as d/dt of it.
 """
 
@@ -40,7 +53,8 @@ import numpy as np
 
 from rfmeas.post import R_HALF
 
-from .blocks import DELTA_Q, DELTA_Q1, F_Q, NODES, SPAN_G, SPAN_G5, SPAN_OUT, SPAN_PIN, BlockData
+from .blocks import (DELTA_Q, DELTA_Q1, F_Q, GATES5, NODES, SPAN_G, SPAN_G5, SPAN_OUT, SPAN_PIN,
+                     BlockData)
 
 ORDER = 5
 FIT_ORDER = 7            # the sweeps are fitted to seventh order and the model keeps
@@ -48,8 +62,11 @@ FIT_ORDER = 7            # the sweeps are fitted to seventh order and the model 
                          # the low coefficients (fifth alone misses by 1e-4 of the
                          # span, seventh by under 1e-5; a miss above 1e-4 fails)
 RS_HALF = R_HALF         # ohm: a half of the 100 ohm differential source
-# node indices of each half: its pin, the other pin, its output, its mirror gate, its CS gate
-HALF_NODES = {"p": (0, 1, 2, 4, 6), "n": (1, 0, 3, 5, 7)}
+# node indices of each half: its pin, the other pin, its output, its mirror
+# gate, and its CS gates (one a slice of M5)
+HALF_NODES = {h: (NODES.index(f"in{h}"), NODES.index("inn" if h == "p" else "inp"),
+                  NODES.index(f"out{h}"), NODES.index(f"g{h}"),
+                  tuple(NODES.index(g) for g in GATES5[h])) for h in "pn"}
 N_NODES = len(NODES)
 
 
@@ -121,12 +138,13 @@ def joined(vg: Poly, go: Poly) -> Poly:
 
 @dataclass
 class Half:
-    """One half's polynomials: currents into lna, in (v, g, o) and cs in (c, o)."""
+    """One half's polynomials: currents into lna, in (v, g, o), and cs, one a
+    slice of M5, each in (c_k, o)."""
     pin: Poly
     gate: Poly
     other: Poly
     out: Poly
-    cs: Poly
+    cs: tuple
 
     def _free_gate(self) -> float:
         """dg/dv with the gate free (i_gate = 0)."""
@@ -149,7 +167,7 @@ class Half:
 
     @property
     def gm5(self) -> float:
-        return self.cs.d(0)
+        return sum(p.d(0) for p in self.cs)
 
     @property
     def g_out(self) -> float:
@@ -194,7 +212,7 @@ class Charge:
 
 @dataclass
 class Network:
-    """The linear lna at its eight nodes (NODES) on the grid k*df, DC first:
+    """The linear lna at its twelve nodes (NODES) on the grid k*df, DC first:
     y[k], the currents into lna per volt at each node (the others held at AC
     ground); and the nodes' nonlinear charge."""
     freqs: np.ndarray
@@ -231,7 +249,7 @@ def _admittance(v, i):
 
 
 def network_from(data: BlockData) -> Network:
-    """Y over the eight node excitations at each frequency, and the charge."""
+    """Y over the twelve node excitations at each frequency, and the charge."""
     y = _admittance(np.stack(data.ac_v, axis=-1), np.stack(data.ac_i, axis=-1))
     w = 2 * np.pi * F_Q
     cap = {tag: y.imag / w for tag, y in data.q_y.items()}
@@ -259,15 +277,18 @@ def network_from(data: BlockData) -> Network:
 def halves_from(data: BlockData) -> dict:
     """Each half's polynomials from the DC sweeps (model/blocks.py)."""
     out = {}
-    for h, (a, b, c, g, c5) in HALF_NODES.items():
-        sa, sc, sb = data.dc[f"a{h}"], data.dc[f"c{h}"], data.dc[f"b{h}"]
+    for h, (a, b, c, g, c5s) in HALF_NODES.items():
+        sa, sc = data.dc[f"a{h}"], data.dc[f"c{h}"]
         polys = {}
         for name, k in (("pin", a), ("gate", g), ("other", b), ("out", c)):
             vg = fit([sa[NODES[a]], sa[NODES[g]]], sa[f"i_{NODES[k]}"], (SPAN_PIN, SPAN_G))
             go = fit([sc[NODES[g]], sc[NODES[c]]], sc[f"i_{NODES[k]}"], (SPAN_G, SPAN_OUT))
             polys[name] = joined(vg, go)
-        polys["cs"] = fit([sb[NODES[c5]], sb[NODES[c]]], sb[f"i_{NODES[c]}"], (SPAN_G5, SPAN_OUT))
-        out[h] = Half(**polys)
+        cs = []
+        for k, c5 in enumerate(c5s, 1):
+            sb = data.dc[f"b{h}_s{k}"]
+            cs.append(fit([sb[NODES[c5]], sb[NODES[c]]], sb[f"i_{NODES[c]}"], (SPAN_G5, SPAN_OUT)))
+        out[h] = Half(**polys, cs=tuple(cs))
     return out
 
 
@@ -281,38 +302,49 @@ def half_errors(halves: dict) -> dict:
     return out
 
 
-def ideal_network(freqs, gm1: float, n_pf: float, n_g: float, gm5: float, r_l: float,
-                  g_d: float = 0.01, g_c5: float = 1e3) -> Network:
-    """The half-circuit equations as a network, for tests with known answers:
-    no capacitance and no nonlinear charge, C5 a conductance g_c5 (a short:
-    the CS gate at the pin), cmo an AC ground. Currents into lna, both halves
-    alike (v pin, g mirror gate, o output, c CS gate):
+EVEN = (1 / 3, 1 / 3, 1 / 3)        # the slices' shares of gm5, all three on
+MID = (0.5, 0.5, 0.0)               # two on (mid mode), the third off
 
-        pin x:    gm1 v_x + g_c5 (v_x - c_x)      gate x:   -gm1 v_x + g_d g_x
-        other:    N_PF g_d g_x                   output x: N_G g_d g_x + gm5 c_x + o_x / R_L
-        CS gate:  g_c5 (c_x - v_x)
+
+def ideal_network(freqs, gm1: float, n_pf: float, n_g: float, gm5: float, r_l: float,
+                  g_d: float = 0.01, g_c5=1e3, shares=EVEN) -> Network:
+    """The half-circuit equations as a network, for tests with known answers:
+    no capacitance and no nonlinear charge, each slice's C5 a conductance g_c5
+    (a short: the CS gates at the pin; one value, or one a slice), cmo an AC
+    ground; slice k of M5 has gm5 s_k (shares s, summing to 1; an off slice
+    0). Currents into lna, both halves alike (v pin, g mirror gate, o output,
+    c_k the CS gates):
+
+        pin x:     gm1 v_x + sum_k g_c5,k (v_x - c_k)    gate x:   -gm1 v_x + g_d g_x
+        other:     N_PF g_d g_x                         output x: N_G g_d g_x + o_x / R_L
+        CS gate k: g_c5,k (c_k - v_x)                             + sum_k gm5 s_k c_k
     """
     y = np.zeros((N_NODES, N_NODES))
-    for a, b, c, g, c5 in HALF_NODES.values():
-        y[a, a] = gm1 + g_c5
-        y[a, c5] = y[c5, a] = -g_c5
-        y[c5, c5] = g_c5
+    g_c5 = np.broadcast_to(np.asarray(g_c5, float), (len(shares),))
+    for a, b, c, g, c5s in HALF_NODES.values():
+        y[a, a] = gm1 + g_c5.sum()
+        for c5, gc, share in zip(c5s, g_c5, shares):
+            y[a, c5] = y[c5, a] = -gc
+            y[c5, c5] = gc
+            y[c, c5] = gm5 * share
         y[g, a], y[g, g] = -gm1, g_d
         y[b, g] = n_pf * g_d
-        y[c, g], y[c, c5], y[c, c] = n_g * g_d, gm5, 1 / r_l
+        y[c, g], y[c, c] = n_g * g_d, 1 / r_l
     f = np.asarray(freqs, float)
     return Network(f, np.repeat(y[None].astype(complex), len(f), 0), Charge.none())
 
 
 def ideal_half(gm1: float, n_pf: float, n_g: float, gm5: float, g_d: float = 0.01,
                m1_square: float = 0.0, m1_cube: float = 0.0,
-               m5_square: float = 0.0, m5_cube: float = 0.0) -> Half:
+               m5_square: float = 0.0, m5_cube: float = 0.0, shares=EVEN) -> Half:
     """The ideal_network's half with M1's current into lna at the pin gm1 v +
     m1_square v^2 + m1_cube v^3 (drawn from gp: the gate sees its negative), a
-    linear mirror, and M5 adding gm5 c + m5_square c^2 + m5_cube c^3."""
+    linear mirror, and slice k of M5 adding s_k (gm5 c_k + m5_square c_k^2 +
+    m5_cube c_k^3), shares s as in ideal_network."""
     m1 = {(1, 0, 0): gm1, (2, 0, 0): m1_square, (3, 0, 0): m1_cube}
     return Half(pin=Poly.of(3, m1),
                 gate=Poly.of(3, {**{e: -k for e, k in m1.items()}, (0, 1, 0): g_d}),
                 other=Poly.of(3, {(0, 1, 0): n_pf * g_d}),
                 out=Poly.of(3, {(0, 1, 0): n_g * g_d}),
-                cs=Poly.of(2, {(1, 0): gm5, (2, 0): m5_square, (3, 0): m5_cube}))
+                cs=tuple(Poly.of(2, {(1, 0): gm5 * s, (2, 0): m5_square * s, (3, 0): m5_cube * s})
+                         for s in shares))

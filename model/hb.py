@@ -1,8 +1,8 @@
 """Harmonic balance of the model: the linear network with the halves' polynomials.
 
-Unknowns: the voltages of the eight nodes (inp, inn, outp, outn, gp, gn, g5p,
-g5n) at the harmonics k f0 of a common fundamental f0 (the tones' greatest
-common divisor).
+Unknowns: the voltages of the twelve nodes (inp, inn, outp, outn, gp, gn, and
+the CS gates g5p_s1..s3, g5n_s1..s3, one a slice of M5) at the harmonics k f0
+of a common fundamental f0 (the tones' greatest common divisor).
 At each harmonic Kirchhoff's law at the nodes reads
 
     (Y(k f0) + Y_ext(k f0)) V_k = I_src,k + J_k(V)
@@ -14,10 +14,11 @@ short at DC); I_src: the EMF's Norton current; J: minus the terms of order 2
 and up of the halves' polynomials (halves.Half), each at its node:
 
     pin x, gate x, other pin, output x    - NL[...](v_x, g_x, o_x)
-    output x                              - NL[cs](c_x, o_x), terms in c_x
+    output x                              - sum_k NL[cs,k](c_k, o_x), terms in c_k
     every node                            - d/dt q_NL(V)   (halves.Charge)
 
-with c_x the CS gate's voltage. J is computed in time on n samples a period
+with c_k the voltage of the half's CS gate of slice k (halves: the sum over
+the slices is exact, no device sharing two of them). J is computed in time on n samples a period
 and solved by fixed-point iteration: the circuit is weakly nonlinear at
 the levels the intercepts use, and each pass gains the ratio of the injected
 to the linear currents.
@@ -112,20 +113,22 @@ def solve(net: Network, halves: dict, source: str, tones, f0: float, n: int,
             raise ValueError(f"tone {f:g} Hz is no harmonic below n/2 of f0 = {f0:g} Hz")
         isrc[k] += norton(emf, source)
     parts = {name: {**{k: getattr(h, k).nonlinear() for k in ("pin", "gate", "other", "out")},
-                    "cs": h.cs.keep(lambda e: e[0] >= 1 and sum(e) >= 2)}
+                    "cs": [p.keep(lambda e: e[0] >= 1 and sum(e) >= 2) for p in h.cs]}
              for name, h in halves.items()}
     v = np.einsum("kab,kb->ka", z, isrc)
     for it in range(1, max_iter + 1):
         vt = to_time(v, n)
         j = np.zeros_like(isrc)
         j -= jw * to_spec(net.charge.nonlinear(vt))
-        for name, (a, b, c, g, c5) in HALF_NODES.items():
+        for name, (a, b, c, g, c5s) in HALF_NODES.items():
             p = parts[name]
-            x, gt, o, cs = vt[:, a], vt[:, g], vt[:, c], vt[:, c5]
+            x, gt, o = vt[:, a], vt[:, g], vt[:, c]
             j[:, a] -= to_spec(p["pin"](x, gt, o))
             j[:, g] -= to_spec(p["gate"](x, gt, o))
             j[:, b] -= to_spec(p["other"](x, gt, o))
-            j[:, c] -= to_spec(p["out"](x, gt, o) + p["cs"](cs, o))
+            # slice k of M5 at its own gate c_k
+            sinks = sum(slice_(vt[:, c5], o) for slice_, c5 in zip(p["cs"], c5s))
+            j[:, c] -= to_spec(p["out"](x, gt, o) + sinks)
         new = np.einsum("kab,kb->ka", z, isrc + j)
         change = np.max(np.abs(new - v))
         v = new

@@ -3,7 +3,8 @@
 The signoff command bench `iip2_tran` (its `cell` lists the top level's three
 cells: bias, lna_core, cmfb), run once for each corner and sample in
 $SIGNOFF_DIR with $SIGNOFF_HEADER (corner, seed, mismatch libraries) and
-$SIGNOFF_NETLIST (the cells, the core extracted). First the transistor
+$SIGNOFF_NETLIST (the cells, the core extracted), at the gain mode of
+$SIGNOFF_MODE (3 where it is absent). First the transistor
 two-tone of rfmeas.iip2_tran with both sources (DR11), then the model's IIP2
 (model.bench.iip2_draw, its block simulations in $SIGNOFF_DIR/model on the same
 netlist). The block simulations' operating point must be the transistor runs',
@@ -32,9 +33,11 @@ from . import bench, figures
 NAME = "iip2_tran"
 
 
-def model_figures(folder: Path, header: Path, netlist: Path, tran_figures: dict, tran_op: dict) -> dict:
-    """The model on the same draw, and its error against the transistors' figures."""
-    model, model_op = bench.iip2_draw(folder / "model", header, netlist)
+def model_figures(folder: Path, header: Path, netlist: Path, mode: int, tran_figures: dict,
+                  tran_op: dict) -> dict:
+    """The model on the same draw in the same mode, and its error against the
+    transistors' figures."""
+    model, model_op = bench.iip2_draw(folder / "model", header, netlist, mode)
     bench.same_draw(model_op, tran_op)
     out = {"iip2_model_dbm": model["iip2_dbm"]}
     errors = []
@@ -45,10 +48,10 @@ def model_figures(folder: Path, header: Path, netlist: Path, tran_figures: dict,
     return out
 
 
-def measure(folder: Path, header: Path, netlist: Path) -> dict:
-    """The transistor figures of one draw, then the model's on it."""
-    out, op = tran.measure(folder, header, netlist)
-    out.update(model_figures(folder, header, netlist, out, op))
+def measure(folder: Path, header: Path, netlist: Path, mode: int) -> dict:
+    """The transistor figures of one draw at gain mode `mode`, then the model's on it."""
+    out, op = tran.measure(folder, header, netlist, mode)
+    out.update(model_figures(folder, header, netlist, mode, out, op))
     return out
 
 

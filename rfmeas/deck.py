@@ -6,13 +6,36 @@ deck of benches/ is made into a run deck by putting both after its title line,
 making its relative includes absolute, dropping its own vdd (the header's
 holds) and setting the listed parameters. The devices stay in the deck's order,
 so the kit draws the same mismatch as in the plain bench (DR7).
+
+The gain mode (the core's slices on: 3 high, 2 mid, 1 low, DR9) is a row's
+`at = {mode = N}`: signoff hands it to a deck as `.param mode=N` and to a
+command bench as $SIGNOFF_MODE, absent at the default, 3 (`mode()`). A command
+bench sets its decks' own `.param mode` line to it (compose's params).
 """
 
 from __future__ import annotations
 
+import os
 import re
 import subprocess
 from pathlib import Path
+
+MODES = (1, 2, 3)           # slices on
+DEFAULT_MODE = 3
+
+
+def mode() -> int:
+    """The run's gain mode from $SIGNOFF_MODE (a row's `at`), 3 where it is absent."""
+    text = os.environ.get("SIGNOFF_MODE", "").strip()
+    if not text:
+        return DEFAULT_MODE
+    try:
+        value = float(text)
+    except ValueError:
+        value = float("nan")
+    if value not in MODES:
+        raise ValueError(f"SIGNOFF_MODE={text!r}: the gain mode is the slices on, one of {MODES}")
+    return int(value)
 
 
 def compose(deck: Path, header: Path, netlist: Path, params: dict | None = None) -> str:

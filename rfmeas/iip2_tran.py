@@ -3,7 +3,8 @@
 The measurement of the signoff command bench `iip2_tran` (model/iip2_tran.py
 runs it, then the behavioural model on the same draw). In folder/tran it writes
 benches/iip2_tran.sp after the corner's header (corner, seed, mismatch
-libraries) and the cells' netlist and runs ngspice once: the grounded-centre
+libraries) and the cells' netlist, at the run's gain mode (its `.param mode`,
+rfmeas.deck.mode), and runs ngspice once: the grounded-centre
 source's four transients and then the floating one's (DR11), the source chosen
 by the run's parameter, so that both see the one draw of that run. The run
 passes its operating-point check (benches/opcheck.toml, DR4), and the floating
@@ -44,9 +45,9 @@ SAME_DRAW = 1e-4                         # relative agreement of the two sources
 DRAW_KEYS = ("i_m2p", "i_m2n", "i_m4p", "i_m4n", "i_m5p", "i_m5n")
 
 
-def compose(header: Path, netlist: Path) -> str:
-    """The bench deck (rfmeas.deck.compose)."""
-    return deck.compose(DECK, header, netlist)
+def compose(header: Path, netlist: Path, mode: int = deck.DEFAULT_MODE) -> str:
+    """The bench deck (rfmeas.deck.compose) at gain mode `mode` (slices on)."""
+    return deck.compose(DECK, header, netlist, {"mode": mode})
 
 
 def krun(source: str, pin: float, inverted: bool) -> int:
@@ -91,11 +92,12 @@ def figures(res: dict) -> dict:
     return out
 
 
-def measure(folder: Path, header: Path, netlist: Path) -> tuple[dict, dict]:
-    """The transistor figures of one draw, and the run's operating point (the
-    values that show the draw, DRAW_KEYS)."""
+def measure(folder: Path, header: Path, netlist: Path,
+            mode: int = deck.DEFAULT_MODE) -> tuple[dict, dict]:
+    """The transistor figures of one draw at gain mode `mode`, and the run's
+    operating point (the values that show the draw, DRAW_KEYS)."""
     run = folder / "tran"
-    problems = deck.run(run, compose(header, netlist))
+    problems = deck.run(run, compose(header, netlist, mode))
     if problems:
         raise BenchError("; ".join(problems))
     op = _op(run / "op.raw")

@@ -91,11 +91,17 @@ def test_drift_order_must_not_be_negative():
         tone_amplitudes(t, np.cos(2 * np.pi * F1 * t), [F1], T0, T1, -1)
 
 
-def test_deck_composed(tmp_path):
+@pytest.mark.parametrize("mode", [None, 1, 2, 3])
+def test_deck_composed(tmp_path, mode):
+    """The deck after the header and the cells, its own vdd dropped, at the run's
+    gain mode (3 by default)."""
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    lines = iip2_tran.compose(header, netlist).splitlines()
+    composed = iip2_tran.compose(header, netlist) if mode is None else iip2_tran.compose(header, netlist, mode)
+    lines = composed.splitlines()
     assert lines[1:3] == [f".include {header}", f".include {netlist}"]
     assert not any(line.replace(" ", "").startswith(".paramvdd=") for line in lines)
+    assert [line for line in lines if line.replace(" ", "").startswith(".parammode=")] == \
+        [f".param mode={3 if mode is None else mode}"]
     includes = [line.split()[1] for line in lines[3:] if line.startswith(".include")]
     assert includes and all(iip2_tran.Path(p).is_file() for p in includes)
 

@@ -5,7 +5,10 @@ DR5: a synthetic cubic M1 whose IM3 vanishes at the output when gm5 = gm1 N_G
 value when it does not. DR12: an error figure is the absolute difference, so a
 model 6 dB too low (or high) fails the locked 1.5 dB. A resistor-only network
 gives its textbook noise figure through the model's noise path. Every worst-pick
-is tried with unequal values in both orders.
+is tried with unequal values in both orders. The model follows the netlist: its
+CS-gate nodes are the gates of M5's slices in cells/cs_pair.spice, its deck
+instantiates lna with the gain-mode controls at the run's mode, and the
+cancelling holds with a slice off (mid mode) as with all three on.
 """
 
 from __future__ import annotations
@@ -14,10 +17,12 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+import re
+
 import numpy as np
 import pytest
 
-from model import figures, halves, hb
+from model import blocks, figures, halves, hb
 from rfmeas import noise, twotone
 from rfmeas.raw import find_plot, read_raw
 
@@ -30,10 +35,10 @@ F0, N = 5e6, 1024
 GRID = F0 * np.arange(N // 2 + 1)
 
 
-def _im3_ratio(gm5: float, a3: float, emf: float) -> tuple[float, float]:
+def _im3_ratio(gm5: float, a3: float, emf: float, shares=halves.EVEN) -> tuple[float, float]:
     """|IM3(2f1 - f2)| / |fundamental(f1)| at the differential output, model."""
-    net = halves.ideal_network(GRID, GM1, N_PF, N_G, gm5, R_L)
-    half = halves.ideal_half(GM1, N_PF, N_G, gm5, m1_cube=a3)
+    net = halves.ideal_network(GRID, GM1, N_PF, N_G, gm5, R_L, shares=shares)
+    half = halves.ideal_half(GM1, N_PF, N_G, gm5, m1_cube=a3, shares=shares)
     ss = hb.solve(net, {"p": half, "n": half}, "grounded", [(450e6, emf), (455e6, emf)], F0, N,
                   chokes=False)
     t, v = ss.time()
@@ -41,29 +46,94 @@ def _im3_ratio(gm5: float, a3: float, emf: float) -> tuple[float, float]:
     return abs(amps[1]) / abs(amps[0]), abs(amps[0])
 
 
-def test_m1_cubic_cancels_at_gm5_equal_gm1_ng():
-    """DR5: M1's cubic leaves no IM3 at gm5 = gm1 N_G (with the input node solved)."""
-    ratio, fund = _im3_ratio(GM1 * N_G, a3=-0.5, emf=0.02)
+SHARES = {"high": halves.EVEN, "mid": halves.MID}
+
+
+@pytest.mark.parametrize("mode", SHARES)
+def test_m1_cubic_cancels_at_gm5_equal_gm1_ng(mode):
+    """DR5: M1's cubic leaves no IM3 at gm5 = gm1 N_G (with the input node solved),
+    gm5 shared by three slices or by two with the third off."""
+    ratio, fund = _im3_ratio(GM1 * N_G, a3=-0.5, emf=0.02, shares=SHARES[mode])
     assert fund > 0.01
     assert ratio < 1e-12
 
 
+@pytest.mark.parametrize("mode", SHARES)
 @pytest.mark.parametrize("off", [0.8, 1.2])
-def test_m1_cubic_im3_off_cancellation(off):
+def test_m1_cubic_im3_off_cancellation(off, mode):
     """Away from gm5 = gm1 N_G the IM3 is (3/8) a3 (N_G - gm5/gm1) A^2 / (N_G gm1 + gm5)
     with A = emf/4 each tone at a pin, the hand result of the half-circuit at the match."""
     gm5, a3, emf = off * GM1 * N_G, -0.5, 0.004
-    ratio, _ = _im3_ratio(gm5, a3, emf)
+    ratio, _ = _im3_ratio(gm5, a3, emf, shares=SHARES[mode])
     a = emf / 4
     expected = abs(3 / 8 * a3 * (N_G - gm5 / GM1) * a ** 2 / (N_G * GM1 + gm5))
     assert ratio == pytest.approx(expected, rel=2e-3)
 
 
-def test_match_and_cancel_terms():
-    half = halves.ideal_half(GM1, N_PF, N_G, GM1 * N_G)
+@pytest.mark.parametrize("mode", SHARES)
+def test_match_and_cancel_terms(mode):
+    half = halves.ideal_half(GM1, N_PF, N_G, GM1 * N_G, shares=SHARES[mode])
     assert half.match(RS) == pytest.approx(1.0)
     assert half.cancel() == pytest.approx(1.0)
     assert half.n_pf == pytest.approx(N_PF) and half.n_g == pytest.approx(N_G)
+
+
+def test_m5_square_enters_through_its_own_slice():
+    """A slice's M5 square law is evaluated at that slice's own gate: with each
+    gate a divider of its own C5 (a conductance g_c5,k) against a load g_l, so
+    c_k = v g_c5,k / (g_c5,k + g_l), the output's IM2 from slice k's square law
+    alone scales as the square of its divider."""
+    f1, f2, f0, n = 200e6, 250e6, 50e6, 128
+    grid = f0 * np.arange(n // 2 + 1)
+    g_c5, g_l = (1e-2, 2e-2, 4e-2), 1e-2
+    net = halves.ideal_network(grid, GM1, N_PF, N_G, GM1 * N_G, R_L, g_c5=g_c5)
+    for c5s in (h[4] for h in halves.HALF_NODES.values()):
+        for c5 in c5s:
+            net.y[:, c5, c5] += g_l
+    divider = np.array(g_c5) / (np.array(g_c5) + g_l)
+    plain = halves.ideal_half(GM1, N_PF, N_G, GM1 * N_G)
+    im2 = []
+    for k in range(3):
+        cs = tuple(halves.Poly.of(2, {(1, 0): GM1 * N_G / 3, (2, 0): 0.05 if j == k else 0.0})
+                   for j in range(3))
+        half = halves.Half(plain.pin, plain.gate, plain.other, plain.out, cs)
+        # the p half's square law alone, so its IM2 reaches the differential output
+        ss = hb.solve(net, {"p": half, "n": plain}, "grounded", [(f1, 0.01), (f2, 0.01)], f0, n,
+                      chokes=False)
+        t, v = ss.time()
+        im2.append(abs(twotone.tone_amplitudes(t, v, [f1, f2, f1 + f2], 0.0, 1 / f0)[2]))
+    assert im2[0] > 1e-9
+    assert np.array(im2) / im2[0] == pytest.approx((divider / divider[0]) ** 2, rel=1e-4)
+
+
+def test_cs_gate_nodes_are_the_slices_gates():
+    """The model's CS-gate nodes are exactly the gates of M5's slices in the
+    schematic (every M5 instance's gate), a node each."""
+    text = (ROOT / "cells" / "cs_pair.spice").read_text()
+    gates = {m.group(1) for m in re.finditer(r"^xm5[pn]\S* \S+ (\S+) ", text, re.M)}
+    model = {name for h in "pn" for name in blocks.GATES5[h]}
+    assert gates == model
+    assert [blocks.NETS[g] for g in sorted(model)] == [f"xdut.xcore.xcs.{g}" for g in sorted(model)]
+
+
+@pytest.mark.parametrize("mode", [1, 2, 3])
+def test_block_deck_at_the_run_mode(tmp_path, mode):
+    """The block deck instantiates lna with the gain-mode controls, as every
+    bench (benches/ac.sp) does and in its order, modeset at the run's mode,
+    and holds each of the twelve nodes."""
+    text = blocks.deck(tmp_path / "h", tmp_path / "n", 50e6 * np.arange(1, 5), mode=mode)
+    bench = (ROOT / "benches" / "ac.sp").read_text()
+    for name in ("xdut", "xmode"):
+        line = re.search(rf"^{name} .*$", bench, re.M).group(0)
+        assert line in text.splitlines()
+    assert f".param mode={mode}" in text.splitlines()
+    instances = [line.split()[0] for line in text.splitlines() if line.startswith("x")]
+    assert instances == ["xdut", "xmode", "xload", "xrunit"]
+    for node in blocks.NODES[2:]:
+        assert f"@{blocks.HOLD[node]}[dc] = v_{node}" in text
+        assert f" {blocks.NETS[node]} " in text
+    with pytest.raises(ValueError, match="mode"):
+        blocks.deck(tmp_path / "h", tmp_path / "n", 50e6 * np.arange(1, 5), mode=4)
 
 
 def _limit(row: str, key: str) -> float:

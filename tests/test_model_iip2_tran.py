@@ -3,7 +3,9 @@ rfmeas.iip2_tran, then the model's on the same draw (DR7, DR10, DR12).
 
 The model's error is the larger over the sources, whichever it is; a model on
 another draw, a model that cannot be solved and a missing environment give no
-figure and a non-zero exit; rfmeas, which the model imports, never imports it.
+figure and a non-zero exit; the gain mode of $SIGNOFF_MODE reaches both the
+transistors and the model, 3 where it is absent; rfmeas, which the model
+imports, never imports it.
 """
 
 import subprocess
@@ -25,7 +27,7 @@ OP = {"i_m2p": 1.6e-3}
 
 
 def _model(monkeypatch, figs, op):
-    monkeypatch.setattr(bench, "iip2_draw", lambda folder, header, netlist: (figs, op))
+    monkeypatch.setattr(bench, "iip2_draw", lambda folder, header, netlist, mode: (figs, op))
 
 
 @pytest.mark.parametrize("model", [{"grounded": 44.0, "floating": 38.0}, {"grounded": 38.0, "floating": 44.0}])
@@ -34,7 +36,7 @@ def test_model_error_is_the_larger_over_the_sources(monkeypatch, tmp_path, model
     the model's worse source is its iip2_model_dbm."""
     figs = {"iip2_dbm": min(model.values()), **{f"iip2_{k}_dbm": v for k, v in model.items()}}
     _model(monkeypatch, figs, OP)
-    out = iip2_tran.model_figures(tmp_path, tmp_path / "h", tmp_path / "n", TRAN, OP)
+    out = iip2_tran.model_figures(tmp_path, tmp_path / "h", tmp_path / "n", 3, TRAN, OP)
     assert out["iip2_error_db"] == max(abs(model[k] - TRAN[f"iip2_{k}_dbm"]) for k in ("grounded", "floating"))
     assert out["iip2_model_dbm"] == 38.0
 
@@ -43,13 +45,13 @@ def test_model_on_another_draw_fails(monkeypatch, tmp_path):
     figs = {"iip2_dbm": 40.0, "iip2_grounded_dbm": 40.0, "iip2_floating_dbm": 40.0}
     _model(monkeypatch, figs, {"i_m2p": 1.61e-3})
     with pytest.raises(BenchError, match="another circuit"):
-        iip2_tran.model_figures(tmp_path, tmp_path / "h", tmp_path / "n", TRAN, OP)
+        iip2_tran.model_figures(tmp_path, tmp_path / "h", tmp_path / "n", 3, TRAN, OP)
 
 
 def test_figures_in_the_bench_order(monkeypatch, tmp_path):
-    monkeypatch.setattr(iip2_tran.tran, "measure", lambda folder, header, netlist: (dict(TRAN), OP))
+    monkeypatch.setattr(iip2_tran.tran, "measure", lambda folder, header, netlist, mode: (dict(TRAN), OP))
     _model(monkeypatch, {"iip2_dbm": 39.0, "iip2_grounded_dbm": 39.0, "iip2_floating_dbm": 41.0}, OP)
-    out = iip2_tran.measure(tmp_path, tmp_path / "h", tmp_path / "n")
+    out = iip2_tran.measure(tmp_path, tmp_path / "h", tmp_path / "n", 3)
     assert list(out) == list(TRAN) + ["iip2_model_dbm", "iip2_model_grounded_dbm",
                                       "iip2_model_floating_dbm", "iip2_error_db"]
 
@@ -57,15 +59,44 @@ def test_figures_in_the_bench_order(monkeypatch, tmp_path):
 def test_singular_model_gives_no_figure(monkeypatch, tmp_path, capsys):
     """A model whose harmonic balance cannot be solved (numpy's LinAlgError) prints
     no figure, only the reason, and exits non-zero."""
-    def singular(folder, header, netlist):
+    def singular(folder, header, netlist, mode):
         raise np.linalg.LinAlgError("Singular matrix")
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.setenv(name, str(tmp_path))
-    monkeypatch.setattr(iip2_tran.tran, "measure", lambda folder, header, netlist: (dict(TRAN), OP))
+    monkeypatch.setattr(iip2_tran.tran, "measure", lambda folder, header, netlist, mode: (dict(TRAN), OP))
     monkeypatch.setattr(bench, "iip2_draw", singular)
     assert iip2_tran.main() == 1
     printed = capsys.readouterr().out
     assert printed.strip() == "iip2_tran: no figure: Singular matrix"
+
+
+@pytest.mark.parametrize("given, mode", [(None, 3), ("3", 3), ("2", 2), ("2.0", 2), ("1", 1)])
+def test_mode_reaches_transistors_and_model(monkeypatch, tmp_path, capsys, given, mode):
+    """$SIGNOFF_MODE (a row's `at = {mode = N}`; signoff may print it as 2.0) is
+    the mode of both the transistor run and the model's block simulations; 3
+    where it is absent."""
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path))
+    if given is None:
+        monkeypatch.delenv("SIGNOFF_MODE", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_MODE", given)
+    seen = []
+    monkeypatch.setattr(iip2_tran.tran, "measure",
+                        lambda folder, header, netlist, mode: seen.append(("tran", mode)) or (dict(TRAN), OP))
+    monkeypatch.setattr(bench, "iip2_draw", lambda folder, header, netlist, mode: seen.append(("model", mode))
+                        or ({"iip2_dbm": 40.0, "iip2_grounded_dbm": 41.0, "iip2_floating_dbm": 40.0}, OP))
+    assert iip2_tran.main() == 0
+    assert seen == [("tran", mode), ("model", mode)]
+
+
+@pytest.mark.parametrize("given", ["0", "4", "2.5", "high"])
+def test_mode_outside_the_slices_gives_no_figure(monkeypatch, tmp_path, capsys, given):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_MODE", given)
+    assert iip2_tran.main() == 1
+    assert capsys.readouterr().out.startswith("iip2_tran: no figure: SIGNOFF_MODE=")
 
 
 def test_no_figure_outside_signoff(monkeypatch, capsys):
