@@ -32,11 +32,14 @@ control block:
      PGA load. Then Y at F_Q alone, the CM loop opened at its operating point
      (vctl held), with each node in turn off its operating point: how each
      capacitance moves with each node's voltage (the devices' junction and
-     gate charge). These are AC runs at F_Q too, one a node driven, each
-     solving the offset operating point again from the deck's nodesets (a
-     hundredth of a second each): ngspice's S-parameter analysis, which gave
-     all columns from one operating point, does not return with more than ten
-     ports (doc/notes/model-modes.md).
+     gate charge). These runs take Y from ngspice's S-parameter analysis
+     (`sp`), the sweep sources its ports: one operating point for all the
+     columns of a port set. ngspice's sp does not return with more than ten
+     ports (doc/notes/model-modes.md), so the charge runs are decks of their
+     own (blocks_q<c>.sp, holds closed at the operating point from the start,
+     the same nodesets), one for each port set of port_sets(): the twelve
+     nodes in three groups of four, each two groups a set of eight ports, so
+     that every pair of nodes, and so every entry of Y, is in one set.
   3. vctl held too (the CM loop opened at its operating point), and DC
      sweeps, each relative to the operating point, of two nodes at a time: for
      each half its pin with its mirror gate (M1 in its Vgs and Vds, the diode
@@ -77,7 +80,7 @@ _TAG = {n: ("o" + n[-1] if n.startswith("out") else n) for n in NODES[2:]}
 SWEEP = {"inp": "vfp", "inn": "vfn", **{n: f"vd{t}" for n, t in _TAG.items()}}
 HOLD = {"inp": "vfp", "inn": "vfn", **{n: f"vf{t}" for n, t in _TAG.items()}}
 # the charge: each node's capacitance to every node, at the operating point and
-# with the nodes moved off it (offsets()), from AC at F_Q (Im Y / w)
+# with the nodes moved off it (offsets()), from sp at F_Q (Im Y / w)
 DELTA_Q = 0.02           # V: central differences (IIP3: the second derivative too)
 DELTA_Q1 = 0.002         # V: one-sided differences (IIP2: the first derivative alone)
 F_Q = 200e6
@@ -97,6 +100,12 @@ SPAN_G, STEP_G = 0.06, 0.015
 SPAN_OUT, STEP_OUT = 0.12, 0.06
 SPAN_G5, STEP_G5 = 0.04, 0.01
 R_HOLD = 1e-4            # ohm: a held node's series resistance (0.1 mohm against R_L's 55 ohm)
+# ohm: the sp ports' reference impedance, a hold's own 0.1 mohm. A port's z0 is
+# in series with it in every analysis, so it must stay as small as a hold: the
+# pins' 2 mA of DC move them by 0.2 uV. Y from sp is then the held network's,
+# within 2e-6 of the AC runs' and their operating points' own spread
+Z_PORT = 1e-4
+MAX_PORTS = 10           # ngspice's sp does not return with more
 R_OPEN = 1e12            # ohm: a hold not yet applied
 
 
@@ -123,14 +132,101 @@ def sweep_tags() -> list:
             [f"a{h}", f"c{h}"] + [f"b{h}_s{k}" for k in range(1, SLICES + 1)]]
 
 
-def deck(header: Path, netlist: Path, freqs_hz: np.ndarray, pairs: bool = False,
-         mode: int = rfdeck.DEFAULT_MODE) -> str:
-    """The block-simulation deck. freqs_hz: a uniform grid k*df, k = 1..K (the
-    model's harmonic grid); AC also runs at 1 kHz for the grid's DC point.
-    pairs: the charge's mixed third-order terms too (for IIP3). mode: the
-    gain mode, the slices on (rfmeas.deck.mode)."""
+def port_sets(nodes=NODES, max_ports: int = MAX_PORTS) -> list:
+    """The sp port sets of the charge decks: all nodes in one set where they
+    fit; else the nodes in groups of at most max_ports / 2, and each two
+    groups one set, so that every pair of nodes shares a set."""
+    nodes = tuple(nodes)
+    if len(nodes) <= max_ports:
+        return [nodes]
+    size = max_ports // 2
+    count = -(-len(nodes) // size)
+    size = -(-len(nodes) // count)                 # groups as even as they go
+    groups = [nodes[k:k + size] for k in range(0, len(nodes), size)]
+    return [groups[a] + groups[b] for a in range(len(groups)) for b in range(a + 1, len(groups))]
+
+
+def _head(header: Path, netlist: Path, mode: int, levels: dict | None = None, ports=()) -> str:
+    """The block decks' circuit: lna with its mode controls, the PGA load, the
+    pins' sources and the holds; open (the main deck, which closes them at
+    its own operating point) or, with levels {net: volts, 'xdut.vctl': ...},
+    closed at them from the start (the charge decks), the nodes in ports
+    the sp ports in that order."""
     if mode not in rfdeck.MODES:
         raise ValueError(f"mode {mode!r}: one of {rfdeck.MODES}")
+    port = {n: f" portnum {k} z0={Z_PORT:g}" for k, n in enumerate(ports, 1)}
+    level = (lambda n: 0.0) if levels is None else (lambda n: levels[NETS[n]])
+    r = R_OPEN if levels is None else R_HOLD
+    holds = "\n".join(f"vf{s} hf{s} 0 dc {level(node):.9g} ac 0\n"
+                       f"vd{s} hd{s} hf{s} dc 0 ac 0{port.get(node, '')}\n"
+                       f"rf{s} hd{s} {NETS[node]} {r:g}" for node, s in _TAG.items())
+    ctl = 0.0 if levels is None else levels["xdut.vctl"]
+    state = ("open for the operating point" if levels is None else
+             "closed at the operating point, the CM loop opened")
+    return f"""* dilnac model: block simulations on the full lna netlist (model/blocks.py)
+.include {header}
+.include {netlist}
+.include {TOP}
+.include {FIXTURES}
+* gain mode: the number of slices on, 3 high, 2 mid, 1 low
+.param mode={mode}
+.csparam mode={{mode}}
+vdd vdd 0 {{vdd}}
+vpga vpga 0 {{vdd}}
+xdut vdd 0 inp inn outp outn en_s2 en_s3 chg_s2 chg_s3 lna
+xmode vdd en_s2 en_s3 chg_s2 chg_s3 0 modeset mode={{mode}}
+xload outp outn vpga 0 pgaload
+* the pins at the chokes' DC level
+vfp inp 0 dc 0 ac 0{port.get('inp', '')}
+vfn inn 0 dc 0 ac 0{port.get('inn', '')}
+* holds for the outputs, the mirror gates and the CS gates (a fixed source set
+* to the operating point, a swept one at 0 V) and the CM loop's control vctl:
+* {state}
+{holds}
+vfct fct 0 dc {ctl:.9g}
+rfct fct xdut.vctl {r:g}
+* the unit rppd for opcheck.inc; the last instance, so the draws above hold
+xrunit 0 runit
+* tolerances for the sweeps' fits (their third- to fifth-order terms)
+* (no gmin stepping: at ss_cold a fresh operating point, which each analysis
+* starts from, failed Newton and gmin stepping and took source stepping, and
+* gmin stepping's failing passes cost 60 % of the run)
+.option method=gear reltol=1e-6 abstol=1e-12 vntol=1e-6 itl1=100 itl2=500 gminsteps=0
+"""
+
+
+def _y_name(i: int, j: int) -> str:
+    """sp's vector of Y[i, j] (ports numbered from 1)."""
+    return f"y_{i + 1}_{j + 1}"
+
+
+def charge_deck(header: Path, netlist: Path, levels: dict, c: int, pairs: bool = False,
+                mode: int = rfdeck.DEFAULT_MODE) -> str:
+    """The charge deck of port set c (port_sets()): at each operating point of
+    offsets(), Y of its ports at F_Q from one sp analysis (q<c>_<tag>.raw).
+    levels: the operating point's node voltages (operating_point())."""
+    ports = port_sets()[c]
+    saved_y = " ".join(_y_name(i, j) for i in range(len(ports)) for j in range(len(ports)))
+    runs = []
+    for tag, moves in offsets(pairs):
+        runs.append(f"""
+* charge: {', '.join(f'{n} {d:+.3f} V' for n, d in moves)} from the operating point""")
+        runs += [f"\nalter @{SWEEP[n]}[dc] = {d:.6g}" for n, d in moves]
+        runs.append(f"""
+sp lin 1 {F_Q:.12g} {F_Q:.12g}
+write q{c}_{tag}.raw {saved_y}
+destroy all""")
+        runs += [f"\nalter @{SWEEP[n]}[dc] = 0" for n, d in moves]
+    return (_head(header, netlist, mode, levels, ports)
+            + f"* sp ports: {' '.join(ports)}\n.control\n{''.join(runs)}\n.endc\n.end\n")
+
+
+def deck(header: Path, netlist: Path, freqs_hz: np.ndarray, pairs: bool = False,
+         mode: int = rfdeck.DEFAULT_MODE) -> str:
+    """The main block-simulation deck (the charge runs are charge_deck's).
+    freqs_hz: a uniform grid k*df, k = 1..K (the model's harmonic grid); AC
+    also runs at 1 kHz for the grid's DC point. mode: the gain mode, the
+    slices on (rfmeas.deck.mode)."""
     df = float(freqs_hz[0])
     k = len(freqs_hz)
     if not np.allclose(freqs_hz, df * np.arange(1, k + 1), rtol=1e-9):
@@ -149,19 +245,6 @@ ac lin {k} {df:.12g} {df * k:.12g}
 write ac_{node}.raw {saved_v} {saved_i}
 destroy all
 alter @{SWEEP[node]}[acmag] = 0""")
-    charge_runs = []
-    for tag, moves in offsets(pairs):
-        charge_runs.append(f"""
-* charge: {', '.join(f'{n} {d:+.3f} V' for n, d in moves)} from the operating point""")
-        charge_runs += [f"\nalter @{SWEEP[n]}[dc] = {d:.6g}" for n, d in moves]
-        for node in NODES:
-            charge_runs.append(f"""
-alter @{SWEEP[node]}[acmag] = 1
-ac lin 1 {F_Q:.12g} {F_Q:.12g}
-write q_{tag}_{node}.raw {saved_v} {saved_i}
-destroy all
-alter @{SWEEP[node]}[acmag] = 0""")
-        charge_runs += [f"\nalter @{SWEEP[n]}[dc] = 0" for n, d in moves]
     sweeps = []
     for half in ("p", "n"):
         pin, out, gate = f"in{half}", f"out{half}", f"g{half}"
@@ -180,59 +263,24 @@ destroy all""")
 dc {SWEEP[g5]} {-SPAN_G5:.6g} {SPAN_G5 + STEP_G5 / 10:.6g} {STEP_G5:.6g} {SWEEP[out]} {-SPAN_OUT:.6g} {SPAN_OUT + STEP_OUT / 10:.6g} {STEP_OUT:.6g}
 write dcb{half}_s{k}.raw {saved_v} {saved_i}
 destroy all""")
-    holds, levels, sets = [], [], []
-    for node, s in _TAG.items():
-        holds.append(f"vf{s} hf{s} 0 dc 0 ac 0\nvd{s} hd{s} hf{s} dc 0 ac 0\n"
-                     f"rf{s} hd{s} {NETS[node]} {R_OPEN:g}")
-        levels.append(f"let v_{node} = v({NETS[node]})")
-        sets.append(f"alter @vf{s}[dc] = v_{node}")
-    holds = "\n".join(holds)
+    levels = "\n".join(f"let v_{node} = v({NETS[node]})" for node in _TAG)
+    sets = "\n".join(f"alter @vf{s}[dc] = v_{node}" for node, s in _TAG.items())
     held = " ".join(f"v_{node}" for node in _TAG)
     hold_on = "\n".join(f"alter @rf{s}[resistance] = {R_HOLD:g}" for s in _TAG.values())
-    return f"""* dilnac model: block simulations on the full lna netlist (model/blocks.py)
-.include {header}
-.include {netlist}
-.include {TOP}
-.include {FIXTURES}
-* gain mode: the number of slices on, 3 high, 2 mid, 1 low
-.param mode={mode}
-.csparam mode={{mode}}
-vdd vdd 0 {{vdd}}
-vpga vpga 0 {{vdd}}
-xdut vdd 0 inp inn outp outn en_s2 en_s3 chg_s2 chg_s3 lna
-xmode vdd en_s2 en_s3 chg_s2 chg_s3 0 modeset mode={{mode}}
-xload outp outn vpga 0 pgaload
-* the pins at the chokes' DC level
-vfp inp 0 dc 0 ac 0
-vfn inn 0 dc 0 ac 0
-* holds for the outputs, the mirror gates and the CS gates (a fixed source set
-* to the operating point, a swept one at 0 V) and the CM loop's control vctl:
-* open for the operating point
-{holds}
-vfct fct 0 dc 0
-rfct fct xdut.vctl {R_OPEN:g}
-* the unit rppd for opcheck.inc; the last instance, so the draws above hold
-xrunit 0 runit
-* tolerances for the sweeps' fits (their third- to fifth-order terms)
-* (no gmin stepping: at ss_cold a fresh operating point, which each analysis
-* starts from, failed Newton and gmin stepping and took source stepping, and
-* gmin stepping's failing passes cost 60 % of the run)
-.option method=gear reltol=1e-6 abstol=1e-12 vntol=1e-6 itl1=100 itl2=500 gminsteps=0
-.control
+    return _head(header, netlist, mode) + f""".control
 .include {OPCHECK}
-{chr(10).join(levels)}
+{levels}
 let v_ctl = v(xdut.vctl)
 settype notype {held} v_ctl
 write opm.raw {held} v_ctl
 * the outputs and the gates held at their operating point; the CM loop closed
-{chr(10).join(sets)}
+{sets}
 alter @vfct[dc] = v_ctl
 {hold_on}
 {''.join(ac_runs)}
-* the CM loop opened at its operating point, for the charge and the sweeps: a
-* node moved at DC must not move vctl, as an RF swing does not
+* the CM loop opened at its operating point, for the sweeps (and the charge
+* decks): a node moved at DC must not move vctl, as an RF swing does not
 alter @rfct[resistance] = {R_HOLD:g}
-{''.join(charge_runs)}
 {''.join(sweeps)}
 .endc
 .end
@@ -249,7 +297,8 @@ class BlockData:
     with node j driven.
     q_y[tag]: Y (12, 12) at F_Q, currents into lna per volt at each node, at each
     operating point of offsets() (one node moved up, or up and down, or two
-    nodes of a half up), I V^-1 over the twelve AC runs at F_Q.
+    nodes of a half up), from sp, each entry from the first port set that
+    holds both its nodes.
     dc: sweep name (sweep_tags) -> dict of vectors: node deviations from the
     operating point (NODES), currents into lna (i_<node>).
     mode: the gain mode the deck ran at.
@@ -273,37 +322,51 @@ def _voltages(plot) -> np.ndarray:
     return np.stack([plot.get(f"v({NETS[n]})") for n in NODES], axis=-1)
 
 
-def nodesets(text: str, folder: Path) -> str:
-    """The deck with .nodeset lines at its own operating point.
+def operating_point(folder: Path, head: str) -> tuple[str, dict]:
+    """.nodeset lines at the circuit's own operating point, and its node
+    voltages {net: volts}.
 
-    Every analysis of the deck starts from a fresh operating point, and from
+    Every analysis of a deck starts from a fresh operating point, and from
     scratch Newton fails on the bias's replica loop and takes source stepping,
     about 0.7 s an analysis over the deck's 30 or more. The operating point
     of the same netlist, found once (blocks_op.sp, op alone), is given to each
     as its starting guess: the same solution within the deck's tolerances
     (the currents through the holds agree to their abstol), a fifth of the
-    time, and a tenth of the memory with the plots freed as they are written."""
-    head, control = text.split("\n.control\n", 1)
-    (folder / "blocks_op.sp").write_text(head + "\n.control\nop\nwrite nodes.raw all\n.endc\n.end\n")
+    time, and a tenth of the memory with the plots freed as they are written.
+    The charge decks close their holds at its node voltages."""
+    (folder / "blocks_op.sp").write_text(head + ".control\nop\nwrite nodes.raw all\n.endc\n.end\n")
     if rfdeck.ngspice(folder, "blocks_op") != 0:
         raise BenchError("model block simulations: the operating point for the nodesets failed "
                          "(blocks_op.log)")
     plot = find_plot(read_raw(folder / "nodes.raw"), "")
-    levels = [f"v({name[2:-1]})={complex(plot.get(name)[0]).real:.9g}"
-              for name in plot.names if name.startswith("v(") and "#" not in name]
+    volts = {name[2:-1]: complex(plot.get(name)[0]).real
+             for name in plot.names if name.startswith("v(") and "#" not in name}
+    levels = [f"v({net})={v:.9g}" for net, v in volts.items()]
     lines = [".nodeset " + " ".join(levels[k:k + 8]) for k in range(0, len(levels), 8)]
-    return head + "\n" + "\n".join(lines) + "\n.control\n" + control
+    return "\n".join(lines) + "\n", volts
+
+
+def _with_nodesets(text: str, nodesets: str) -> str:
+    head, control = text.split("\n.control\n", 1)
+    return head + "\n" + nodesets + ".control\n" + control
 
 
 def run(folder: Path, header: Path, netlist: Path, freqs_hz, pairs: bool = False,
         mode: int = rfdeck.DEFAULT_MODE) -> BlockData:
-    """Write the deck in folder, run ngspice, check the operating point, read it all."""
+    """Write the decks in folder, run ngspice, check the operating point, read it all."""
     folder.mkdir(parents=True, exist_ok=True)
     freqs_hz = np.asarray(freqs_hz, float)
-    problems = rfdeck.run(folder, nodesets(deck(header, netlist, freqs_hz, pairs, mode), folder),
+    nodesets, volts = operating_point(folder, _head(header, netlist, mode))
+    problems = rfdeck.run(folder, _with_nodesets(deck(header, netlist, freqs_hz, pairs, mode), nodesets),
                           "blocks")
     if problems:
         raise BenchError("model block simulations: " + "; ".join(problems))
+    for c in range(len(port_sets())):
+        name = f"blocks_q{c}"
+        (folder / f"{name}.sp").write_text(
+            _with_nodesets(charge_deck(header, netlist, volts, c, pairs, mode), nodesets))
+        if rfdeck.ngspice(folder, name) != 0:
+            raise BenchError(f"model block simulations: the charge deck {name}.sp failed ({name}.log)")
     return read(folder, freqs_hz, pairs, mode)
 
 
@@ -323,11 +386,19 @@ def read(folder: Path, freqs_hz, pairs: bool = False, mode: int = rfdeck.DEFAULT
         ac_v.append(np.concatenate([_voltages(p) for p in (lo, hi)]))
         ac_i.append(np.concatenate([_currents_into_lna(p) for p in (lo, hi)]))
     q_y = {}
+    n = len(NODES)
     for tag, _ in offsets(pairs):
-        plots = [read_raw(folder / f"q_{tag}_{node}.raw")[-1] for node in NODES]
-        v = np.stack([_voltages(p)[0] for p in plots], axis=-1)
-        i = np.stack([_currents_into_lna(p)[0] for p in plots], axis=-1)
-        q_y[tag] = i @ np.linalg.inv(v)
+        y = np.full((n, n), np.nan, complex)
+        for c, ports in enumerate(port_sets()):
+            p = read_raw(folder / f"q{c}_{tag}.raw")[-1]
+            idx = [NODES.index(node) for node in ports]
+            for a, i in enumerate(idx):
+                for b, j in enumerate(idx):
+                    if np.isnan(y[i, j]):
+                        y[i, j] = p.get(_y_name(a, b))[0]
+        if np.isnan(y).any():
+            raise BenchError("the charge decks' port sets leave entries of Y out")
+        q_y[tag] = y
     level = np.array([0.0, 0.0] + [op[f"v_{n}"] for n in NODES[2:]])
     dc = {}
     for tag in sweep_tags():
