@@ -67,6 +67,7 @@ ROOT = Path(__file__).resolve().parent.parent
 FIXTURES = ROOT / "benches" / "fixtures.spice"
 TOP = ROOT / "cells" / "lna.spice"          # the top level; its leaf cells come in $SIGNOFF_NETLIST
 OPCHECK = ROOT / "benches" / "opcheck.inc"
+SEEDS = ROOT / "benches" / "nodeset.inc"     # the benches' starting values for the operating point
 
 SLICES = 3              # slices of M5 a half, each with its own gate (cells/cs_pair.spice)
 GATES5 = {h: tuple(f"g5{h}_s{k}" for k in range(1, SLICES + 1)) for h in "pn"}
@@ -170,11 +171,11 @@ def _head(header: Path, netlist: Path, mode: int, levels: dict | None = None, po
 .include {FIXTURES}
 * gain mode: the number of slices on, 3 high, 2 mid, 1 low
 .param mode={mode}
-.csparam mode={{mode}}
 vdd vdd 0 {{vdd}}
 vpga vpga 0 {{vdd}}
 xdut vdd 0 inp inn outp outn en_s2 en_s3 chg_s2 chg_s3 lna
 xmode vdd en_s2 en_s3 chg_s2 chg_s3 0 modeset mode={{mode}}
+.include {SEEDS}
 xload outp outn vpga 0 pgaload
 * the pins at the chokes' DC level
 vfp inp 0 dc 0 ac 0{port.get('inp', '')}
@@ -324,7 +325,8 @@ def _voltages(plot) -> np.ndarray:
 
 def operating_point(folder: Path, head: str) -> tuple[str, dict]:
     """.nodeset lines at the circuit's own operating point, and its node
-    voltages {net: volts}.
+    voltages {net: volts}. blocks_op.sp itself starts from the benches'
+    starting values (benches/nodeset.inc).
 
     Every analysis of a deck starts from a fresh operating point, and from
     scratch Newton fails on the bias's replica loop and takes source stepping,
@@ -347,8 +349,12 @@ def operating_point(folder: Path, head: str) -> tuple[str, dict]:
 
 
 def _with_nodesets(text: str, nodesets: str) -> str:
-    head, control = text.split("\n.control\n", 1)
-    return head + "\n" + nodesets + ".control\n" + control
+    """The deck with the operating point's nodesets in place of the benches'
+    starting values (which seed blocks_op.sp alone)."""
+    seeds = f".include {SEEDS}\n"
+    if seeds not in text:
+        raise ValueError("the block deck has no line for its nodesets")
+    return text.replace(seeds, nodesets)
 
 
 def run(folder: Path, header: Path, netlist: Path, freqs_hz, pairs: bool = False,

@@ -77,30 +77,35 @@ with 9.05 kΩ on each input pin, and the PGA's common-source input as load.
 | `zin` | AC, 1 MHz–10 GHz, 60 points a decade, test currents, no source, chokes in | re_min_ohm (the least Re of Z_dm and Z_cm, each pin to vss) and re_min_freq_hz, re_min_dm_ohm, re_min_cm_ohm |
 | `cmloop` | AC, 1 kHz–10 GHz, the CM loop broken at the core's port vctl, Tian's method: T = (Tv·Ti − 1)/(Tv + Ti + 2) | phase_margin_deg, ugf_hz, dc_loop_gain_db, gain_margin_db (gain_margin_floor_db when the phase never reaches −180°) |
 | `startup` | transient, vdd 0 → the corner's supply in 1 µs, 20 µs from every node at 0 V; again with a 1 ms ramp | settle_us: last exit from ±1 % of final of the bias reference current, the output CM or M5's current of either half, from the ramp's start; the whole 20 µs when a final value of these or of M6's current of either half misses the operating point by more than 1 % (DR4, DR17); final_err_*_pct, each final value against the operating point; settle_slow_us for the 1 ms ramp; power_mw over the last µs, without the PGA load's supply |
-| `iip2_tran` | command, one mismatch draw: transistor two-tone at 200/250 MHz (product at 450 MHz) on the full `lna` netlist, −50 and −40 dBm a tone, each level also with the input inverted (the product from the pair's even part), runs of 40 ns at a 20 ps step, window 20–40 ns, grounded-centre and floating 100 Ω source (`srcfloat`) in one ngspice run, so on one draw (DR10, DR11) | iip2_dbm (the worse source), iip2_grounded_dbm, iip2_floating_dbm, im2_slope_grounded, im2_slope_floating (outside 2 ± 0.2 the run fails), im2_dbc_grounded, im2_dbc_floating; then the model on the same draw (its block simulations' operating point must equal the run's, DR7): iip2_model_dbm, iip2_model_grounded_dbm, iip2_model_floating_dbm, iip2_error_db (the larger over the sources of \|model − transistor\|) |
-| `iip2` | command, one mismatch draw: the model's block simulations on the full `lna` netlist, then the model at 200/250 MHz, −50 and −40 dBm a tone, both sources | iip2_dbm (the worse source), iip2_grounded_dbm, iip2_floating_dbm, im2 slopes; each half's match = gm1(1−N_PF)Rs and cancel = gm5/(gm1·N_G); err_*_pct, the halves' differences in gm1, N_PF, N_G, gm5 and output conductance; ng_mismatch_pct |
-| `model` | command, one corner: the block simulations, the model's IIP3 at 450/455 MHz (−40, −35, −30 dBm), the twotone deck's −35 dBm run (`levels=1`, the run the twotone bench's iip3_dbm comes from) and the noise deck on the same netlist | iip3_model_dbm, iip3_tran_dbm, iip3_error_db = \|model − transistor\| (DR12); nf_model_db (the .noise contributions over the model's gain) and nf_bench_db; nfm_*: each device group's share of F − 1 through the model; gain_model_450_db |
+| `iip2_tran` | command, one mismatch draw at the run's gain mode (`$SIGNOFF_MODE`, 3 when absent): transistor two-tone at 200/250 MHz (product at 450 MHz) on the full `lna` netlist, −50 and −40 dBm a tone, each level also with the input inverted (the product from the pair's even part), runs of 40 ns at a 20 ps step, window 20–40 ns, grounded-centre and floating 100 Ω source (`srcfloat`) in one ngspice run, so on one draw (DR10, DR11) | iip2_dbm (the worse source), iip2_grounded_dbm, iip2_floating_dbm, im2_slope_grounded, im2_slope_floating (outside 2 ± 0.2 the run fails), im2_dbc_grounded, im2_dbc_floating; then the model on the same draw (its block simulations' operating point must equal the run's, DR7): iip2_model_dbm, iip2_model_grounded_dbm, iip2_model_floating_dbm, iip2_error_db (the larger over the sources of \|model − transistor\|) |
+| `iip2` | command, one mismatch draw at the run's gain mode: the model's block simulations on the full `lna` netlist, then the model at 200/250 MHz, −50 and −40 dBm a tone, both sources | iip2_dbm (the worse source), iip2_grounded_dbm, iip2_floating_dbm, im2 slopes; each half's match = gm1(1−N_PF)Rs and cancel = gm5/(gm1·N_G); err_*_pct, the halves' differences in gm1, N_PF, N_G, gm5 and output conductance; ng_mismatch_pct |
+| `model` | command, one corner at the run's gain mode: the block simulations, the model's IIP3 at 450/455 MHz (−40, −35, −30 dBm), the twotone deck's −35 dBm run (`levels=1`, the run the twotone bench's iip3_dbm comes from) and the noise deck on the same netlist | iip3_model_dbm, iip3_tran_dbm, iip3_error_db = \|model − transistor\| (DR12); nf_model_db (the .noise contributions over the model's gain) and nf_bench_db; nfm_*: each device group's share of F − 1 through the model; gain_model_450_db |
 | `core_ac` (signoff/lna_core.toml) | AC at 450 MHz of `lna_core` alone, the top level's typical bias voltages held, an ideal CM loop on vctl | core_gain_450_db (the core's own row) |
 
 ## Model
 
 `model/` (numpy), one module a part, with its equations in each docstring:
 
-- `blocks.py`: the block simulations, one ngspice deck on the full `lna`
+- `blocks.py`: the block simulations, ngspice decks on the full `lna`
   netlist after `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, in the benches'
-  instance order (the same mismatch draw, DR7, DR15). The model's nodes are
-  eight nets that keep their names in the extraction: the pins, the outputs,
-  the mirror gates gp/gn and the CS gates g5p/g5n. With them held at their
+  instance order (the same mismatch draw, DR7, DR15), at the run's gain mode
+  (`$SIGNOFF_MODE`, a row's `at = {mode = N}`, 3 when absent; `modeset`
+  drives the core's controls as in every bench). The model's nodes are
+  twelve nets: the pins, the outputs, the mirror gates gp/gn and the gates
+  of M5's three slices a half, g5p_s1..s3 and g5n_s1..s3, each behind its
+  own C5 (an off slice's too, its gate at 0 V). With them held at their
   operating point, AC at each in turn gives the node admittance matrix;
-  the admittance matrix at 200 MHz from one S-parameter analysis (`sp`, the
-  eight holds its ports) with each node off its operating point (2 mV up for
-  IIP2; 20 mV up and down, and each two nodes of a half together, for IIP3)
-  gives how each capacitance moves;
-  two-node DC sweeps (pin with mirror gate, mirror gate with output, CS gate
-  with output) give each node's current.
+  the admittance matrix at 200 MHz from S-parameter analyses (`sp`) with
+  each node off its operating point (2 mV up for IIP2; 20 mV up and down,
+  and each two nodes of a half together, for IIP3) gives how each
+  capacitance moves: ngspice's sp takes ten ports at most, so these run in
+  three decks of eight ports, every pair of nodes in one of them;
+  two-node DC sweeps (pin with mirror gate, mirror gate with output, each
+  slice's gate with output) give each node's current.
 - `halves.py`: each half's currents as fifth-order polynomials in its pin,
   mirror-gate, output and CS-gate voltages (M1's input current, the diode,
-  M3's copy into the other pin, the CG and CS output currents), the linear
+  M3's copy into the other pin, the CG output current, and the CS output
+  current as a sum over the slices, each in its own gate), the linear
   network and the nonlinear charge; the match gm1(1 − N_PF)Rs = 1 and the
   cancelling gm5 = gm1·N_G are its `match()` and `cancel()`.
 - `hb.py`: harmonic balance with the grounded-centre or floating source and
