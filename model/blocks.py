@@ -45,11 +45,14 @@ control block:
      each half its pin with its mirror gate (M1 in its Vgs and Vds, the diode
      M2, M3 into the other pin, M4), its mirror gate with its output (M3 and
      M4 in their Vds, the output's own conductance), and each CS gate with
-     its output (that slice's M5 in its Vgs and Vds: three sweeps a half). No
-     device sees both a pin and an output, so the first two give each node's
-     current in pin, mirror gate and output; no device sees two CS gates, so
-     the output's current is a sum of one function of each gate (with the
-     output) and the rest (model/halves.py).
+     its output (that slice's M5 in its Vgs and Vds: three sweeps a half);
+     and the two outputs together (the dummy loads' switches between them in
+     mid and low mode, R_L's common node cmo). No device sees both a pin and
+     an output, so the first two give each node's current in pin, mirror gate
+     and output; no device sees two CS gates, so the output's current is a
+     sum of one function of each gate (with the output) and the rest; the
+     devices that see both outputs see neither pin, mirror gate nor CS gate
+     nonlinearly (model/halves.py).
 """
 
 from __future__ import annotations
@@ -128,9 +131,9 @@ def offsets(pairs: bool):
 
 def sweep_tags() -> list:
     """The DC sweeps' names: a<half> (pin, mirror gate), c<half> (mirror gate,
-    output) and b<half>_s<k> (slice k's CS gate, output)."""
+    output), b<half>_s<k> (slice k's CS gate, output) and d (the outputs)."""
     return [tag for h in "pn" for tag in
-            [f"a{h}", f"c{h}"] + [f"b{h}_s{k}" for k in range(1, SLICES + 1)]]
+            [f"a{h}", f"c{h}"] + [f"b{h}_s{k}" for k in range(1, SLICES + 1)]] + ["d"]
 
 
 def port_sets(nodes=NODES, max_ports: int = MAX_PORTS) -> list:
@@ -263,6 +266,11 @@ destroy all""")
 * sweep B{half}_s{k}: CS gate {g5} and output {out} (slice {k} of M5 in Vgs and Vds)
 dc {SWEEP[g5]} {-SPAN_G5:.6g} {SPAN_G5 + STEP_G5 / 10:.6g} {STEP_G5:.6g} {SWEEP[out]} {-SPAN_OUT:.6g} {SPAN_OUT + STEP_OUT / 10:.6g} {STEP_OUT:.6g}
 write dcb{half}_s{k}.raw {saved_v} {saved_i}
+destroy all""")
+    sweeps.append(f"""
+* sweep D: the outputs outp and outn (the devices between them)
+dc {SWEEP['outp']} {-SPAN_OUT:.6g} {SPAN_OUT + STEP_OUT / 10:.6g} {STEP_OUT:.6g} {SWEEP['outn']} {-SPAN_OUT:.6g} {SPAN_OUT + STEP_OUT / 10:.6g} {STEP_OUT:.6g}
+write dcd.raw {saved_v} {saved_i}
 destroy all""")
     levels = "\n".join(f"let v_{node} = v({NETS[node]})" for node in _TAG)
     sets = "\n".join(f"alter @vf{s}[dc] = v_{node}" for node, s in _TAG.items())

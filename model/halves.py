@@ -16,6 +16,10 @@ behind its own C5. At DC, to fifth order (model/blocks.py's sweeps):
                                + N_G g_d g + g_o o
     cs      sum_k i_cs,k(c_k, o)   slice k of M5 sinks from the output:
                                + gm5,k c_k;  gm5 = gm5,1 + gm5,2 + gm5,3
+    cross   i_x(o, o')         the devices between the outputs o and o'
+                               (the other half's): the dummy loads of the off
+                               slices, 510 ohm, an NMOS switch, 510 ohm, on in
+                               mid and low mode; R_L's common node cmo
 
 The CS term is a sum over the slices, exactly: no device has terminals on
 two CS gates, so with the output held (every sweep holds it) the output's
@@ -28,6 +32,15 @@ the network below. The three gates are not merged into one: their voltages
 v(c_k) = v . C5,k / (C5,k + Cgs5,k + C_N,k ...) differ with the draw's C5
 and Cgs5 and, in a lower mode, with the off slice's Cgs5 at 0 V, so one node
 would be exact only where they are equal.
+
+The cross term is the output's current from a sweep of both outputs (the
+rest held), its terms in o' (of order 2 and up; the terms in o alone come
+from the mirror-gate sweep): exact where no device that sees both outputs
+also sees a pin, a mirror gate or a CS gate nonlinearly (C_N, a MIM from each
+CS gate to the other output, is linear). The dummy loads' switch is such a
+device: in mid mode, with a linear resistor in its place, the transistors'
+IIP2 of a draw at tt rose by 0.8 dB and the model's without this term by
+0.2 dB (doc/notes/model-modes.md).
 
 With the gate free (i_gate = 0), g = gm1 v / g_d and the pin sees gm1, the
 other pin N_PF gm1 and the output N_G gm1 + gm5: the differential input is
@@ -138,13 +151,15 @@ def joined(vg: Poly, go: Poly) -> Poly:
 
 @dataclass
 class Half:
-    """One half's polynomials: currents into lna, in (v, g, o), and cs, one a
-    slice of M5, each in (c_k, o)."""
+    """One half's polynomials: currents into lna, in (v, g, o); cs, one a
+    slice of M5, each in (c_k, o); cross, the output's in (o, o'), o' the
+    other half's output (None: no device between the outputs)."""
     pin: Poly
     gate: Poly
     other: Poly
     out: Poly
     cs: tuple
+    cross: Poly | None = None
 
     def _free_gate(self) -> float:
         """dg/dv with the gate free (i_gate = 0)."""
@@ -288,7 +303,9 @@ def halves_from(data: BlockData) -> dict:
         for k, c5 in enumerate(c5s, 1):
             sb = data.dc[f"b{h}_s{k}"]
             cs.append(fit([sb[NODES[c5]], sb[NODES[c]]], sb[f"i_{NODES[c]}"], (SPAN_G5, SPAN_OUT)))
-        out[h] = Half(**polys, cs=tuple(cs))
+        sd, o2 = data.dc["d"], NODES[HALF_NODES["n" if h == "p" else "p"][2]]
+        cross = fit([sd[NODES[c]], sd[o2]], sd[f"i_{NODES[c]}"], (SPAN_OUT, SPAN_OUT))
+        out[h] = Half(**polys, cs=tuple(cs), cross=cross)
     return out
 
 

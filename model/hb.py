@@ -15,10 +15,12 @@ and up of the halves' polynomials (halves.Half), each at its node:
 
     pin x, gate x, other pin, output x    - NL[...](v_x, g_x, o_x)
     output x                              - sum_k NL[cs,k](c_k, o_x), terms in c_k
+    output x                              - NL[cross](o_x, o_y), terms in o_y
     every node                            - d/dt q_NL(V)   (halves.Charge)
 
 with c_k the voltage of the half's CS gate of slice k (halves: the sum over
-the slices is exact, no device sharing two of them). J is computed in time on n samples a period
+the slices is exact, no device sharing two of them) and o_y the other half's
+output. J is computed in time on n samples a period
 and solved by fixed-point iteration: the circuit is weakly nonlinear at
 the levels the intercepts use, and each pass gains the ratio of the injected
 to the linear currents.
@@ -113,8 +115,10 @@ def solve(net: Network, halves: dict, source: str, tones, f0: float, n: int,
             raise ValueError(f"tone {f:g} Hz is no harmonic below n/2 of f0 = {f0:g} Hz")
         isrc[k] += norton(emf, source)
     parts = {name: {**{k: getattr(h, k).nonlinear() for k in ("pin", "gate", "other", "out")},
-                    "cs": [p.keep(lambda e: e[0] >= 1 and sum(e) >= 2) for p in h.cs]}
+                    "cs": [p.keep(lambda e: e[0] >= 1 and sum(e) >= 2) for p in h.cs],
+                    "cross": None if h.cross is None else h.cross.keep(lambda e: e[1] >= 1 and sum(e) >= 2)}
              for name, h in halves.items()}
+    outputs = {name: nodes[2] for name, nodes in HALF_NODES.items()}
     v = np.einsum("kab,kb->ka", z, isrc)
     for it in range(1, max_iter + 1):
         vt = to_time(v, n)
@@ -128,6 +132,9 @@ def solve(net: Network, halves: dict, source: str, tones, f0: float, n: int,
             j[:, b] -= to_spec(p["other"](x, gt, o))
             # slice k of M5 at its own gate c_k
             sinks = sum(slice_(vt[:, c5], o) for slice_, c5 in zip(p["cs"], c5s))
+            if p["cross"] is not None:
+                other = vt[:, outputs["n" if name == "p" else "p"]]
+                sinks = sinks + p["cross"](o, other)
             j[:, c] -= to_spec(p["out"](x, gt, o) + sinks)
         new = np.einsum("kab,kb->ka", z, isrc + j)
         change = np.max(np.abs(new - v))

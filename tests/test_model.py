@@ -106,6 +106,32 @@ def test_m5_square_enters_through_its_own_slice():
     assert np.array(im2) / im2[0] == pytest.approx((divider / divider[0]) ** 2, rel=1e-4)
 
 
+def test_cross_term_takes_the_other_output():
+    """A device between the outputs enters at each output through the other's
+    voltage: k o_p o_n into outp, with o_n = -o_p to first order in the
+    balanced network, gives the IM2 of -k o_p^2 in outp's own polynomial; with
+    the outputs' indices exchanged it would give +k o_p^2 and a product of the
+    opposite sign. (Equal to second order: at 1 mV of EMF the higher orders
+    stay under 1e-4 of the product.)"""
+    f1, f2, f0, n, k = 200e6, 250e6, 50e6, 128, 0.02
+    grid = f0 * np.arange(n // 2 + 1)
+    net = halves.ideal_network(grid, GM1, N_PF, N_G, GM1 * N_G, R_L)
+    plain = halves.ideal_half(GM1, N_PF, N_G, GM1 * N_G)
+
+    def im2(half):
+        ss = hb.solve(net, {"p": half, "n": plain}, "grounded", [(f1, 1e-3), (f2, 1e-3)], f0, n,
+                      chokes=False)
+        t, v = ss.time()
+        return twotone.tone_amplitudes(t, v, [f1, f2, f1 + f2], 0.0, 1 / f0)[2]
+
+    cross = halves.Half(plain.pin, plain.gate, plain.other, plain.out, plain.cs,
+                        cross=halves.Poly.of(2, {(1, 1): k}))
+    own = halves.Half(plain.pin, plain.gate, plain.other,
+                      halves.Poly.of(3, {**plain.out.c, (0, 0, 2): -k}), plain.cs)
+    assert abs(im2(own)) > 1e-10
+    assert im2(cross) == pytest.approx(im2(own), rel=1e-4)
+
+
 def test_cs_gate_nodes_are_the_slices_gates():
     """The model's CS-gate nodes are exactly the gates of M5's slices in the
     schematic (every M5 instance's gate), a node each."""
