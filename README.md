@@ -101,11 +101,12 @@ with 9.05 kΩ on each input pin, and the PGA's common-source input as load.
   capacitance moves: ngspice's sp takes ten ports at most, so these run in
   three decks of eight ports, every pair of nodes in one of them;
   two-node DC sweeps (pin with mirror gate, mirror gate with output, each
-  slice's gate with output) give each node's current.
+  slice's gate with output, the two outputs) give each node's current.
 - `halves.py`: each half's currents as fifth-order polynomials in its pin,
   mirror-gate, output and CS-gate voltages (M1's input current, the diode,
-  M3's copy into the other pin, the CG output current, and the CS output
-  current as a sum over the slices, each in its own gate), the linear
+  M3's copy into the other pin, the CG output current, the CS output
+  current as a sum over the slices, each in its own gate, and each output's
+  terms in the other output), the linear
   network and the nonlinear charge; the match gm1(1 − N_PF)Rs = 1 and the
   cancelling gm5 = gm1·N_G are its `match()` and `cancel()`.
 - `hb.py`: harmonic balance with the grounded-centre or floating source and

@@ -34,7 +34,24 @@ sweeps, the charge decks 3 x 2.9 s) against 6.1 s for the eight-node model
 on the netlist before the modes (1.4 s and 4.7 s, same draw number). The
 netlist's new devices cost about a third more a Newton iteration; the
 twelve nodes the rest (12 AC columns instead of 8, six gate sweeps instead
-of two, three charge decks).
+of two, three charge decks). With the outputs' sweep below, `signoff sim
+... iip2 --samples 4 --at mode=2 -j 1` took 113 s of CPU for its five runs,
+22.6 s a draw.
+
+**The outputs' cross term (mid mode).** In mid mode the model missed the
+transistors on tt draw 1 by 3.3 dB (floating source: model +55.6,
+transistors +52.3 dBm) and on draw 2 by 1.5 dB. The off slice's dummy load
+(510 ohm, an NMOS switch, 510 ohm from outp to outn, on in mid and low mode)
+sees both outputs, and no sweep moved the two together. With a linear
+100 ohm resistor in place of the dummy switches on a scratch copy (the
+switches kept as instances on nodes of their own, so that the kit's draws
+stay), draw 1's transistor IIP2 rose by 0.8 dB (grounded +51.4 against +50.5
+dBm) and the model's by 0.2 dB. Fix: a sweep of the two outputs together
+(model/blocks.py, sweep D), each output's terms in the other's voltage in
+the harmonic balance (halves.Half.cross). The errors are then 1.6 / 2.2 dB
+(grounded / floating) on draw 1 and 0.8 / 0.9 dB on draw 2; high mode moved
+by 0.003 dB at most. Draw 1 in mid mode still misses the 1.5 dB of the
+model_iip2 row: not found yet.
 
 **Seen on the way: the outputs are unbalanced by 3 fF.** Without mismatch
 the model's IIP2 at tt fell from +127 dBm (the eight-node model on the
