@@ -9,8 +9,16 @@ converted by the unequal loads (weight about 1.5 dR/R). `iip2_tran` runs the
 transistor two-tone with both sources and the model on the same netlist; the
 model's IIP2 must agree with the transistors' within 1.5 dB for each source,
 and the transistors' must fall well below the unmodified core's (iip2_tran at
-tt without mismatch on the extracted core: +66.1 dBm grounded, +71.1 dBm
-floating). Needs build/pex/lna_core.spice (make pex).
+tt without mismatch on the extracted core with the gain-mode switches:
++74.1 dBm grounded, +69.6 dBm floating). Needs build/pex/lna_core.spice
+(make pex).
+
+Expected miss, listed in MOVE_MISSES: under the floating source the offset
+does not move the transistors' IIP2 on the core with the gain-mode
+switches. The layout's own imbalance gives +69.6 dBm there, about the
+offset's own product and partly against it: with the offset +71.2 dBm (the
+model +71.4 dBm, so the model still follows). On the core before the
+switches the same offset took it from +71.1 to +64.3 dBm.
 
 Expected miss while the extracted core is older than the schematic: the
 gain-mode switches added the ports en_s2, en_s3, chg_s2 and chg_s3 to
@@ -29,7 +37,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 OFFSET_OHM = 0.55
-NOMINAL_DBM = {"grounded": 66.1, "floating": 71.1}
+NOMINAL_DBM = {"grounded": 74.1, "floating": 69.6}
+SOURCES = ("grounded", "floating")
+MOVE_MISSES = {"floating": "the layout's own imbalance under the floating source (+69.6 dBm) is "
+                           "about the offset's product and partly against it: +71.2 dBm with it"}
 
 
 def ports(path: Path) -> list:
@@ -75,9 +86,17 @@ def offset_run(tmp_path_factory):
     return found
 
 
-@pytest.mark.parametrize("source", ["grounded", "floating"])
+@pytest.mark.parametrize("source", SOURCES)
 def test_model_follows_the_transistors(offset_run, source):
     tran = offset_run[f"iip2_{source}_dbm"]
     model = offset_run[f"iip2_model_{source}_dbm"]
-    assert tran < NOMINAL_DBM[source] - 3, "the offset did not move the transistors' IIP2"
     assert abs(model - tran) <= 1.5, f"model {model:+.1f} dBm against transistors {tran:+.1f} dBm"
+
+
+@pytest.mark.parametrize("source", [pytest.param(s, marks=pytest.mark.xfail(reason=MOVE_MISSES[s], strict=True))
+                                    if s in MOVE_MISSES else s for s in SOURCES])
+def test_offset_moves_the_transistors(offset_run, source):
+    """The offset's product dominates: the transistors' IIP2 falls 3 dB or more
+    below the unmodified core's."""
+    tran = offset_run[f"iip2_{source}_dbm"]
+    assert tran < NOMINAL_DBM[source] - 3, "the offset did not move the transistors' IIP2"

@@ -65,3 +65,16 @@ outputs agreed to 1e-10 S and the nominal IM2 fell below the model's
 numerical floor (no slope of 2). With mismatch the draws lie at +46 to +52
 dBm, so this product is 37 dB or more below theirs; the cell is left as it
 is here.
+
+**DR6's R_L-offset test on the core with the switches.** With the drawn
+core's new extraction (make pex), tests/test_model_rl_offset.py failed: its
+reference, the core without the offset, was the old core's (+66.1 / +71.1
+dBm). `iip2_tran` at tt without mismatch on the new extraction gives +74.1
+dBm grounded and +69.6 dBm floating (the model +76.1 / +70.8). With the 1 %
+offset on R_Lp the transistors give +63.8 / +71.2 dBm and the model
++62.7 / +71.4: it follows within 1.1 and 0.2 dB, but under the floating
+source the offset does not move the transistors, whose own imbalance there
+is about the offset's product and partly against it. Fix: the references
+are the new extraction's, the model's agreement and the offset's move are
+two tests, and the move under the floating source is a listed expected miss
+(strict, so that it is seen when it passes again).
