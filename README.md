@@ -41,17 +41,46 @@ IIP3 (every corner) and IIP2 (the same draws). The datasheet is
 |---|---|---|
 | bias | cells/bias.spice | vdd vss vbcg vb5 vbp vcmref |
 | cg_pair | cells/cg_pair.spice | vdd vss inp inn vbcg gp gn |
-| ng_mirror | cells/ng_mirror.spice | vdd vss gp gn outp outn cmo |
-| cs_pair | cells/cs_pair.spice | vdd vss inp inn outp outn vb5 vctl s5p s5n s6p s6n |
+| ng_mirror | cells/ng_mirror.spice | vdd vss gp gn outp outn cmo en_s2b en_s3b |
+| cs_pair | cells/cs_pair.spice | vdd vss inp inn outp outn vb5 vctl s5p s5n s6p s6n en_s2 en_s3 en_s2b en_s3b chg_s2 chg_s3 |
 | cmfb | cells/cmfb.spice | vdd vss cmo vcmref vbp vctl |
-| lna_core (drawn) | cells/lna_core.spice, layout/lna_core.py | vdd vss inp inn vbcg vb5 vctl outp outn cmo s5p s5n s6p s6n |
-| lna (top) | cells/lna.spice | vdd vss inp inn outp outn |
+| lna_core (drawn) | cells/lna_core.spice, layout/lna_core.py | vdd vss inp inn vbcg vb5 vctl outp outn cmo s5p s5n s6p s6n en_s2 en_s3 chg_s2 chg_s3 |
+| lna (top) | cells/lna.spice | vdd vss inp inn outp outn en_s2 en_s3 chg_s2 chg_s3 |
 
 `lna_core` is the drawn cell: cg_pair, ng_mirror and cs_pair in one layout,
 since the PMOS mirror units of both halves share one common-centroid array.
 s5p/s5n and s6p/s6n are the sources of M5 and M6 of each half; `lna` joins
 them to the rails through 0 V ammeters, so that the benches read I5 and I6
 at the core's ports.
+
+### Gain modes
+
+Three gain modes switch slices 2 and 3 of M4, M5 and M6 together, so that
+gm5 = gm1·N_G and I6/I4 hold in each; M1, M2 and M3, and so the match, never
+switch:
+
+| mode | en_s2 | en_s3 | slices on, N_G |
+|---|---|---|---|
+| high | 1 | 1 | 3 |
+| mid | 1 | 0 | 2 |
+| low | 0 | 0 | 1 |
+
+en_s2 and en_s3 are logic levels at vdd (slice 3 only with slice 2); the
+core makes their complements (two inverters in lna_core). Every PMOS unit
+(M2, M3, each M4 unit, each M6 slice) has the same 300 µm header between
+its source resistor and vdd (about 10 Ω), always on for M2, M3 and slice 1,
+so N_PF and N_G keep their unit ratios. M5's slices each have their own C5,
+Rb and C_N, with their switches at Rb's DC end (vb5 when on, vss when off),
+none in the RF path; chg_s2 and chg_s3 close a shunt of about 1 kΩ across
+that slice's Rb for about 100 ns at each move (DR18). An off slice is
+replaced at the outputs by a dummy load of about its output resistance,
+which keeps the gain steps at the ratios of N_G (doc/notes/gain-step-ro.md).
+The control block (stage 7, not built yet) will drive these four inputs;
+every bench drives them from a 1.2 V level through 1 kΩ
+(`benches/fixtures.spice`, `modeset`) and takes the mode as the parameter
+`mode` (the slices on, 3 when not given: `signoff sim signoff/dilnac.toml ac
+--at mode=2`). The operating-point check's ranges for I4, I5 and I6 scale
+with the slices on, read from the enables (DR9).
 
 Each device's size and its reason stand beside it in the cell files; design
 failures met on the way are in `doc/notes/`, the review findings with their
@@ -77,6 +106,8 @@ with 9.05 kΩ on each input pin, and the PGA's common-source input as load.
 | `zin` | AC, 1 MHz–10 GHz, 60 points a decade, test currents, no source, chokes in | re_min_ohm (the least Re of Z_dm and Z_cm, each pin to vss) and re_min_freq_hz, re_min_dm_ohm, re_min_cm_ohm |
 | `cmloop` | AC, 1 kHz–10 GHz, the CM loop broken at the core's port vctl, Tian's method: T = (Tv·Ti − 1)/(Tv + Ti + 2) | phase_margin_deg, ugf_hz, dc_loop_gain_db, gain_margin_db (gain_margin_floor_db when the phase never reaches −180°) |
 | `startup` | transient, vdd 0 → the corner's supply in 1 µs, 20 µs from every node at 0 V; again with a 1 ms ramp | settle_us: last exit from ±1 % of final of the bias reference current, the output CM or M5's current of either half, from the ramp's start; the whole 20 µs when a final value of these or of M6's current of either half misses the operating point by more than 1 % (DR4, DR17); final_err_*_pct, each final value against the operating point; settle_slow_us for the 1 ms ramp; power_mw over the last µs, without the PGA load's supply |
+| `modes` | the three modes in one run (`alterparam mode`): each mode's operating-point check, AC 48–860 MHz in 4 MHz steps, then AC with the outputs shorted at RF (1 F between them) | per mode (high, mid, low): gain_min, s11_max, pin_cap_860, power; cg_flat (\|ρ\| in dB), cg_cs_phase (its angle) and cancel_860 (−20·log₁₀\|1 − ρ\|), ρ the CG path's short-circuit current over the CS path's at 860 MHz against 100 MHz (DR25), cg_alone_flat, cs_alone_flat; gain_step_hm_db and gain_step_ml_db at the frequency where each strays furthest from 20·log₁₀(3/2) and 20·log₁₀(2) |
+| `modestep` | transient, high → mid → low → mid → high, one slice a move with its 100 ns chg pulse, enables and pulses from 1.2 V through 1 kΩ with 1 ns edges, 3 µs dwells, ngspice's own step (2 ns at most) | excursion_step1..4_mv and excursion_max_mv: the output CM's largest move in the dwell after each move; settle_step1..4_us and settle_max_us: until it stays within 5 mV of its final value (DR18) |
 | `iip2_tran` | command, one mismatch draw at the run's gain mode (`$SIGNOFF_MODE`, 3 when absent): transistor two-tone at 200/250 MHz (product at 450 MHz) on the full `lna` netlist, −50 and −40 dBm a tone, each level also with the input inverted (the product from the pair's even part), runs of 40 ns at a 20 ps step, window 20–40 ns, grounded-centre and floating 100 Ω source (`srcfloat`) in one ngspice run, so on one draw (DR10, DR11) | iip2_dbm (the worse source), iip2_grounded_dbm, iip2_floating_dbm, im2_slope_grounded, im2_slope_floating (outside 2 ± 0.2 the run fails), im2_dbc_grounded, im2_dbc_floating; then the model on the same draw (its block simulations' operating point must equal the run's, DR7): iip2_model_dbm, iip2_model_grounded_dbm, iip2_model_floating_dbm, iip2_error_db (the larger over the sources of \|model − transistor\|) |
 | `iip2` | command, one mismatch draw at the run's gain mode: the model's block simulations on the full `lna` netlist, then the model at 200/250 MHz, −50 and −40 dBm a tone, both sources | iip2_dbm (the worse source), iip2_grounded_dbm, iip2_floating_dbm, im2 slopes; each half's match = gm1(1−N_PF)Rs and cancel = gm5/(gm1·N_G); err_*_pct, the halves' differences in gm1, N_PF, N_G, gm5 and output conductance; ng_mismatch_pct |
 | `model` | command, one corner at the run's gain mode: the block simulations, the model's IIP3 at 450/455 MHz (−40, −35, −30 dBm), the twotone deck's −35 dBm run (`levels=1`, the run the twotone bench's iip3_dbm comes from) and the noise deck on the same netlist | iip3_model_dbm, iip3_tran_dbm, iip3_error_db = \|model − transistor\| (DR12); nf_model_db (the .noise contributions over the model's gain) and nf_bench_db; nfm_*: each device group's share of F − 1 through the model; gain_model_450_db |
