@@ -19,47 +19,51 @@
 * which swings against the gate: it cancels Cgd5's Miller capacitance (DR3).
 * Swept at tt with ideal bias: 0.25 pF a half gave a divider of 0.87, 0.38 pF
 * about 0.95, and 0.43 pF over-neutralised.
-* Slice switches, NMOS at Rb's DC end b5: xsb passes vb5 (gate en), xsd
-* pulls to vss (gate en's complement), so an off slice's gate sits at 0 V;
+* Slice switches at Rb's DC end b5: xsb passes vb5, a PMOS 8 um on en's
+* complement (2.8 kohm at tt, 10 kohm at ss and -20 C, where vb5 = 0.58 V left
+* an NMOS with its gate at vdd 0.5 V of drive and 0.3 Mohm for 2 um, so
+* that Rb (C5 + Cg5) became 1.1 us and the bias settled in 6.8 us at ss_cold,
+* doc/notes/pass-switch.md); xsd (NMOS, gate en's complement) pulls to vss, so
+* an off slice's gate sits at 0 V;
 * xsh (about 1 kohm at Vgs 0.7 V, 2 um) shunts Rb while its chg pulse is
 * high (about 100 ns at each move), so the slice's gate follows its headers
 * in nanoseconds, not Rb (C5 + Cg5) = 0.4 us (DR18). Slice 1 is always on:
 * its switches are drawn alike, with their gates tied (pass on, pull and
-* shunt off), so every slice sees the same devices.
+* shunt off; slice 1's pass PMOS on vss), so every slice sees the same devices.
 xc5p_s1 inp g5p_s1 cap_cmim w=40.4u l=40.4u
 xrbp_s1 g5p_s1 b5p_s1 vss rppd w=0.5u l=37.4u b=5
 xcnp_s1 g5p_s1 outn cap_cmim w=9.2u l=9.2u
-xsbp_s1 b5p_s1 vdd vb5 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsbp_s1 b5p_s1 vss vb5 vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xsdp_s1 b5p_s1 vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xshp_s1 g5p_s1 vss b5p_s1 vss sg13_lv_nmos w=2u l=0.13u ng=1
 xc5p_s2 inp g5p_s2 cap_cmim w=40.4u l=40.4u
 xrbp_s2 g5p_s2 b5p_s2 vss rppd w=0.5u l=37.4u b=5
 xcnp_s2 g5p_s2 outn cap_cmim w=9.2u l=9.2u
-xsbp_s2 b5p_s2 en_s2 vb5 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsbp_s2 b5p_s2 en_s2b vb5 vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xsdp_s2 b5p_s2 en_s2b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xshp_s2 g5p_s2 chg_s2 b5p_s2 vss sg13_lv_nmos w=2u l=0.13u ng=1
 xc5p_s3 inp g5p_s3 cap_cmim w=40.4u l=40.4u
 xrbp_s3 g5p_s3 b5p_s3 vss rppd w=0.5u l=37.4u b=5
 xcnp_s3 g5p_s3 outn cap_cmim w=9.2u l=9.2u
-xsbp_s3 b5p_s3 en_s3 vb5 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsbp_s3 b5p_s3 en_s3b vb5 vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xsdp_s3 b5p_s3 en_s3b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xshp_s3 g5p_s3 chg_s3 b5p_s3 vss sg13_lv_nmos w=2u l=0.13u ng=1
 xc5n_s1 inn g5n_s1 cap_cmim w=40.4u l=40.4u
 xrbn_s1 g5n_s1 b5n_s1 vss rppd w=0.5u l=37.4u b=5
 xcnn_s1 g5n_s1 outp cap_cmim w=9.2u l=9.2u
-xsbn_s1 b5n_s1 vdd vb5 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsbn_s1 b5n_s1 vss vb5 vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xsdn_s1 b5n_s1 vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xshn_s1 g5n_s1 vss b5n_s1 vss sg13_lv_nmos w=2u l=0.13u ng=1
 xc5n_s2 inn g5n_s2 cap_cmim w=40.4u l=40.4u
 xrbn_s2 g5n_s2 b5n_s2 vss rppd w=0.5u l=37.4u b=5
 xcnn_s2 g5n_s2 outp cap_cmim w=9.2u l=9.2u
-xsbn_s2 b5n_s2 en_s2 vb5 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsbn_s2 b5n_s2 en_s2b vb5 vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xsdn_s2 b5n_s2 en_s2b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xshn_s2 g5n_s2 chg_s2 b5n_s2 vss sg13_lv_nmos w=2u l=0.13u ng=1
 xc5n_s3 inn g5n_s3 cap_cmim w=40.4u l=40.4u
 xrbn_s3 g5n_s3 b5n_s3 vss rppd w=0.5u l=37.4u b=5
 xcnn_s3 g5n_s3 outp cap_cmim w=9.2u l=9.2u
-xsbn_s3 b5n_s3 en_s3 vb5 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsbn_s3 b5n_s3 en_s3b vb5 vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xsdn_s3 b5n_s3 en_s3b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xshn_s3 g5n_s3 chg_s3 b5n_s3 vss sg13_lv_nmos w=2u l=0.13u ng=1
 * M5: gm5 = gm1 N_G = 80 mS (noise and distortion cancelling), I5 about

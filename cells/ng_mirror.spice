@@ -128,7 +128,7 @@ xrxp_s2 outp xp_s2 vss rppd w=2u l=3.6u
 xsx_s2 xp_s2 en_s2b xn_s2 vss sg13_lv_nmos w=40u l=0.13u ng=8
 xrxn_s2 outn xn_s2 vss rppd w=2u l=3.6u
 xrxp_s3 outp xp_s3 vss rppd w=2u l=3.6u
-xsx_s3 xp_s3 en_s3b xn_s3 vss sg13_lv_nmos w=40u l=0.13u ng=8
+xsx_s3 xn_s3 en_s3b xp_s3 vss sg13_lv_nmos w=40u l=0.13u ng=8
 xrxn_s3 outn xn_s3 vss rppd w=2u l=3.6u
 * C_cm: 10 pF, grounds cmo at RF so the common mode sees about the
 * differential load at 450 MHz. Two MIMs of 58 x 58 um: the kit allows
