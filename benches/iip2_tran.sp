@@ -39,8 +39,12 @@ xrunit 0 runit
 * (+66/+71 dBm) the figures moved by 0.06 dB at most from reltol 1e-5 and
 * 10 ps, at 40 % of the CPU (doc/notes/bench-cpu.md). abstol and vntol stay
 * at their defaults: at 1e-14 A and 1e-8 V some draws' operating points at
-* ss_cold fell back to a transient, even with more iterations
-.option method=gear reltol=1e-4 itl1=500 gminsteps=20
+* ss_cold fell back to a transient, even with more iterations. The
+* operating point takes the project's itl1 and ngspice's own gmin stepping
+* (benches/nodeset.inc seeds it): spice3 gmin stepping of 20 steps
+* (gminsteps=20, itl1=500) failed at ss_cold draw 5 with the gain modes'
+* switches in, and source stepping after it (doc/notes/op-convergence.md)
+.option method=gear reltol=1e-4
 .control
 .include opcheck.inc
 * the centre-open source's operating point on the same draw (krun 5), which

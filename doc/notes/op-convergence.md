@@ -32,3 +32,11 @@ tt, ss_hot, ff_cold and ff_hot in Newton's first try, at ss_cold through
 stepping, and no run falls back to the transient operating point
 (`signoff sim signoff/dilnac.toml modes --corner tt,ss_hot,ss_cold,ff_cold,ff_hot
 --schematic --samples 0`), and the bench takes 56 s instead of 116 s.
+
+**Later.** The first sign-off run with these seeds (on the extracted core)
+had one more: the iip2_tran deck at ss_cold draw 5, whose own options
+(`itl1=500 gminsteps=20`, spice3 gmin stepping) failed, and source stepping
+after them. With ngspice's own dynamic gmin stepping and the project's
+itl1 (the deck's option line cut to `method=gear reltol=1e-4`) the same
+deck converged without the transient fallback (0 fallbacks; vctl 0.39767 V
+against the fallback's 0.39769 V).
