@@ -8,8 +8,8 @@
 .include ../cells/lna.spice
 .include fixtures.spice
 .param vdd=1.2
-* gain mode of the first run (high); the deck then steps it to 2 and 1
-.param mode=3
+* gain mode of the first run (low); the deck then steps it to 2 and 3
+.param mode=1
 vdd vdd 0 {vdd}
 vpga vpga 0 {vdd}
 xdut vdd 0 inp inn outp outn en_s2 en_s3 chg_s2 chg_s3 lna
@@ -32,15 +32,17 @@ xrunit 0 runit
 xcunit 0 cunit
 .option method=gear reltol=1e-4
 .control
-* high: the operating-point check (opcheck.inc writes op.raw; each mode's copy
-* is judged by rfmeas.post)
+* low first, then mid, then high: opcheck.inc writes op.raw each time, and
+* the last (high) is the one rfmeas.post judges before any figure; mid's
+* and low's copies are judged as rows of their own (DR9)
+* low
 .include opcheck.inc
-write op_high.raw
+write op_low.raw
 ac lin 204 48e6 860e6
-write modes_high.raw v(emfd) v(inp) v(inn) v(outp) v(outn) i(v.xdut.vi5p) i(v.xdut.vi5n) i(v.xcunit.vc) v(xdut.xcore.xng.h4p_s1_1) v(xdut.xcore.xng.s4p_s1_1) v(xdut.xcore.xng.h4p_s1_2) v(xdut.xcore.xng.s4p_s1_2) v(xdut.xcore.xng.h4p_s1_3) v(xdut.xcore.xng.s4p_s1_3) v(xdut.xcore.xng.h4p_s1_4) v(xdut.xcore.xng.s4p_s1_4) v(xdut.xcore.xng.h4p_s2_1) v(xdut.xcore.xng.s4p_s2_1) v(xdut.xcore.xng.h4p_s2_2) v(xdut.xcore.xng.s4p_s2_2) v(xdut.xcore.xng.h4p_s2_3) v(xdut.xcore.xng.s4p_s2_3) v(xdut.xcore.xng.h4p_s2_4) v(xdut.xcore.xng.s4p_s2_4) v(xdut.xcore.xng.h4p_s3_1) v(xdut.xcore.xng.s4p_s3_1) v(xdut.xcore.xng.h4p_s3_2) v(xdut.xcore.xng.s4p_s3_2) v(xdut.xcore.xng.h4p_s3_3) v(xdut.xcore.xng.s4p_s3_3) v(xdut.xcore.xng.h4p_s3_4) v(xdut.xcore.xng.s4p_s3_4) v(xdut.xcore.xng.h4n_s1_1) v(xdut.xcore.xng.s4n_s1_1) v(xdut.xcore.xng.h4n_s1_2) v(xdut.xcore.xng.s4n_s1_2) v(xdut.xcore.xng.h4n_s1_3) v(xdut.xcore.xng.s4n_s1_3) v(xdut.xcore.xng.h4n_s1_4) v(xdut.xcore.xng.s4n_s1_4) v(xdut.xcore.xng.h4n_s2_1) v(xdut.xcore.xng.s4n_s2_1) v(xdut.xcore.xng.h4n_s2_2) v(xdut.xcore.xng.s4n_s2_2) v(xdut.xcore.xng.h4n_s2_3) v(xdut.xcore.xng.s4n_s2_3) v(xdut.xcore.xng.h4n_s2_4) v(xdut.xcore.xng.s4n_s2_4) v(xdut.xcore.xng.h4n_s3_1) v(xdut.xcore.xng.s4n_s3_1) v(xdut.xcore.xng.h4n_s3_2) v(xdut.xcore.xng.s4n_s3_2) v(xdut.xcore.xng.h4n_s3_3) v(xdut.xcore.xng.s4n_s3_3) v(xdut.xcore.xng.h4n_s3_4) v(xdut.xcore.xng.s4n_s3_4)
+write modes_low.raw v(emfd) v(inp) v(inn) v(outp) v(outn) i(v.xdut.vi5p) i(v.xdut.vi5n) i(v.xcunit.vc) v(xdut.xcore.xng.h4p_s1_1) v(xdut.xcore.xng.s4p_s1_1) v(xdut.xcore.xng.h4p_s1_2) v(xdut.xcore.xng.s4p_s1_2) v(xdut.xcore.xng.h4p_s1_3) v(xdut.xcore.xng.s4p_s1_3) v(xdut.xcore.xng.h4p_s1_4) v(xdut.xcore.xng.s4p_s1_4) v(xdut.xcore.xng.h4p_s2_1) v(xdut.xcore.xng.s4p_s2_1) v(xdut.xcore.xng.h4p_s2_2) v(xdut.xcore.xng.s4p_s2_2) v(xdut.xcore.xng.h4p_s2_3) v(xdut.xcore.xng.s4p_s2_3) v(xdut.xcore.xng.h4p_s2_4) v(xdut.xcore.xng.s4p_s2_4) v(xdut.xcore.xng.h4p_s3_1) v(xdut.xcore.xng.s4p_s3_1) v(xdut.xcore.xng.h4p_s3_2) v(xdut.xcore.xng.s4p_s3_2) v(xdut.xcore.xng.h4p_s3_3) v(xdut.xcore.xng.s4p_s3_3) v(xdut.xcore.xng.h4p_s3_4) v(xdut.xcore.xng.s4p_s3_4) v(xdut.xcore.xng.h4n_s1_1) v(xdut.xcore.xng.s4n_s1_1) v(xdut.xcore.xng.h4n_s1_2) v(xdut.xcore.xng.s4n_s1_2) v(xdut.xcore.xng.h4n_s1_3) v(xdut.xcore.xng.s4n_s1_3) v(xdut.xcore.xng.h4n_s1_4) v(xdut.xcore.xng.s4n_s1_4) v(xdut.xcore.xng.h4n_s2_1) v(xdut.xcore.xng.s4n_s2_1) v(xdut.xcore.xng.h4n_s2_2) v(xdut.xcore.xng.s4n_s2_2) v(xdut.xcore.xng.h4n_s2_3) v(xdut.xcore.xng.s4n_s2_3) v(xdut.xcore.xng.h4n_s2_4) v(xdut.xcore.xng.s4n_s2_4) v(xdut.xcore.xng.h4n_s3_1) v(xdut.xcore.xng.s4n_s3_1) v(xdut.xcore.xng.h4n_s3_2) v(xdut.xcore.xng.s4n_s3_2) v(xdut.xcore.xng.h4n_s3_3) v(xdut.xcore.xng.s4n_s3_3) v(xdut.xcore.xng.h4n_s3_4) v(xdut.xcore.xng.s4n_s3_4)
 alter cshort = 1
 ac lin 20 100e6 860e6
-write paths_high.raw v(emfd) v(inp) v(inn) v(outp) v(outn) i(v.xdut.vi5p) i(v.xdut.vi5n) i(v.xcunit.vc) v(xdut.xcore.xng.h4p_s1_1) v(xdut.xcore.xng.s4p_s1_1) v(xdut.xcore.xng.h4p_s1_2) v(xdut.xcore.xng.s4p_s1_2) v(xdut.xcore.xng.h4p_s1_3) v(xdut.xcore.xng.s4p_s1_3) v(xdut.xcore.xng.h4p_s1_4) v(xdut.xcore.xng.s4p_s1_4) v(xdut.xcore.xng.h4p_s2_1) v(xdut.xcore.xng.s4p_s2_1) v(xdut.xcore.xng.h4p_s2_2) v(xdut.xcore.xng.s4p_s2_2) v(xdut.xcore.xng.h4p_s2_3) v(xdut.xcore.xng.s4p_s2_3) v(xdut.xcore.xng.h4p_s2_4) v(xdut.xcore.xng.s4p_s2_4) v(xdut.xcore.xng.h4p_s3_1) v(xdut.xcore.xng.s4p_s3_1) v(xdut.xcore.xng.h4p_s3_2) v(xdut.xcore.xng.s4p_s3_2) v(xdut.xcore.xng.h4p_s3_3) v(xdut.xcore.xng.s4p_s3_3) v(xdut.xcore.xng.h4p_s3_4) v(xdut.xcore.xng.s4p_s3_4) v(xdut.xcore.xng.h4n_s1_1) v(xdut.xcore.xng.s4n_s1_1) v(xdut.xcore.xng.h4n_s1_2) v(xdut.xcore.xng.s4n_s1_2) v(xdut.xcore.xng.h4n_s1_3) v(xdut.xcore.xng.s4n_s1_3) v(xdut.xcore.xng.h4n_s1_4) v(xdut.xcore.xng.s4n_s1_4) v(xdut.xcore.xng.h4n_s2_1) v(xdut.xcore.xng.s4n_s2_1) v(xdut.xcore.xng.h4n_s2_2) v(xdut.xcore.xng.s4n_s2_2) v(xdut.xcore.xng.h4n_s2_3) v(xdut.xcore.xng.s4n_s2_3) v(xdut.xcore.xng.h4n_s2_4) v(xdut.xcore.xng.s4n_s2_4) v(xdut.xcore.xng.h4n_s3_1) v(xdut.xcore.xng.s4n_s3_1) v(xdut.xcore.xng.h4n_s3_2) v(xdut.xcore.xng.s4n_s3_2) v(xdut.xcore.xng.h4n_s3_3) v(xdut.xcore.xng.s4n_s3_3) v(xdut.xcore.xng.h4n_s3_4) v(xdut.xcore.xng.s4n_s3_4)
+write paths_low.raw v(emfd) v(inp) v(inn) v(outp) v(outn) i(v.xdut.vi5p) i(v.xdut.vi5n) i(v.xcunit.vc) v(xdut.xcore.xng.h4p_s1_1) v(xdut.xcore.xng.s4p_s1_1) v(xdut.xcore.xng.h4p_s1_2) v(xdut.xcore.xng.s4p_s1_2) v(xdut.xcore.xng.h4p_s1_3) v(xdut.xcore.xng.s4p_s1_3) v(xdut.xcore.xng.h4p_s1_4) v(xdut.xcore.xng.s4p_s1_4) v(xdut.xcore.xng.h4p_s2_1) v(xdut.xcore.xng.s4p_s2_1) v(xdut.xcore.xng.h4p_s2_2) v(xdut.xcore.xng.s4p_s2_2) v(xdut.xcore.xng.h4p_s2_3) v(xdut.xcore.xng.s4p_s2_3) v(xdut.xcore.xng.h4p_s2_4) v(xdut.xcore.xng.s4p_s2_4) v(xdut.xcore.xng.h4p_s3_1) v(xdut.xcore.xng.s4p_s3_1) v(xdut.xcore.xng.h4p_s3_2) v(xdut.xcore.xng.s4p_s3_2) v(xdut.xcore.xng.h4p_s3_3) v(xdut.xcore.xng.s4p_s3_3) v(xdut.xcore.xng.h4p_s3_4) v(xdut.xcore.xng.s4p_s3_4) v(xdut.xcore.xng.h4n_s1_1) v(xdut.xcore.xng.s4n_s1_1) v(xdut.xcore.xng.h4n_s1_2) v(xdut.xcore.xng.s4n_s1_2) v(xdut.xcore.xng.h4n_s1_3) v(xdut.xcore.xng.s4n_s1_3) v(xdut.xcore.xng.h4n_s1_4) v(xdut.xcore.xng.s4n_s1_4) v(xdut.xcore.xng.h4n_s2_1) v(xdut.xcore.xng.s4n_s2_1) v(xdut.xcore.xng.h4n_s2_2) v(xdut.xcore.xng.s4n_s2_2) v(xdut.xcore.xng.h4n_s2_3) v(xdut.xcore.xng.s4n_s2_3) v(xdut.xcore.xng.h4n_s2_4) v(xdut.xcore.xng.s4n_s2_4) v(xdut.xcore.xng.h4n_s3_1) v(xdut.xcore.xng.s4n_s3_1) v(xdut.xcore.xng.h4n_s3_2) v(xdut.xcore.xng.s4n_s3_2) v(xdut.xcore.xng.h4n_s3_3) v(xdut.xcore.xng.s4n_s3_3) v(xdut.xcore.xng.h4n_s3_4) v(xdut.xcore.xng.s4n_s3_4)
 alter cshort = 1e-18
 * mid
 alterparam mode = 2
@@ -53,16 +55,16 @@ alter cshort = 1
 ac lin 20 100e6 860e6
 write paths_mid.raw v(emfd) v(inp) v(inn) v(outp) v(outn) i(v.xdut.vi5p) i(v.xdut.vi5n) i(v.xcunit.vc) v(xdut.xcore.xng.h4p_s1_1) v(xdut.xcore.xng.s4p_s1_1) v(xdut.xcore.xng.h4p_s1_2) v(xdut.xcore.xng.s4p_s1_2) v(xdut.xcore.xng.h4p_s1_3) v(xdut.xcore.xng.s4p_s1_3) v(xdut.xcore.xng.h4p_s1_4) v(xdut.xcore.xng.s4p_s1_4) v(xdut.xcore.xng.h4p_s2_1) v(xdut.xcore.xng.s4p_s2_1) v(xdut.xcore.xng.h4p_s2_2) v(xdut.xcore.xng.s4p_s2_2) v(xdut.xcore.xng.h4p_s2_3) v(xdut.xcore.xng.s4p_s2_3) v(xdut.xcore.xng.h4p_s2_4) v(xdut.xcore.xng.s4p_s2_4) v(xdut.xcore.xng.h4p_s3_1) v(xdut.xcore.xng.s4p_s3_1) v(xdut.xcore.xng.h4p_s3_2) v(xdut.xcore.xng.s4p_s3_2) v(xdut.xcore.xng.h4p_s3_3) v(xdut.xcore.xng.s4p_s3_3) v(xdut.xcore.xng.h4p_s3_4) v(xdut.xcore.xng.s4p_s3_4) v(xdut.xcore.xng.h4n_s1_1) v(xdut.xcore.xng.s4n_s1_1) v(xdut.xcore.xng.h4n_s1_2) v(xdut.xcore.xng.s4n_s1_2) v(xdut.xcore.xng.h4n_s1_3) v(xdut.xcore.xng.s4n_s1_3) v(xdut.xcore.xng.h4n_s1_4) v(xdut.xcore.xng.s4n_s1_4) v(xdut.xcore.xng.h4n_s2_1) v(xdut.xcore.xng.s4n_s2_1) v(xdut.xcore.xng.h4n_s2_2) v(xdut.xcore.xng.s4n_s2_2) v(xdut.xcore.xng.h4n_s2_3) v(xdut.xcore.xng.s4n_s2_3) v(xdut.xcore.xng.h4n_s2_4) v(xdut.xcore.xng.s4n_s2_4) v(xdut.xcore.xng.h4n_s3_1) v(xdut.xcore.xng.s4n_s3_1) v(xdut.xcore.xng.h4n_s3_2) v(xdut.xcore.xng.s4n_s3_2) v(xdut.xcore.xng.h4n_s3_3) v(xdut.xcore.xng.s4n_s3_3) v(xdut.xcore.xng.h4n_s3_4) v(xdut.xcore.xng.s4n_s3_4)
 alter cshort = 1e-18
-* low
-alterparam mode = 1
+* high
+alterparam mode = 3
 reset
 .include opcheck.inc
-write op_low.raw
+write op_high.raw
 ac lin 204 48e6 860e6
-write modes_low.raw v(emfd) v(inp) v(inn) v(outp) v(outn) i(v.xdut.vi5p) i(v.xdut.vi5n) i(v.xcunit.vc) v(xdut.xcore.xng.h4p_s1_1) v(xdut.xcore.xng.s4p_s1_1) v(xdut.xcore.xng.h4p_s1_2) v(xdut.xcore.xng.s4p_s1_2) v(xdut.xcore.xng.h4p_s1_3) v(xdut.xcore.xng.s4p_s1_3) v(xdut.xcore.xng.h4p_s1_4) v(xdut.xcore.xng.s4p_s1_4) v(xdut.xcore.xng.h4p_s2_1) v(xdut.xcore.xng.s4p_s2_1) v(xdut.xcore.xng.h4p_s2_2) v(xdut.xcore.xng.s4p_s2_2) v(xdut.xcore.xng.h4p_s2_3) v(xdut.xcore.xng.s4p_s2_3) v(xdut.xcore.xng.h4p_s2_4) v(xdut.xcore.xng.s4p_s2_4) v(xdut.xcore.xng.h4p_s3_1) v(xdut.xcore.xng.s4p_s3_1) v(xdut.xcore.xng.h4p_s3_2) v(xdut.xcore.xng.s4p_s3_2) v(xdut.xcore.xng.h4p_s3_3) v(xdut.xcore.xng.s4p_s3_3) v(xdut.xcore.xng.h4p_s3_4) v(xdut.xcore.xng.s4p_s3_4) v(xdut.xcore.xng.h4n_s1_1) v(xdut.xcore.xng.s4n_s1_1) v(xdut.xcore.xng.h4n_s1_2) v(xdut.xcore.xng.s4n_s1_2) v(xdut.xcore.xng.h4n_s1_3) v(xdut.xcore.xng.s4n_s1_3) v(xdut.xcore.xng.h4n_s1_4) v(xdut.xcore.xng.s4n_s1_4) v(xdut.xcore.xng.h4n_s2_1) v(xdut.xcore.xng.s4n_s2_1) v(xdut.xcore.xng.h4n_s2_2) v(xdut.xcore.xng.s4n_s2_2) v(xdut.xcore.xng.h4n_s2_3) v(xdut.xcore.xng.s4n_s2_3) v(xdut.xcore.xng.h4n_s2_4) v(xdut.xcore.xng.s4n_s2_4) v(xdut.xcore.xng.h4n_s3_1) v(xdut.xcore.xng.s4n_s3_1) v(xdut.xcore.xng.h4n_s3_2) v(xdut.xcore.xng.s4n_s3_2) v(xdut.xcore.xng.h4n_s3_3) v(xdut.xcore.xng.s4n_s3_3) v(xdut.xcore.xng.h4n_s3_4) v(xdut.xcore.xng.s4n_s3_4)
+write modes_high.raw v(emfd) v(inp) v(inn) v(outp) v(outn) i(v.xdut.vi5p) i(v.xdut.vi5n) i(v.xcunit.vc) v(xdut.xcore.xng.h4p_s1_1) v(xdut.xcore.xng.s4p_s1_1) v(xdut.xcore.xng.h4p_s1_2) v(xdut.xcore.xng.s4p_s1_2) v(xdut.xcore.xng.h4p_s1_3) v(xdut.xcore.xng.s4p_s1_3) v(xdut.xcore.xng.h4p_s1_4) v(xdut.xcore.xng.s4p_s1_4) v(xdut.xcore.xng.h4p_s2_1) v(xdut.xcore.xng.s4p_s2_1) v(xdut.xcore.xng.h4p_s2_2) v(xdut.xcore.xng.s4p_s2_2) v(xdut.xcore.xng.h4p_s2_3) v(xdut.xcore.xng.s4p_s2_3) v(xdut.xcore.xng.h4p_s2_4) v(xdut.xcore.xng.s4p_s2_4) v(xdut.xcore.xng.h4p_s3_1) v(xdut.xcore.xng.s4p_s3_1) v(xdut.xcore.xng.h4p_s3_2) v(xdut.xcore.xng.s4p_s3_2) v(xdut.xcore.xng.h4p_s3_3) v(xdut.xcore.xng.s4p_s3_3) v(xdut.xcore.xng.h4p_s3_4) v(xdut.xcore.xng.s4p_s3_4) v(xdut.xcore.xng.h4n_s1_1) v(xdut.xcore.xng.s4n_s1_1) v(xdut.xcore.xng.h4n_s1_2) v(xdut.xcore.xng.s4n_s1_2) v(xdut.xcore.xng.h4n_s1_3) v(xdut.xcore.xng.s4n_s1_3) v(xdut.xcore.xng.h4n_s1_4) v(xdut.xcore.xng.s4n_s1_4) v(xdut.xcore.xng.h4n_s2_1) v(xdut.xcore.xng.s4n_s2_1) v(xdut.xcore.xng.h4n_s2_2) v(xdut.xcore.xng.s4n_s2_2) v(xdut.xcore.xng.h4n_s2_3) v(xdut.xcore.xng.s4n_s2_3) v(xdut.xcore.xng.h4n_s2_4) v(xdut.xcore.xng.s4n_s2_4) v(xdut.xcore.xng.h4n_s3_1) v(xdut.xcore.xng.s4n_s3_1) v(xdut.xcore.xng.h4n_s3_2) v(xdut.xcore.xng.s4n_s3_2) v(xdut.xcore.xng.h4n_s3_3) v(xdut.xcore.xng.s4n_s3_3) v(xdut.xcore.xng.h4n_s3_4) v(xdut.xcore.xng.s4n_s3_4)
 alter cshort = 1
 ac lin 20 100e6 860e6
-write paths_low.raw v(emfd) v(inp) v(inn) v(outp) v(outn) i(v.xdut.vi5p) i(v.xdut.vi5n) i(v.xcunit.vc) v(xdut.xcore.xng.h4p_s1_1) v(xdut.xcore.xng.s4p_s1_1) v(xdut.xcore.xng.h4p_s1_2) v(xdut.xcore.xng.s4p_s1_2) v(xdut.xcore.xng.h4p_s1_3) v(xdut.xcore.xng.s4p_s1_3) v(xdut.xcore.xng.h4p_s1_4) v(xdut.xcore.xng.s4p_s1_4) v(xdut.xcore.xng.h4p_s2_1) v(xdut.xcore.xng.s4p_s2_1) v(xdut.xcore.xng.h4p_s2_2) v(xdut.xcore.xng.s4p_s2_2) v(xdut.xcore.xng.h4p_s2_3) v(xdut.xcore.xng.s4p_s2_3) v(xdut.xcore.xng.h4p_s2_4) v(xdut.xcore.xng.s4p_s2_4) v(xdut.xcore.xng.h4p_s3_1) v(xdut.xcore.xng.s4p_s3_1) v(xdut.xcore.xng.h4p_s3_2) v(xdut.xcore.xng.s4p_s3_2) v(xdut.xcore.xng.h4p_s3_3) v(xdut.xcore.xng.s4p_s3_3) v(xdut.xcore.xng.h4p_s3_4) v(xdut.xcore.xng.s4p_s3_4) v(xdut.xcore.xng.h4n_s1_1) v(xdut.xcore.xng.s4n_s1_1) v(xdut.xcore.xng.h4n_s1_2) v(xdut.xcore.xng.s4n_s1_2) v(xdut.xcore.xng.h4n_s1_3) v(xdut.xcore.xng.s4n_s1_3) v(xdut.xcore.xng.h4n_s1_4) v(xdut.xcore.xng.s4n_s1_4) v(xdut.xcore.xng.h4n_s2_1) v(xdut.xcore.xng.s4n_s2_1) v(xdut.xcore.xng.h4n_s2_2) v(xdut.xcore.xng.s4n_s2_2) v(xdut.xcore.xng.h4n_s2_3) v(xdut.xcore.xng.s4n_s2_3) v(xdut.xcore.xng.h4n_s2_4) v(xdut.xcore.xng.s4n_s2_4) v(xdut.xcore.xng.h4n_s3_1) v(xdut.xcore.xng.s4n_s3_1) v(xdut.xcore.xng.h4n_s3_2) v(xdut.xcore.xng.s4n_s3_2) v(xdut.xcore.xng.h4n_s3_3) v(xdut.xcore.xng.s4n_s3_3) v(xdut.xcore.xng.h4n_s3_4) v(xdut.xcore.xng.s4n_s3_4)
+write paths_high.raw v(emfd) v(inp) v(inn) v(outp) v(outn) i(v.xdut.vi5p) i(v.xdut.vi5n) i(v.xcunit.vc) v(xdut.xcore.xng.h4p_s1_1) v(xdut.xcore.xng.s4p_s1_1) v(xdut.xcore.xng.h4p_s1_2) v(xdut.xcore.xng.s4p_s1_2) v(xdut.xcore.xng.h4p_s1_3) v(xdut.xcore.xng.s4p_s1_3) v(xdut.xcore.xng.h4p_s1_4) v(xdut.xcore.xng.s4p_s1_4) v(xdut.xcore.xng.h4p_s2_1) v(xdut.xcore.xng.s4p_s2_1) v(xdut.xcore.xng.h4p_s2_2) v(xdut.xcore.xng.s4p_s2_2) v(xdut.xcore.xng.h4p_s2_3) v(xdut.xcore.xng.s4p_s2_3) v(xdut.xcore.xng.h4p_s2_4) v(xdut.xcore.xng.s4p_s2_4) v(xdut.xcore.xng.h4p_s3_1) v(xdut.xcore.xng.s4p_s3_1) v(xdut.xcore.xng.h4p_s3_2) v(xdut.xcore.xng.s4p_s3_2) v(xdut.xcore.xng.h4p_s3_3) v(xdut.xcore.xng.s4p_s3_3) v(xdut.xcore.xng.h4p_s3_4) v(xdut.xcore.xng.s4p_s3_4) v(xdut.xcore.xng.h4n_s1_1) v(xdut.xcore.xng.s4n_s1_1) v(xdut.xcore.xng.h4n_s1_2) v(xdut.xcore.xng.s4n_s1_2) v(xdut.xcore.xng.h4n_s1_3) v(xdut.xcore.xng.s4n_s1_3) v(xdut.xcore.xng.h4n_s1_4) v(xdut.xcore.xng.s4n_s1_4) v(xdut.xcore.xng.h4n_s2_1) v(xdut.xcore.xng.s4n_s2_1) v(xdut.xcore.xng.h4n_s2_2) v(xdut.xcore.xng.s4n_s2_2) v(xdut.xcore.xng.h4n_s2_3) v(xdut.xcore.xng.s4n_s2_3) v(xdut.xcore.xng.h4n_s2_4) v(xdut.xcore.xng.s4n_s2_4) v(xdut.xcore.xng.h4n_s3_1) v(xdut.xcore.xng.s4n_s3_1) v(xdut.xcore.xng.h4n_s3_2) v(xdut.xcore.xng.s4n_s3_2) v(xdut.xcore.xng.h4n_s3_3) v(xdut.xcore.xng.s4n_s3_3) v(xdut.xcore.xng.h4n_s3_4) v(xdut.xcore.xng.s4n_s3_4)
 alter cshort = 1e-18
 .endc
 .end

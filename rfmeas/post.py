@@ -12,6 +12,7 @@ from __future__ import annotations
 
 import os
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -132,9 +133,20 @@ def modes(folder: Path) -> dict:
     out, gains = {}, {}
     for name, slices in MODES:
         op = _plot(folder, f"op_{name}.raw")
-        problems = opcheck.run_checks(folder / f"op_{name}.raw", folder / "run.log", RULES)
-        if problems:
-            raise BenchError(f"the operating-point check of mode {name} failed: " + "; ".join(problems))
+        if name == "high":
+            # op.raw, judged by main() before any figure, is this copy
+            problems = opcheck.run_checks(folder / f"op_{name}.raw", folder / "run.log", RULES)
+            if problems:
+                raise BenchError(f"the operating-point check of mode {name} failed: " + "; ".join(problems))
+        else:
+            # mid and low: the rules that fail, a figure of their own (rows
+            # opcheck_mid, opcheck_low: none may fail, DR9); the log's lines
+            # were judged for the whole run by main()
+            rules = tomllib.loads(RULES.read_text())
+            failed = opcheck.check_op(op.vectors, rules)
+            for line in failed:
+                print(f"opcheck {name}: FAIL {line}")
+            out[f"opcheck_fail_{name}"] = float(len(failed))
         n_on = float(op.get("n_on")[0].real)
         if n_on != slices:
             raise BenchError(f"mode {name}: {n_on:g} slices on at the enables, not {slices}")
