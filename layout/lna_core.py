@@ -6,7 +6,8 @@
 # Metal3 buses above it; Metal2 jumpers rise from each device to its bus;
 # Metal4 trunks at the left (p half) and right (n half) join the rows):
 #   R0  the six slices of M5's gate bias, each its Rb (rppd 0.5 x 37.4 um,
-#       five bends, laid flat) with its three switches at Rb's DC end, p
+#       five bends, laid flat) with its three switches at Rb's DC end (the
+#       pass switch a PMOS in a well of its own), p
 #       slices 3 2 1 at the left and n slices 1 2 3 at the right as their
 #       mirror image; the enables' two inverters between them
 #   R1  M1+- (16 instances in pairs p n n p ..., dummies at the ends)
@@ -440,12 +441,14 @@ def local(cell, layer, rot=0, x=0.0, y=0.0):
 def rb_slice(f, row, half, s):
     """One slice's Rb and switches in frame f. Rb (rppd 0.5 x 37.4 um, five bends) lies flat from x = 0,
     its heads at the left: the upper one is the DC end b5, the lower one the gate g5. Above Rb's left
-    end, left to right: xsh (g5 to b5, gate chg), xsb (b5 to vb5, gate en), xsd (b5 to vss, gate en's
-    complement); slice 1's gates are tied (pass on, pull and shunt off). Each switch's left strip is b5,
-    joined under the switches to Rb's upper head; its right strip and its gate have jumpers to the band."""
+    end, left to right: xsh (NMOS, g5 to b5, gate chg), xsb (PMOS 8 um, two fingers, b5 to vb5, gate en's
+    complement) with its ntap in its well at its right, xsd (NMOS, b5 to vss, gate en's complement) with
+    the NMOS' ptap; slice 1's gates are tied (pass on, pull and shunt off). Each NMOS's left strip and the
+    PMOS's middle strip are b5, joined under the switches to Rb's upper head; the NMOS's right strip, the
+    PMOS's outer strips (by a bar over it), every gate and the ntap have jumpers to the band."""
     g5, b5 = "g5%s_s%d" % (half, s), "xcs_b5%s_s%d" % (half, s)
-    gates = {"xsh": "vss", "xsb": "vdd", "xsd": "vss"} if s == 1 else \
-        {"xsh": "chg_s%d" % s, "xsb": "en_s%d" % s, "xsd": "en_s%db" % s}
+    gates = {"xsh": "vss", "xsb": "vss", "xsd": "vss"} if s == 1 else \
+        {"xsh": "chg_s%d" % s, "xsb": "en_s%db" % s, "xsd": "en_s%db" % s}
     rcell = pcell("rppd", w="0.5u", l="37.4u", b="5")
     f.place(rcell, 0.0, 4.1, 3)
     upper, lower = sorted(local(rcell, "Metal1", 3, 0.0, 4.1), key=lambda b: -b.center().y)
@@ -454,21 +457,45 @@ def rb_slice(f, row, half, s):
     f.cuts("Via1", -1.2, lower.bottom, -0.5, lower.top)
     f.jumper(row, g5, -1.2, -0.5, lower.bottom)
     ncell = pcell("nmos", w="2u", l="0.13u", ng="1")
+    pcell_sb = pcell("pmos", w="8u", l="0.13u", ng="2")
     ys = 6.6
     pb = ys - 0.18
     bar = (4.9, 5.3)
-    for k, (name, out) in enumerate([("xsh", g5), ("xsb", "vb5"), ("xsd", "vss")]):
-        x = 2.0 + 3.0 * k
-        f.place(ncell, x, ys)
-        left, right = local(ncell, "Metal1", 0, x, ys)
-        finger = local(ncell, "GatPoly", 0, x, ys)[0]
-        # gate: poly bar under the finger, pad at the left, jumper up
-        f.rect("GatPoly", x - 1.3, pb - 0.4, finger.right, pb)
+    # xsh at 2, xsb at 5 and its ntap at 7.3 (its well 0.31 past the tap), xsd at 10.5: the well 1.5 um
+    # from xsd's Activ (NW.d 0.31)
+    for name, x, out in [("xsh", 2.0, g5), ("xsb", 5.0, "vb5"), ("xsd", 10.5, "vss")]:
+        cell = pcell_sb if name == "xsb" else ncell
+        f.place(cell, x, ys)
+        strips = local(cell, "Metal1", 0, x, ys)
+        fingers = local(cell, "GatPoly", 0, x, ys)
+        # gate: poly bar under the fingers, pad at the left, jumper up
+        f.rect("GatPoly", x - 1.3, pb - 0.4, fingers[-1].right, pb)
         f.rect("GatPoly", x - 1.3, pb - 0.75, x - 0.6, pb)
         f.cuts("Cont", x - 1.3, pb - 0.75, x - 0.6, pb)
         f.rect("Metal1", x - 1.3, pb - 0.75, x - 0.6, pb)
         f.cuts("Via1", x - 1.3, pb - 0.75, x - 0.6, pb)
         f.jumper(row, gates[name], x - 1.3, x - 0.6, pb - 0.75)
+        if name == "xsb":
+            # the drain (middle strip, b5) down to the bar under the switches; the sources (outer strips,
+            # vb5) up to a Metal1 bar over the device, a jumper from its middle up to vb5
+            left, mid, right = strips
+            top = max(st.top for st in strips)
+            f.rect("Metal1", mid.left, bar[0], mid.right, mid.bottom)
+            for st in (left, right):
+                f.rect("Metal1", st.left, st.top, st.right, top + 0.35)
+            f.rect("Metal1", left.left, top + 0.35, right.right, top + 0.85)
+            xm = snap((left.left + right.right) / 2)
+            f.cuts("Via1", xm - JW / 2, top + 0.35, xm + JW / 2, top + 0.85)
+            f.jumper(row, out, xm - JW / 2, xm + JW / 2, top + 0.35)
+            # the ntap at its right (body vdd), its well around both
+            tx, ty = 7.3, ys + 1.5
+            f.place(pcell("ntap1", w="1u", l="1u"), tx, ty)
+            f.rect("Metal1", tx + 0.08, ty + 0.03, tx + 0.92, ty + 0.97)
+            f.cuts("Via1", tx + 0.15, ty + 0.1, tx + 0.85, ty + 0.9)
+            f.jumper(row, "vdd", tx + 0.15, tx + 0.85, ty + 0.1)
+            f.rect("NWell", x - 0.31, ys - 0.31, tx + 1.31, top + 0.31)
+            continue
+        left, right = strips
         # left strip (b5) down to the bar under the switches
         f.rect("Metal1", left.left, bar[0], left.right, left.bottom)
         # right strip up to a pad, a jumper up to its bus
@@ -477,14 +504,14 @@ def rb_slice(f, row, half, s):
         f.cuts("Via1", x + 0.45, ys + 2.3, x + 1.15, ys + 3.0)
         f.jumper(row, out, x + 0.45, x + 1.15, ys + 2.3)
     # b5: the bar, and Rb's upper head up to it
-    f.rect("Metal1", upper.left - 0.02, bar[0], 8.25, bar[1])
+    f.rect("Metal1", upper.left - 0.02, bar[0], 10.75, bar[1])
     f.rect("Metal1", upper.left - 0.02, upper.bottom, upper.right + 0.02, bar[1])
     f.label("Metal1", b5, 4.0, (bar[0] + bar[1]) / 2)
-    # the switches' substrate tap, on xsd's vss pad
-    f.place(pcell("ptap1", w="1u", l="1u"), 9.6, ys + 0.5)
-    f.rect("Metal1", 9.68, ys + 0.53, 10.52, ys + 1.47)
-    f.rect("Metal1", 9.15, ys + 2.3, 10.52, ys + 3.0)
-    f.rect("Metal1", 9.68, ys + 1.4, 10.52, ys + 3.0)
+    # the NMOS' substrate tap, on xsd's vss pad
+    f.place(pcell("ptap1", w="1u", l="1u"), 12.1, ys + 0.5)
+    f.rect("Metal1", 12.18, ys + 0.53, 13.02, ys + 1.47)
+    f.rect("Metal1", 11.65, ys + 2.3, 13.02, ys + 3.0)
+    f.rect("Metal1", 12.18, ys + 1.4, 13.02, ys + 3.0)
 
 
 # ----------------------------------------------------------------------------
@@ -596,7 +623,10 @@ def m6_slice(x, half, s):
 def dummy_load(x, s, a, b):
     """Slice s's dummy load at x: rppd (a's output to a's node), the 40 um NMOS switch (gate en_sNb;
     even strips a's node by a Metal1 bar over it, odd strips b's by a Metal2 bar), rppd (b's node to
-    b's output). a, b: the halves' letters in drawn order (slice 3 is slice 2's mirror in its nets)."""
+    b's output). a, b: the halves' letters in drawn order (slice 3 is slice 2's mirror in its nets). The
+    even strips (five, the two outer ones among them) are the schematic's drain in both slices: xp_s2 in
+    slice 2, xn_s3 in slice 3, so the larger diffusion sits on outp's side in one and on outn's in the
+    other."""
     na, nb = "xng_x%s_s%d" % (a, s), "xng_x%s_s%d" % (b, s)
     rcell = pcell("rppd", w="2u", l="3.6u")
     ra = place(rcell, x, Y3 + 1.3)
