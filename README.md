@@ -161,7 +161,8 @@ and the picture below; the GDS and the extraction are never committed.
 ![lna_core layout](doc/lna_core_layout.png)
 
 Bottom to top: the six slices of M5's gate bias, each its Rb (rppd 0.5 ×
-37.4 µm, five bends, flat) with its three switches at Rb's DC end, the p
+37.4 µm, five bends, flat) with its three switches at Rb's DC end (the
+pass switch a PMOS in a well of its own), the p
 slices the n slices' mirror image, the enables' two inverters between them;
 M1± as pairs of instances interdigitated p n n p …, with dummies; M5± as
 fours, p n n p …, each four on one slice's gate, with dummies; M6± (three

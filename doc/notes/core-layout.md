@@ -150,3 +150,43 @@ loses it in this draw. At ss_cold (`signoff sim signoff/dilnac.toml ac
 the extracted core in draw 6, so the rows gain_mismatch and s11_mismatch
 go unmeasured there on either netlist. The bench's DC start is not mended
 here.
+
+## The pass switch a PMOS
+
+**What was drawn.** Each slice's pass switch xsb is a PMOS of 8 um (two
+fingers of 4 um) on en's complement (slice 1's on vss), body vdd, where it
+was an NMOS of 2 um (doc/notes/pass-switch.md). In `rb_slice` it stands
+where the NMOS stood, between xsh and xsd: its middle strip (the drain, b5)
+drops to the slice's b5 bar as the NMOS's left strips do, its outer strips
+(the sources, vb5) join in a Metal1 bar over it with a jumper up to vb5;
+its ntap sits at its right in a well 0.31 um past the tap on every side
+(the NBL.a sliver of the headers' first pass), and takes a jumper of its
+own to R0's vdd bus. xsd and the NMOS' ptap moved 2.5 um to the right
+(the well 1.9 um from xsd's Activ, NW.d 0.31 um), over Rb's free length, so
+the slice and the core keep their size. The n slices are still drawn in
+the mirrored frame, so they are the p slices' mirror image, and the six
+slices are alike.
+
+Slice 3's dummy-load switch xsx_s3 turned in the schematic (drain xn_s3)
+needs no new drawing: `dummy_load` draws slice 3 as slice 2 with p and n
+exchanged, so its five even strips, the two outer ones among them, were
+already on xn_s3, and they are the schematic's drain in both slices.
+
+Sign-off: `signoff run signoff/lna_core.toml` passes (DRC, LVS, core_gain,
+the planted fault caught by LVS) at first drawing; 96,507 um2 (320 x 302
+um) as before. `make pex`: 256 instances from 1,876 drawn devices (1,870
+before: one finger more a slice), 7,660 fF of wiring. On the extracted
+core (`signoff sim signoff/dilnac.toml ac startup --corner tt,ss_cold
+--samples 0 -j 2`):
+
+| corner | settle_us | gain at 860 MHz, dB | S11, dB | pin capacitance, pF |
+|---|---|---|---|---|
+| tt | 3.86 | 16.78 | -10.70 | 2.295 |
+| ss_cold | 3.71 | 15.59 | -10.36 | 2.49 |
+
+(settle at ss_cold 6.79 us with the NMOS; 3.84 and 3.68 us on the
+schematic with the PMOS.)
+
+| failure | cause | fix |
+|---|---|---|
+| tests/faults/slice3_on_slice2_enable.patch no longer applied | its hunks held the NMOS pass switches on en_s3 | rewritten: slice 3's xsb and xsd, both on en_s3b, put on en_s2b in the schematic and in `rb_slice`; the other three patches' hunks moved to the script's new lines |
