@@ -37,9 +37,9 @@ control block:
      columns of a port set. ngspice's sp does not return with more than ten
      ports (doc/notes/model-modes.md), so the charge runs are decks of their
      own (blocks_q<c>.sp, holds closed at the operating point from the start,
-     the same nodesets), one for each port set of port_sets(): the twelve
-     nodes in three groups of four, each two groups a set of eight ports, so
-     that every pair of nodes, and so every entry of Y, is in one set.
+     the same nodesets), one for each port set of port_sets(): the pins,
+     outputs and mirror gates, and each half's CS gates with the nodes they
+     see, each deck moving its own nodes alone.
   3. vctl held too (the CM loop opened at its operating point), and DC
      sweeps, each relative to the operating point, of two nodes at a time: for
      each half its pin with its mirror gate (M1 in its Vgs and Vds, the diode
@@ -58,6 +58,7 @@ control block:
 from __future__ import annotations
 
 from dataclasses import dataclass
+from itertools import product
 from pathlib import Path
 
 import numpy as np
@@ -109,23 +110,25 @@ R_HOLD = 1e-4            # ohm: a held node's series resistance (0.1 mohm agains
 # pins' 2 mA of DC move them by 0.2 uV. Y from sp is then the held network's,
 # within 2e-6 of the AC runs' and their operating points' own spread
 Z_PORT = 1e-4
-MAX_PORTS = 10           # ngspice's sp does not return with more
 R_OPEN = 1e12            # ohm: a hold not yet applied
 
 
-def offsets(pairs: bool):
+def offsets(pairs: bool, nodes=NODES):
     """The charge runs' operating points: (tag, [(node, offset), ...]), after the
-    operating point itself ("0"). Without pairs (IIP2, which needs the first
-    derivative alone): each node DELTA_Q1 up ("<node>u"). With pairs (IIP3):
-    each node DELTA_Q up ("<node>u") and down ("<node>d"), and each two nodes
-    of a half up together ("<node>+<node>"), for the charge's third order."""
+    operating point itself ("0"), with only the nodes in nodes moved. Without
+    pairs (IIP2, which needs the first derivative alone): each node DELTA_Q1
+    up ("<node>u"). With pairs (IIP3): each node DELTA_Q up ("<node>u") and
+    down ("<node>d"), and each two nodes of a half up together
+    ("<node>+<node>"), for the charge's third order."""
     out = [("0", [])]
     if not pairs:
-        return out + [(node + "u", [(node, DELTA_Q1)]) for node in NODES]
+        return out + [(node + "u", [(node, DELTA_Q1)]) for node in NODES if node in nodes]
     for node in NODES:
-        out += [(node + "u", [(node, DELTA_Q)]), (node + "d", [(node, -DELTA_Q)])]
+        if node in nodes:
+            out += [(node + "u", [(node, DELTA_Q)]), (node + "d", [(node, -DELTA_Q)])]
     for a, b in PAIRS:
-        out.append((f"{a}+{b}", [(a, DELTA_Q), (b, DELTA_Q)]))
+        if a in nodes and b in nodes:
+            out.append((f"{a}+{b}", [(a, DELTA_Q), (b, DELTA_Q)]))
     return out
 
 
@@ -136,18 +139,23 @@ def sweep_tags() -> list:
             [f"a{h}", f"c{h}"] + [f"b{h}_s{k}" for k in range(1, SLICES + 1)]] + ["d"]
 
 
-def port_sets(nodes=NODES, max_ports: int = MAX_PORTS) -> list:
-    """The sp port sets of the charge decks: all nodes in one set where they
-    fit; else the nodes in groups of at most max_ports / 2, and each two
-    groups one set, so that every pair of nodes shares a set."""
-    nodes = tuple(nodes)
-    if len(nodes) <= max_ports:
-        return [nodes]
-    size = max_ports // 2
-    count = -(-len(nodes) // size)
-    size = -(-len(nodes) // count)                 # groups as even as they go
-    groups = [nodes[k:k + size] for k in range(0, len(nodes), size)]
-    return [groups[a] + groups[b] for a in range(len(groups)) for b in range(a + 1, len(groups))]
+def port_sets() -> list:
+    """The sp port sets of the charge decks. sp's time grows as the factorial
+    of its ports (an analysis at F_Q: 0.10 s with six or seven, 0.24 s with
+    eight, 1.3 s with nine; no return with eleven, doc/notes/bench-cpu.md),
+    so the sets are small: first the pins, outputs and mirror gates (M1 and
+    the diodes, M3 into the other pin, M4, the dummy loads and R_L between
+    the outputs, and M1's common gate vbcg, free in sp, which ties the pins
+    and mirror gates of both halves); then for each half its three CS gates
+    with the nodes they see: the pin (C5), the output (M5), the other output
+    (C_N) and the mirror gate (through Rb and the bias block, which sets
+    M1's gate too). Each deck moves its own nodes alone (offsets()). Left
+    out: Y between two CS gates, or a CS gate and the other half's pin or
+    mirror gate, and the moves of the CS gates' entries with those nodes,
+    which share no device (read() sets them to zero)."""
+    common = ("inp", "inn", "outp", "outn", "gp", "gn")
+    return [common] + [(f"in{h}", f"out{h}", "outn" if h == "p" else "outp", f"g{h}") + GATES5[h]
+                       for h in "pn"]
 
 
 def _head(header: Path, netlist: Path, mode: int, levels: dict | None = None, ports=()) -> str:
@@ -207,12 +215,13 @@ def _y_name(i: int, j: int) -> str:
 def charge_deck(header: Path, netlist: Path, levels: dict, c: int, pairs: bool = False,
                 mode: int = rfdeck.DEFAULT_MODE) -> str:
     """The charge deck of port set c (port_sets()): at each operating point of
-    offsets(), Y of its ports at F_Q from one sp analysis (q<c>_<tag>.raw).
+    offsets() that moves its own nodes alone, Y of its ports at F_Q from one
+    sp analysis (q<c>_<tag>.raw).
     levels: the operating point's node voltages (operating_point())."""
     ports = port_sets()[c]
     saved_y = " ".join(_y_name(i, j) for i in range(len(ports)) for j in range(len(ports)))
     runs = []
-    for tag, moves in offsets(pairs):
+    for tag, moves in offsets(pairs, ports):
         runs.append(f"""
 * charge: {', '.join(f'{n} {d:+.3f} V' for n, d in moves)} from the operating point""")
         runs += [f"\nalter @{SWEEP[n]}[dc] = {d:.6g}" for n, d in moves]
@@ -306,8 +315,8 @@ class BlockData:
     with node j driven.
     q_y[tag]: Y (12, 12) at F_Q, currents into lna per volt at each node, at each
     operating point of offsets() (one node moved up, or up and down, or two
-    nodes of a half up), from sp, each entry from the first port set that
-    holds both its nodes.
+    nodes of a half up), from sp (_charge_y); the entries no port set holds
+    (two CS gates, or a CS gate and the other half's pin or mirror gate) zero.
     dc: sweep name (sweep_tags) -> dict of vectors: node deviations from the
     operating point (NODES), currents into lna (i_<node>).
     mode: the gain mode the deck ran at.
@@ -384,6 +393,40 @@ def run(folder: Path, header: Path, netlist: Path, freqs_hz, pairs: bool = False
     return read(folder, freqs_hz, pairs, mode)
 
 
+def _charge_y(folder: Path, pairs: bool) -> dict:
+    """Y at F_Q at each operating point of offsets() from the charge decks'
+    raw files. Each entry at the operating point comes from the first port
+    set that holds both its nodes; its moves from the set that holds both
+    nodes and most of the moved ones, as that set's change from its own
+    operating point (so that the two decks' solutions of the same operating
+    point, equal to their tolerances, do not enter a difference). A moved
+    node no such set holds shares no device with the entry's nodes and
+    moves it by nothing; an entry no set holds is zero, and so are its
+    moves."""
+    sets = port_sets()
+    raws = {(c, tag): read_raw(folder / f"q{c}_{tag}.raw")[-1]
+            for c, ports in enumerate(sets) for tag, _ in offsets(pairs, ports)}
+
+    def entry(c: int, tag: str, i: str, j: str) -> complex:
+        ports = sets[c]
+        return complex(raws[c, tag].get(_y_name(ports.index(i), ports.index(j)))[0])
+
+    n = len(NODES)
+    q_y = {tag: np.zeros((n, n), complex) for tag, _ in offsets(pairs)}
+    for (i, a), (j, b) in product(enumerate(NODES), repeat=2):
+        holding = [c for c, ports in enumerate(sets) if a in ports and b in ports]
+        if not holding:
+            continue
+        base = entry(holding[0], "0", a, b)
+        for tag, moves in offsets(pairs):
+            c = max(holding, key=lambda c: sum(node in sets[c] for node, _ in moves))
+            own = [(node, d) for node, d in moves if node in sets[c]]
+            # the set's own run with the moves it holds (the same offsets)
+            sub = next(t for t, m in offsets(pairs, sets[c]) if m == own)
+            q_y[tag][i, j] = base + entry(c, sub, a, b) - entry(c, "0", a, b)
+    return q_y
+
+
 def read(folder: Path, freqs_hz, pairs: bool = False, mode: int = rfdeck.DEFAULT_MODE) -> BlockData:
     """The raw files of a finished run of the deck."""
     freqs_hz = np.asarray(freqs_hz, float)
@@ -399,20 +442,7 @@ def read(folder: Path, freqs_hz, pairs: bool = False, mode: int = rfdeck.DEFAULT
             raise BenchError(f"ac_{node}.raw holds {len(hi.scale)} points, not {len(freqs_hz)}")
         ac_v.append(np.concatenate([_voltages(p) for p in (lo, hi)]))
         ac_i.append(np.concatenate([_currents_into_lna(p) for p in (lo, hi)]))
-    q_y = {}
-    n = len(NODES)
-    for tag, _ in offsets(pairs):
-        y = np.full((n, n), np.nan, complex)
-        for c, ports in enumerate(port_sets()):
-            p = read_raw(folder / f"q{c}_{tag}.raw")[-1]
-            idx = [NODES.index(node) for node in ports]
-            for a, i in enumerate(idx):
-                for b, j in enumerate(idx):
-                    if np.isnan(y[i, j]):
-                        y[i, j] = p.get(_y_name(a, b))[0]
-        if np.isnan(y).any():
-            raise BenchError("the charge decks' port sets leave entries of Y out")
-        q_y[tag] = y
+    q_y = _charge_y(folder, pairs)
     level = np.array([0.0, 0.0] + [op[f"v_{n}"] for n in NODES[2:]])
     dc = {}
     for tag in sweep_tags():
