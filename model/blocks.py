@@ -238,8 +238,10 @@ def deck(header: Path, netlist: Path, freqs_hz: np.ndarray, pairs: bool = False,
          mode: int = rfdeck.DEFAULT_MODE) -> str:
     """The main block-simulation deck (the charge runs are charge_deck's).
     freqs_hz: a uniform grid k*df, k = 1..K (the model's harmonic grid); AC
-    also runs at 1 kHz for the grid's DC point. mode: the gain mode, the
-    slices on (rfmeas.deck.mode)."""
+    runs on it with its DC point, k = 0, in one analysis (ngspice's lin sweep
+    takes 0 Hz: the small-signal solution at DC), so one operating point
+    serves each node's whole column. mode: the gain mode, the slices on
+    (rfmeas.deck.mode)."""
     df = float(freqs_hz[0])
     k = len(freqs_hz)
     if not np.allclose(freqs_hz, df * np.arange(1, k + 1), rtol=1e-9):
@@ -251,10 +253,7 @@ def deck(header: Path, netlist: Path, freqs_hz: np.ndarray, pairs: bool = False,
         ac_runs.append(f"""
 * {node} driven, the other nodes held at AC ground
 alter @{SWEEP[node]}[acmag] = 1
-ac lin 1 1e3 1e3
-write acdc_{node}.raw {saved_v} {saved_i}
-destroy all
-ac lin {k} {df:.12g} {df * k:.12g}
+ac lin {k + 1} 0 {df * k:.12g}
 write ac_{node}.raw {saved_v} {saved_i}
 destroy all
 alter @{SWEEP[node]}[acmag] = 0""")
@@ -310,7 +309,7 @@ class BlockData:
     """What the block simulations give, as arrays (volts, amperes, hertz).
 
     op: the operating-point check's values (op.raw) and the held levels (opm.raw).
-    freqs: the AC grid, DC first (its point at 1 kHz stands for DC).
+    freqs: the AC grid, DC first.
     ac_v[j], ac_i[j]: node voltages and currents INTO lna at each node (f, 12)
     with node j driven.
     q_y[tag]: Y (12, 12) at F_Q, currents into lna per volt at each node, at each
@@ -436,12 +435,11 @@ def read(folder: Path, freqs_hz, pairs: bool = False, mode: int = rfdeck.DEFAULT
         op.update({v: complex(p.get(v)[0]).real for v in p.names})
     ac_v, ac_i = [], []
     for node in NODES:
-        lo = read_raw(folder / f"acdc_{node}.raw")[-1]
-        hi = read_raw(folder / f"ac_{node}.raw")[-1]
-        if len(hi.scale) != len(freqs_hz):
-            raise BenchError(f"ac_{node}.raw holds {len(hi.scale)} points, not {len(freqs_hz)}")
-        ac_v.append(np.concatenate([_voltages(p) for p in (lo, hi)]))
-        ac_i.append(np.concatenate([_currents_into_lna(p) for p in (lo, hi)]))
+        p = read_raw(folder / f"ac_{node}.raw")[-1]
+        if len(p.scale) != len(freqs_hz) + 1 or not np.allclose(p.scale.real[1:], freqs_hz, rtol=1e-9):
+            raise BenchError(f"ac_{node}.raw is not the grid with its DC point")
+        ac_v.append(_voltages(p))
+        ac_i.append(_currents_into_lna(p))
     q_y = _charge_y(folder, pairs)
     level = np.array([0.0, 0.0] + [op[f"v_{n}"] for n in NODES[2:]])
     dc = {}
