@@ -234,3 +234,30 @@ write noise.raw all
     textbook = 1 + r1 / RS + (RS + r1) ** 2 / (RS * r2)
     assert factor == pytest.approx(np.full(len(f), textbook), rel=1e-6)
     assert sum(shares.values()) == pytest.approx(textbook - 1, rel=1e-6)
+
+
+CONTROLS = {"vdd", "vss", "en_s2", "en_s3", "en_s2b", "en_s3b", "chg_s2", "chg_s3"}
+
+
+@pytest.mark.parametrize("cell", ["cg_pair", "ng_mirror", "cs_pair"])
+def test_charge_port_sets_hold_every_device(cell):
+    """Each device's model nodes lie within one of the charge decks' port sets,
+    and so do the model nodes of all the devices on a net of the cell that is
+    no model node (a free net such as M1's common gate vbcg, which ties both
+    halves' pins and mirror gates); the supplies and the mode controls,
+    driven from outside, are AC grounds. The sets stay small: sp's time grows
+    as the factorial of its ports."""
+    devices = []
+    for line in (ROOT / "cells" / f"{cell}.spice").read_text().splitlines():
+        if line.startswith("x"):
+            tokens = [t for t in line.split()[1:] if "=" not in t]
+            devices.append((line.split()[0], tokens[:-1]))          # nets, then the model
+    model = set(blocks.NODES)
+    sets = [set(s) for s in blocks.port_sets()]
+    groups = [(name, model.intersection(nets)) for name, nets in devices]
+    free = {n for _, nets in devices for n in nets} - model - CONTROLS
+    groups += [(net, {n for _, nets in devices if net in nets for n in nets if n in model})
+               for net in sorted(free)]
+    assert [(name, sorted(nodes)) for name, nodes in groups
+            if not any(nodes <= s for s in sets)] == []
+    assert max(len(s) for s in sets) <= 7

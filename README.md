@@ -98,8 +98,10 @@ with 9.05 kΩ on each input pin, and the PGA's common-source input as load.
   the admittance matrix at 200 MHz from S-parameter analyses (`sp`) with
   each node off its operating point (2 mV up for IIP2; 20 mV up and down,
   and each two nodes of a half together, for IIP3) gives how each
-  capacitance moves: ngspice's sp takes ten ports at most, so these run in
-  three decks of eight ports, every pair of nodes in one of them;
+  capacitance moves: ngspice's sp takes ten ports at most and its time grows
+  as the factorial of them, so these run in three decks of six and seven
+  ports (the pins, outputs and mirror gates; each half's CS gates with the
+  pin, the outputs and the mirror gate), each moving its own nodes;
   two-node DC sweeps (pin with mirror gate, mirror gate with output, each
   slice's gate with output, the two outputs) give each node's current.
 - `halves.py`: each half's currents as fifth-order polynomials in its pin,
