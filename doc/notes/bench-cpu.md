@@ -136,3 +136,123 @@ The deck of tt draw 1: 25.3 s and 578 MB -> 5.3 s (and 0.9 s for the op) and
 (1e-11 to 5e-10 A); `signoff sim signoff/dilnac.toml iip2 --corner tt,ss_hot
 --samples 3`: every IIP2 figure within 0.007 dB of the signoff run of
 ec4a7de on the same draws (15 s on 6 cores for the eight runs).
+
+## The block simulations on the twelve-node model
+
+**Symptom.** With the gain-mode slices the model has twelve nodes
+(doc/notes/model-modes.md) and its block simulations took about 21 s of CPU
+a draw against 6.9 s before; the `iip2` bench runs them 240 times a
+sign-off and `iip2_tran` 40 times.
+
+**Causes** (ngspice's CPU of each deck of tt draw 1, old and new code run at
+once on a shared machine):
+- The charge decks: three of eight `sp` ports, 13 operating points each, 3.4
+  to 5.4 s a deck. sp's own time grows as the factorial of its ports: one
+  analysis at F_Q on the same deck took 0.09 s with four ports, 0.10 s with
+  six, 0.11 s with seven, 0.24 s with eight and 1.2 to 1.5 s with nine (an
+  operating point alone 0.07 to 0.10 s); eleven never return.
+- The main deck: every analysis solves its operating point again (10 to 13
+  Newton iterations from the nodesets, about 3 ms an iteration); 24 AC runs,
+  the DC point at 1 kHz apart from the grid, and eleven DC sweeps at about
+  four iterations a point, 2411 iterations in all.
+- Each ngspice process costs about 0.65 s to read and expand the netlist
+  before its first analysis (ngspice's `rusage`).
+
+**Fixes** (model/blocks.py, model/halves.py):
+1. Charge decks of six and seven ports (`port_sets`): the pins, outputs and
+   mirror gates; and for each half its three CS gates with the pin (C5),
+   both outputs (M5, C_N) and its mirror gate. Each deck moves its own nodes
+   alone, so 7 + 8 + 8 operating points in place of 3 x 13; an entry's moves
+   are differences within one deck, and what no deck holds (two CS gates, a
+   CS gate with the other half's pin or mirror gate) is zero. A test checks
+   that every device of cg_pair, ng_mirror and cs_pair, and every free net
+   of them (M1's common gate vbcg ties both halves' pins and mirror gates),
+   lies within one set.
+2. Each node's AC column in one analysis from 0 Hz over the grid (ngspice's
+   lin sweep takes 0 Hz and gives the small-signal solution at DC): 12 AC
+   runs in place of 24.
+3. The CS-gate sweeps take both halves' slice k at once: a VCVS in the holds
+   of the n half's CS gates and output, gain 0 except in those sweeps, copies
+   the p half's swept source. No device sees a CS gate of one half and a CS
+   gate or the output of the other at DC (C_N is a capacitor), so each
+   output's terms in its gate are those of its half alone; the model takes
+   nothing else from these sweeps. Three sweeps in place of six; the main
+   deck's iterations 2255 -> 1821 on tt draw 1.
+
+**CPU** (user + system; a sign-off ran on the machine throughout, load about
+9 on 8 cores, so single runs vary by 30 % and more):
+
+| what | before (0eaeacc) | after (dafb129) | how measured |
+|---|---|---|---|
+| `python3 -m model.bench iip2`, a draw | 23.8, 30.9, 25.6, 29.8, 30.4 s (mean 28.1) | 16.4, 14.7, 17.6, 16.4, 17.7 s (mean 16.6) | `/usr/bin/time` on the whole command with signoff's environment of tt draws 1-4 and the nominal tt run, old and new code at once on each draw |
+| tt draw 1, deck by deck | op 0.93, main 10.33, charge 4.56 + 3.90 + 5.99: 25.7 s | op 0.90, main 7.32, charge 1.50 + 1.77 + 2.13: 13.6 s | the decks of the runs above, each with `rusage totiter` |
+| Newton iterations, tt draw 1 | main 2411, charge 84 + 81 + 83 | main 1821, charge 45 + 51 + 50 | the same |
+| `signoff sim signoff/dilnac.toml iip2 --corner tt --samples 4 -j 2` (9 runs, with the extraction) | 293.3 s | 165.3 s | `/usr/bin/time` |
+| the same `--at mode=2` (5 runs) | 171.6 s | 99.7 s | `/usr/bin/time` |
+| `signoff sim signoff/dilnac.toml iip2_tran --corner tt --samples 2 -j 2` | 218.7 s | 170.0 s | `/usr/bin/time` |
+| model bench's block simulations with the IIP3 moves (tt, no mismatch) | 57.1 s of ngspice | 21.0 s | bench.build with GRID_MODEL, pairs=True, then figures.iip3 |
+
+At the measured ratio (0.59), a draw of 21 s on a quiet machine would take
+about 12.4 s: for the 280 model draws of a sign-off about 40 CPU-minutes
+less (arithmetic on the table, not a CI run).
+
+**Figures on the same draws** (printed by the commands above, before ->
+after; all tt):
+
+| run | IIP2 grounded | IIP2 floating |
+|---|---|---|
+| no mismatch | 76.1220 -> 76.1223 | 70.8441 -> 70.8447 |
+| draw 1 | 50.4854 -> 50.4863 | 51.2003 -> 51.2008 |
+| draw 2 | 46.1069 -> 46.1054 | 48.0287 -> 48.0270 |
+| draw 3 | 50.3504 -> 50.3526 | 47.4947 -> 47.4955 |
+| draw 4 | 52.6000 -> 52.6013 | 50.7277 -> 50.7288 |
+| mode 2, no mismatch | 67.1312 -> 67.1370 | 65.0481 -> 65.0525 |
+| mode 2, draw 1 | 52.5983 -> 52.5977 | 55.1380 -> 55.1372 |
+| mode 2, draw 2 | 52.2609 -> 52.2590 | 55.7986 -> 55.7964 |
+| mode 2, draw 3 | 46.8893 -> 46.8911 | 44.7869 -> 44.7877 |
+| mode 2, draw 4 | 49.6466 -> 49.6466 | 48.3017 -> 48.3016 |
+
+The largest move is 0.0058 dB (mode 2 without mismatch); the slopes moved
+by 0.0002 at most and the half errors (err_*_pct) not in the printed digits.
+`iip2_tran`: iip2_model_dbm 50.4854 -> 50.4863 and 46.1069 -> 46.1054,
+iip2_error_db 1.5969 -> 1.5978 and 0.3466 -> 0.3480 (the transistors'
+figures unchanged). The model's IIP3 at tt without mismatch (the `model`
+bench's blocks and harmonic balance) 2.89958 -> 2.89963 dBm.
+`python3 -m pytest -q tests/test_model.py tests/test_model_iip2_tran.py
+tests/test_model_rl_offset.py tests/test_iip2_tran.py`: 57 passed, 1
+xfailed (the listed expected miss).
+
+**Tried and taken back.**
+- Two sets of nine ports (the pins, outputs and mirror gates with one
+  half's CS gates): figures within 0.0025 dB, but sp took 1.2 to 1.5 s an
+  analysis and each charge deck 13 s.
+- Two sets of eight, each half's nodes with the other half's pin and output
+  (M3 and C_N are the only devices across the halves): with the derivative
+  entries no such set holds set to zero on the old runs' data, IIP2 moved by
+  up to 0.55 dB (no mismatch) and 0.15 dB (draw 4). M1's common gate vbcg,
+  free in sp, couples the two mirror gates: dC(gp, gn)/dv(inp) was
+  1.3e-13 F/V against 4.4e-12 F/V at most. With both mirror gates in every
+  set the moved figure was 0.0025 dB.
+- Ports on the main deck's holds, to run a charge set there without a
+  process of its own: its AC columns and DC sweeps changed at the order of
+  their own values; not used.
+- The pin, mirror-gate and CS-gate sweeps at twice the step (five points):
+  figures within 0.005 dB on the old runs' data, but the main deck only
+  0.8 s faster (7.9 -> 7.1 s), a point costing about four iterations
+  whatever its step, and the fits would drop to fourth order in those axes
+  (halves.FIT_ORDER).
+- reltol 1e-5 in the main deck: 2255 -> 2168 iterations; `save` of the
+  written vectors alone: the same time. Neither kept.
+
+**Not tried.**
+- Y over the grid from sp: every pair of the twelve nodes in sets of seven
+  ports or fewer takes five decks or more, each about a second to read and
+  set up, against the 12 AC runs' 1.5 s.
+- The mirror-gate sweeps of both halves at once: the outputs' cross terms,
+  which the model takes from the outputs' sweep, would enter the output's
+  terms in its own voltage; the pin sweeps cannot (M3 drives the other pin).
+- The main deck from the benches' seeds, without blocks_op: a charge
+  deck's operating point with the holds closed took 30 iterations from the
+  seeds against 10 from the nodesets, so most of a process's second would go
+  to iterations, and the other corners' convergence was not checked.
+- Corners other than tt.
