@@ -255,4 +255,11 @@ xfailed (the listed expected miss).
   deck's operating point with the holds closed took 30 iterations from the
   seeds against 10 from the nodesets, so most of a process's second would go
   to iterations, and the other corners' convergence was not checked.
-- Corners other than tt.
+- The CPU at corners other than tt.
+
+**Other corners.** `signoff sim signoff/dilnac.toml iip2 --corner
+ss_cold,ff_hot --samples 2 -j 2` on the new code gave every figure (198 s of
+CPU for its ten runs); the old code's block simulations and model
+(bench.iip2_draw) on the same ten headers and netlists gave IIP2 within
+0.0084 dB of them (ff_hot without mismatch, grounded 77.8281 -> 77.8197
+dBm; the draws within 0.0036 dB).
