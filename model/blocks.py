@@ -37,15 +37,20 @@ control block:
      columns of a port set. ngspice's sp does not return with more than ten
      ports (doc/notes/model-modes.md), so the charge runs are decks of their
      own (blocks_q<c>.sp, holds closed at the operating point from the start,
-     the same nodesets), one for each port set of port_sets(): the twelve
-     nodes in three groups of four, each two groups a set of eight ports, so
-     that every pair of nodes, and so every entry of Y, is in one set.
+     the same nodesets), one for each port set of port_sets(): the pins,
+     outputs and mirror gates, and each half's CS gates with the nodes they
+     see, each deck moving its own nodes alone.
   3. vctl held too (the CM loop opened at its operating point), and DC
      sweeps, each relative to the operating point, of two nodes at a time: for
      each half its pin with its mirror gate (M1 in its Vgs and Vds, the diode
      M2, M3 into the other pin, M4), its mirror gate with its output (M3 and
-     M4 in their Vds, the output's own conductance), and each CS gate with
-     its output (that slice's M5 in its Vgs and Vds: three sweeps a half);
+     M4 in their Vds, the output's own conductance); each CS gate with its
+     output (that slice's M5 in its Vgs and Vds), both halves' slice k in one
+     sweep, the n half's gate and output following the p half's (three
+     sweeps: no device sees a CS gate of one half and a CS gate or the output
+     of the other at DC, C_N being a capacitor, so each output's terms in its
+     gate are those of a sweep of its half alone; its terms in the output
+     alone, which the other output's move changes, are not taken from here);
      and the two outputs together (the dummy loads' switches between them in
      mid and low mode, R_L's common node cmo). No device sees both a pin and
      an output, so the first two give each node's current in pin, mirror gate
@@ -58,6 +63,7 @@ control block:
 from __future__ import annotations
 
 from dataclasses import dataclass
+from itertools import product
 from pathlib import Path
 
 import numpy as np
@@ -80,6 +86,9 @@ NETS = {"inp": "inp", "inn": "inn", "outp": "outp", "outn": "outn",
         **{g: f"xdut.xcore.xcs.{g}" for h in "pn" for g in GATES5[h]}}
 # the held nodes' sources are named after them (vf<s>, vd<s>, rf<s>), the outputs' as o<half>
 _TAG = {n: ("o" + n[-1] if n.startswith("out") else n) for n in NODES[2:]}
+# the n half's CS gates and output follow the p half's in the CS-gate sweeps
+# (sweep_tags' b_s<k>): a VCVS in their holds, gain 0 but in those sweeps
+FOLLOW = {**{n: p for n, p in zip(GATES5["n"], GATES5["p"])}, "outn": "outp"}
 # the source that sets each node's deviation, and the one that carries its current
 SWEEP = {"inp": "vfp", "inn": "vfn", **{n: f"vd{t}" for n, t in _TAG.items()}}
 HOLD = {"inp": "vfp", "inn": "vfn", **{n: f"vf{t}" for n, t in _TAG.items()}}
@@ -109,45 +118,53 @@ R_HOLD = 1e-4            # ohm: a held node's series resistance (0.1 mohm agains
 # pins' 2 mA of DC move them by 0.2 uV. Y from sp is then the held network's,
 # within 2e-6 of the AC runs' and their operating points' own spread
 Z_PORT = 1e-4
-MAX_PORTS = 10           # ngspice's sp does not return with more
 R_OPEN = 1e12            # ohm: a hold not yet applied
 
 
-def offsets(pairs: bool):
+def offsets(pairs: bool, nodes=NODES):
     """The charge runs' operating points: (tag, [(node, offset), ...]), after the
-    operating point itself ("0"). Without pairs (IIP2, which needs the first
-    derivative alone): each node DELTA_Q1 up ("<node>u"). With pairs (IIP3):
-    each node DELTA_Q up ("<node>u") and down ("<node>d"), and each two nodes
-    of a half up together ("<node>+<node>"), for the charge's third order."""
+    operating point itself ("0"), with only the nodes in nodes moved. Without
+    pairs (IIP2, which needs the first derivative alone): each node DELTA_Q1
+    up ("<node>u"). With pairs (IIP3): each node DELTA_Q up ("<node>u") and
+    down ("<node>d"), and each two nodes of a half up together
+    ("<node>+<node>"), for the charge's third order."""
     out = [("0", [])]
     if not pairs:
-        return out + [(node + "u", [(node, DELTA_Q1)]) for node in NODES]
+        return out + [(node + "u", [(node, DELTA_Q1)]) for node in NODES if node in nodes]
     for node in NODES:
-        out += [(node + "u", [(node, DELTA_Q)]), (node + "d", [(node, -DELTA_Q)])]
+        if node in nodes:
+            out += [(node + "u", [(node, DELTA_Q)]), (node + "d", [(node, -DELTA_Q)])]
     for a, b in PAIRS:
-        out.append((f"{a}+{b}", [(a, DELTA_Q), (b, DELTA_Q)]))
+        if a in nodes and b in nodes:
+            out.append((f"{a}+{b}", [(a, DELTA_Q), (b, DELTA_Q)]))
     return out
 
 
 def sweep_tags() -> list:
     """The DC sweeps' names: a<half> (pin, mirror gate), c<half> (mirror gate,
-    output), b<half>_s<k> (slice k's CS gate, output) and d (the outputs)."""
-    return [tag for h in "pn" for tag in
-            [f"a{h}", f"c{h}"] + [f"b{h}_s{k}" for k in range(1, SLICES + 1)]] + ["d"]
+    output), b_s<k> (slice k's CS gate with its output, both halves at once)
+    and d (the outputs)."""
+    return ([tag for h in "pn" for tag in (f"a{h}", f"c{h}")]
+            + [f"b_s{k}" for k in range(1, SLICES + 1)] + ["d"])
 
 
-def port_sets(nodes=NODES, max_ports: int = MAX_PORTS) -> list:
-    """The sp port sets of the charge decks: all nodes in one set where they
-    fit; else the nodes in groups of at most max_ports / 2, and each two
-    groups one set, so that every pair of nodes shares a set."""
-    nodes = tuple(nodes)
-    if len(nodes) <= max_ports:
-        return [nodes]
-    size = max_ports // 2
-    count = -(-len(nodes) // size)
-    size = -(-len(nodes) // count)                 # groups as even as they go
-    groups = [nodes[k:k + size] for k in range(0, len(nodes), size)]
-    return [groups[a] + groups[b] for a in range(len(groups)) for b in range(a + 1, len(groups))]
+def port_sets() -> list:
+    """The sp port sets of the charge decks. sp's time grows as the factorial
+    of its ports (an analysis at F_Q: 0.10 s with six or seven, 0.24 s with
+    eight, 1.3 s with nine; no return with eleven, doc/notes/bench-cpu.md),
+    so the sets are small: first the pins, outputs and mirror gates (M1 and
+    the diodes, M3 into the other pin, M4, the dummy loads and R_L between
+    the outputs, and M1's common gate vbcg, free in sp, which ties the pins
+    and mirror gates of both halves); then for each half its three CS gates
+    with the nodes they see: the pin (C5), the output (M5), the other output
+    (C_N) and the mirror gate (through Rb and the bias block, which sets
+    M1's gate too). Each deck moves its own nodes alone (offsets()). Left
+    out: Y between two CS gates, or a CS gate and the other half's pin or
+    mirror gate, and the moves of the CS gates' entries with those nodes,
+    which share no device (read() sets them to zero)."""
+    common = ("inp", "inn", "outp", "outn", "gp", "gn")
+    return [common] + [(f"in{h}", f"out{h}", "outn" if h == "p" else "outp", f"g{h}") + GATES5[h]
+                       for h in "pn"]
 
 
 def _head(header: Path, netlist: Path, mode: int, levels: dict | None = None, ports=()) -> str:
@@ -161,9 +178,17 @@ def _head(header: Path, netlist: Path, mode: int, levels: dict | None = None, po
     port = {n: f" portnum {k} z0={Z_PORT:g}" for k, n in enumerate(ports, 1)}
     level = (lambda n: 0.0) if levels is None else (lambda n: levels[NETS[n]])
     r = R_OPEN if levels is None else R_HOLD
-    holds = "\n".join(f"vf{s} hf{s} 0 dc {level(node):.9g} ac 0\n"
-                       f"vd{s} hd{s} hf{s} dc 0 ac 0{port.get(node, '')}\n"
-                       f"rf{s} hd{s} {NETS[node]} {r:g}" for node, s in _TAG.items())
+    def hold(node: str, s: str) -> str:
+        lines = [f"vf{s} hf{s} 0 dc {level(node):.9g} ac 0",
+                 f"vd{s} hd{s} hf{s} dc 0 ac 0{port.get(node, '')}"]
+        if node in FOLLOW:
+            t = _TAG[FOLLOW[node]]
+            lines.append(f"ef{s} he{s} hd{s} hd{t} hf{t} 0")
+            lines.append(f"rf{s} he{s} {NETS[node]} {r:g}")
+        else:
+            lines.append(f"rf{s} hd{s} {NETS[node]} {r:g}")
+        return "\n".join(lines)
+    holds = "\n".join(hold(node, s) for node, s in _TAG.items())
     ctl = 0.0 if levels is None else levels["xdut.vctl"]
     state = ("open for the operating point" if levels is None else
              "closed at the operating point, the CM loop opened")
@@ -184,8 +209,9 @@ xload outp outn vpga 0 pgaload
 vfp inp 0 dc 0 ac 0{port.get('inp', '')}
 vfn inn 0 dc 0 ac 0{port.get('inn', '')}
 * holds for the outputs, the mirror gates and the CS gates (a fixed source set
-* to the operating point, a swept one at 0 V) and the CM loop's control vctl:
-* {state}
+* to the operating point, a swept one at 0 V; on the n half's CS gates and
+* output a VCVS too, 0 V but in the CS-gate sweeps, where it copies the p
+* half's swept source) and the CM loop's control vctl: {state}
 {holds}
 vfct fct 0 dc {ctl:.9g}
 rfct fct xdut.vctl {r:g}
@@ -207,12 +233,13 @@ def _y_name(i: int, j: int) -> str:
 def charge_deck(header: Path, netlist: Path, levels: dict, c: int, pairs: bool = False,
                 mode: int = rfdeck.DEFAULT_MODE) -> str:
     """The charge deck of port set c (port_sets()): at each operating point of
-    offsets(), Y of its ports at F_Q from one sp analysis (q<c>_<tag>.raw).
+    offsets() that moves its own nodes alone, Y of its ports at F_Q from one
+    sp analysis (q<c>_<tag>.raw).
     levels: the operating point's node voltages (operating_point())."""
     ports = port_sets()[c]
     saved_y = " ".join(_y_name(i, j) for i in range(len(ports)) for j in range(len(ports)))
     runs = []
-    for tag, moves in offsets(pairs):
+    for tag, moves in offsets(pairs, ports):
         runs.append(f"""
 * charge: {', '.join(f'{n} {d:+.3f} V' for n, d in moves)} from the operating point""")
         runs += [f"\nalter @{SWEEP[n]}[dc] = {d:.6g}" for n, d in moves]
@@ -229,8 +256,10 @@ def deck(header: Path, netlist: Path, freqs_hz: np.ndarray, pairs: bool = False,
          mode: int = rfdeck.DEFAULT_MODE) -> str:
     """The main block-simulation deck (the charge runs are charge_deck's).
     freqs_hz: a uniform grid k*df, k = 1..K (the model's harmonic grid); AC
-    also runs at 1 kHz for the grid's DC point. mode: the gain mode, the
-    slices on (rfmeas.deck.mode)."""
+    runs on it with its DC point, k = 0, in one analysis (ngspice's lin sweep
+    takes 0 Hz: the small-signal solution at DC), so one operating point
+    serves each node's whole column. mode: the gain mode, the slices on
+    (rfmeas.deck.mode)."""
     df = float(freqs_hz[0])
     k = len(freqs_hz)
     if not np.allclose(freqs_hz, df * np.arange(1, k + 1), rtol=1e-9):
@@ -242,10 +271,7 @@ def deck(header: Path, netlist: Path, freqs_hz: np.ndarray, pairs: bool = False,
         ac_runs.append(f"""
 * {node} driven, the other nodes held at AC ground
 alter @{SWEEP[node]}[acmag] = 1
-ac lin 1 1e3 1e3
-write acdc_{node}.raw {saved_v} {saved_i}
-destroy all
-ac lin {k} {df:.12g} {df * k:.12g}
+ac lin {k + 1} 0 {df * k:.12g}
 write ac_{node}.raw {saved_v} {saved_i}
 destroy all
 alter @{SWEEP[node]}[acmag] = 0""")
@@ -261,12 +287,16 @@ destroy all
 dc {SWEEP[gate]} {-SPAN_G:.6g} {SPAN_G + STEP_G / 10:.6g} {STEP_G:.6g} {SWEEP[out]} {-SPAN_OUT:.6g} {SPAN_OUT + STEP_OUT / 10:.6g} {STEP_OUT:.6g}
 write dcc{half}.raw {saved_v} {saved_i}
 destroy all""")
-        for k, g5 in enumerate(GATES5[half], 1):
-            sweeps.append(f"""
-* sweep B{half}_s{k}: CS gate {g5} and output {out} (slice {k} of M5 in Vgs and Vds)
-dc {SWEEP[g5]} {-SPAN_G5:.6g} {SPAN_G5 + STEP_G5 / 10:.6g} {STEP_G5:.6g} {SWEEP[out]} {-SPAN_OUT:.6g} {SPAN_OUT + STEP_OUT / 10:.6g} {STEP_OUT:.6g}
-write dcb{half}_s{k}.raw {saved_v} {saved_i}
-destroy all""")
+    for k, (g5p, g5n) in enumerate(zip(GATES5["p"], GATES5["n"]), 1):
+        follow = [f"@ef{_TAG[n]}[gain]" for n in (g5n, "outn")]
+        sweeps.append(f"""
+* sweep B_s{k}: slice {k} of M5 in Vgs and Vds, both halves at once: CS gate
+* {g5p} with output outp, and {g5n} with outn following them
+{chr(10).join(f"alter {e} = 1" for e in follow)}
+dc {SWEEP[g5p]} {-SPAN_G5:.6g} {SPAN_G5 + STEP_G5 / 10:.6g} {STEP_G5:.6g} {SWEEP['outp']} {-SPAN_OUT:.6g} {SPAN_OUT + STEP_OUT / 10:.6g} {STEP_OUT:.6g}
+write dcb_s{k}.raw {saved_v} {saved_i}
+destroy all
+{chr(10).join(f"alter {e} = 0" for e in follow)}""")
     sweeps.append(f"""
 * sweep D: the outputs outp and outn (the devices between them)
 dc {SWEEP['outp']} {-SPAN_OUT:.6g} {SPAN_OUT + STEP_OUT / 10:.6g} {STEP_OUT:.6g} {SWEEP['outn']} {-SPAN_OUT:.6g} {SPAN_OUT + STEP_OUT / 10:.6g} {STEP_OUT:.6g}
@@ -301,13 +331,13 @@ class BlockData:
     """What the block simulations give, as arrays (volts, amperes, hertz).
 
     op: the operating-point check's values (op.raw) and the held levels (opm.raw).
-    freqs: the AC grid, DC first (its point at 1 kHz stands for DC).
+    freqs: the AC grid, DC first.
     ac_v[j], ac_i[j]: node voltages and currents INTO lna at each node (f, 12)
     with node j driven.
     q_y[tag]: Y (12, 12) at F_Q, currents into lna per volt at each node, at each
     operating point of offsets() (one node moved up, or up and down, or two
-    nodes of a half up), from sp, each entry from the first port set that
-    holds both its nodes.
+    nodes of a half up), from sp (_charge_y); the entries no port set holds
+    (two CS gates, or a CS gate and the other half's pin or mirror gate) zero.
     dc: sweep name (sweep_tags) -> dict of vectors: node deviations from the
     operating point (NODES), currents into lna (i_<node>).
     mode: the gain mode the deck ran at.
@@ -384,6 +414,40 @@ def run(folder: Path, header: Path, netlist: Path, freqs_hz, pairs: bool = False
     return read(folder, freqs_hz, pairs, mode)
 
 
+def _charge_y(folder: Path, pairs: bool) -> dict:
+    """Y at F_Q at each operating point of offsets() from the charge decks'
+    raw files. Each entry at the operating point comes from the first port
+    set that holds both its nodes; its moves from the set that holds both
+    nodes and most of the moved ones, as that set's change from its own
+    operating point (so that the two decks' solutions of the same operating
+    point, equal to their tolerances, do not enter a difference). A moved
+    node no such set holds shares no device with the entry's nodes and
+    moves it by nothing; an entry no set holds is zero, and so are its
+    moves."""
+    sets = port_sets()
+    raws = {(c, tag): read_raw(folder / f"q{c}_{tag}.raw")[-1]
+            for c, ports in enumerate(sets) for tag, _ in offsets(pairs, ports)}
+
+    def entry(c: int, tag: str, i: str, j: str) -> complex:
+        ports = sets[c]
+        return complex(raws[c, tag].get(_y_name(ports.index(i), ports.index(j)))[0])
+
+    n = len(NODES)
+    q_y = {tag: np.zeros((n, n), complex) for tag, _ in offsets(pairs)}
+    for (i, a), (j, b) in product(enumerate(NODES), repeat=2):
+        holding = [c for c, ports in enumerate(sets) if a in ports and b in ports]
+        if not holding:
+            continue
+        base = entry(holding[0], "0", a, b)
+        for tag, moves in offsets(pairs):
+            c = max(holding, key=lambda c: sum(node in sets[c] for node, _ in moves))
+            own = [(node, d) for node, d in moves if node in sets[c]]
+            # the set's own run with the moves it holds (the same offsets)
+            sub = next(t for t, m in offsets(pairs, sets[c]) if m == own)
+            q_y[tag][i, j] = base + entry(c, sub, a, b) - entry(c, "0", a, b)
+    return q_y
+
+
 def read(folder: Path, freqs_hz, pairs: bool = False, mode: int = rfdeck.DEFAULT_MODE) -> BlockData:
     """The raw files of a finished run of the deck."""
     freqs_hz = np.asarray(freqs_hz, float)
@@ -393,26 +457,12 @@ def read(folder: Path, freqs_hz, pairs: bool = False, mode: int = rfdeck.DEFAULT
         op.update({v: complex(p.get(v)[0]).real for v in p.names})
     ac_v, ac_i = [], []
     for node in NODES:
-        lo = read_raw(folder / f"acdc_{node}.raw")[-1]
-        hi = read_raw(folder / f"ac_{node}.raw")[-1]
-        if len(hi.scale) != len(freqs_hz):
-            raise BenchError(f"ac_{node}.raw holds {len(hi.scale)} points, not {len(freqs_hz)}")
-        ac_v.append(np.concatenate([_voltages(p) for p in (lo, hi)]))
-        ac_i.append(np.concatenate([_currents_into_lna(p) for p in (lo, hi)]))
-    q_y = {}
-    n = len(NODES)
-    for tag, _ in offsets(pairs):
-        y = np.full((n, n), np.nan, complex)
-        for c, ports in enumerate(port_sets()):
-            p = read_raw(folder / f"q{c}_{tag}.raw")[-1]
-            idx = [NODES.index(node) for node in ports]
-            for a, i in enumerate(idx):
-                for b, j in enumerate(idx):
-                    if np.isnan(y[i, j]):
-                        y[i, j] = p.get(_y_name(a, b))[0]
-        if np.isnan(y).any():
-            raise BenchError("the charge decks' port sets leave entries of Y out")
-        q_y[tag] = y
+        p = read_raw(folder / f"ac_{node}.raw")[-1]
+        if len(p.scale) != len(freqs_hz) + 1 or not np.allclose(p.scale.real[1:], freqs_hz, rtol=1e-9):
+            raise BenchError(f"ac_{node}.raw is not the grid with its DC point")
+        ac_v.append(_voltages(p))
+        ac_i.append(_currents_into_lna(p))
+    q_y = _charge_y(folder, pairs)
     level = np.array([0.0, 0.0] + [op[f"v_{n}"] for n in NODES[2:]])
     dc = {}
     for tag in sweep_tags():
