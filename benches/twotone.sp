@@ -31,8 +31,13 @@ xchn inn 0 choke
 xload outp outn vpga 0 pgaload
 * the unit rppd for opcheck.inc; the last instance, so the draws above hold
 xrunit 0 runit
-* tight tolerances and a 10 ps step: the integrator's floor -105 to -110 dBc (DR8)
-.option method=gear reltol=1e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-17
+* tight absolute tolerances and a 20 ps step (DR8): a 10 ps step with reltol
+* 1e-5 put the integrator's floor at -105 to -110 dBc; with the gain modes'
+* switches in the core that took 416 CPU-s a corner, and 20 ps with reltol
+* 1e-4 gave the same iip3_dbm within 0.0015 dB and the slopes within 0.006
+* at tt, ss_hot and ff_hot, the IM3 at -40 dBm a tone (-77 to -86 dBc) far
+* above either floor, in 219 s (doc/notes/bench-cpu.md)
+.option method=gear reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-17
 .control
 .include opcheck.inc
 let ftone = v(fref)
@@ -53,17 +58,17 @@ save v(outp) v(outn)
 if levels > 2
 alterparam pin = -40
 reset
-tran 10p $tstop 0 10p
+tran 20p $tstop 0 20p
 write tone_m40.raw v(outp) v(outn)
 end
 alterparam pin = -35
 reset
-tran 10p $tstop 0 10p
+tran 20p $tstop 0 20p
 write tone_m35.raw v(outp) v(outn)
 if levels > 2
 alterparam pin = -30
 reset
-tran 10p $tstop 0 10p
+tran 20p $tstop 0 20p
 write tone_m30.raw v(outp) v(outn)
 end
 .endc

@@ -263,3 +263,27 @@ CPU for its ten runs); the old code's block simulations and model
 (bench.iip2_draw) on the same ten headers and netlists gave IIP2 within
 0.0084 dB of them (ff_hot without mismatch, grounded 77.8281 -> 77.8197
 dBm; the draws within 0.0036 dB).
+
+## The two-tone deck at a 20 ps step (gain modes)
+
+**Symptom.** With the gain modes' switches (a 300 um header in every PMOS
+unit, the slices' switches) the core has 256 instances against 176, and
+ngspice's time is mostly the devices' evaluation (4.7 of 5.9 s of one
+iip2_tran transient run, `rusage all`). The twotone deck's three levels
+took 416 CPU-s a corner (ss_hot, on the extracted core, a loaded machine),
+about 40 CPU-minutes over the sign-off's runs.
+
+**Fix.** A 20 ps step and reltol 1e-4 (abstol, vntol and chgtol kept).
+The same deck, the same netlist, 10 ps / 1e-5 against 20 ps / 1e-4
+(`signoff sim signoff/dilnac.toml twotone --corner tt,ss_hot,ff_hot
+--samples 0 --at levels=3`, then the deck with the two lines changed, run
+alone and read by `python3 -m rfmeas.post twotone`):
+
+| corner | iip3_dbm, 10 ps | 20 ps | slopes, 10 ps | 20 ps | IM3 at -40 dBm |
+|---|---|---|---|---|---|
+| tt | +1.9303 | +1.9306 | 3.0579 / 3.0710 | 3.0589 / 3.0703 | -85.5 dBc |
+| ss_hot | -1.9104 | -1.9107 | 3.0652 / 3.0702 | 3.0653 / 3.0701 | -76.7 dBc |
+| ff_hot | +0.8182 | +0.8197 | 3.0588 / 3.0691 | 3.0651 / 3.0674 | -82.9 dBc |
+
+219 CPU-s a corner against 416 (a 20 ps step with reltol 1e-5 moved
+iip3_dbm by 0.010 dB at ss_hot and took 243 s).
