@@ -23,7 +23,7 @@ T0, T1 = iip2_tran.WINDOW
 # the bench's step and tolerance, read from its deck
 BENCH_TEXT = iip2_tran.DECK.read_text()
 STEP = re.search(r"^tran (\S+) \S+ \S+ (\S+)$", BENCH_TEXT, re.M).groups()
-RELTOL = re.search(r"^\.option method=gear reltol=(\S+) ", BENCH_TEXT, re.M).group(1)
+RELTOL = re.search(r"^\.option method=gear reltol=(\S+)\s*$", BENCH_TEXT, re.M).group(1)
 
 
 def deck(amp):
