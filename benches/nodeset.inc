@@ -9,5 +9,5 @@
 * circuit itself, so the operating point does not depend on them (the same
 * to 3e-8 V at ff_cold where stepping also converged).
 .nodeset v(xdut.cmo)={0.45*vdd} v(outp)={0.45*vdd} v(outn)={0.45*vdd}
-.nodeset v(xdut.vb5)=0.5 v(xdut.vbcg)=0.37
+.nodeset v(xdut.vb5)={0.5*vdd} v(xdut.vbcg)={0.4*vdd}
 .nodeset v(xdut.vctl)={0.4*vdd}

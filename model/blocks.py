@@ -220,8 +220,10 @@ xrunit 0 runit
 * tolerances for the sweeps' fits (their third- to fifth-order terms)
 * (no gmin stepping: at ss_cold a fresh operating point, which each analysis
 * starts from, failed Newton and gmin stepping and took source stepping, and
-* gmin stepping's failing passes cost 60 % of the run)
-.option method=gear reltol=1e-6 abstol=1e-12 vntol=1e-6 itl1=100 itl2=500 gminsteps=0
+* gmin stepping's failing passes cost 60 % of the run); itl2=2000: at ss_cold
+* draw 4 a CS-gate sweep's first point took 500 iterations and more, and fell
+* back to the transient operating point (doc/notes/op-convergence.md)
+.option method=gear reltol=1e-6 abstol=1e-12 vntol=1e-6 itl1=100 itl2=2000 gminsteps=0
 """
 
 

@@ -40,3 +40,16 @@ after them. With ngspice's own dynamic gmin stepping and the project's
 itl1 (the deck's option line cut to `method=gear reltol=1e-4`) the same
 deck converged without the transient fallback (0 fallbacks; vctl 0.39767 V
 against the fallback's 0.39769 V).
+
+**And later.** The second sign-off run (of 2b7349d) had two more at ss_cold:
+the zin bench without mismatch (every stepping failed) and the model's main
+block deck at draw 4, in one of its DC sweeps (the first point of a CS-gate
+sweep took more than itl2 = 500 iterations, with gmin stepping off there).
+The seeds of vb5 and vbcg now scale with vdd (0.5 and 0.4 vdd: 0.54 and
+0.43 V at 1.08 V, against 0.58 and 0.48 V at ss_cold), which took the zin
+deck to Newton's first try, and the block deck's itl2 is 2000, which took
+the sweep through source stepping. A battery of every bench with an
+operating point at the five corners, with the mismatch rows' draws
+(`signoff sim signoff/dilnac.toml ac zin cmloop modes noise startup --corner
+tt,ss_hot,ss_cold,ff_cold,ff_hot`, 121 runs on the extracted core) then had
+no transient fallback.
