@@ -138,9 +138,15 @@ not built yet stands on signoff/pending.
    * - DR9: gain steps would starve the CS pair
      - serious
      - N_G mirror, M5 and M6 built as three slices a half, switched together
-     - I6/I4 and cmo at every slice count and corner, with the gain-step
-       mode
-     - later mode; pending
+       (headers in every PMOS unit, M5's slices switched at Rb's DC end)
+     - the operating-point check's ranges scale with the slices on, read
+       from the enables (I4 a slice against M2's, I5 and I6 a slice, I6/I4,
+       cmo within 20 mV); the ``modes`` bench judges mid's and low's as rows
+       opcheck_mid and opcheck_low at the five corners; the planted fault
+       slice3_on_slice2_enable (slice 3's M5 switches on slice 2's enable
+       complement) must fail opcheck_mid
+     - signoff run of 2b7349d: no rule fails in any mode at any corner; the
+       fault is caught (4 to 6 rules fail in mid mode at the five corners)
    * - DR10: the IIP2 row rests on a model whose IIP2 error had no limit
      - serious
      - transistor IIP2 held on its own rows; the model's error on the same
@@ -275,7 +281,10 @@ not built yet stands on signoff/pending.
        and chg a clock after en on up-steps 39.2 mV at tt, 121 mV at
        ss_hot; a rate resistor before the shunt 53 mV at tt, 75 mV at
        ss_hot, the down-steps' M5 and header turn-offs moving by 1-2 ns
-       between the corners (doc/notes/modestep.md); on signoff/pending
+       between the corners (doc/notes/modestep.md). With the slices' pass
+       switch a PMOS (doc/notes/pass-switch.md), signoff run of 2b7349d on
+       the extracted core: 319.9 mV at tt, 308.2 mV at ss_hot (the low ->
+       mid step; the down-steps 40-60 mV), unmet; on signoff/pending
    * - DR19: the I6 budget ignored the I6/I4 rule
      - lesser
      - nominal I6 0.8-1.4 mA and I6/I4 at most 0.3 at every corner and
@@ -336,15 +345,28 @@ not built yet stands on signoff/pending.
      - lesser
      - judge the CG path's flatness and the CG-CS phase at 860 MHz in each
        mode
-     - rows of the gain modes
-     - not built yet (stage 6, gain modes); on signoff/pending
+     - ``modes`` bench, outputs shorted at RF: rho, the CG path's current
+       over the CS path's at 860 MHz against 100 MHz; rows cancel_860_* (at
+       least 6 dB of M1's noise cancelled), cg_flat_* (\|rho\| from -3 to
+       +2.8 dB) and cg_cs_phase_* (within 15 degrees) in each mode at the
+       five corners (doc/notes/cg-cs-phase.md)
+     - signoff run of 2b7349d: \|rho\| 1.09-2.40 dB (ff_hot), phase -8.6 to
+       -11.5 degrees (ss_cold), cancelling 8.4 dB (ff_hot) or deeper, met in
+       all three modes; the mode moves them by 0.05 dB and 0.5 degrees. A
+       first box at 10 degrees, set on the schematic's phases, refused the
+       extracted core's; the box was re-cut on the same 6 dB boundary
    * - DR26: the pin budget is already exceeded, and bypass adds to it
      - lesser
      - a pin budget that counts the switches, on the pin side of the series
        MIM
-     - ``ac`` prints pin_cap_860_pf (the budget pin_cap_budget stays on
-       signoff/pending); the switches' part with the modes and bypass
-     - not built yet (stages 6 and 8); on signoff/pending
+     - ``ac`` prints pin_cap_860_pf at its mode, the ``modes`` bench each
+       mode's (pin_cap_860_high/mid/low_pf), the gain modes' switches drawn
+       and extracted; the budget pin_cap_budget stays on signoff/pending; the
+       bypass switches' part is stage 8
+     - signoff run of 2b7349d: 2.05 (ff_hot) to 2.54 pF (ss_cold, a
+       mismatch draw) in high mode, up to 2.70 pF in low mode (ss_cold),
+       against 2 pF; S11 -9.2 dB or better in every mode (low, ss_hot);
+       unmet budget on signoff/pending; the bypass part not built
    * - DR27: a bias extracted a device a finger meets its budget by
        artefact
      - lesser
