@@ -506,6 +506,10 @@ def pin_table() -> list:
         "inn": "RF input, negative; as inp",
         "outp": "RF output, positive: DC-coupled to the PGA's common-source input, common mode held by the on-chip loop",
         "outn": "RF output, negative; as outp",
+        "en_s2": "gain mode: slice 2 on (logic level at vdd, 1 = on); high en_s2 = en_s3 = 1, mid en_s2 alone, low neither",
+        "en_s3": "gain mode: slice 3 on, only with slice 2",
+        "chg_s2": "slice 2's Rb shunt, a pulse of about 100 ns at each move of slice 2 (DR18)",
+        "chg_s3": "slice 3's Rb shunt, as chg_s2",
     }
     if ports != list(words):
         raise Missing(f"cells/lna.spice's lna has ports {ports}, the datasheet knows {list(words)}")

@@ -191,63 +191,77 @@ units' drains exchanged between the halves, which LVS must refuse).
 
 ## Results
 
-From the clean-clone `.ci/run` of commit 56338dd, 2026-12-24 (empty HOME;
-its `signoff run signoff/dilnac.toml`, spec group 822 s; the run that
-`doc/datasheet.md` names), which ended SIGNOFF OPEN, every open item on
-`signoff/pending`: the worst value over the five corners of the locked
-limits (tt; ss_hot, ss_cold, ff_cold, ff_hot with their rppd and MIM
-corners), with the benches' fixtures (100 Ω differential source, 1 µH
-chokes with Q = 30 at 48 MHz, the PGA's common-source input as load). The
-signoff run of ec4a7de (the same design, block simulations before their
-nodesets) gave every figure within 0.007 dB of it. Source: "extracted core"
-is the drawn core's merged extraction with the bias block and the CM
-amplifier on the schematic (signoff labels such runs "on the schematic",
-since two cells are not drawn); "model" is the behavioural model, built in
-each run from block simulations of that netlist. In the same CI run
-`signoff run signoff/lna_core.toml` ends SIGNOFF PASS (DRC, LVS, the core
-row, the layout fault caught).
+From `signoff run signoff/dilnac.toml` of commit 2b7349d, 2026-12-24 (the
+run that `doc/datasheet.md` names; its last line SIGNOFF FAIL, for three
+operating points at ss_cold that fell back to ngspice's transient operating
+point (zin without mismatch, the model's block deck at draw 4, so iip2,
+iip2_transistors and model_iip2 lost that draw), mended in the next commit
+(doc/notes/op-convergence.md) and confirmed by a battery of every
+operating-point bench at the five corners, not by a second full run): the
+worst value over the five corners of the locked limits (tt; ss_hot,
+ss_cold, ff_cold, ff_hot with their rppd and MIM corners), high mode unless
+named, with the benches' fixtures (100 Ω differential source, 1 µH
+Q = 30 chokes, a transistor PGA load):
 
 | row | limit | worst | at | source | status |
 |---|---|---|---|---|---|
-| gain (48–860 MHz), dB | ≥ 12 | 15.78 | ss_cold | extracted core | met |
-| S11 (48–860 MHz), dB | ≤ −8 | −10.62 | ss_hot | extracted core | met |
-| band-average NF, dB | ≤ 4.5 | 3.58 | ss_hot | extracted core | met |
-| IIP3 (450/455 MHz), dBm | ≥ −10 | −1.83 | ss_hot | extracted core | met |
-| IIP2 (200/250 MHz, 40 draws a corner, worse source), dBm | ≥ +35 | +35.11 | ss_hot, draw 33 | model | met; no draw refused (tt +40.91, ss_cold +40.35, ff_cold +41.96, ff_hot +39.46) |
-| IIP2 on transistors, 6 draws a corner, dBm | ≥ +35 | +41.48 | ss_hot, draw 3 | extracted core | met |
-| IIP2 on transistors, 16 draws at tt, dBm | ≥ +35 | +40.20 | tt, draw 9 | extracted core | met |
-| model IIP2 error, same draws, dB | ≤ 1.5 | 9.02 | tt, draw 1 | model | open: 23 of 30 within 1.5 dB; the misses are well-balanced draws (a source above +55 dBm on transistors) |
-| bias settling, µs | ≤ 5 | 4.26 | ss_hot | extracted core | met (now also timing M5's currents, DR17) |
+| gain (48–860 MHz), dB | ≥ 12 | 15.59 | ss_cold | extracted core | met |
+| S11 (48–860 MHz), dB | ≤ −8 | −10.09 | ss_hot | extracted core | met |
+| band-average NF, dB | ≤ 4.5 | 3.59 | ss_hot | extracted core | met |
+| IIP3 (450/455 MHz), dBm | ≥ −10 | −1.91 | ss_hot | extracted core | met |
+| IIP2 (200/250 MHz, 40 draws a corner, worse source), dBm | ≥ +35 | +36.73 | ss_hot, draw 7 | model | met on 199 of 200 draws; ss_cold draw 4 gave no figure in that run (tt +43.15, ss_cold +40.45, ff_cold +44.34, ff_hot +40.85) |
+| IIP2 on transistors, 6 draws a corner, dBm | ≥ +35 | +42.16 | ss_hot, draw 2 | extracted core | met on 29 of 30; ss_cold draw 4 as above |
+| IIP2 on transistors, 16 draws at tt, dBm | ≥ +35 | +42.37 | tt, draw 11 | extracted core | met |
+| model IIP2 error, same draws, dB | ≤ 1.5 | 4.38 | ff_hot, draw 3 | model | open: 34 of 39 within 1.5 dB |
+| bias settling, µs | ≤ 5 | 4.54 | ss_hot | extracted core | met |
 | power at tt, mW | ≤ 40 | 20.7 | tt | extracted core | met |
-| least Re(Zin), 1 MHz–10 GHz, Ω | ≥ 0 | 0.70 | ss_hot (1 MHz, choke) | extracted core | met |
-| CM loop phase margin, deg | ≥ 45 | 73.4 | ss_cold | extracted core | met |
-| model IIP3 error, dB | ≤ 1.5 | 0.94 | tt | model | met (0.75–0.94 dB) |
-| NF at tt (stretch), dB | ≤ 3.5 | 3.21 | tt | extracted core | met |
-| IIP2 (stretch), dBm | ≥ +40 | +35.11 | ss_hot | model | unmet, three attempts (doc/notes/iip2-margin.md) |
-| gain, S11, NF over 6 draws a corner (own rows) | as above | 15.42 / −10.36 / 3.61 | ss_cold / ss_hot / ss_hot | extracted core | met |
-| Zin dm / cm at 100 MHz, tt (own rows), Ω | 45–55 / 25–40 | 48.5 / 34.3 | tt | extracted core | met |
-| I6 of each half, nominal (own rows), mA | 0.8–1.4 | 0.93 / 1.29 | ss_cold / ff_hot | extracted core | met |
-| I6/I4 of each half, nominal (own rows) | ≤ 0.3 | 0.242 | ff_cold | extracted core | met |
-| N_G of the halves without mismatch (own row), % | ≤ 1 | 9.4e-7 | ss_cold | model | met |
+| least Re(Zin), 1 MHz–10 GHz, Ω | ≥ 0 | 0.70 | ss_hot (1 MHz, choke) | extracted core | met at four corners; ss_cold gave no figure in that run |
+| CM loop phase margin, deg | ≥ 45 | 73.6 | ss_cold | extracted core | met |
+| model IIP3 error, dB | ≤ 1.5 | 0.98 | ff_cold | model | met (0.78–0.98 dB) |
+| NF at tt (stretch), dB | ≤ 3.5 | 3.22 | tt | extracted core | met |
+| IIP2 (stretch), dBm | ≥ +40 | +36.73 | ss_hot | model | unmet, three attempts (doc/notes/iip2-margin.md) |
+| gain, S11, NF over 6 draws a corner (own rows) | as above | 15.25 / −9.84 / 3.62 | ss_cold / ss_hot / ss_hot | extracted core | met |
+| Zin dm / cm at 100 MHz, tt (own rows), Ω | 45–55 / 25–40 | 48.7 / 34.5 | tt | extracted core | met |
+| I6 of each half, nominal (own rows), mA | 0.8–1.4 | 0.94 / 1.30 | ss_cold / ff_hot | extracted core | met |
+| I6/I4 of each half, nominal (own rows) | ≤ 0.3 | 0.244 | ff_cold | extracted core | met |
+| N_G of the halves without mismatch (own row), % | ≤ 1 | 4.6e-6 | tt | model | met |
+| S11 in mid / low (own rows), dB | ≤ −8 | −9.72 / −9.23 | ss_hot | extracted core | met |
+| gain step high − mid / mid − low (own rows), dB | 2.52–4.52 / 5.02–7.02 | 3.55–3.77 / 6.13–6.27 | five corners | extracted core | met |
+| NF in mid (own row) / low (printed), dB | ≤ 4.5 / – | 4.25 / 6.10 | ss_hot | extracted core | met / printed (stretch row against 4.5) |
+| CM loop margin in mid / low (own rows), deg | ≥ 45 | 72.4 / 68.8 | ss_cold / ff_cold | extracted core | met |
+| IIP3 in mid / low, tt and ss_hot (own rows), dBm | ≥ −10 | +1.09 / +4.68 | ss_hot | extracted core | met |
+| IIP2 in mid, 40 draws at tt (own row; stretch +40), dBm | ≥ +35 | +44.35 | tt, draw 26 | model | met, stretch met |
+| power high / mid / low at tt (own rows), mW | ≤ 40 | 20.7 / 16.1 / 11.4 | tt | extracted core | met |
+| CG path against CS path at 860 MHz, each mode (own rows, DR25) | \|ρ\| −3 to +2.8 dB; phase ±15°; cancelling ≥ 6 dB | 2.40 dB / −11.5° / 8.37 dB | ff_hot / ss_cold / ff_hot | extracted core | met |
+| operating-point rules failing in mid / low (own rows, DR9) | 0 | 0 / 0 | five corners | extracted core | met |
+| output CM excursion at a mode step (own row, DR18), mV | ≤ 50 | 319.9 | tt (low → mid) | extracted core | unmet, three attempts (doc/notes/modestep.md) |
 | control block rows (ctrl_*) | locked | – | – | – | not built yet (stage 7) |
 
 The planted faults were caught (m3_uncrossed and m4_unit_missing in
-schematic and layout, start_up_removed, slow_m5_trim). Records outside CI,
-each generated by its make target: `doc/mc/ss_hot-seed7.md` (`make mc
-SEED=7 CORNER=ss_hot`, on the extracted core: 40 other draws, transistor
-IIP2 +31.8 to +64.7 dBm, 2 of them under +35 dBm, none refused; on
-signoff/pending), `doc/mc/tt-seed7.md` (`make
-mc SEED=7`, made on the schematic before the core was drawn),
-`doc/crossings.md` (`make crossings`) and `doc/headroom.md` (`make
-headroom`: M1's room Vds1 − Vdsat1 on the schematic, 0.127 V at ss_hot to
-0.508 V at ff_cold against the 0.1 V budget).
+schematic and layout, start_up_removed, slow_m5_trim, and
+slice3_on_slice2_enable: slice 3's M5 switches on slice 2's enable
+complement, caught by opcheck_mid). Records outside CI, each generated by
+its make target and made on the core before the gain-mode switches (not run
+again since): `doc/mc/ss_hot-seed7.md` (`make mc SEED=7 CORNER=ss_hot`: 40
+other draws, transistor IIP2 +31.8 to +64.7 dBm, 2 of them under +35 dBm;
+on signoff/pending), `doc/mc/tt-seed7.md` (`make mc SEED=7`, made on the
+schematic before the core was drawn), `doc/crossings.md` (`make crossings`)
+and `doc/headroom.md` (`make headroom`: M1's room Vds1 − Vdsat1 on the
+schematic, 0.127 V at ss_hot to 0.508 V at ff_cold against the 0.1 V
+budget).
 
-CI time (DR21): the clean-clone `.ci/run` of 56338dd (empty HOME, `time`
-around it) took 16 min 29 s on 8 cores and 114 CPU-minutes (user 110.8,
-system 3.5), within the 150 CPU-minutes that a 2-core CI machine with 120
-minutes allows. The run before it (67fbdc8) took 32 min 20 s and 218
-CPU-minutes, the model's block simulations then taking source stepping at
-every analysis (doc/notes/bench-cpu.md).
+CI time (DR21): the signoff run of 2b7349d alone took 24 min 48 s on 8
+cores and 161 CPU-minutes (user 154.9, system 5.9); the whole clean-clone
+`.ci/run` is given below it when run. That is over the 150 CPU-minutes
+that a 2-core CI machine with 120 minutes allows: the gain modes' switches
+(a 300 µm header in every PMOS unit, the slices' switches: 256 instances in
+the core against 176) made every transistor run about 1.8 times dearer,
+since ngspice's time is mostly the devices' evaluation; the model's block
+simulations (−41 % a draw) and the two-tone deck (20 ps step, −47 %) were
+made cheaper with their figures unchanged within 0.006 dB
+(doc/notes/bench-cpu.md), and the rest is on signoff/pending
+(ci_cpu_budget). The clean-clone run of 56338dd, before the gain modes,
+took 16 min 29 s and 114 CPU-minutes.
 
 ## Set-up
 
