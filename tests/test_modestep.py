@@ -11,6 +11,7 @@ import numpy as np
 import pytest
 
 from rfmeas.post import BenchError, main, modestep
+import rawfile
 
 STEP = 2e-9                                       # the bench's longest step
 T = np.arange(6251) * STEP                        # 0 to 12.5 us
@@ -21,18 +22,7 @@ VCM = 0.51
 
 
 def write_raw(path, plotname, scale, vectors):
-    """One real plot in ngspice's ASCII raw format; scale is (name, type, values)."""
-    names = [scale] + [(name, "notype", values) for name, values in vectors.items()]
-    points = len(names[0][2])
-    lines = ["Title: modestep", "Date: today", f"Plotname: {plotname}", "Flags: real",
-             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
-    lines += [f"\t{k}\t{name}\t{kind}" for k, (name, kind, _) in enumerate(names)]
-    lines.append("Values:")
-    for i in range(points):
-        lines.append(f" {i}\t{names[0][2][i]:.12e}")
-        lines += [f"\t{values[i]:.12e}" for _, _, values in names[1:]]
-        lines.append("")
-    path.write_text("\n".join(lines) + "\n")
+    rawfile.write_raw(path, plotname, scale, vectors, title="modestep")
 
 
 def pulse(height, tau, after=0.0):

@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from rfmeas.post import startup
+import rawfile
 
 OP = {"iref": 136e-6, "vcm": 0.54, "i5p": 5.76e-3, "i5n": 5.76e-3, "i6p": 1.09e-3, "i6n": 1.09e-3}
 SETTLE_S = 2e-6
@@ -18,18 +19,7 @@ SLOW = np.linspace(0, 1.02e-3, 1021)        # and its 1 ms ramp
 
 
 def write_raw(path, plotname, scale, vectors):
-    """One real plot in ngspice's ASCII raw format; scale is (name, type, values)."""
-    names = [scale] + [(name, "notype", values) for name, values in vectors.items()]
-    points = len(names[0][2])
-    lines = ["Title: startup", "Date: today", f"Plotname: {plotname}", "Flags: real",
-             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
-    lines += [f"\t{k}\t{name}\t{kind}" for k, (name, kind, _) in enumerate(names)]
-    lines.append("Values:")
-    for i in range(points):
-        lines.append(f" {i}\t{names[0][2][i]:.12e}")
-        lines += [f"\t{values[i]:.12e}" for _, _, values in names[1:]]
-        lines.append("")
-    path.write_text("\n".join(lines) + "\n")
+    rawfile.write_raw(path, plotname, scale, vectors, title="startup")
 
 
 def settled(t, value):
