@@ -44,13 +44,8 @@ control block:
      sweeps, each relative to the operating point, of two nodes at a time: for
      each half its pin with its mirror gate (M1 in its Vgs and Vds, the diode
      M2, M3 into the other pin, M4), its mirror gate with its output (M3 and
-     M4 in their Vds, the output's own conductance); each CS gate with its
-     output (that slice's M5 in its Vgs and Vds), both halves' slice k in one
-     sweep, the n half's gate and output following the p half's (three
-     sweeps: no device sees a CS gate of one half and a CS gate or the output
-     of the other at DC, C_N being a capacitor, so each output's terms in its
-     gate are those of a sweep of its half alone; its terms in the output
-     alone, which the other output's move changes, are not taken from here);
+     M4 in their Vds, the output's own conductance), and each CS gate with
+     its output (that slice's M5 in its Vgs and Vds: three sweeps a half);
      and the two outputs together (the dummy loads' switches between them in
      mid and low mode, R_L's common node cmo). No device sees both a pin and
      an output, so the first two give each node's current in pin, mirror gate
@@ -86,9 +81,6 @@ NETS = {"inp": "inp", "inn": "inn", "outp": "outp", "outn": "outn",
         **{g: f"xdut.xcore.xcs.{g}" for h in "pn" for g in GATES5[h]}}
 # the held nodes' sources are named after them (vf<s>, vd<s>, rf<s>), the outputs' as o<half>
 _TAG = {n: ("o" + n[-1] if n.startswith("out") else n) for n in NODES[2:]}
-# the n half's CS gates and output follow the p half's in the CS-gate sweeps
-# (sweep_tags' b_s<k>): a VCVS in their holds, gain 0 but in those sweeps
-FOLLOW = {**{n: p for n, p in zip(GATES5["n"], GATES5["p"])}, "outn": "outp"}
 # the source that sets each node's deviation, and the one that carries its current
 SWEEP = {"inp": "vfp", "inn": "vfn", **{n: f"vd{t}" for n, t in _TAG.items()}}
 HOLD = {"inp": "vfp", "inn": "vfn", **{n: f"vf{t}" for n, t in _TAG.items()}}
@@ -142,10 +134,9 @@ def offsets(pairs: bool, nodes=NODES):
 
 def sweep_tags() -> list:
     """The DC sweeps' names: a<half> (pin, mirror gate), c<half> (mirror gate,
-    output), b_s<k> (slice k's CS gate with its output, both halves at once)
-    and d (the outputs)."""
-    return ([tag for h in "pn" for tag in (f"a{h}", f"c{h}")]
-            + [f"b_s{k}" for k in range(1, SLICES + 1)] + ["d"])
+    output), b<half>_s<k> (slice k's CS gate, output) and d (the outputs)."""
+    return [tag for h in "pn" for tag in
+            [f"a{h}", f"c{h}"] + [f"b{h}_s{k}" for k in range(1, SLICES + 1)]] + ["d"]
 
 
 def port_sets() -> list:
@@ -178,17 +169,9 @@ def _head(header: Path, netlist: Path, mode: int, levels: dict | None = None, po
     port = {n: f" portnum {k} z0={Z_PORT:g}" for k, n in enumerate(ports, 1)}
     level = (lambda n: 0.0) if levels is None else (lambda n: levels[NETS[n]])
     r = R_OPEN if levels is None else R_HOLD
-    def hold(node: str, s: str) -> str:
-        lines = [f"vf{s} hf{s} 0 dc {level(node):.9g} ac 0",
-                 f"vd{s} hd{s} hf{s} dc 0 ac 0{port.get(node, '')}"]
-        if node in FOLLOW:
-            t = _TAG[FOLLOW[node]]
-            lines.append(f"ef{s} he{s} hd{s} hd{t} hf{t} 0")
-            lines.append(f"rf{s} he{s} {NETS[node]} {r:g}")
-        else:
-            lines.append(f"rf{s} hd{s} {NETS[node]} {r:g}")
-        return "\n".join(lines)
-    holds = "\n".join(hold(node, s) for node, s in _TAG.items())
+    holds = "\n".join(f"vf{s} hf{s} 0 dc {level(node):.9g} ac 0\n"
+                       f"vd{s} hd{s} hf{s} dc 0 ac 0{port.get(node, '')}\n"
+                       f"rf{s} hd{s} {NETS[node]} {r:g}" for node, s in _TAG.items())
     ctl = 0.0 if levels is None else levels["xdut.vctl"]
     state = ("open for the operating point" if levels is None else
              "closed at the operating point, the CM loop opened")
@@ -209,9 +192,8 @@ xload outp outn vpga 0 pgaload
 vfp inp 0 dc 0 ac 0{port.get('inp', '')}
 vfn inn 0 dc 0 ac 0{port.get('inn', '')}
 * holds for the outputs, the mirror gates and the CS gates (a fixed source set
-* to the operating point, a swept one at 0 V; on the n half's CS gates and
-* output a VCVS too, 0 V but in the CS-gate sweeps, where it copies the p
-* half's swept source) and the CM loop's control vctl: {state}
+* to the operating point, a swept one at 0 V) and the CM loop's control vctl:
+* {state}
 {holds}
 vfct fct 0 dc {ctl:.9g}
 rfct fct xdut.vctl {r:g}
@@ -289,16 +271,12 @@ destroy all
 dc {SWEEP[gate]} {-SPAN_G:.6g} {SPAN_G + STEP_G / 10:.6g} {STEP_G:.6g} {SWEEP[out]} {-SPAN_OUT:.6g} {SPAN_OUT + STEP_OUT / 10:.6g} {STEP_OUT:.6g}
 write dcc{half}.raw {saved_v} {saved_i}
 destroy all""")
-    for k, (g5p, g5n) in enumerate(zip(GATES5["p"], GATES5["n"]), 1):
-        follow = [f"@ef{_TAG[n]}[gain]" for n in (g5n, "outn")]
-        sweeps.append(f"""
-* sweep B_s{k}: slice {k} of M5 in Vgs and Vds, both halves at once: CS gate
-* {g5p} with output outp, and {g5n} with outn following them
-{chr(10).join(f"alter {e} = 1" for e in follow)}
-dc {SWEEP[g5p]} {-SPAN_G5:.6g} {SPAN_G5 + STEP_G5 / 10:.6g} {STEP_G5:.6g} {SWEEP['outp']} {-SPAN_OUT:.6g} {SPAN_OUT + STEP_OUT / 10:.6g} {STEP_OUT:.6g}
-write dcb_s{k}.raw {saved_v} {saved_i}
-destroy all
-{chr(10).join(f"alter {e} = 0" for e in follow)}""")
+        for k, g5 in enumerate(GATES5[half], 1):
+            sweeps.append(f"""
+* sweep B{half}_s{k}: CS gate {g5} and output {out} (slice {k} of M5 in Vgs and Vds)
+dc {SWEEP[g5]} {-SPAN_G5:.6g} {SPAN_G5 + STEP_G5 / 10:.6g} {STEP_G5:.6g} {SWEEP[out]} {-SPAN_OUT:.6g} {SPAN_OUT + STEP_OUT / 10:.6g} {STEP_OUT:.6g}
+write dcb{half}_s{k}.raw {saved_v} {saved_i}
+destroy all""")
     sweeps.append(f"""
 * sweep D: the outputs outp and outn (the devices between them)
 dc {SWEEP['outp']} {-SPAN_OUT:.6g} {SPAN_OUT + STEP_OUT / 10:.6g} {STEP_OUT:.6g} {SWEEP['outn']} {-SPAN_OUT:.6g} {SPAN_OUT + STEP_OUT / 10:.6g} {STEP_OUT:.6g}

@@ -25,10 +25,7 @@ The CS term is a sum over the slices, exactly: no device has terminals on
 two CS gates, so with the output held (every sweep holds it) the output's
 current has no term in c_k c_l, and each slice's sweep (its gate with the
 output, the others held) gives its i_cs,k, whose terms in c_k enter once (the
-terms in o alone come from the mirror-gate sweep). The sweep moves the other
-half's slice k and output alike (model/blocks.py, sweep B_s<k>): no device
-sees c_k and the other half's gate or output at DC, so the terms in c_k are
-those of the half alone. In a lower gain mode an off
+terms in o alone come from the mirror-gate sweep). In a lower gain mode an off
 slice's gate sits at 0 V, its M5 off: its i_cs,k is M5's leakage, about 0,
 and its node stays, with its C5 on the pin and its C_N on the other output in
 the network below. The three gates are not merged into one: their voltages
@@ -304,7 +301,7 @@ def halves_from(data: BlockData) -> dict:
             polys[name] = joined(vg, go)
         cs = []
         for k, c5 in enumerate(c5s, 1):
-            sb = data.dc[f"b_s{k}"]
+            sb = data.dc[f"b{h}_s{k}"]
             cs.append(fit([sb[NODES[c5]], sb[NODES[c]]], sb[f"i_{NODES[c]}"], (SPAN_G5, SPAN_OUT)))
         sd, o2 = data.dc["d"], NODES[HALF_NODES["n" if h == "p" else "p"][2]]
         cross = fit([sd[NODES[c]], sd[o2]], sd[f"i_{NODES[c]}"], (SPAN_OUT, SPAN_OUT))
