@@ -252,7 +252,10 @@ budget).
 
 CI time (DR21): the signoff run of 2b7349d alone took 24 min 48 s on 8
 cores and 161 CPU-minutes (user 154.9, system 5.9); the whole clean-clone
-`.ci/run` is given below it when run. That is over the 150 CPU-minutes
+`.ci/run` of e232cd9 (empty HOME, `time` around it) took 26 min 30 s on 8
+cores and 173 CPU-minutes (user 167.4, system 5.4), and ended red on three
+operating points of the model's block deck, since mended
+(doc/notes/op-convergence.md). That is over the 150 CPU-minutes
 that a 2-core CI machine with 120 minutes allows: the gain modes' switches
 (a 300 µm header in every PMOS unit, the slices' switches: 256 instances in
 the core against 176) made every transistor run about 1.8 times dearer,

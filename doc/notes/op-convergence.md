@@ -53,3 +53,15 @@ operating point at the five corners, with the mismatch rows' draws
 (`signoff sim signoff/dilnac.toml ac zin cmloop modes noise startup --corner
 tt,ss_hot,ss_cold,ff_cold,ff_hot`, 121 runs on the extracted core) then had
 no transient fallback.
+
+**Then.** The clean-clone CI run of e232cd9 had three more, all in the
+model's main block deck, at the first point of a CS-gate sweep (ss_cold
+draw 4 in high mode, twice, and tt draw 12 in mid mode): the sweeps that
+moved both halves' CS gates and outputs at once, through a VCVS in the n
+half's holds (a cut of the deck's CPU, doc/notes/bench-cpu.md), started from
+a point that neither Newton (itl1 100 or 1000) nor gmin or source stepping
+reached. That cut is taken back: each half's CS gate is swept on its own
+again, as in the runs before it, and the same draws (`signoff sim
+signoff/dilnac.toml iip2 --corner ss_cold --samples 4 --at mode=3`, `--corner
+tt --at mode=2 --samples 12`) converge without the transient fallback
+(+47.18 and +47.60 dBm).
