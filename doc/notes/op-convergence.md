@@ -65,3 +65,7 @@ again, as in the runs before it, and the same draws (`signoff sim
 signoff/dilnac.toml iip2 --corner ss_cold --samples 4 --at mode=3`, `--corner
 tt --at mode=2 --samples 12`) converge without the transient fallback
 (+47.18 and +47.60 dBm).
+
+**Still open.** The clean-clone CI run of 224013b had one more: the model's
+main block deck at ff_hot draw 28 (source stepping failed at its start). Not
+mended in this stop; the iip2 row is on signoff/pending with it.
