@@ -131,19 +131,19 @@ def _cg_cs(p, op) -> tuple:
 def modes(folder: Path) -> dict:
     """The modes bench: each mode's gain, S11, pin capacitance, power and CG/CS paths."""
     out, gains = {}, {}
+    # the log's lines were judged for the whole run by main(); here each
+    # mode's copy of the operating point against the rules
+    rules = tomllib.loads(RULES.read_text())
     for name, slices in MODES:
         op = _plot(folder, f"op_{name}.raw")
+        failed = opcheck.check_op(op.vectors, rules)
         if name == "high":
             # op.raw, judged by main() before any figure, is this copy
-            problems = opcheck.run_checks(folder / f"op_{name}.raw", folder / "run.log", RULES)
-            if problems:
-                raise BenchError(f"the operating-point check of mode {name} failed: " + "; ".join(problems))
+            if failed:
+                raise BenchError(f"the operating-point check of mode {name} failed: " + "; ".join(failed))
         else:
             # mid and low: the rules that fail, a figure of their own (rows
-            # opcheck_mid, opcheck_low: none may fail, DR9); the log's lines
-            # were judged for the whole run by main()
-            rules = tomllib.loads(RULES.read_text())
-            failed = opcheck.check_op(op.vectors, rules)
+            # opcheck_mid, opcheck_low: none may fail, DR9)
             for line in failed:
                 print(f"opcheck {name}: FAIL {line}")
             out[f"opcheck_fail_{name}"] = float(len(failed))
