@@ -33,15 +33,19 @@ xchn inn 0 choke
 xload outp outn vpga 0 pgaload
 * the unit rppd for opcheck.inc; the last instance, so the draws above hold
 xrunit 0 runit
-* reltol 1e-4 and a 20 ps step (DR8): the pairs take the simulator's odd error
+* reltol 1e-4 and a 30 ps step (DR8): the pairs take the simulator's odd error
 * out and leave the product's floor near -220 dBc (doc/notes/iip2-bench.md); on
 * eight draws, two of them above +52 dBm, and the circuit without mismatch
 * (+66/+71 dBm) the figures moved by 0.06 dB at most from reltol 1e-5 and
-* 10 ps, at 40 % of the CPU (doc/notes/bench-cpu.md). abstol and vntol stay
-* at their defaults: at 1e-14 A and 1e-8 V some draws' operating points at
+* 10 ps to 20 ps, at 40 % of the CPU, and by 0.017 dB at most (slopes 0.003)
+* from 20 ps to 30 ps on four draws, at 77 % of the CPU
+* (doc/notes/bench-cpu.md). abstol and vntol stay at their defaults: at 1e-14 A and 1e-8 V some draws' operating points at
 * ss_cold fell back to a transient, even with more iterations. The
-* operating point takes the project's itl1 and ngspice's own gmin stepping
-* (benches/nodeset.inc seeds it): spice3 gmin stepping of 20 steps
+* operating point takes the project's itl1 and ngspice's own gmin stepping,
+* from benches/nodeset.inc or, when model/iip2_tran.py runs the deck, from
+* the draw's own operating point (each of the ten analyses solves it afresh
+* after its reset; from the starting values Newton failed at tt and ff and
+* stepping took a second or more each): spice3 gmin stepping of 20 steps
 * (gminsteps=20, itl1=500) failed at ss_cold draw 5 with the gain modes'
 * switches in, and source stepping after it (doc/notes/op-convergence.md)
 .option method=gear reltol=1e-4
@@ -62,16 +66,17 @@ let i_vdd = -i(vdd)
 settype notype i_m5p i_m5n i_m6p i_m6n v_gp v_cmo i_vdd
 write opf.raw i_m5p i_m5n i_m6p i_m6n v_gp v_cmo i_vdd
 save v(outp) v(outn)
-* window: one 20 ns period of the 50 MHz spacing from 20 ns. Each level runs
+* window: one 20 ns period of the 50 MHz spacing from 5 ns. Each level runs
 * twice, the second with the input inverted: the product is taken from the
 * pair's even part, which the chokes' linear start-up (L/R 20-40 ns) does not
 * reach, and the fit's drift terms take up what is left of C5-Rb's; the window
 * from 20 ns gave the figures of the one from 40 ns within 0.01 dB on eight
-* draws (doc/notes/iip2-bench.md, doc/notes/bench-cpu.md, DR13)
+* draws, and the one from 5 ns those of the one from 20 ns within 0.004 dB on
+* four (doc/notes/iip2-bench.md, doc/notes/bench-cpu.md, DR13)
 foreach k 1 2 3 4 5 6 7 8
 alterparam krun = $k
 reset
-tran 20p 40n 10n 20p
+tran 30p 25n 5n 30p
 write tone_{$k}.raw v(outp) v(outn)
 end
 .endc

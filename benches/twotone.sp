@@ -31,12 +31,15 @@ xchn inn 0 choke
 xload outp outn vpga 0 pgaload
 * the unit rppd for opcheck.inc; the last instance, so the draws above hold
 xrunit 0 runit
-* tight absolute tolerances and a 20 ps step (DR8): a 10 ps step with reltol
+* tight absolute tolerances and a 30 ps step (DR8): a 10 ps step with reltol
 * 1e-5 put the integrator's floor at -105 to -110 dBc; with the gain modes'
 * switches in the core that took 416 CPU-s a corner, and 20 ps with reltol
 * 1e-4 gave the same iip3_dbm within 0.0015 dB and the slopes within 0.006
 * at tt, ss_hot and ff_hot, the IM3 at -40 dBm a tone (-77 to -86 dBc) far
-* above either floor, in 219 s (doc/notes/bench-cpu.md)
+* above either floor, in 219 s; 30 ps gave the 20 ps figures within 0.0003
+* dB and 0.0008 at tt and ss_hot in 70 % of the time (40 ps: 0.0006 dB, but
+* 0.051 dB off a memoryless cubic's textbook IIP3, tests/test_twotone_bench.py,
+* against 0.027 dB at 30 ps and 0.010 at 20 ps; doc/notes/bench-cpu.md)
 .option method=gear reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-17
 .control
 .include opcheck.inc
@@ -58,17 +61,17 @@ save v(outp) v(outn)
 if levels > 2
 alterparam pin = -40
 reset
-tran 20p $tstop 0 20p
+tran 30p $tstop 0 30p
 write tone_m40.raw v(outp) v(outn)
 end
 alterparam pin = -35
 reset
-tran 20p $tstop 0 20p
+tran 30p $tstop 0 30p
 write tone_m35.raw v(outp) v(outn)
 if levels > 2
 alterparam pin = -30
 reset
-tran 20p $tstop 0 20p
+tran 30p $tstop 0 30p
 write tone_m30.raw v(outp) v(outn)
 end
 .endc

@@ -60,9 +60,10 @@ def env() -> tuple[Path, Path, Path, int]:
 
 
 def build(folder: Path, header: Path, netlist: Path, grid, pairs: bool = False,
-          mode: int = deck.DEFAULT_MODE):
-    """Block simulations, then the model's network and halves."""
-    data = blocks.run(folder, header, netlist, grid, pairs, mode)
+          mode: int = deck.DEFAULT_MODE, block_op=None):
+    """Block simulations (block_op: blocks.own_operating_point() of the same
+    folder when found already), then the model's network and halves."""
+    data = blocks.run(folder, header, netlist, grid, pairs, mode, block_op)
     return data, halves.network_from(data), halves.halves_from(data)
 
 
@@ -86,9 +87,9 @@ def same_draw(model_op: dict, bench_op: dict) -> None:
 
 
 def iip2_draw(folder: Path, header: Path, netlist: Path,
-              mode: int = deck.DEFAULT_MODE) -> tuple[dict, dict]:
+              mode: int = deck.DEFAULT_MODE, block_op=None) -> tuple[dict, dict]:
     """The model's IIP2 of one draw: (figures, the block simulations' op values)."""
-    data, net, hs = build(folder, header, netlist, GRID_IIP2, mode=mode)
+    data, net, hs = build(folder, header, netlist, GRID_IIP2, mode=mode, block_op=block_op)
     out = figures.iip2_both(net, hs, n=N_IIP2)
     out.update(half_figures(hs))
     return out, data.op

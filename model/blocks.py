@@ -57,6 +57,7 @@ control block:
 
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass
 from itertools import product
 from pathlib import Path
@@ -204,8 +205,13 @@ xrunit 0 runit
 * starts from, failed Newton and gmin stepping and took source stepping, and
 * gmin stepping's failing passes cost 60 % of the run); itl2=2000: at ss_cold
 * draw 4 a CS-gate sweep's first point took 500 iterations and more, and fell
-* back to the transient operating point (doc/notes/op-convergence.md)
-.option method=gear reltol=1e-6 abstol=1e-12 vntol=1e-6 itl1=100 itl2=2000 gminsteps=0
+* back to the transient operating point (doc/notes/op-convergence.md);
+* abstol 1e-11: at ff_hot draw 28 one point of a CS-gate sweep (the gate
+* -30 mV, the output -120 mV) met no current tolerance of 1e-12 A, neither by
+* Newton nor by gmin or source stepping, and met 1e-11 A at once; IIP2 moved
+* by 0.003 dB at most on nine other runs (reltol's 1e-6 of the mA branches
+* is above either)
+.option method=gear reltol=1e-6 abstol=1e-11 vntol=1e-6 itl1=100 itl2=2000 gminsteps=0
 """
 
 
@@ -375,12 +381,39 @@ def _with_nodesets(text: str, nodesets: str) -> str:
     return text.replace(seeds, nodesets)
 
 
+def own_operating_point(folder: Path, header: Path, netlist: Path,
+                        mode: int = rfdeck.DEFAULT_MODE) -> tuple[str, dict]:
+    """operating_point() of the block decks' circuit at this draw and mode, in
+    folder: (.nodeset lines, node voltages)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    return operating_point(folder, _head(header, netlist, mode))
+
+
+def lna_nodesets(nodesets: str) -> str:
+    """The .nodeset lines of the lna netlist's own nets alone (the instances
+    xdut, xload, xmode, xrunit and the top-level nets between them), without
+    the block decks' holds: for a bench deck of the same draw and mode, whose
+    operating point they are (the pins at the chokes' 0 V)."""
+    own = ("inp", "inn", "outp", "outn", "vdd", "vpga", "en_s2", "en_s3", "chg_s2", "chg_s3")
+    keep = []
+    for item in re.findall(r"v\(([^)]+)\)=(\S+)", nodesets):
+        net, value = item
+        if net.split(".")[0] in ("xdut", "xload", "xmode", "xrunit") or net in own:
+            keep.append(f"v({net})={value}")
+    if not keep:
+        raise ValueError("no nodeset of the lna netlist's nets")
+    lines = [".nodeset " + " ".join(keep[k:k + 8]) for k in range(0, len(keep), 8)]
+    return "\n".join(lines) + "\n"
+
+
 def run(folder: Path, header: Path, netlist: Path, freqs_hz, pairs: bool = False,
-        mode: int = rfdeck.DEFAULT_MODE) -> BlockData:
-    """Write the decks in folder, run ngspice, check the operating point, read it all."""
+        mode: int = rfdeck.DEFAULT_MODE, op: tuple[str, dict] | None = None) -> BlockData:
+    """Write the decks in folder, run ngspice, check the operating point, read
+    it all. op: own_operating_point() of the same folder, netlist and mode
+    when it has been found already."""
     folder.mkdir(parents=True, exist_ok=True)
     freqs_hz = np.asarray(freqs_hz, float)
-    nodesets, volts = operating_point(folder, _head(header, netlist, mode))
+    nodesets, volts = op if op is not None else operating_point(folder, _head(header, netlist, mode))
     problems = rfdeck.run(folder, _with_nodesets(deck(header, netlist, freqs_hz, pairs, mode), nodesets),
                           "blocks")
     if problems:

@@ -28,16 +28,16 @@ from pathlib import Path
 
 from rfmeas import iip2_tran as tran
 
-from . import bench, figures
+from . import bench, blocks, figures
 
 NAME = "iip2_tran"
 
 
 def model_figures(folder: Path, header: Path, netlist: Path, mode: int, tran_figures: dict,
-                  tran_op: dict) -> dict:
+                  tran_op: dict, block_op=None) -> dict:
     """The model on the same draw in the same mode, and its error against the
-    transistors' figures."""
-    model, model_op = bench.iip2_draw(folder / "model", header, netlist, mode)
+    transistors' figures (block_op: blocks.own_operating_point() in folder/model)."""
+    model, model_op = bench.iip2_draw(folder / "model", header, netlist, mode, block_op)
     bench.same_draw(model_op, tran_op)
     out = {"iip2_model_dbm": model["iip2_dbm"]}
     errors = []
@@ -49,9 +49,13 @@ def model_figures(folder: Path, header: Path, netlist: Path, mode: int, tran_fig
 
 
 def measure(folder: Path, header: Path, netlist: Path, mode: int) -> dict:
-    """The transistor figures of one draw at gain mode `mode`, then the model's on it."""
-    out, op = tran.measure(folder, header, netlist, mode)
-    out.update(model_figures(folder, header, netlist, mode, out, op))
+    """The transistor figures of one draw at gain mode `mode`, then the model's
+    on it. The block decks' operating point of the draw comes first: its
+    nodesets of the lna netlist's nets start the transistor deck's ten
+    analyses, and the block simulations take it as theirs."""
+    block_op = blocks.own_operating_point(folder / "model", header, netlist, mode)
+    out, tran_op = tran.measure(folder, header, netlist, mode, blocks.lna_nodesets(block_op[0]))
+    out.update(model_figures(folder, header, netlist, mode, out, tran_op, block_op))
     return out
 
 

@@ -28,11 +28,12 @@ from .raw import find_plot, read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "iip2_tran.sp"
+SEEDS = (ROOT / "benches" / "nodeset.inc").resolve()   # the benches' starting values, as compose writes their line
 F1, F2 = 200e6, 250e6
 # per-tone available power, dBm: at -30 dBm the fourth-order terms bent the slope
 # of draws whose second-order terms nearly cancel (doc/notes/iip2-bench.md)
 PINS = (-50.0, -40.0)
-WINDOW = (20e-9, 40e-9)                  # one 20 ns period of the spacing, about one choke time constant in
+WINDOW = (5e-9, 25e-9)                   # one 20 ns period of the spacing, from 5 ns (the inverted pairs take the start-up out)
 SOURCES = {"grounded": 0, "floating": 1}
 # The C5-Rb coupling (about 0.3 us) and the chokes (about 40 ns) still settle in
 # the window: a quadratic drift in the fit keeps them out of the tones' estimates.
@@ -45,9 +46,20 @@ SAME_DRAW = 1e-4                         # relative agreement of the two sources
 DRAW_KEYS = ("i_m2p", "i_m2n", "i_m4p", "i_m4n", "i_m5p", "i_m5n")
 
 
-def compose(header: Path, netlist: Path, mode: int = deck.DEFAULT_MODE) -> str:
-    """The bench deck (rfmeas.deck.compose) at gain mode `mode` (slices on)."""
-    return deck.compose(DECK, header, netlist, {"mode": mode})
+def compose(header: Path, netlist: Path, mode: int = deck.DEFAULT_MODE, nodesets: str | None = None) -> str:
+    """The bench deck (rfmeas.deck.compose) at gain mode `mode` (slices on).
+    nodesets: .nodeset lines at this draw's own operating point, in place of
+    the benches' starting values (benches/nodeset.inc): every one of the
+    deck's ten analyses solves its operating point afresh after its `reset`,
+    and from the starting values Newton failed at tt and ff and took source
+    stepping, about a second an analysis (doc/notes/bench-cpu.md)."""
+    text = deck.compose(DECK, header, netlist, {"mode": mode})
+    if nodesets is None:
+        return text
+    seeds = f".include {SEEDS}\n"
+    if seeds not in text:
+        raise ValueError(f"{DECK} has no line for its nodesets")
+    return text.replace(seeds, nodesets)
 
 
 def krun(source: str, pin: float, inverted: bool) -> int:
@@ -93,11 +105,12 @@ def figures(res: dict) -> dict:
 
 
 def measure(folder: Path, header: Path, netlist: Path,
-            mode: int = deck.DEFAULT_MODE) -> tuple[dict, dict]:
+            mode: int = deck.DEFAULT_MODE, nodesets: str | None = None) -> tuple[dict, dict]:
     """The transistor figures of one draw at gain mode `mode`, and the run's
-    operating point (the values that show the draw, DRAW_KEYS)."""
+    operating point (the values that show the draw, DRAW_KEYS); nodesets as
+    for compose."""
     run = folder / "tran"
-    problems = deck.run(run, compose(header, netlist, mode))
+    problems = deck.run(run, compose(header, netlist, mode, nodesets))
     if problems:
         raise BenchError("; ".join(problems))
     op = _op(run / "op.raw")

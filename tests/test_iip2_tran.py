@@ -41,7 +41,7 @@ rl out 0 1k
 .options method=gear reltol={RELTOL} itl1=500 gminsteps=20
 .control
 set num_threads=1
-tran {STEP[0]} {T1:g} {T0 - 10e-9:g} {STEP[1]}
+tran {STEP[0]} {T1:g} {max(T0 - 10e-9, 0):g} {STEP[1]}
 write lin.raw v(out)
 quit
 .endc
@@ -186,3 +186,14 @@ def test_inverted_runs_must_pair():
     run = (t, np.cos(2 * np.pi * F1 * t))
     with pytest.raises(ValueError, match="inverted"):
         two_tone_iip2([-40.0, -30.0], [run, run], F1, F2, T0, T1, inverted=[run])
+
+
+def test_nodesets_take_the_place_of_the_starting_values(tmp_path):
+    """Given the draw's own nodesets, the deck starts from them in place of
+    benches/nodeset.inc; without them it keeps the benches' starting values."""
+    plain = iip2_tran.compose(tmp_path / "h.spice", tmp_path / "n.spice")
+    assert f".include {iip2_tran.SEEDS}\n" in plain
+    own = ".nodeset v(xdut.vb5)=0.505 v(outp)=0.511\n"
+    seeded = iip2_tran.compose(tmp_path / "h.spice", tmp_path / "n.spice", nodesets=own)
+    assert f".include {iip2_tran.SEEDS}" not in seeded and own in seeded
+    assert seeded.replace(own, "") == plain.replace(f".include {iip2_tran.SEEDS}\n", "")

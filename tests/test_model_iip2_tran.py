@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import bench
+from model import bench, blocks
 from model import iip2_tran
 from rfmeas.post import BenchError
 
@@ -24,10 +24,18 @@ TRAN = {"iip2_dbm": 40.0, "iip2_grounded_dbm": 41.0, "iip2_floating_dbm": 40.0,
         "im2_slope_grounded": 2.0, "im2_dbc_grounded": -81.0,
         "im2_slope_floating": 2.0, "im2_dbc_floating": -80.0}
 OP = {"i_m2p": 1.6e-3}
+# the block decks' operating point of the draw, as blocks.own_operating_point gives it
+BLOCK_OP = (".nodeset v(xdut.vb5)=0.5 v(hfo)=0.4\n", {"xdut.vb5": 0.5, "hfo": 0.4})
+
+
+@pytest.fixture(autouse=True)
+def _block_op(monkeypatch):
+    """No ngspice: the block decks' operating point stands in."""
+    monkeypatch.setattr(blocks, "own_operating_point", lambda folder, header, netlist, mode: BLOCK_OP)
 
 
 def _model(monkeypatch, figs, op):
-    monkeypatch.setattr(bench, "iip2_draw", lambda folder, header, netlist, mode: (figs, op))
+    monkeypatch.setattr(bench, "iip2_draw", lambda folder, header, netlist, mode, block_op=None: (figs, op))
 
 
 @pytest.mark.parametrize("model", [{"grounded": 44.0, "floating": 38.0}, {"grounded": 38.0, "floating": 44.0}])
@@ -49,7 +57,7 @@ def test_model_on_another_draw_fails(monkeypatch, tmp_path):
 
 
 def test_figures_in_the_bench_order(monkeypatch, tmp_path):
-    monkeypatch.setattr(iip2_tran.tran, "measure", lambda folder, header, netlist, mode: (dict(TRAN), OP))
+    monkeypatch.setattr(iip2_tran.tran, "measure", lambda folder, header, netlist, mode, nodesets=None: (dict(TRAN), OP))
     _model(monkeypatch, {"iip2_dbm": 39.0, "iip2_grounded_dbm": 39.0, "iip2_floating_dbm": 41.0}, OP)
     out = iip2_tran.measure(tmp_path, tmp_path / "h", tmp_path / "n", 3)
     assert list(out) == list(TRAN) + ["iip2_model_dbm", "iip2_model_grounded_dbm",
@@ -59,11 +67,11 @@ def test_figures_in_the_bench_order(monkeypatch, tmp_path):
 def test_singular_model_gives_no_figure(monkeypatch, tmp_path, capsys):
     """A model whose harmonic balance cannot be solved (numpy's LinAlgError) prints
     no figure, only the reason, and exits non-zero."""
-    def singular(folder, header, netlist, mode):
+    def singular(folder, header, netlist, mode, block_op=None):
         raise np.linalg.LinAlgError("Singular matrix")
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.setenv(name, str(tmp_path))
-    monkeypatch.setattr(iip2_tran.tran, "measure", lambda folder, header, netlist, mode: (dict(TRAN), OP))
+    monkeypatch.setattr(iip2_tran.tran, "measure", lambda folder, header, netlist, mode, nodesets=None: (dict(TRAN), OP))
     monkeypatch.setattr(bench, "iip2_draw", singular)
     assert iip2_tran.main() == 1
     printed = capsys.readouterr().out
@@ -82,12 +90,18 @@ def test_mode_reaches_transistors_and_model(monkeypatch, tmp_path, capsys, given
     else:
         monkeypatch.setenv("SIGNOFF_MODE", given)
     seen = []
+    monkeypatch.setattr(blocks, "own_operating_point",
+                        lambda folder, header, netlist, mode: seen.append(("op", mode)) or BLOCK_OP)
     monkeypatch.setattr(iip2_tran.tran, "measure",
-                        lambda folder, header, netlist, mode: seen.append(("tran", mode)) or (dict(TRAN), OP))
-    monkeypatch.setattr(bench, "iip2_draw", lambda folder, header, netlist, mode: seen.append(("model", mode))
+                        lambda folder, header, netlist, mode, nodesets=None:
+                        seen.append(("tran", mode, nodesets)) or (dict(TRAN), OP))
+    monkeypatch.setattr(bench, "iip2_draw", lambda folder, header, netlist, mode, block_op=None:
+                        seen.append(("model", mode, block_op))
                         or ({"iip2_dbm": 40.0, "iip2_grounded_dbm": 41.0, "iip2_floating_dbm": 40.0}, OP))
     assert iip2_tran.main() == 0
-    assert seen == [("tran", mode), ("model", mode)]
+    # the block decks' operating point first; the transistor deck starts from its
+    # nodesets of the lna netlist's nets (the holds' left out); the model takes it whole
+    assert seen == [("op", mode), ("tran", mode, ".nodeset v(xdut.vb5)=0.5\n"), ("model", mode, BLOCK_OP)]
 
 
 @pytest.mark.parametrize("given", ["0", "4", "2.5", "high"])

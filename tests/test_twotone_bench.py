@@ -48,7 +48,7 @@ def cubic_deck(f):
 @pytest.mark.parametrize("f, window", [(450e6, 200e-9), (48e6, 1e-6)])
 def test_bench_control_block_gives_textbook_iip3(tmp_path, f, window):
     text = cubic_deck(f)
-    assert "alterparam pin" in text and "tran 20p $tstop" in text
+    assert "alterparam pin" in text and "tran 30p $tstop" in text
     rc, log = run_ngspice(tmp_path, text)
     assert rc == 0, log
     plan = read_raw(tmp_path / "tonef.raw")[-1]

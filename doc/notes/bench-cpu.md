@@ -287,3 +287,55 @@ alone and read by `python3 -m rfmeas.post twotone`):
 
 219 CPU-s a corner against 416 (a 20 ps step with reltol 1e-5 moved
 iip3_dbm by 0.010 dB at ss_hot and took 243 s).
+
+## The sign-off over 150 CPU-minutes with the gain modes
+
+**Symptom.** The clean-clone CI runs of e232cd9 and 224013b took 173 and
+168 CPU-minutes against 150. A `signoff run signoff/dilnac.toml` with
+ngspice wrapped to log each process's CPU (8 jobs, other work on the
+machine) gave 140 CPU-minutes of ngspice: `iip2` 64 (245 runs of five decks:
+main deck 8-9 s, the op deck 1-4 s, three charge decks about 1.9 s each),
+`iip2_tran` 41 (tran deck 45-51 s a draw, the model about 12 s), `twotone`
+18, `model` 7, the rest 10.
+
+**Causes.**
+- Each of the `iip2_tran` deck's ten operating points (op, the floating
+  source's op, eight transients after their `reset`) starts from the
+  benches' few starting values: at tt Newton failed its 1000 iterations,
+  ngspice's dynamic and true gmin stepping failed, and source stepping took
+  it: 8.8 s and 5558 iterations for one operating point (tt draw 1), about
+  half of that deck's CPU at tt; at ff dynamic gmin stepping took 2.6-4 s.
+- The transients ran 40 ns for a window at 20-40 ns, at a 20 ps step.
+- The two-tone bench's three 300 ns levels at a 20 ps step.
+
+**Fixes** (figures on the same netlists and draws, old against new):
+1. `iip2_tran` (model/iip2_tran.py): the model's op deck of the draw
+   (blocks.own_operating_point) runs first; its nodesets of the lna
+   netlist's nets (blocks.lna_nodesets) start the tran deck's ten analyses,
+   and the block simulations take the same operating point. No stepping in
+   the tran decks of tt draw 1, ss_cold draw 1 and 6, ff_hot draw 1.
+2. `iip2_tran` window 5-25 ns (runs of 25 ns): on tt draws 1, 2 and ss_hot
+   draws 1, 2, IIP2 within 0.004 dB of the window at 20-40 ns, slopes within
+   0.0001 (a window from 2 ns moved them by 0.02 dB).
+3. `iip2_tran` at a 30 ps step: the same four draws within 0.017 dB, slopes
+   within 0.003, 77 % of the CPU; the linear network's product floor
+   (tests/test_iip2_tran.py) stays below -100 dBc. 40 ps moved IIP2 by
+   0.04 dB.
+4. `twotone` at a 30 ps step: iip3_dbm +1.93061 -> +1.93055 dBm at tt and
+   -1.9107 -> -1.9110 dBm at ss_hot, slopes within 0.0008, 70 % of the CPU.
+   40 ps gave the transistors' figures within 0.0006 dB but 0.051 dB off a
+   memoryless cubic's textbook IIP3 in the bench's own test
+   (tests/test_twotone_bench.py holds 0.05 dB; 30 ps 0.027, 20 ps 0.010).
+
+A whole `iip2_tran` draw (transistors and model, six draws at once):
+40-46 CPU-s against 57-63 s before (tt, ss_hot, ss_cold, ff_cold, ff_hot
+draws of the run above); figures within 0.02 dB of that run's.
+
+**Tried and taken back.** The project's ngspice options with 100 Newton
+iterations and no gmin stepping (`itl1=100 gminsteps=0`) for every bench:
+the operating point at tt went from 6.4 s to 1.3 s a run (240 op-only runs
+at five corners and three modes all converged), but the sign-off run with
+it lost five ss_cold runs to the transient fallback (zin without mismatch,
+ac and noise of draw 2, iip2_tran draw 6), where Newton's long first try
+had converged before. The options stay `itl1=1000` with ngspice's own gmin
+stepping.

@@ -69,3 +69,13 @@ tt --at mode=2 --samples 12`) converge without the transient fallback
 **Still open.** The clean-clone CI run of 224013b had one more: the model's
 main block deck at ff_hot draw 28 (source stepping failed at its start). Not
 mended in this stop; the iip2 row is on signoff/pending with it.
+
+**Mended.** ff_hot draw 28: one point of the block deck's CS-gate sweep of
+slice 1, p half (the gate -30 mV, the output -120 mV from the operating
+point), met no current tolerance of 1e-12 A, neither by Newton with 2000
+iterations nor by gmin or source stepping, while its neighbour at -40 mV
+converged. With abstol 1e-11 it converged at once (model/blocks.py); the
+mA branches' tolerance is reltol's 1e-6 of them, above either abstol, and
+IIP2 moved by 0.003 dB at most on nine other runs (tt draws 1 and 2 in high
+and mid mode, ss_hot, ss_cold, ff_hot and ff_cold draw 1). The draw gives
++52.79 dBm.
