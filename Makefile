@@ -13,6 +13,7 @@
 #   make test                              the measurement tests, then `signoff run` of the core and of dilnac
 #   make datasheet                         doc/datasheet.md and its plots, from the signoff run in RUN
 #   make headroom                          M1's room Vds1 - Vdsat1 on the schematic at the five corners (doc/headroom.md)
+#   make ctrl                              the control block's self-checking Icarus bench (tb/ctrl_tb.sh)
 
 CONFIG  := signoff/dilnac.toml
 CORNER  ?= tt
@@ -35,7 +36,7 @@ RUN_CORNER = $(call corner_of,$(CORNER),$(T))
 KLAYOUT_TMP := $(CURDIR)/build/klayout-tmp
 KLAYOUT := mkdir -p $(KLAYOUT_TMP) && TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: sim twotone mc test layout pex model
+.PHONY: sim twotone mc test layout pex model ctrl
 sim: pex
 	signoff sim $(CONFIG) ac noise --corner $(RUN_CORNER) $(AT)
 
@@ -54,6 +55,9 @@ pex: layout
 
 model: pex
 	signoff sim $(CONFIG) model --corner $(RUN_CORNER) $(AT)
+
+ctrl:
+	sh tb/ctrl_tb.sh
 
 twotone: pex
 	signoff sim $(CONFIG) twotone --corner $(RUN_CORNER) $(AT) --at f=$(F)
