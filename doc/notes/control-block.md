@@ -136,7 +136,7 @@ high) were each found
 (mismatches 87 to 52,441). The bench also passes with the parameters set to
 (D, W, P) = (4, 6, 3), (10, 3, 1), (2, 2, 1) and (200, 100, 5) by `-P`.
 
-Yosys (`read_verilog -sv`, `synth -top lna_ctrl`): 139 cells, of them 29
+Yosys (`read_verilog -sv`, `synth -top lna_ctrl`): 137 cells, of them 29
 flip-flops. Mapped to the kit's typical Liberty view (`dfflibmap`, `abc`):
 121 cells, 29 sg13g2_dfrbpq_1.
 
