@@ -13,6 +13,8 @@
 #   make test                              the measurement tests, then `signoff run` of the core and of dilnac
 #   make datasheet                         doc/datasheet.md and its plots, from the signoff run in RUN
 #   make headroom                          M1's room Vds1 - Vdsat1 on the schematic at the five corners (doc/headroom.md)
+#   make flow                              the control block through the kit's stock OpenROAD flow (build/flow/):
+#                                          routing violations and each corner's worst setup and hold slack
 
 CONFIG  := signoff/dilnac.toml
 CORNER  ?= tt
@@ -35,7 +37,7 @@ RUN_CORNER = $(call corner_of,$(CORNER),$(T))
 KLAYOUT_TMP := $(CURDIR)/build/klayout-tmp
 KLAYOUT := mkdir -p $(KLAYOUT_TMP) && TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: sim twotone mc test layout pex model
+.PHONY: sim twotone mc test layout pex model flow
 sim: pex
 	signoff sim $(CONFIG) ac noise --corner $(RUN_CORNER) $(AT)
 
@@ -97,3 +99,8 @@ JOBS ?= 2
 datasheet:
 	test -f build/pex/lna_core.spice || $(MAKE) pex
 	$(PYTHON) doc/datasheet.py $(RUN) -j $(JOBS)
+
+# make flow: rtl/lna_ctrl.sv through the stock OpenROAD flow (flow/config.mk,
+# flow/constraint.sdc), then each corner's worst slack (flow/ctrl_flow.sh).
+flow:
+	sh flow/ctrl_flow.sh
