@@ -48,8 +48,8 @@ export MAKE_TRACKS   = $(CTRL_FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(CTRL_FLOW_DIR)/fastroute.tcl
 
 # Clock tree: the kit's Liberty limits every net to a fanout of 8, the
-# clock's too, so leaves take at most 8 sinks, and the root is buffered every
-# 100 um.
+# clock's too, so leaves take at most 8 sinks, and the root's wires get a
+# buffer every 100 um.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 

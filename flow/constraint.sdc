@@ -11,8 +11,7 @@ set clk_period 37.037
 set clk_io_pct 0.2
 
 create_clock -name $clk_name -period $clk_period [get_ports $clk_port_name]
-# Margin for the reference clock's jitter and the tree's estimate:
-# setup 0.2 ns, hold 0.05 ns.
+# Margin for the reference clock's jitter: setup 0.2 ns, hold 0.05 ns.
 set_clock_uncertainty -setup 0.2 [get_clocks $clk_name]
 set_clock_uncertainty -hold 0.05 [get_clocks $clk_name]
 
