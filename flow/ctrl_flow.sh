@@ -58,7 +58,7 @@ STA=$OUT/sta
 
 # A fresh run: nothing of an earlier run is read.
 rm -rf "$OUT/logs" "$OUT/objects" "$OUT/reports" "$OUT/results" "$STA" \
-  "$OUT/flow.log" "$OUT/flow.time"
+  "$OUT/flow.log" "$OUT/flow.time" "$OUT/flow_home_new.txt"
 mkdir -p "$OUT" "$STA" || fail "cannot create $OUT"
 
 RTL_SHA=$(sha256sum "$ROOT/rtl/lna_ctrl.sv" | cut -d' ' -f1)
@@ -89,8 +89,10 @@ if [ "$status" -ne 0 ]; then
   fail "the stock flow exited with status $status (build/flow/flow.log)"
 fi
 
-LEAK=$(find "$FLOW_HOME" -newer "$STAMP" -print 2>/dev/null | head -n 5)
-[ -z "$LEAK" ] || fail "the flow wrote into FLOW_HOME: $LEAK"
+find "$FLOW_HOME" -newer "$STAMP" -print > "$OUT/flow_home_new.txt" \
+  || fail "cannot search FLOW_HOME for files the flow wrote"
+[ ! -s "$OUT/flow_home_new.txt" ] \
+  || fail "the flow wrote into FLOW_HOME: $(head -n 5 "$OUT/flow_home_new.txt")"
 
 [ "$(sha256sum "$ROOT/rtl/lna_ctrl.sv" | cut -d' ' -f1)" = "$RTL_SHA" ] \
   || fail "rtl/lna_ctrl.sv changed while the flow ran"
