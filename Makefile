@@ -14,6 +14,8 @@
 #   make datasheet                         doc/datasheet.md and its plots, from the signoff run in RUN
 #   make headroom                          M1's room Vds1 - Vdsat1 on the schematic at the five corners (doc/headroom.md)
 #   make ctrl                              the control block's self-checking Icarus bench (tb/ctrl_tb.sh)
+#   make flow                              the control block through the kit's stock OpenROAD flow (build/flow/):
+#                                          routing violations and each corner's worst setup and hold slack
 
 CONFIG  := signoff/dilnac.toml
 CORNER  ?= tt
@@ -36,7 +38,7 @@ RUN_CORNER = $(call corner_of,$(CORNER),$(T))
 KLAYOUT_TMP := $(CURDIR)/build/klayout-tmp
 KLAYOUT := mkdir -p $(KLAYOUT_TMP) && TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: sim twotone mc test layout pex model ctrl
+.PHONY: sim twotone mc test layout pex model ctrl flow
 sim: pex
 	signoff sim $(CONFIG) ac noise --corner $(RUN_CORNER) $(AT)
 
@@ -101,3 +103,8 @@ JOBS ?= 2
 datasheet:
 	test -f build/pex/lna_core.spice || $(MAKE) pex
 	$(PYTHON) doc/datasheet.py $(RUN) -j $(JOBS)
+
+# make flow: rtl/lna_ctrl.sv through the stock OpenROAD flow (flow/config.mk,
+# flow/constraint.sdc), then each corner's worst slack (flow/ctrl_flow.sh).
+flow:
+	sh flow/ctrl_flow.sh
