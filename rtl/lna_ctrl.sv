@@ -21,7 +21,9 @@
 
 module lna_ctrl #(
   // Dwell after a move, in clocks of 37 ns: 81 = 3.0 us. D comes from the
-  // mode-step bench's settling at ss_hot with margin (run <run>).
+  // mode-step bench's settling at ss_hot with margin: settle_max_us 1.53 us
+  // there (signoff run of 2ce9e6e, the enables from PWL levels), about
+  // twice that.
   parameter int D = 81,
   // Wait after the core is turned on before the bypass path is turned off:
   // W * 37 ns = 5.9 us, longer than the 5 us bias settling row.

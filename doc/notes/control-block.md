@@ -67,12 +67,11 @@ at a time.
 
 - D = 81 clocks = 3.0 us: at least the output common mode's settling after a
   slice step at the slowest corner, which the mode-step bench measures at tt
-  and ss_hot. The mode-step note ("The output common mode at a gain step
-  (DR18): the mode-step bench", figures) gives settle_max_us = 0.954 us at
-  ss_hot on the schematic with the shunt pulses; D is three times that. The
-  RTL's comment names the run that sets D as `<run>`, to be filled in once
-  the mode-step bench is run with this block (its excursion row is unmet,
-  so its settling figures may still move).
+  and ss_hot. The signoff run of 2ce9e6e (the extracted core, the enables
+  from PWL levels with the shunt pulses) gave settle_max_us = 1.53 us at
+  ss_hot and 1.23 us at tt; D is about twice the former. The mode-step
+  bench driven by this block re-measures it (its excursion row is unmet,
+  DR18, so the settling may still move).
 - W = 160 clocks: W x 37.04 ns = 5.93 us, longer than the bias settling row
   (settle, 5 us after a supply ramp), so the core is biased before the
   bypass path opens.
