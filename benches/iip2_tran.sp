@@ -7,7 +7,10 @@
 * run krun: 1 to 4 with the grounded-centre source, 5 to 8 with the
 * centre-open one (srcfloat), on the same draw in one run; of each four, 1 and
 * 2 at -50 dBm a tone, 3 and 4 at -40 dBm, the even one of each pair with both
-* tones turned round (one parameter: alterparam takes one a reset)
+* tones turned round. The source's kind is a topology, so it takes an
+* alterparam and a reset (which expands the netlist again, about 0.5 s); the
+* level and sign within a kind take an alter of the tones' amplitude alone
+* (the control block below, with these formulas)
 .param krun=1
 .param floating='krun > 4.5 ? 1 : 0'
 .param kpair='krun > 4.5 ? krun - 4 : krun'
@@ -73,9 +76,20 @@ save v(outp) v(outn)
 * from 20 ns gave the figures of the one from 40 ns within 0.01 dB on eight
 * draws, and the one from 5 ns those of the one from 20 ns within 0.004 dB on
 * four (doc/notes/iip2-bench.md, doc/notes/bench-cpu.md, DR13)
-foreach k 1 2 3 4 5 6 7 8
-alterparam krun = $k
+* the centre-open source's runs first (its circuit is the one loaded), then
+* the grounded source's after one alterparam and reset
+foreach k 5 6 7 8 1 2 3 4
+if $k eq 1
+alterparam krun = 1
 reset
+end
+let kk = $k
+let kpair = kk - 4*(kk gt 4.5)
+let pin = -50 + 10*(kpair gt 2.5)
+let pol = 1 - 2*((kpair eq 2) or (kpair eq 4))
+let amp = pol*sqrt(8*100*1e-3*10^(pin/10))
+alter @vt1[sin] = [ 0 $&amp 200e6 ]
+alter @vt2[sin] = [ 0 $&amp 250e6 ]
 tran 30p 25n 5n 30p
 write tone_{$k}.raw v(outp) v(outn)
 end

@@ -117,16 +117,38 @@ def _deck_params(k):
     return values
 
 
+def _control_params(k):
+    """The control block's level and sign of run k (its let lines, ngspice's
+    gt, eq and or read as Python)."""
+    values = {"kk": k}
+    for line in iip2_tran.DECK.read_text().splitlines():
+        m = re.match(r"let (kpair|pin|pol) = (.*)$", line)
+        if m:
+            expr = re.sub(r"\bgt\b", ">", m.group(2))
+            expr = re.sub(r"\beq\b", "==", re.sub(r"\bor\b", "or", expr))
+            values[m.group(1)] = eval(expr, {}, dict(values))
+    return values
+
+
 def test_runs_are_the_deck_runs():
     """Each source, level and sign is one of the deck's eight runs, with the deck's
-    own source, level and sign for that run number."""
+    own source (its .param formulas at the krun loaded: 5 for runs 5-8, after the
+    centre-open operating point, then 1 for runs 1-4), level and sign (the
+    control block's let lines) for that run number."""
     text = iip2_tran.DECK.read_text()
-    assert "foreach k 1 2 3 4 5 6 7 8" in text and "write tone_{$k}.raw v(outp) v(outn)" in text
+    assert "foreach k 5 6 7 8 1 2 3 4" in text and "write tone_{$k}.raw v(outp) v(outn)" in text
+    assert re.search(r"alterparam krun = 5\nreset\nop\n", text)
+    assert re.search(r"if \$k eq 1\nalterparam krun = 1\nreset\nend\n", text)
     seen = set()
     for source, flag in iip2_tran.SOURCES.items():
         for pin in iip2_tran.PINS:
             for inverted in (False, True):
                 k = iip2_tran.krun(source, pin, inverted)
+                loaded = 5 if k > 4 else 1
+                c = _control_params(k)
+                assert _deck_params(loaded)["floating"] == flag
+                assert (c["pin"], c["pol"]) == (pin, -1 if inverted else 1)
+                # the netlist's own formulas give the same level and sign
                 p = _deck_params(k)
                 assert (p["floating"], p["pin"], p["pol"]) == (flag, pin, -1 if inverted else 1)
                 seen.add(k)

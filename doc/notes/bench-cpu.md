@@ -327,7 +327,16 @@ main deck 8-9 s, the op deck 1-4 s, three charge decks about 1.9 s each),
    memoryless cubic's textbook IIP3 in the bench's own test
    (tests/test_twotone_bench.py holds 0.05 dB; 30 ps 0.027, 20 ps 0.010).
 
-A whole `iip2_tran` draw (transistors and model, six draws at once):
+5. `iip2_tran`: eight runs after two resets in place of nine. A `reset`
+   expands the netlist again (0.46 s; with its alterparam about 0.75 s);
+   only the source's kind is a topology, so the centre-open source's runs
+   come first on the circuit its operating point loaded, then the grounded
+   one's after one alterparam and reset, and each run's level and sign is
+   an `alter` of the tones' amplitude. tt draw 1: IIP2 +48.91559 /
+   +49.51769 dBm against +48.91559 / +49.51767 with nine resets.
+
+A whole `iip2_tran` draw (transistors and model, six draws at once,
+before item 5):
 40-46 CPU-s against 57-63 s before (tt, ss_hot, ss_cold, ff_cold, ff_hot
 draws of the run above); figures within 0.02 dB of that run's.
 
