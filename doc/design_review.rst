@@ -303,9 +303,17 @@ not built yet stands on signoff/pending.
      - serious
      - a request taken when the synchronised word reads the same on two
        consecutive clocks
-     - the control block's bench with the bits skewed by up to a clock; a
-       planted copy without the filter must fail it
-     - not built yet (stage 7, the control block); on signoff/pending
+     - ``ctrl_tb`` (tb/ctrl_tb.sv): a reference model of the sequence
+       against rtl/lna_ctrl.sv clock by clock, 400 seeded random requests
+       with the two bits changing 0 to one clock apart, directed changes
+       straddling an edge for each two-bit change; rows ctrl_checks and
+       ctrl_mismatches; the planted fault ctrl_no_filter
+       (tests/faults/ctrl_no_filter.patch: the word of the clock before
+       taken every clock) must fail ctrl_mismatches
+     - met: 381371 checks, 0 mismatches; the planted copy 1336 mismatches
+       (`signoff sim signoff/dilnac.toml ctrl_tb` of a9194ee and the patched
+       copy run by hand; the fault's own run is in the sign-off's faults
+       group)
    * - DR21: the mode benches do not fit CI
      - serious
      - the mismatch benches made cheaper where every figure stays within
@@ -339,8 +347,15 @@ not built yet stands on signoff/pending.
    * - DR24: reset switched two slices at once
      - lesser
      - reset to bias on, slices off and bypass on, then the normal sequence
-     - the control block's reset test and invariants
-     - not built yet (stage 7, the control block); on signoff/pending
+     - ``ctrl_tb``: every output bit after each reset (also resets in
+       bypass and mid-sequence, one shorter than a clock) checked with
+       $isunknown (row ctrl_reset), and the reference model's reset walk
+       (bias on, slices off, bypass on, then W clocks, en_byp off, one
+       slice a move) compared clock by clock (ctrl_mismatches), with the
+       invariants (slice 3 only with slice 2, en_core or en_byp always on,
+       D clocks between moves, one chg pulse a move)
+     - met: 0 unknown bits, 0 mismatches (`signoff sim signoff/dilnac.toml
+       ctrl_tb` of a9194ee)
    * - DR25: the gp pole budget was stale
      - lesser
      - judge the CG path's flatness and the CG-CS phase at 860 MHz in each
