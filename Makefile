@@ -13,6 +13,8 @@
 #   make test                              the measurement tests, then `signoff run` of the core and of dilnac
 #   make datasheet                         doc/datasheet.md and its plots, from the signoff run in RUN
 #   make headroom                          M1's room Vds1 - Vdsat1 on the schematic at the five corners (doc/headroom.md)
+#   make gl                                the control block's synthesised netlist and the two views the mode-step
+#                                          benches run: its Icarus image for d_cosim and its transistor netlist
 
 CONFIG  := signoff/dilnac.toml
 CORNER  ?= tt
@@ -62,7 +64,7 @@ mc: pex
 	-signoff sim $(CONFIG) iip2_tran ac noise --corner $(RUN_CORNER) $(AT) --samples 40 --seed $(SEED) --out build/mc
 	$(PYTHON) doc/mc.py build/mc $(RUN_CORNER) $(SEED) doc/mc/$(RUN_CORNER)-seed$(SEED).md
 
-test: pex
+test: pex gl
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/lna_core.toml
 	signoff run $(CONFIG)
@@ -97,3 +99,60 @@ JOBS ?= 2
 datasheet:
 	test -f build/pex/lna_core.spice || $(MAKE) pex
 	$(PYTHON) doc/datasheet.py $(RUN) -j $(JOBS)
+
+# make gl: the control block (rtl/lna_ctrl.sv) as the flow synthesises it: the
+# stock OpenROAD flow's synthesis step on flow/config.mk, its work folder
+# redirected to build/ctrl/flow (the flow's own run, flow/ctrl_flow.sh, keeps
+# build/flow), and its netlist 1_2_yosys.v copied to build/ctrl/lna_ctrl_gl.v.
+# CTRL_SYNTH=yosys maps the RTL with Yosys alone onto the kit's typical
+# Liberty instead, for a tree without flow/config.mk; the default never falls
+# back to it. Then the two views of that netlist the benches run:
+# - build/ctrl/lna_ctrl.vvp, the Icarus image that d_cosim runs
+#   (benches/modestep.sp): the netlist, the kit's cell models and the wrapper
+#   benches/lna_ctrl_cosim.v. The models' specify blocks are left out
+#   (-gno-specify): Icarus refuses their ifnone edge paths, their delays are
+#   all 0, and the timing checks' delayed clock and data become plain copies;
+# - build/ctrl/lna_ctrl.spice, the transistor netlist (benches/ctrlstep.sp):
+#   Yosys write_spice onto the kit's cells' SPICE, pins in the order of their
+#   .subckt lines, checked by benches/lna_ctrl_spice.py;
+# - build/ctrl/lna_ctrl_state.inc (and _save.inc, _check.inc), the
+#   flip-flops' state a few clocks before the reset walk's slice move, from
+#   the netlist in Icarus, for ctrlstep's .ic and its checks that the
+#   transistors hold and follow it (benches/lna_ctrl_state.py).
+CTRL        := build/ctrl
+CTRL_SYNTH  ?= flow
+STDCELL     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+STDCELL_LIB := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+STDCELL_V   := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
+
+.PHONY: gl
+gl: $(CTRL)/lna_ctrl.vvp $(CTRL)/lna_ctrl.spice $(CTRL)/lna_ctrl_state.inc
+
+ifeq ($(CTRL_SYNTH),flow)
+$(CTRL)/lna_ctrl_gl.v: rtl/lna_ctrl.sv flow/config.mk flow/constraint.sdc
+	rm -rf $(CTRL)/flow
+	mkdir -p $(CTRL)/flow
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u MAKEOVERRIDES \
+	  $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/$(CTRL)/flow \
+	  FLOW_VARIANT=base synth > $(CTRL)/flow/synth.log 2>&1 || (tail -n 30 $(CTRL)/flow/synth.log; exit 1)
+	cp $(CTRL)/flow/results/ihp-sg13g2/lna_ctrl/base/1_2_yosys.v $@
+else ifeq ($(CTRL_SYNTH),yosys)
+$(CTRL)/lna_ctrl_gl.v: rtl/lna_ctrl.sv
+	mkdir -p $(CTRL)
+	yosys -q -l $(CTRL)/synth.log -p "read_slang rtl/lna_ctrl.sv --top lna_ctrl; synth -top lna_ctrl -flatten; \
+	  dfflibmap -liberty $(STDCELL_LIB); abc -liberty $(STDCELL_LIB); \
+	  hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; opt_clean -purge; \
+	  write_verilog -noattr -noexpr $@"
+else
+$(error CTRL_SYNTH is flow (the default) or yosys, not $(CTRL_SYNTH))
+endif
+
+$(CTRL)/lna_ctrl.vvp: $(CTRL)/lna_ctrl_gl.v benches/lna_ctrl_cosim.v
+	iverilog -g2012 -gno-specify -s lna_ctrl_cosim -o $@ benches/lna_ctrl_cosim.v $< $(STDCELL_V) \
+	  2> $(CTRL)/iverilog.log || (cat $(CTRL)/iverilog.log; exit 1)
+
+$(CTRL)/lna_ctrl.spice: $(CTRL)/lna_ctrl_gl.v benches/lna_ctrl_spice.py
+	$(PYTHON) benches/lna_ctrl_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+$(CTRL)/lna_ctrl_state.inc: $(CTRL)/lna_ctrl_gl.v $(CTRL)/lna_ctrl.spice benches/lna_ctrl_state.py
+	$(PYTHON) benches/lna_ctrl_state.py $(CTRL)/lna_ctrl_gl.v $(CTRL)/lna_ctrl.spice $@

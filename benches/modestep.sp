@@ -1,52 +1,47 @@
-* dilnac modestep bench: the output common mode through the gain steps (DR18)
-* high -> mid -> low -> mid -> high, one slice a move, each move with its
-* slice's Rb shunt pulse, as the control block drives them (stage 7); no RF.
+* dilnac modestep bench: the output common mode through the gain steps (DR18),
+* driven by the control block (stage 7): its synthesised netlist runs in Icarus
+* through d_cosim, and drives the core through the kit's standard-cell buffers
+* on transistors (DR21). After reset the block walks to high (low -> mid ->
+* high); then mid, low, mid and high are requested in turn: six moves, one
+* slice each, each with its slice's Rb shunt pulse. No RF.
 .include ../cells/lna.spice
 .include fixtures.spice
 .param vdd=1.2
-* the operating point is high mode (the opcheck's ranges, DR9)
-.param mode=3
+* the operating point is the block's reset state, both slices off: low mode
+* (the opcheck's ranges, DR9)
+.param mode=1
 .csparam mode={mode}
-* shunt = 1: each move's chg pulse; 0: chg held low, the diagnostic without
-* the shunt (DR18's failing case)
-.param shunt=1
-* lead before the first move, dwell after each move (the control block's D,
-* to be set from this bench's settling), the shunt pulse's length
-.param tlead=0.5u
-.param tdwell=3u
-.param tchg=100n
-.param tedge=1n
-.param t1='tlead'
-.param t2='tlead + tdwell'
-.param t3='tlead + 2*tdwell'
-.param t4='tlead + 3*tdwell'
-.param tstop='tlead + 4*tdwell'
-.csparam tlead={tlead}
-.csparam tdwell={tdwell}
-.csparam t1={t1}
-.csparam t2={t2}
-.csparam t3={t3}
-.csparam t4={t4}
+* the reference clock, 27 MHz, edges of 300 ps; rst_n low for the first 150 ns
+.param tclk={1/27e6}
+.param tedge=300p
+.param trst=150n
+* the block's dwell after a move (D = 81 clocks, rtl/lna_ctrl.sv), for rfmeas
+.param dwell={81*tclk}
+* the requests: high from the start (the reset walk: W = 160 clocks, en_byp
+* off, a dwell, slice 2 on, a dwell, slice 3 on, a dwell: done by about
+* 15.2 us); then mid, low, mid, high, each 3.5 us after the one before, so
+* after the block's last move for it (4-5 clocks after the request) and its
+* dwell. The mode word: 0 high, 1 mid, 2 low.
+.param treq1=15.5u
+.param tgap=3.5u
+.param treq2={treq1 + tgap}
+.param treq3={treq1 + 2*tgap}
+.param treq4={treq1 + 3*tgap}
+.param tstop={treq1 + 4*tgap}
+.csparam tclk={tclk}
+.csparam trst={trst}
+.csparam dwell={dwell}
+.csparam treq1={treq1}
+.csparam tgap={tgap}
+.csparam treq2={treq2}
+.csparam treq3={treq3}
+.csparam treq4={treq4}
 .csparam tstop={tstop}
+.csparam vsupply={vdd}
 vdd vdd 0 {vdd}
 vpga vpga 0 {vdd}
 xdut vdd 0 inp inn outp outn en_s2 en_s3 chg_s2 chg_s3 lna
 .include nodeset.inc
-* The control block's outputs: each a level at vdd through 1 kohm (its output
-* stage), 1 ns edges. Step 1 (t1, high -> mid): en_s3 falls; step 2 (t2,
-* mid -> low): en_s2 falls; step 3 (t3, low -> mid): en_s2 rises; step 4
-* (t4, mid -> high): en_s3 rises; each move's slice gets its chg pulse of
-* tchg from the move.
-vl2 l2 0 pwl(0 {vdd} {t2} {vdd} {t2+tedge} 0 {t3} 0 {t3+tedge} {vdd})
-vl3 l3 0 pwl(0 {vdd} {t1} {vdd} {t1+tedge} 0 {t4} 0 {t4+tedge} {vdd})
-vlc2 lc2 0 pwl(0 0 {t2} 0 {t2+tedge} {shunt*vdd} {t2+tchg} {shunt*vdd} {t2+tchg+tedge} 0
-+ {t3} 0 {t3+tedge} {shunt*vdd} {t3+tchg} {shunt*vdd} {t3+tchg+tedge} 0)
-vlc3 lc3 0 pwl(0 0 {t1} 0 {t1+tedge} {shunt*vdd} {t1+tchg} {shunt*vdd} {t1+tchg+tedge} 0
-+ {t4} 0 {t4+tedge} {shunt*vdd} {t4+tchg} {shunt*vdd} {t4+tchg+tedge} 0)
-r2 l2 en_s2 1k
-r3 l3 en_s3 1k
-rc2 lc2 chg_s2 1k
-rc3 lc3 chg_s3 1k
 * no RF: the source at 0 V, its resistance and the chokes on the pins
 xsrc emfd emfc inp inn 0 srcdiff
 vsd emfd 0 dc 0
@@ -54,39 +49,81 @@ vsc emfc 0 dc 0
 xchp inp 0 choke
 xchn inn 0 choke
 xload outp outn vpga 0 pgaload
+*
+* The control block. Its clock from a pulse source with real edges (which set
+* ngspice's breakpoints), rst_n and the mode word from levels; all four into
+* Icarus through adc_bridges with one threshold at vdd/2 (no unknown band, so
+* an edge is never an x at the flip-flops) and 1 ps delays (the bridges'
+* default is 1 ns).
+vclk clk 0 pulse(0 {vdd} {tclk/2} {tedge} {tedge} {tclk/2 - tedge} {tclk})
+vrst rst_n 0 pwl(0 0 {trst} 0 {trst + tedge} {vdd})
+vm1 mode1 0 pwl(0 0 {treq2} 0 {treq2 + tedge} {vdd} {treq3} {vdd} {treq3 + tedge} 0)
+vm0 mode0 0 pwl(0 0 {treq1} 0 {treq1 + tedge} {vdd} {treq2} {vdd} {treq2 + tedge} 0
++ {treq3} 0 {treq3 + tedge} {vdd} {treq4} {vdd} {treq4 + tedge} 0)
+actlin [clk rst_n mode1 mode0] [d_clk d_rst_n d_mode1 d_mode0] ctlin
+.model ctlin adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+* the gate-level netlist as the flow synthesises it (make gl), in Icarus, whose
+* cell models have no delay; its outputs 200 ps after Icarus gives them, about
+* the kit's flip-flops' clock-to-Q at typical (0.16-0.26 ns into light loads,
+* Liberty), not d_cosim's default 1 ns
+actl [d_clk d_rst_n d_mode1 d_mode0] [d_en_s2 d_en_s3 d_chg_s2 d_chg_s3 d_en_core d_en_byp d_busy] lna_ctrl
+.model lna_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/lna_ctrl.vvp"] delay=200p
+* the four slice controls back to levels at vdd, 100 ps edges, an unknown
+* level low: before Icarus gives its first output (the operating point) the
+* core sees the reset state, both slices off. en_core and en_byp drive nothing
+* yet (stage 8).
+actlout [d_en_s2 d_en_s3 d_chg_s2 d_chg_s3] [l_en_s2 l_en_s3 l_chg_s2 l_chg_s3] ctlout
+.model ctlout dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p
+* the block's output stage on transistors: the kit's 2x buffer on each
+* control, from the deck's vdd; after the analog cells, so their mismatch
+* draws stay as in the other benches
+xb_en_s2 en_s2 l_en_s2 vdd 0 sg13g2_buf_2
+xb_en_s3 en_s3 l_en_s3 vdd 0 sg13g2_buf_2
+xb_chg_s2 chg_s2 l_chg_s2 vdd 0 sg13g2_buf_2
+xb_chg_s3 chg_s3 l_chg_s3 vdd 0 sg13g2_buf_2
 * the unit rppd for opcheck.inc; the last instance, so the draws above hold
 xrunit 0 runit
 .option method=gear reltol=1e-4
 .control
-.include opcheck.inc
-* the move times, for rfmeas (modestep_plan.raw)
-let lead = tlead
-let dwell = tdwell
-let move1 = t1
-let move2 = t2
-let move3 = t3
-let move4 = t4
-settype notype lead dwell move1 move2 move3 move4
-write modestep_plan.raw lead dwell move1 move2 move3 move4
-* the output common mode, and for the post's diagnosis each half's I5 and
-* I6, the CM amplifier's output and the switched slices' M5 gates (p half)
-save v(outp) v(outn) v(xdut.vctl) i(v.xdut.vi5p) i(v.xdut.vi5n) i(v.xdut.vi6p) i(v.xdut.vi6n) v(xdut.xcore.xcs.g5p_s2) v(xdut.xcore.xcs.g5p_s3) v(en_s2) v(en_s3) v(chg_s2) v(chg_s3)
-* no 10 ps step (no tone, DR21): ngspice chooses the step, 2 ns at most; the
-* run starts from the operating point above (high mode)
+* the run's plan, for rfmeas (modestep_plan.raw): the clock, rst_n's release
+* (the request of high at reset), the four requests and their modes, the
+* block's dwell, vdd (the enables' threshold is vdd/2)
+let period = tclk
+let release = trst
+let req1 = treq1
+let req2 = treq2
+let req3 = treq3
+let req4 = treq4
+let mode_req0 = 0
+let mode_req1 = 1
+let mode_req2 = 2
+let mode_req3 = 1
+let mode_req4 = 0
+let dwell_block = dwell
+let supply = vsupply
+settype notype period release req1 req2 req3 req4 mode_req0 mode_req1 mode_req2 mode_req3 mode_req4 dwell_block supply
+write modestep_plan.raw period release req1 req2 req3 req4 mode_req0 mode_req1 mode_req2 mode_req3 mode_req4 dwell_block supply
+* the output common mode, the core's four controls and, for diagnosis, the
+* CM amplifier's output; and what the operating-point check reads
+save v(outp) v(outn) v(en_s2) v(en_s3) v(chg_s2) v(chg_s3) v(xdut.vctl)
+.include opcheck_save.inc
+* no 10 ps step (no tone, DR21): ngspice chooses the step, 2 ns at most, and
+* the clock's edges are breakpoints; the run starts from the operating point
+* of the reset state (low mode). It is the run's first analysis: d_cosim's
+* Icarus runs once in an ngspice process, so an op ahead of it would leave
+* the transient without the block
 tran 1n $&tstop 0 2n
 let vcm = 0.5*(v(outp)+v(outn))
 let vctl = v(xdut.vctl)
-let i5p = i(v.xdut.vi5p)
-let i5n = i(v.xdut.vi5n)
-let i6p = i(v.xdut.vi6p)
-let i6n = i(v.xdut.vi6n)
-let g5p_s2 = v(xdut.xcore.xcs.g5p_s2)
-let g5p_s3 = v(xdut.xcore.xcs.g5p_s3)
 let en2 = v(en_s2)
 let en3 = v(en_s3)
 let chg2 = v(chg_s2)
 let chg3 = v(chg_s3)
-settype notype vcm vctl i5p i5n i6p i6n g5p_s2 g5p_s3 en2 en3 chg2 chg3
-write modestep.raw vcm vctl i5p i5n i6p i6n g5p_s2 g5p_s3 en2 en3 chg2 chg3
+settype notype vcm vctl en2 en3 chg2 chg3
+write modestep.raw vcm vctl en2 en3 chg2 chg3
+* the operating-point check on the transient's first point, the operating
+* point it started from (opcheck_start.inc copies it into a plot of its own)
+.include opcheck_start.inc
+.include opcheck.inc
 .endc
 .end

@@ -368,43 +368,137 @@ def startup(folder: Path) -> dict:
     return out
 
 
-# The modestep bench: the output common mode through the gain steps high -> mid
-# -> low -> mid -> high (DR18). Each step's excursion is the largest |vcm - vcm at
-# the move| in the dwell after it; its settling, the time from the move until vcm
-# stays within MODESTEP_BAND of its value at the dwell's end. A step whose vcm
-# leaves that band in the dwell's last MODESTEP_HOLD has not settled: the bench
-# then prints no figure.
+# The mode-step benches (modestep: the control block in Icarus through d_cosim;
+# ctrlstep: its whole netlist on transistors): the output common mode at each
+# slice move the control block makes (DR18). The moves are read from the core's
+# enables, each a crossing of vdd/2 by en_s2 or en_s3, and held against the
+# moves that the requests ask for: from the reset state (both slices off),
+# slice 2 before slice 3 on the way up and after it on the way down. Each
+# move's span runs to the next move, or to the run's end. In its span, a
+# move's excursion is the largest |vcm - vcm at the move|, its settling the
+# time from the move until vcm stays within MODESTEP_BAND of its value at the
+# span's end; a move whose vcm still leaves that band in the span's last
+# MODESTEP_HOLD of the block's dwell has not settled, and the bench prints no
+# figure. So it does when a move is missing, out of order or extra, when a
+# request comes before the block has finished the one before (its last move
+# and dwell), or when the run ends less than a dwell after the last move.
 MODESTEP_BAND = 5e-3        # V
-MODESTEP_HOLD = 0.25        # of the dwell
+MODESTEP_HOLD = 0.25        # of the block's dwell
+# the slices on (en_s2, en_s3) of each mode word: 0 high, 1 mid, 2 low
+MODE_SLICES = {0: (1, 1), 1: (1, 0), 2: (0, 0)}
+MODE_NAMES = {0: "high", 1: "mid", 2: "low"}
+OP_MATCH = 2e-3             # V: the op's output CM against the transient's start
 
 
-def _modestep_plan(folder: Path) -> tuple[float, float, list[float]]:
-    plan = _plot(folder, "modestep_plan.raw")
-    lead, dwell = (float(plan.get(name)[0].real) for name in ("lead", "dwell"))
-    moves = [float(plan.get(f"move{k}")[0].real) for k in range(1, 5)]
-    if not (0 < lead <= moves[0] and dwell > 0
-            and all(b - a >= dwell * (1 - 1e-9) for a, b in zip(moves, moves[1:]))):
-        raise BenchError(f"a plan of lead {lead:g} s, dwell {dwell:g} s and moves at {moves} s "
-                         "does not give each step its dwell")
-    return lead, dwell, moves
+def _modestep_plan(folder: Path, name: str) -> dict:
+    """The deck's plan: the clock period, rst_n's release (the request at reset;
+    negative when the run starts after it), the later requests' times and every
+    request's mode word, the block's dwell and vdd."""
+    plan = _plot(folder, name)
+    value = {name: float(data[0].real) for name, data in plan.vectors.items()}
+    for key in ("period", "release", "mode_req0", "dwell_block", "supply"):
+        if key not in value:
+            raise BenchError(f"{name} has no {key}")
+    requests = [(value["release"], int(value["mode_req0"]))]
+    k = 1
+    while f"req{k}" in value:
+        requests.append((value[f"req{k}"], int(value[f"mode_req{k}"])))
+        k += 1
+    for time, mode in requests:
+        if mode not in MODE_SLICES:
+            raise BenchError(f"{name}: mode word {mode} at {time:g} s is not high, mid or low")
+    if any(b[0] <= a[0] for a, b in zip(requests, requests[1:])) or not value["dwell_block"] > 0:
+        raise BenchError(f"{name}: requests {requests} not in time order, or no dwell")
+    return {"requests": requests, "dwell": value["dwell_block"], "vdd": value["supply"],
+            "period": value["period"]}
 
 
-def modestep(folder: Path) -> dict:
-    """excursion_step<k>_mv and settle_step<k>_us of the four steps, and their worst."""
-    lead, dwell, moves = _modestep_plan(folder)
-    p = _plot(folder, "modestep.raw")
+def _crossings(t, x, level) -> list[tuple[float, int]]:
+    """Each crossing of level by x: (time, +1 rising or -1 falling), interpolated."""
+    above = x > level
+    out = []
+    for i in np.nonzero(above[1:] != above[:-1])[0]:
+        t0, t1, x0, x1 = t[i], t[i + 1], x[i], x[i + 1]
+        out.append((t0 + (level - x0) * (t1 - t0) / (x1 - x0), 1 if above[i + 1] else -1))
+    return out
+
+
+def _moves_for(start: tuple[int, int], end: tuple[int, int]) -> list[tuple[str, int]]:
+    """The control block's moves from one pair of slices to another: slice 2 on
+    before slice 3, slice 3 off before slice 2."""
+    s2, s3 = start
+    moves = []
+    if end[1] < s3:
+        moves.append(("en_s3", -1))
+    if end[0] < s2:
+        moves.append(("en_s2", -1))
+    if end[0] > s2:
+        moves.append(("en_s2", 1))
+    if end[1] > s3:
+        moves.append(("en_s3", 1))
+    return moves
+
+
+def _move_name(move) -> str:
+    return f"{move[0]} {'on' if move[1] > 0 else 'off'}"
+
+
+def modestep(folder: Path, prefix: str = "modestep") -> dict:
+    """excursion_step<k>_mv and settle_step<k>_us of every move in order, their
+    worst, and request_to_mode_req<k>_us (request k to the block's last move for
+    it), their worst request_to_mode_us, and request_to_mode_reset_us (from
+    rst_n's release) when the run holds the release."""
+    plan = _modestep_plan(folder, f"{prefix}_plan.raw")
+    p = _plot(folder, f"{prefix}.raw")
     t, vcm = p.scale.real, p.get("vcm").real
-    if t[-1] < (moves[-1] + dwell) * (1 - 1e-9):
-        raise BenchError(f"modestep.raw ends at {t[-1]:.6g} s, before the last dwell's end "
-                         f"{moves[-1] + dwell:.6g} s")
+    dwell, level = plan["dwell"], plan["vdd"] / 2
+
+    # the operating point that was checked is the run's start: the reset
+    # state, both slices off, and the transient's first point
+    op = _plot(folder, "op.raw")
+    n_on = float(op.get("n_on")[0].real)
+    if n_on != 1:
+        raise BenchError(f"the operating point has {n_on:g} slices on, not 1 (both switched slices off)")
+    v_cmo = float(op.get("v_cmo")[0].real)
+    if abs(v_cmo - vcm[0]) > OP_MATCH:
+        raise BenchError(f"the op's output CM {v_cmo:.4f} V is not the transient's start {vcm[0]:.4f} V")
+
+    seen = sorted([(time, "en_s2", d) for time, d in _crossings(t, p.get("en2").real, level)] +
+                  [(time, "en_s3", d) for time, d in _crossings(t, p.get("en3").real, level)])
+    requests = plan["requests"]
+    slices = (0, 0)
+    moves, last = [], {}
+    for k, (time, mode) in enumerate(requests):
+        until = requests[k + 1][0] if k + 1 < len(requests) else np.inf
+        want = _moves_for(slices, MODE_SLICES[mode])
+        got = [(name, d) for when, name, d in seen if time <= when < until]
+        if got != want:
+            raise BenchError(f"request {k} ({MODE_NAMES[mode]} at {time * 1e6:.3f} us): the block "
+                             f"made [{', '.join(map(_move_name, got))}], the request asks for "
+                             f"[{', '.join(map(_move_name, want))}]: a move is missing, extra or out of order")
+        times = [when for when, _, _ in seen if time <= when < until]
+        if k and moves and time < moves[-1] + dwell * (1 - 1e-9):
+            raise BenchError(f"request {k} at {time * 1e6:.3f} us comes before the block has finished "
+                             f"the one before (last move at {moves[-1] * 1e6:.3f} us, dwell {dwell * 1e6:.3f} us)")
+        moves += times
+        if times:
+            last[k] = times[-1]
+        slices = MODE_SLICES[mode]
+    early = [when for when, _, _ in seen if when < requests[0][0]]
+    if early or not moves:
+        raise BenchError(f"moves before the request at reset {early}, or no move at all")
+    if t[-1] < moves[-1] + dwell * (1 - 1e-9):
+        raise BenchError(f"{prefix}.raw ends at {t[-1] * 1e6:.4f} us, less than the block's dwell "
+                         f"{dwell * 1e6:.3f} us after the last move at {moves[-1] * 1e6:.4f} us")
+
     before = t < moves[0]
-    drift = np.abs(vcm[before] - vcm[0]).max()
+    drift = np.abs(vcm[before] - vcm[0]).max() if before.any() else 0.0
     if drift > MODESTEP_BAND:
         raise BenchError(f"vcm moves by {drift * 1e3:.1f} mV before the first move: "
                          "the run did not start from a settled operating point")
     out = {}
     for k, move in enumerate(moves, 1):
-        end = move + dwell
+        end = moves[k] if k < len(moves) else t[-1]
         inside = (t >= move) & (t <= end)
         tw, xw = t[inside], vcm[inside]
         start, final = np.interp(move, t, vcm), np.interp(end, t, vcm)
@@ -419,12 +513,34 @@ def modestep(folder: Path) -> dict:
         if settled > end - MODESTEP_HOLD * dwell:
             raise BenchError(f"step {k}: vcm still leaves {MODESTEP_BAND * 1e3:g} mV of its final "
                              f"{final:.4f} V at {tw[outside[-1]] - move:.3g} s after the move, "
-                             f"in the last {MODESTEP_HOLD:g} of the {dwell:g} s dwell: not settled")
+                             f"in the last {MODESTEP_HOLD:g} of the dwell before the span's end: not settled")
         out[f"excursion_step{k}_mv"] = np.abs(np.append(xw, final) - start).max() * 1e3
         out[f"settle_step{k}_us"] = (settled - move) * 1e6
-    out["excursion_max_mv"] = max(out[f"excursion_step{k}_mv"] for k in range(1, 5))
-    out["settle_max_us"] = max(out[f"settle_step{k}_us"] for k in range(1, 5))
+    out["excursion_max_mv"] = max(out[f"excursion_step{k}_mv"] for k in range(1, len(moves) + 1))
+    out["settle_max_us"] = max(out[f"settle_step{k}_us"] for k in range(1, len(moves) + 1))
+    after = [k for k in range(1, len(requests))]
+    for k in after:
+        if k not in last:
+            raise BenchError(f"request {k} asks for no move")
+        out[f"request_to_mode_req{k}_us"] = (last[k] - requests[k][0]) * 1e6
+    if after:
+        out["request_to_mode_us"] = max(out[f"request_to_mode_req{k}_us"] for k in after)
+    if requests[0][0] >= 0 and 0 in last:
+        out["request_to_mode_reset_us"] = (last[0] - requests[0][0]) * 1e6
     return out
+
+
+def ctrlstep(folder: Path) -> dict:
+    """The ctrlstep bench: modestep's figures on the whole netlist on transistors,
+    which must have held its flip-flops' starting state (.ic) until the first
+    clock edge and reached the reference's state near the run's end."""
+    state = _plot(folder, "ctrlstep_state.raw")
+    for name, when in (("ctl_off_start", "before the first clock edge"), ("ctl_off_end", "near the run's end")):
+        off = float(state.get(name)[0].real)
+        if off != 0:
+            raise BenchError(f"{off:g} flip-flops of the netlist on transistors are off the reference's "
+                             f"state {when}")
+    return modestep(folder, "ctrlstep")
 
 
 def headroom(folder: Path) -> dict:
@@ -436,7 +552,7 @@ def headroom(folder: Path) -> dict:
 
 
 BENCHES = {"ac": ac, "modes": modes, "noise": noise_, "twotone": twotone_, "zin": zin, "cmloop": cmloop, "startup": startup,
-           "headroom": headroom, "modestep": modestep}
+           "headroom": headroom, "modestep": modestep, "ctrlstep": ctrlstep}
 
 
 def main(argv=None) -> int:

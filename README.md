@@ -75,8 +75,10 @@ none in the RF path; chg_s2 and chg_s3 close a shunt of about 1 kΩ across
 that slice's Rb for about 100 ns at each move (DR18). An off slice is
 replaced at the outputs by a dummy load of about its output resistance,
 which keeps the gain steps at the ratios of N_G (doc/notes/gain-step-ro.md).
-The control block (stage 7, not built yet) will drive these four inputs;
-every bench drives them from a 1.2 V level through 1 kΩ
+The control block (stage 7, `rtl/lna_ctrl.sv`) drives these four inputs
+in the mode-step benches (`modestep` and `ctrlstep`, below; its synthesised
+netlist, `make gl`, doc/notes/ctrl-cosim.md); every other bench drives them
+from a 1.2 V level through 1 kΩ
 (`benches/fixtures.spice`, `modeset`) and takes the mode as the parameter
 `mode` (the slices on, 3 when not given: `signoff sim signoff/dilnac.toml ac
 --at mode=2`). The operating-point check's ranges for I4, I5 and I6 scale
@@ -107,7 +109,8 @@ with 9.05 kΩ on each input pin, and the PGA's common-source input as load.
 | `cmloop` | AC, 1 kHz–10 GHz, the CM loop broken at the core's port vctl, Tian's method: T = (Tv·Ti − 1)/(Tv + Ti + 2) | phase_margin_deg, ugf_hz, dc_loop_gain_db, gain_margin_db (gain_margin_floor_db when the phase never reaches −180°) |
 | `startup` | transient, vdd 0 → the corner's supply in 1 µs, 20 µs from every node at 0 V; again with a 1 ms ramp | settle_us: last exit from ±1 % of final of the bias reference current, the output CM or M5's current of either half, from the ramp's start; the whole 20 µs when a final value of these or of M6's current of either half misses the operating point by more than 1 % (DR4, DR17); final_err_*_pct, each final value against the operating point; settle_slow_us for the 1 ms ramp; power_mw over the last µs, without the PGA load's supply |
 | `modes` | the three modes in one run (`alterparam mode`): each mode's operating-point check, AC 48–860 MHz in 4 MHz steps, then AC with the outputs shorted at RF (1 F between them) | per mode (high, mid, low): gain_min, s11_max, pin_cap_860, power; cg_flat (\|ρ\| in dB), cg_cs_phase (its angle) and cancel_860 (−20·log₁₀\|1 − ρ\|), ρ the CG path's short-circuit current over the CS path's at 860 MHz against 100 MHz (DR25), cg_alone_flat, cs_alone_flat; gain_step_hm_db and gain_step_ml_db at the frequency where each strays furthest from 20·log₁₀(3/2) and 20·log₁₀(2) |
-| `modestep` | transient, high → mid → low → mid → high, one slice a move with its 100 ns chg pulse, enables and pulses from 1.2 V through 1 kΩ with 1 ns edges, 3 µs dwells, ngspice's own step (2 ns at most) | excursion_step1..4_mv and excursion_max_mv: the output CM's largest move in the dwell after each move; settle_step1..4_us and settle_max_us: until it stays within 5 mV of its final value (DR18) |
+| `modestep` | transient, the control block's synthesised netlist in Icarus through d_cosim (27 MHz clock from a pulse source, 300 ps edges, rst_n and the mode word through adc_bridges), its four slice controls through dac_bridges and the kit's sg13g2_buf_2 on transistors into the core; after reset the block walks low → mid → high, then mid, low, mid, high are requested 3.5 µs apart: six moves, each with its chg pulse (3 clocks); 29.5 µs, ngspice's own step (2 ns at most, the clock's edges breakpoints); the operating-point check on the transient's first point, the reset state (low mode) | excursion_step1..6_mv and excursion_max_mv: the output CM's largest move in each move's span (to the next move or the run's end), moves read from the enables' crossings of vdd/2; settle_step1..6_us and settle_max_us: until it stays within 5 mV of its value at the span's end (DR18); request_to_mode_req1..4_us and request_to_mode_us: from a request to the block's last move for it; request_to_mode_reset_us: from rst_n's release |
+| `ctrlstep` | transient at tt, the control block's whole synthesised netlist on transistors (Yosys write_spice onto the kit's cells' SPICE, about 1,560 transistors), the same clock and buffers; one step, the reset walk's low → mid with the mode word at mid, started 3¼ clocks before the move from the flip-flops' state in Icarus (.ic, checked to hold and to follow the reference), 3.2 µs (DR21) | excursion_step1_mv, settle_step1_us, excursion_max_mv, settle_max_us as modestep's |
 | `iip2_tran` | command, one mismatch draw at the run's gain mode (`$SIGNOFF_MODE`, 3 when absent): transistor two-tone at 200/250 MHz (product at 450 MHz) on the full `lna` netlist, −50 and −40 dBm a tone, each level also with the input inverted (the product from the pair's even part), runs of 40 ns at a 20 ps step, window 20–40 ns, grounded-centre and floating 100 Ω source (`srcfloat`) in one ngspice run, so on one draw (DR10, DR11) | iip2_dbm (the worse source), iip2_grounded_dbm, iip2_floating_dbm, im2_slope_grounded, im2_slope_floating (outside 2 ± 0.2 the run fails), im2_dbc_grounded, im2_dbc_floating; then the model on the same draw (its block simulations' operating point must equal the run's, DR7): iip2_model_dbm, iip2_model_grounded_dbm, iip2_model_floating_dbm, iip2_error_db (the larger over the sources of \|model − transistor\|) |
 | `iip2` | command, one mismatch draw at the run's gain mode: the model's block simulations on the full `lna` netlist, then the model at 200/250 MHz, −50 and −40 dBm a tone, both sources | iip2_dbm (the worse source), iip2_grounded_dbm, iip2_floating_dbm, im2 slopes; each half's match = gm1(1−N_PF)Rs and cancel = gm5/(gm1·N_G); err_*_pct, the halves' differences in gm1, N_PF, N_G, gm5 and output conductance; ng_mismatch_pct |
 | `model` | command, one corner at the run's gain mode: the block simulations, the model's IIP3 at 450/455 MHz (−40, −35, −30 dBm), the twotone deck's −35 dBm run (`levels=1`, the run the twotone bench's iip3_dbm comes from) and the noise deck on the same netlist | iip3_model_dbm, iip3_tran_dbm, iip3_error_db = \|model − transistor\| (DR12); nf_model_db (the .noise contributions over the model's gain) and nf_bench_db; nfm_*: each device group's share of F − 1 through the model; gain_model_450_db |
@@ -268,17 +271,21 @@ took 16 min 29 s and 114 CPU-minutes.
 
 ## Set-up
 
-Two commands, from a clone (the machine needs ngspice 45, the IHP SG13G2 kit
-under `PDK_ROOT` and `signoff`; `.ci/run` installs the Python packages of
-`requirements.txt`):
+Two commands, from a clone (the machine needs ngspice 45 with d_cosim's
+Icarus library (ivlng), Icarus Verilog, Yosys, the stock OpenROAD flow under
+`FLOW_HOME`, the IHP SG13G2 kit under `PDK_ROOT` and `signoff`; `.ci/run`
+installs the Python packages of `requirements.txt`):
 
     make sim      # the main job: ac and noise at the typical corner
                   # (make sim CORNER=ss VDD=1.08 T=85 for another process, supply, temperature)
-    make test     # make pex, the measurement tests (pytest), then `signoff run`
+    make test     # make pex and make gl, the measurement tests (pytest), then `signoff run`
                   # of signoff/lna_core.toml and signoff/dilnac.toml
 
 Also: `make layout` (the core's GDS and picture), `make pex` (its merged
-extraction; `make sim` and `make test` run it first); `make twotone F=450e6` (two-tone IIP3 at F and F + 5 MHz); `make mc
+extraction; `make sim` and `make test` run it first); `make gl` (the control
+block's synthesised netlist, the stock flow's synthesis step on
+`flow/config.mk`, and its Icarus image, transistor netlist and ctrlstep's
+starting state under `build/ctrl/`; `make test` runs it first); `make twotone F=450e6` (two-tone IIP3 at F and F + 5 MHz); `make mc
 SEED=7` (iip2_tran, ac and noise over 40 mismatch draws from seed 7 at the
 corner CORNER, the table written to `doc/mc/`); `make crossings` (ac,
 cmloop and startup at 14 supply, temperature and process crossings beyond
@@ -306,7 +313,7 @@ failed is on `signoff/pending`, which CI prints.
 
 - `cells/` the blocks, hand-written SPICE subcircuits
 - `layout/` the core's layout script, the picture's script and the merge of its extraction
-- `benches/` plain ngspice decks, `fixtures.spice`, the operating-point check (`opcheck.inc`, `opcheck.toml`)
+- `benches/` plain ngspice decks, `fixtures.spice`, the operating-point check (`opcheck.inc`, `opcheck.toml`; `opcheck_save.inc` and `opcheck_start.inc`, generated by `opcheck_start.py`, for the benches whose transient comes first); the control block's views for the mode-step benches (`lna_ctrl_cosim.v`, d_cosim's top; `lna_ctrl_spice.py`, its transistor netlist; `lna_ctrl_state.py`, ctrlstep's starting state)
 - `rfmeas/` measurement code: raw files, intercepts, noise factor, operating-point check, each bench's figures (`post.py`), the transistor IIP2 of one draw (`iip2_tran.py`)
 - `model/` the behavioural model and its command benches (`iip2`, `model`, `iip2_tran`)
 - `tests/` pytest tests of rfmeas and the model, the planted faults (`tests/faults/`)
