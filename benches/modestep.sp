@@ -11,7 +11,8 @@
 * (the opcheck's ranges, DR9)
 .param mode=1
 .csparam mode={mode}
-* the reference clock, 27 MHz, edges of 300 ps; rst_n low for the first 150 ns
+* the reference clock, 27 MHz; the levels' edges 300 ps; rst_n low for the
+* first 150 ns
 .param tclk={1/27e6}
 .param tedge=300p
 .param trst=150n
@@ -50,12 +51,16 @@ xchp inp 0 choke
 xchn inn 0 choke
 xload outp outn vpga 0 pgaload
 *
-* The control block. Its clock from a pulse source with real edges (which set
-* ngspice's breakpoints), rst_n and the mode word from levels; all four into
-* Icarus through adc_bridges with one threshold at vdd/2 (no unknown band, so
-* an edge is never an x at the flip-flops) and 1 ps delays (the bridges'
-* default is 1 ns).
-vclk clk 0 pulse(0 {vdd} {tclk/2} {tedge} {tedge} {tclk/2 - tedge} {tclk})
+* The control block. Its clock is the tuner's 27 MHz reference as a TCXO
+* gives it, a sine of vdd peak to peak, its first rising crossing at tclk/2;
+* rst_n and the mode word from levels; all four into Icarus through
+* adc_bridges with one threshold at vdd/2 (no unknown band, so an edge is
+* never an x at the flip-flops) and 1 ps delays (the bridges' default is
+* 1 ns). The bridge sees a crossing at ngspice's next point, at most 2 ns
+* late. A pulse source with 300 ps edges gave the same excursions (to 0.01
+* mV) and settling (within 3 ns) at tt, at 2.5 times the CPU: its four
+* breakpoints a period held ngspice's step down (doc/notes/ctrl-cosim.md).
+vclk clk 0 sin({vdd/2} {vdd/2} {1/tclk} 0 0 -180)
 vrst rst_n 0 pwl(0 0 {trst} 0 {trst + tedge} {vdd})
 vm1 mode1 0 pwl(0 0 {treq2} 0 {treq2 + tedge} {vdd} {treq3} {vdd} {treq3 + tedge} 0)
 vm0 mode0 0 pwl(0 0 {treq1} 0 {treq1 + tedge} {vdd} {treq2} {vdd} {treq2 + tedge} 0
