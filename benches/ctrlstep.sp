@@ -60,7 +60,11 @@ xb_chg_s3 chg_s3 l_chg_s3 vdd 0 sg13g2_buf_2
 * the unit rppd for opcheck.inc; the last instance, so the draws above hold
 xrunit 0 runit
 .include $ROOT/build/ctrl/lna_ctrl.spice
-.option method=gear reltol=1e-4
+* reltol 1e-3: the standard cells' fast internal edges at each clock edge held
+* ngspice to small steps; at tt 344 CPU-s against 689 at 1e-4, the excursion
+* 323.0 mV against 320.7 and the settling 1.217 us against 1.218 (a 5 ns
+* largest step alone: 619 CPU-s, the same figures; doc/notes/ctrl-cosim.md)
+.option method=gear reltol=1e-3
 .control
 * the run's plan, for rfmeas (ctrlstep_plan.raw): the clock, rst_n's release
 * (the request of mid, before the run), the block's dwell, vdd

@@ -54,6 +54,11 @@ mid, low, mid and high are requested 3.5 us apart: six moves.
 - In `ctrlstep` the same sine clock into the flip-flops on transistors
   stopped the run (timestep too small at 27 ns): its clock stays a pulse
   source with 300 ps edges.
+- `ctrlstep` took 689 CPU-s at tt with reltol 1e-4: the standard cells'
+  fast internal edges at each clock edge hold ngspice to small steps. At
+  reltol 1e-3 it takes 344 CPU-s, the excursion 323.0 mV against 320.7 and
+  the settling 1.217 us against 1.218 (a 5 ns largest step alone: 619
+  CPU-s, the same figures); it runs at 1e-3.
 - The walk from reset (W, a dwell and the move) is about 9 us; on
   transistors that is three times the run, so `ctrlstep` starts from the
   flip-flops' state by .ic, checked as above.
