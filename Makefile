@@ -20,6 +20,8 @@
 #                                          benches run: its Icarus image for d_cosim and its transistor netlist
 
 CONFIG  := signoff/dilnac.toml
+# the stock OpenROAD flow (make gl, make flow)
+export FLOW_HOME ?= /opt/orfs/flow
 CORNER  ?= tt
 VDD     ?=
 T       ?=
