@@ -269,8 +269,11 @@ not built yet stands on signoff/pending.
      - a shunt switch of about 1 kohm across each slice's Rb, closed for
        about 100 ns at each move
      - the mode-step bench's excursion row, at most 50 mV at tt and ss_hot
-       (``modestep``, high -> mid -> low -> mid -> high, each move with its
-       chg pulse; tests/test_modestep.py)
+       (``modestep``: the control block's synthesised netlist through
+       d_cosim and the kit's buffers on transistors, its reset walk low ->
+       mid -> high, then mid, low, mid, high requested, each move with its
+       chg pulse; tests/test_modestep.py); ``ctrlstep``, the low -> mid step
+       with the whole netlist on transistors at tt (stretch row)
      - schematic: fails, 365.9 mV at tt and 362.1 mV at ss_hot, both at the
        up-steps (without the shunt 325.8 and 309.0 mV); the shunt makes the
        new slice's gate follow vb5, but vb5 sags from 0.505 to 0.21 V (tt)
@@ -284,7 +287,10 @@ not built yet stands on signoff/pending.
        between the corners (doc/notes/modestep.md). With the slices' pass
        switch a PMOS (doc/notes/pass-switch.md), signoff run of 2b7349d on
        the extracted core: 319.9 mV at tt, 308.2 mV at ss_hot (the low ->
-       mid step; the down-steps 40-60 mV), unmet; on signoff/pending
+       mid step; the down-steps 40-60 mV), unmet; on signoff/pending.
+       Driven by the control block (doc/notes/ctrl-cosim.md): the same,
+       319.9 mV at tt and 308.2 mV at ss_hot, ctrlstep 323.0 mV (clean-clone
+       CI run named in the README)
    * - DR19: the I6 budget ignored the I6/I4 rule
      - lesser
      - nominal I6 0.8-1.4 mA and I6/I4 at most 0.3 at every corner and
