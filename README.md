@@ -84,6 +84,52 @@ from a 1.2 V level through 1 kΩ
 --at mode=2`). The operating-point check's ranges for I4, I5 and I6 scale
 with the slices on, read from the enables (DR9).
 
+### Control block
+
+`rtl/lna_ctrl.sv` (synthesisable SystemVerilog, 29 flip-flops on the kit's
+standard cells at 1.2 V) takes the tuner's requested mode and moves the
+core's slices one at a time, with a dwell after each move and a shunt pulse
+on the moved slice's Rb, and will enter and leave bypass in a safe order.
+
+| port | direction | width | meaning |
+|---|---|---|---|
+| clk | in | 1 | reference clock, 27 MHz |
+| rst_n | in | 1 | reset, asserted low asynchronously, released synchronously |
+| mode | in | 2 | requested mode: 0 high, 1 mid, 2 low, 3 bypass; from another clock domain |
+| en_s2, en_s3 | out | 1 each | slice enables (high 11, mid 10, low 00) |
+| chg_s2, chg_s3 | out | 1 each | a pulse of 3 clocks (111 ns) at each move of that slice: its Rb shunt (DR18) |
+| en_core | out | 1 | core and CM loop on (bypass, stage 8: drives nothing yet) |
+| en_byp | out | 1 | bypass path on (stage 8: drives nothing yet) |
+| busy | out | 1 | a mode change in progress |
+
+Sequences:
+- `mode` passes a two-flop synchroniser a bit, and a request is taken only
+  when the synchronised word reads the same on two consecutive clocks, so a
+  word whose bits straddle an edge (01 → 10 read as 00 or 11) is never
+  taken (DR20).
+- One slice a move toward the request (up: slice 2 then 3; down: 3 then 2),
+  a chg pulse with each move, then a dwell of D = 81 clocks (3.0 µs, about
+  twice the mode-step bench's settling at ss_hot); a new request retargets
+  the walk at the next move.
+- Into bypass: slices down to low, en_byp on, after the dwell en_core off;
+  out of bypass: en_core on, W = 160 clocks (5.9 µs, more than the 5 µs
+  settle row), en_byp off, then slices up. en_core and en_byp are never both
+  off.
+- Reset: bias on, both slices off, bypass on; then the normal walk to the
+  requested mode (DR24). Every output comes from a flip-flop (three that
+  reset to 1 through an inverter after a reset flip-flop in the gate-level
+  netlist, the kit having no set flip-flop but its scan cell).
+
+Checks (command benches without corners): `ctrl_tb` (`tb/ctrl_tb.sv`, Icarus,
+`make ctrl`): a reference model of the sequence compared clock by clock,
+seeded random requests with the two bits up to a clock apart, resets
+mid-sequence, the invariants, and every output bit after reset
+(`$isunknown`); the planted fault `ctrl_no_filter` (the two-read filter
+taken out) must fail it. `ctrl_flow` (`flow/ctrl_flow.sh`, `make flow`):
+the kit's stock OpenROAD flow at 27 MHz with the slow and fast Liberty views
+and a 5 % derate, routing violations and each corner's worst setup and hold
+slack (OpenROAD's STA on the routed design, one corner at a time).
+
 Each device's size and its reason stand beside it in the cell files; design
 failures met on the way are in `doc/notes/`, the review findings with their
 fixes, tests and results in `doc/design_review.rst`.
@@ -104,16 +150,18 @@ with 9.05 kΩ on each input pin, and the PGA's common-source input as load.
 |---|---|---|
 | `ac` | AC, 48–860 MHz, 301 points; 100 MHz differential and common mode | i6_p_ma, i6_n_ma, i6_i4_p, i6_i4_n: M6's current of each half and its ratio to I4 from the operating point (DR19); gain_min_db, gain_max_db, gain_droop_db, gain_860_db, s11_max_db; zin_dm_ohm (a half) and zin_cm_ohm (a pin) at 100 MHz (DR1); g5_divider_min, g5_divider_860 and pin_cap_860_pf (DR3) |
 | `noise` | .noise, 48–860 MHz, 301 points, referred to the differential EMF | nf_avg_db (10·log₁₀ of the mean F, F = 1 + S_in/(4k·290 K·100 Ω)), nf_min_db, nf_max_db; nfc_*: each device group's band-averaged share of F−1 (DR2), nfc_rest, nfc_all |
-| `twotone` | transient, tones at F and F + 5 MHz at −40, −35, −30 dBm a tone; a window of whole periods of every product, 200 ns after 100 ns (1 µs after 200 ns when F is no multiple of 5 MHz), slow settling fitted out; tmax 10 ps | iip3_dbm (the lower sideband at −35 dBm), iip3_lower_dbm, iip3_upper_dbm, im3_slope_lower, im3_slope_upper, im3_dbc, im3_min_dbc; a slope outside 3 ± 0.3 prints no IIP3 (DR8, doc/notes/im3-slope.md) |
+| `twotone` | transient, tones at F and F + 5 MHz at −40, −35, −30 dBm a tone; a window of whole periods of every product, 200 ns after 100 ns (1 µs after 200 ns when F is no multiple of 5 MHz), slow settling fitted out; a 30 ps step | iip3_dbm (the lower sideband at −35 dBm), iip3_lower_dbm, iip3_upper_dbm, im3_slope_lower, im3_slope_upper, im3_dbc, im3_min_dbc; a slope outside 3 ± 0.3 prints no IIP3 (DR8, doc/notes/im3-slope.md) |
 | `zin` | AC, 1 MHz–10 GHz, 60 points a decade, test currents, no source, chokes in | re_min_ohm (the least Re of Z_dm and Z_cm, each pin to vss) and re_min_freq_hz, re_min_dm_ohm, re_min_cm_ohm |
 | `cmloop` | AC, 1 kHz–10 GHz, the CM loop broken at the core's port vctl, Tian's method: T = (Tv·Ti − 1)/(Tv + Ti + 2) | phase_margin_deg, ugf_hz, dc_loop_gain_db, gain_margin_db (gain_margin_floor_db when the phase never reaches −180°) |
 | `startup` | transient, vdd 0 → the corner's supply in 1 µs, 20 µs from every node at 0 V; again with a 1 ms ramp | settle_us: last exit from ±1 % of final of the bias reference current, the output CM or M5's current of either half, from the ramp's start; the whole 20 µs when a final value of these or of M6's current of either half misses the operating point by more than 1 % (DR4, DR17); final_err_*_pct, each final value against the operating point; settle_slow_us for the 1 ms ramp; power_mw over the last µs, without the PGA load's supply |
 | `modes` | the three modes in one run (`alterparam mode`): each mode's operating-point check, AC 48–860 MHz in 4 MHz steps, then AC with the outputs shorted at RF (1 F between them) | per mode (high, mid, low): gain_min, s11_max, pin_cap_860, power; cg_flat (\|ρ\| in dB), cg_cs_phase (its angle) and cancel_860 (−20·log₁₀\|1 − ρ\|), ρ the CG path's short-circuit current over the CS path's at 860 MHz against 100 MHz (DR25), cg_alone_flat, cs_alone_flat; gain_step_hm_db and gain_step_ml_db at the frequency where each strays furthest from 20·log₁₀(3/2) and 20·log₁₀(2) |
-| `modestep` | transient, the control block's synthesised netlist in Icarus through d_cosim (27 MHz clock from a pulse source, 300 ps edges, rst_n and the mode word through adc_bridges), its four slice controls through dac_bridges and the kit's sg13g2_buf_2 on transistors into the core; after reset the block walks low → mid → high, then mid, low, mid, high are requested 3.5 µs apart: six moves, each with its chg pulse (3 clocks); 29.5 µs, ngspice's own step (2 ns at most, the clock's edges breakpoints); the operating-point check on the transient's first point, the reset state (low mode) | excursion_step1..6_mv and excursion_max_mv: the output CM's largest move in each move's span (to the next move or the run's end), moves read from the enables' crossings of vdd/2; settle_step1..6_us and settle_max_us: until it stays within 5 mV of its value at the span's end (DR18); request_to_mode_req1..4_us and request_to_mode_us: from a request to the block's last move for it; request_to_mode_reset_us: from rst_n's release |
-| `ctrlstep` | transient at tt, the control block's whole synthesised netlist on transistors (Yosys write_spice onto the kit's cells' SPICE, about 1,560 transistors), the same clock and buffers; one step, the reset walk's low → mid with the mode word at mid, started 3¼ clocks before the move from the flip-flops' state in Icarus (.ic, checked to hold and to follow the reference), 3.2 µs (DR21) | excursion_step1_mv, settle_step1_us, excursion_max_mv, settle_max_us as modestep's |
-| `iip2_tran` | command, one mismatch draw at the run's gain mode (`$SIGNOFF_MODE`, 3 when absent): transistor two-tone at 200/250 MHz (product at 450 MHz) on the full `lna` netlist, −50 and −40 dBm a tone, each level also with the input inverted (the product from the pair's even part), runs of 40 ns at a 20 ps step, window 20–40 ns, grounded-centre and floating 100 Ω source (`srcfloat`) in one ngspice run, so on one draw (DR10, DR11) | iip2_dbm (the worse source), iip2_grounded_dbm, iip2_floating_dbm, im2_slope_grounded, im2_slope_floating (outside 2 ± 0.2 the run fails), im2_dbc_grounded, im2_dbc_floating; then the model on the same draw (its block simulations' operating point must equal the run's, DR7): iip2_model_dbm, iip2_model_grounded_dbm, iip2_model_floating_dbm, iip2_error_db (the larger over the sources of \|model − transistor\|) |
+| `modestep` | transient, the control block's synthesised netlist in Icarus through d_cosim (27 MHz clock as a sine of vdd peak to peak, rst_n and the mode word through adc_bridges), its four slice controls through dac_bridges and the kit's sg13g2_buf_2 on transistors into the core; after reset the block walks low → mid → high, then mid, low, mid, high are requested 3.5 µs apart: six moves, each with its chg pulse (3 clocks); 29.5 µs, ngspice's own step (2 ns at most, the clock's edges breakpoints); the operating-point check on the transient's first point, the reset state (low mode) | excursion_step1..6_mv and excursion_max_mv: the output CM's largest move in each move's span (to the next move or the run's end), moves read from the enables' crossings of vdd/2; settle_step1..6_us and settle_max_us: until it stays within 5 mV of its value at the span's end (DR18); request_to_mode_req1..4_us and request_to_mode_us: from a request to the block's last move for it; request_to_mode_reset_us: from rst_n's release |
+| `ctrlstep` | transient at tt, the control block's whole synthesised netlist on transistors (Yosys write_spice onto the kit's cells' SPICE, about 1,560 transistors), the same buffers, the clock a pulse source with 300 ps edges (a sine stopped the transistor flip-flops' run), reltol 1e-3; one step, the reset walk's low → mid with the mode word at mid, started 3¼ clocks before the move from the flip-flops' state in Icarus (.ic, checked to hold and to follow the reference), 3.2 µs (DR21) | excursion_step1_mv, settle_step1_us, excursion_max_mv, settle_max_us as modestep's |
+| `iip2_tran` | command, one mismatch draw at the run's gain mode (`$SIGNOFF_MODE`, 3 when absent): transistor two-tone at 200/250 MHz (product at 450 MHz) on the full `lna` netlist, −50 and −40 dBm a tone, each level also with the input inverted (the product from the pair's even part), runs of 25 ns at a 30 ps step, window 5–25 ns, grounded-centre and floating 100 Ω source (`srcfloat`) in one ngspice run, so on one draw (DR10, DR11), every analysis started from the draw's own operating point (the model's op deck) | iip2_dbm (the worse source), iip2_grounded_dbm, iip2_floating_dbm, im2_slope_grounded, im2_slope_floating (outside 2 ± 0.2 the run fails), im2_dbc_grounded, im2_dbc_floating; then the model on the same draw (its block simulations' operating point must equal the run's, DR7): iip2_model_dbm, iip2_model_grounded_dbm, iip2_model_floating_dbm, iip2_error_db (the larger over the sources of \|model − transistor\|) |
 | `iip2` | command, one mismatch draw at the run's gain mode: the model's block simulations on the full `lna` netlist, then the model at 200/250 MHz, −50 and −40 dBm a tone, both sources | iip2_dbm (the worse source), iip2_grounded_dbm, iip2_floating_dbm, im2 slopes; each half's match = gm1(1−N_PF)Rs and cancel = gm5/(gm1·N_G); err_*_pct, the halves' differences in gm1, N_PF, N_G, gm5 and output conductance; ng_mismatch_pct |
 | `model` | command, one corner at the run's gain mode: the block simulations, the model's IIP3 at 450/455 MHz (−40, −35, −30 dBm), the twotone deck's −35 dBm run (`levels=1`, the run the twotone bench's iip3_dbm comes from) and the noise deck on the same netlist | iip3_model_dbm, iip3_tran_dbm, iip3_error_db = \|model − transistor\| (DR12); nf_model_db (the .noise contributions over the model's gain) and nf_bench_db; nfm_*: each device group's share of F − 1 through the model; gain_model_450_db |
+| `ctrl_tb` | command, no corners: `tb/ctrl_tb.sh`, Icarus, the control block against its reference model (see Control block) | checks, mismatches, reset_unknown |
+| `ctrl_flow` | command, no corners: `flow/ctrl_flow.sh`, the kit's stock OpenROAD flow on `rtl/lna_ctrl.sv` at 27 MHz, slow and fast Liberty, 5 % derate | route_violations, setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns |
 | `core_ac` (signoff/lna_core.toml) | AC at 450 MHz of `lna_core` alone, the top level's typical bias voltages held, an ideal CM loop on vctl | core_gain_450_db (the core's own row) |
 
 ## Model
@@ -317,5 +365,6 @@ failed is on `signoff/pending`, which CI prints.
 - `rfmeas/` measurement code: raw files, intercepts, noise factor, operating-point check, each bench's figures (`post.py`), the transistor IIP2 of one draw (`iip2_tran.py`)
 - `model/` the behavioural model and its command benches (`iip2`, `model`, `iip2_tran`)
 - `tests/` pytest tests of rfmeas and the model, the planted faults (`tests/faults/`)
+- `rtl/` the control block (SystemVerilog); `tb/` its self-checking Icarus bench; `flow/` its OpenROAD flow (configuration, constraints, the command bench)
 - `signoff/` the sign-off configuration, the locked limits, the pending list
 - `doc/` the review table (`doc/design_review.rst`) and the design notes (`doc/notes/`)
