@@ -642,6 +642,59 @@ def modes_table(curves: Path, figures: dict, run_name: str) -> list:
     return L
 
 
+def post_figures(path: Path) -> dict:
+    """The `name = value` lines of a bench run's post.log."""
+    out = {}
+    for line in path.read_text().splitlines():
+        m = re.match(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", line)
+        if m:
+            try:
+                out[m.group(1)] = float(m.group(2))
+            except ValueError:
+                pass
+    return out
+
+
+def rtl_parameter(name: str) -> int:
+    """A parameter's default in rtl/lna_ctrl.sv (parameter int NAME = N)."""
+    m = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", (ROOT / "rtl" / "lna_ctrl.sv").read_text())
+    if not m:
+        raise Missing(f"rtl/lna_ctrl.sv has no parameter {name}")
+    return int(m.group(1))
+
+
+def ctrl_timing(run: Path, run_name: str) -> list:
+    """The control block's timing: its dwell and wait (the RTL's parameters) and,
+    at each corner the mode-step bench ran, the worst settling after a move and
+    the times from a request (and from reset's release) to the block's last
+    move for it, from that run's modestep folders."""
+    tclk_us = 1e6 / 27e6
+    d, w, pulse = rtl_parameter("D"), rtl_parameter("W"), rtl_parameter("P")
+    L = [f"Dwell after each move D = {d} clocks ({d * tclk_us:.2f} µs), wait before the bypass path opens "
+         f"W = {w} clocks ({w * tclk_us:.2f} µs), shunt pulse {pulse} clocks ({pulse * tclk_us * 1e3:.0f} ns), "
+         "at 27 MHz (rtl/lna_ctrl.sv). From the mode-step bench of the signoff run in "
+         f"`{run_name}` (the block's netlist driving the core):",
+         "",
+         "| corner | worst settling after a move, µs | request to the last move, µs | reset's release to high mode, µs | worst CM excursion, mV |",
+         "|---|---|---|---|---|"]
+    found = False
+    for folder in sorted((run / "spec" / "modestep").glob("*")):
+        log = folder / "post.log"
+        if not log.is_file():
+            continue
+        f = post_figures(log)
+        need = ("settle_max_us", "request_to_mode_us", "request_to_mode_reset_us", "excursion_max_mv")
+        if not all(k in f for k in need):
+            L.append(f"| {folder.name} | no figure in its post.log | | | |")
+            continue
+        found = True
+        L.append(f"| {folder.name} | {f['settle_max_us']:.2f} | {f['request_to_mode_us']:.3f} | "
+                 f"{f['request_to_mode_reset_us']:.2f} | {f['excursion_max_mv']:.1f} |")
+    if not found:
+        raise Missing(f"no modestep figures under {run / 'spec' / 'modestep'}")
+    return L
+
+
 def curves_section(curves_name, curves_date, curves_tree, sim_words, run_name, run_date, model_shown, tran_shown,
                    pending_rows, statuses, missing) -> list:
     made = f"`{sim_words}`"
@@ -925,6 +978,10 @@ def main(argv=None) -> int:
         "![gain modes](datasheet_modes.png)",
         "",
         f"*Gain and spot noise figure of each mode at tt (benches modes and noise: `{sim_words}` and `{modes_words}`).*",
+        "",
+        "## Control block timing",
+        "",
+        *ctrl_timing(run, run_name),
         "",
     ]
     L += not_met_section(rows, figures, statuses, pending, pending_rows, report["name"])
