@@ -330,15 +330,23 @@ not built yet stands on signoff/pending.
        command bench for ``twotone`` and ``model``, since the locked rows
        name both twotone.iip3_dbm and model.iip3_error_db and signoff
        takes a row's figure from the bench its name gives. The mode-step
-       bench without the 10 ps step: ngspice's own step, 2 ns at most,
-       12.5 us, 25-33 CPU-s a corner (doc/notes/modestep.md); the control
-       block in it through d_cosim is stage 7
+       bench without the 10 ps step: ngspice's own step, 2 ns at most, the
+       control block's netlist through d_cosim with its clock a 27 MHz sine
+       (a pulse source's breakpoints cost 2.5 times the CPU); the whole
+       netlist on transistors in one 3.2 us run at tt, started from the
+       flip-flops' state by .ic. Since then: iip2_tran started from each
+       draw's own operating point, a 5-25 ns window at a 30 ps step, two
+       resets in place of nine; twotone at 30 ps
      - the clean-clone CI run's CPU-minutes and time on 8 cores, in the
        README
-     - clean-clone CI run of 56338dd: 16 min 29 s on 8 cores, 114
-       CPU-minutes in all (the run of 67fbdc8 before the block simulations'
-       nodesets: 32 min 20 s, 218 CPU-minutes); iip2_tran, iip2 and model
-       figures within 0.06 dB of the slower code on the same draws
+     - clean-clone CI run of 82c512e, with the gain modes' switches and the
+       control block: 21 min 26 s on 8 cores, 132 CPU-minutes in all, within
+       150 (e232cd9 before this stage's cuts: 173); the cuts' figures within
+       0.02 dB of the slower code on the same draws (doc/notes/bench-cpu.md).
+       The mode-step benches with the control block through d_cosim at tt
+       and ss_hot (2.4 CPU-minutes) and the one step with its whole netlist
+       on transistors at tt (ctrlstep, 3.2 us, 4.8 CPU-minutes) are in it
+       (doc/notes/ctrl-cosim.md)
    * - DR22: bypass entry and exit overlap paths of opposite sign
      - serious
      - overlap the CM holds, not the RF paths

@@ -348,3 +348,12 @@ it lost five ss_cold runs to the transient fallback (zin without mismatch,
 ac and noise of draw 2, iip2_tran draw 6), where Newton's long first try
 had converged before. The options stay `itl1=1000` with ngspice's own gmin
 stepping.
+
+**The clean-clone CI run of 82c512e** (`.ci/run` with an empty HOME, ngspice
+wrapped to log each process's CPU, 8 jobs): 21 min 26 s on 8 cores, 132
+CPU-minutes in all (user 126.8, system 5.4), the items 1-5 above and the
+control block's benches in. ngspice's CPU by bench, minutes: `iip2` 50.8,
+`iip2_tran` 24.4 (41 before), `twotone` 13.8, `model` 5.7, `ac` 5.0,
+`ctrlstep` 4.8, `noise` 3.1, `modestep` 2.4, `cmloop` 2.0, `modes` 1.4,
+`startup` 1.2, `zin` 0.4, the faults' reruns 5.2; the control block's flow
+85 CPU-s (its own log, build/flow/flow.time).
