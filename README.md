@@ -244,7 +244,8 @@ units' drains exchanged between the halves, which LVS must refuse).
 
 From the clean-clone `.ci/run` of commit 82c512e, 2026-12-24 (empty HOME;
 its `signoff run signoff/dilnac.toml` ends SIGNOFF OPEN, every failure on
-`signoff/pending`; the run that `doc/datasheet.md` names): the worst value
+`signoff/pending`; the run that `doc/datasheet.md` names, from that clone's
+folder /tmp/ci3/build/signoff/dilnac): the worst value
 over the five corners of the locked limits (tt; ss_hot, ss_cold, ff_cold,
 ff_hot with their rppd and MIM corners), high mode unless named, with the
 benches' fixtures (100 Ω differential source, 1 µH Q = 30 chokes, a
