@@ -1,5 +1,5 @@
 * cs_pair: noise-cancelling common-source pair with coupling, bias and CM sources, dilnac
-.subckt cs_pair vdd vss inp inn outp outn vb5 vctl s5p s5n s6p s6n en_s2 en_s3 en_s2b en_s3b chg_s2 chg_s3
+.subckt cs_pair vdd vss inp inn outp outn vb5 vctl s5p s5n s6p s6n en_s2b en_s3b h6g_s2 h6g_s3
 * s5p/s5n, s6p/s6n: the sources of M5 and M6 of each half, ports so that a
 * bench reads I5 and I6 through the level above (joined to vss and vdd there).
 * Three slices of M5 and M6 a half, matching ng_mirror's (DR9), each a
@@ -23,49 +23,47 @@
 * complement (2.8 kohm at tt, 10 kohm at ss and -20 C, where vb5 = 0.58 V left
 * an NMOS with its gate at vdd 0.5 V of drive and 0.3 Mohm for 2 um, so
 * that Rb (C5 + Cg5) became 1.1 us and the bias settled in 6.8 us at ss_cold,
-* doc/notes/pass-switch.md); xsd (NMOS, gate en's complement) pulls to vss, so
-* an off slice's gate sits at 0 V;
-* xsh (about 1 kohm at Vgs 0.7 V, 2 um) shunts Rb while its chg pulse is
-* high (about 100 ns at each move), so the slice's gate follows its headers
-* in nanoseconds, not Rb (C5 + Cg5) = 0.4 us (DR18). Slice 1 is always on:
-* its switches are drawn alike, with their gates tied (pass on, pull and
-* shunt off; slice 1's pass PMOS on vss), so every slice sees the same devices.
+* doc/notes/pass-switch.md); xsd (NMOS, gate en's complement) pulls b5 to vss,
+* so an off slice's gate sits at 0 V. A slice's M5 turns on and off through
+* its Rb alone, Rb (C5 + Cg5) = 0.4 us, slow enough for the CM loop to follow
+* (DR18, doc/notes/modestep.md): xsd is a weak sink, 0.15 um / 10 um (about
+* 1 uA), so that the gate falls as a ramp of about 0.4 V/us, not from the
+* top of an RC decay at Rb's 1.5 V/us, whose first 20 ns moved the output
+* common mode by 32-45 mV. No shunt across Rb: a fast gate left M5 and the
+* headers to be timed against each other to a nanosecond (the shunt of
+* DR18's first fix, 320 mV). Slice 1 is always on: its switches are drawn
+* alike, their gates tied (pass on, pull off; slice 1's pass PMOS on vss),
+* so every slice sees the same devices.
 xc5p_s1 inp g5p_s1 cap_cmim w=40.4u l=40.4u
 xrbp_s1 g5p_s1 b5p_s1 vss rppd w=0.5u l=37.4u b=5
 xcnp_s1 g5p_s1 outn cap_cmim w=9.2u l=9.2u
 xsbp_s1 b5p_s1 vss vb5 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xsdp_s1 b5p_s1 vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xshp_s1 g5p_s1 vss b5p_s1 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsdp_s1 b5p_s1 vss vss vss sg13_lv_nmos w=0.15u l=10u ng=1
 xc5p_s2 inp g5p_s2 cap_cmim w=40.4u l=40.4u
 xrbp_s2 g5p_s2 b5p_s2 vss rppd w=0.5u l=37.4u b=5
 xcnp_s2 g5p_s2 outn cap_cmim w=9.2u l=9.2u
 xsbp_s2 b5p_s2 en_s2b vb5 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xsdp_s2 b5p_s2 en_s2b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xshp_s2 g5p_s2 chg_s2 b5p_s2 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsdp_s2 b5p_s2 en_s2b vss vss sg13_lv_nmos w=0.15u l=10u ng=1
 xc5p_s3 inp g5p_s3 cap_cmim w=40.4u l=40.4u
 xrbp_s3 g5p_s3 b5p_s3 vss rppd w=0.5u l=37.4u b=5
 xcnp_s3 g5p_s3 outn cap_cmim w=9.2u l=9.2u
 xsbp_s3 b5p_s3 en_s3b vb5 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xsdp_s3 b5p_s3 en_s3b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xshp_s3 g5p_s3 chg_s3 b5p_s3 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsdp_s3 b5p_s3 en_s3b vss vss sg13_lv_nmos w=0.15u l=10u ng=1
 xc5n_s1 inn g5n_s1 cap_cmim w=40.4u l=40.4u
 xrbn_s1 g5n_s1 b5n_s1 vss rppd w=0.5u l=37.4u b=5
 xcnn_s1 g5n_s1 outp cap_cmim w=9.2u l=9.2u
 xsbn_s1 b5n_s1 vss vb5 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xsdn_s1 b5n_s1 vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xshn_s1 g5n_s1 vss b5n_s1 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsdn_s1 b5n_s1 vss vss vss sg13_lv_nmos w=0.15u l=10u ng=1
 xc5n_s2 inn g5n_s2 cap_cmim w=40.4u l=40.4u
 xrbn_s2 g5n_s2 b5n_s2 vss rppd w=0.5u l=37.4u b=5
 xcnn_s2 g5n_s2 outp cap_cmim w=9.2u l=9.2u
 xsbn_s2 b5n_s2 en_s2b vb5 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xsdn_s2 b5n_s2 en_s2b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xshn_s2 g5n_s2 chg_s2 b5n_s2 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsdn_s2 b5n_s2 en_s2b vss vss sg13_lv_nmos w=0.15u l=10u ng=1
 xc5n_s3 inn g5n_s3 cap_cmim w=40.4u l=40.4u
 xrbn_s3 g5n_s3 b5n_s3 vss rppd w=0.5u l=37.4u b=5
 xcnn_s3 g5n_s3 outp cap_cmim w=9.2u l=9.2u
 xsbn_s3 b5n_s3 en_s3b vb5 vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xsdn_s3 b5n_s3 en_s3b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xshn_s3 g5n_s3 chg_s3 b5n_s3 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsdn_s3 b5n_s3 en_s3b vss vss sg13_lv_nmos w=0.15u l=10u ng=1
 * M5: gm5 = gm1 N_G = 80 mS (noise and distortion cancelling), I5 about
 * 6 mA, gm/I about 13; three slices of 216 um / 0.13 um, each slice (its own gate g5_sN) eight
 * instances of 27 um: the kit draws dL once per instance, and a 2 nm dL on
@@ -129,17 +127,18 @@ xm5n_s3_8 outn g5n_s3 s5n vss sg13_lv_nmos w=27u l=0.13u ng=4
 * to 0.66 V (ff_hot) with an ideal loop.
 * Header xh6 of each slice, as every PMOS unit's (cg_pair, ng_mirror),
 * between the slice's source h6 and the port s6: slice 1 always on, slices 2
-* and 3 on their enables' complements.
+* and 3 on h6g_s2 and h6g_s3, which lna_core makes from the enable and the
+* move pulse: a slice's M6 is on for the whole of its move (DR18).
 xm6p_s1 outp vctl h6p_s1 vdd sg13_lv_pmos w=36u l=0.3u ng=6
 xh6p_s1 h6p_s1 vss s6p vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm6p_s2 outp vctl h6p_s2 vdd sg13_lv_pmos w=36u l=0.3u ng=6
-xh6p_s2 h6p_s2 en_s2b s6p vdd sg13_lv_pmos w=300u l=0.13u ng=20
+xh6p_s2 h6p_s2 h6g_s2 s6p vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm6p_s3 outp vctl h6p_s3 vdd sg13_lv_pmos w=36u l=0.3u ng=6
-xh6p_s3 h6p_s3 en_s3b s6p vdd sg13_lv_pmos w=300u l=0.13u ng=20
+xh6p_s3 h6p_s3 h6g_s3 s6p vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm6n_s1 outn vctl h6n_s1 vdd sg13_lv_pmos w=36u l=0.3u ng=6
 xh6n_s1 h6n_s1 vss s6n vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm6n_s2 outn vctl h6n_s2 vdd sg13_lv_pmos w=36u l=0.3u ng=6
-xh6n_s2 h6n_s2 en_s2b s6n vdd sg13_lv_pmos w=300u l=0.13u ng=20
+xh6n_s2 h6n_s2 h6g_s2 s6n vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm6n_s3 outn vctl h6n_s3 vdd sg13_lv_pmos w=36u l=0.3u ng=6
-xh6n_s3 h6n_s3 en_s3b s6n vdd sg13_lv_pmos w=300u l=0.13u ng=20
+xh6n_s3 h6n_s3 h6g_s3 s6n vdd sg13_lv_pmos w=300u l=0.13u ng=20
 .ends cs_pair

@@ -1,5 +1,5 @@
 * ng_mirror: N_G = 3 output mirrors, rppd loads and output common-mode capacitor, dilnac
-.subckt ng_mirror vdd vss gp gn outp outn cmo en_s2b en_s3b
+.subckt ng_mirror vdd vss gp gn outp outn cmo en_s2b en_s3b h4g_s2 h4g_s3
 * Three slices a half, each four units like M2 (N_G = 12/4 = 3), each unit a
 * separate instance with its own mismatch draw; gain steps switch slices (DR9).
 * Each unit's source resistor is bypassed by 0.73 pF (an 11 x 44 um MIM, top plate
@@ -10,9 +10,11 @@
 * at the diode keeps its 4kT/R (doc/notes/gain-droop.md).
 * Headers xh4: each unit's series switch (as M2's and M3's in cg_pair),
 * between its source resistor and vdd. Slice 1's are always on (gate on vss);
-* slices 2 and 3 follow en_s2b and en_s3b, the complements of the core's
-* enables (lna_core): high (3 slices) N_G = 3, mid 2, low 1. An off unit's
-* source floats below its resistor, its gate still on gp (DR25).
+* slices 2 and 3 follow h4g_s2 and h4g_s3, which lna_core makes from the
+* enable and the move pulse and slows to about 0.3 us through a resistor, so
+* that the CM loop follows the slice's M4 current (DR18): high (3 slices)
+* N_G = 3, mid 2, low 1. An off unit's source floats below its resistor, its
+* gate still on gp (DR25). The dummy loads below stay on en_s2b and en_s3b.
 * M4p: I4 = N_G I1, about 4.8 mA into outp.
 xm4p_s1_1 outp gp s4p_s1_1 vdd sg13_lv_pmos w=28u l=0.13u ng=10
 xcb4p_s1_1 vdd s4p_s1_1 cap_cmim w=11u l=44u
@@ -33,35 +35,35 @@ xh4p_s1_4 h4p_s1_4 vss vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4p_s2_1 outp gp s4p_s2_1 vdd sg13_lv_pmos w=28u l=0.13u ng=10
 xcb4p_s2_1 vdd s4p_s2_1 cap_cmim w=11u l=44u
 xr4p_s2_1 s4p_s2_1 h4p_s2_1 vss rppd w=2u l=2.2u
-xh4p_s2_1 h4p_s2_1 en_s2b vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
+xh4p_s2_1 h4p_s2_1 h4g_s2 vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4p_s2_2 outp gp s4p_s2_2 vdd sg13_lv_pmos w=28u l=0.13u ng=10
 xcb4p_s2_2 vdd s4p_s2_2 cap_cmim w=11u l=44u
 xr4p_s2_2 s4p_s2_2 h4p_s2_2 vss rppd w=2u l=2.2u
-xh4p_s2_2 h4p_s2_2 en_s2b vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
+xh4p_s2_2 h4p_s2_2 h4g_s2 vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4p_s2_3 outp gp s4p_s2_3 vdd sg13_lv_pmos w=28u l=0.13u ng=10
 xcb4p_s2_3 vdd s4p_s2_3 cap_cmim w=11u l=44u
 xr4p_s2_3 s4p_s2_3 h4p_s2_3 vss rppd w=2u l=2.2u
-xh4p_s2_3 h4p_s2_3 en_s2b vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
+xh4p_s2_3 h4p_s2_3 h4g_s2 vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4p_s2_4 outp gp s4p_s2_4 vdd sg13_lv_pmos w=28u l=0.13u ng=10
 xcb4p_s2_4 vdd s4p_s2_4 cap_cmim w=11u l=44u
 xr4p_s2_4 s4p_s2_4 h4p_s2_4 vss rppd w=2u l=2.2u
-xh4p_s2_4 h4p_s2_4 en_s2b vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
+xh4p_s2_4 h4p_s2_4 h4g_s2 vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4p_s3_1 outp gp s4p_s3_1 vdd sg13_lv_pmos w=28u l=0.13u ng=10
 xcb4p_s3_1 vdd s4p_s3_1 cap_cmim w=11u l=44u
 xr4p_s3_1 s4p_s3_1 h4p_s3_1 vss rppd w=2u l=2.2u
-xh4p_s3_1 h4p_s3_1 en_s3b vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
+xh4p_s3_1 h4p_s3_1 h4g_s3 vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4p_s3_2 outp gp s4p_s3_2 vdd sg13_lv_pmos w=28u l=0.13u ng=10
 xcb4p_s3_2 vdd s4p_s3_2 cap_cmim w=11u l=44u
 xr4p_s3_2 s4p_s3_2 h4p_s3_2 vss rppd w=2u l=2.2u
-xh4p_s3_2 h4p_s3_2 en_s3b vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
+xh4p_s3_2 h4p_s3_2 h4g_s3 vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4p_s3_3 outp gp s4p_s3_3 vdd sg13_lv_pmos w=28u l=0.13u ng=10
 xcb4p_s3_3 vdd s4p_s3_3 cap_cmim w=11u l=44u
 xr4p_s3_3 s4p_s3_3 h4p_s3_3 vss rppd w=2u l=2.2u
-xh4p_s3_3 h4p_s3_3 en_s3b vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
+xh4p_s3_3 h4p_s3_3 h4g_s3 vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4p_s3_4 outp gp s4p_s3_4 vdd sg13_lv_pmos w=28u l=0.13u ng=10
 xcb4p_s3_4 vdd s4p_s3_4 cap_cmim w=11u l=44u
 xr4p_s3_4 s4p_s3_4 h4p_s3_4 vss rppd w=2u l=2.2u
-xh4p_s3_4 h4p_s3_4 en_s3b vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
+xh4p_s3_4 h4p_s3_4 h4g_s3 vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 * M4n: I4 = N_G I1, about 4.8 mA into outn.
 xm4n_s1_1 outn gn s4n_s1_1 vdd sg13_lv_pmos w=28u l=0.13u ng=10
 xcb4n_s1_1 vdd s4n_s1_1 cap_cmim w=11u l=44u
@@ -82,35 +84,35 @@ xh4n_s1_4 h4n_s1_4 vss vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4n_s2_1 outn gn s4n_s2_1 vdd sg13_lv_pmos w=28u l=0.13u ng=10
 xcb4n_s2_1 vdd s4n_s2_1 cap_cmim w=11u l=44u
 xr4n_s2_1 s4n_s2_1 h4n_s2_1 vss rppd w=2u l=2.2u
-xh4n_s2_1 h4n_s2_1 en_s2b vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
+xh4n_s2_1 h4n_s2_1 h4g_s2 vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4n_s2_2 outn gn s4n_s2_2 vdd sg13_lv_pmos w=28u l=0.13u ng=10
 xcb4n_s2_2 vdd s4n_s2_2 cap_cmim w=11u l=44u
 xr4n_s2_2 s4n_s2_2 h4n_s2_2 vss rppd w=2u l=2.2u
-xh4n_s2_2 h4n_s2_2 en_s2b vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
+xh4n_s2_2 h4n_s2_2 h4g_s2 vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4n_s2_3 outn gn s4n_s2_3 vdd sg13_lv_pmos w=28u l=0.13u ng=10
 xcb4n_s2_3 vdd s4n_s2_3 cap_cmim w=11u l=44u
 xr4n_s2_3 s4n_s2_3 h4n_s2_3 vss rppd w=2u l=2.2u
-xh4n_s2_3 h4n_s2_3 en_s2b vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
+xh4n_s2_3 h4n_s2_3 h4g_s2 vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4n_s2_4 outn gn s4n_s2_4 vdd sg13_lv_pmos w=28u l=0.13u ng=10
 xcb4n_s2_4 vdd s4n_s2_4 cap_cmim w=11u l=44u
 xr4n_s2_4 s4n_s2_4 h4n_s2_4 vss rppd w=2u l=2.2u
-xh4n_s2_4 h4n_s2_4 en_s2b vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
+xh4n_s2_4 h4n_s2_4 h4g_s2 vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4n_s3_1 outn gn s4n_s3_1 vdd sg13_lv_pmos w=28u l=0.13u ng=10
 xcb4n_s3_1 vdd s4n_s3_1 cap_cmim w=11u l=44u
 xr4n_s3_1 s4n_s3_1 h4n_s3_1 vss rppd w=2u l=2.2u
-xh4n_s3_1 h4n_s3_1 en_s3b vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
+xh4n_s3_1 h4n_s3_1 h4g_s3 vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4n_s3_2 outn gn s4n_s3_2 vdd sg13_lv_pmos w=28u l=0.13u ng=10
 xcb4n_s3_2 vdd s4n_s3_2 cap_cmim w=11u l=44u
 xr4n_s3_2 s4n_s3_2 h4n_s3_2 vss rppd w=2u l=2.2u
-xh4n_s3_2 h4n_s3_2 en_s3b vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
+xh4n_s3_2 h4n_s3_2 h4g_s3 vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4n_s3_3 outn gn s4n_s3_3 vdd sg13_lv_pmos w=28u l=0.13u ng=10
 xcb4n_s3_3 vdd s4n_s3_3 cap_cmim w=11u l=44u
 xr4n_s3_3 s4n_s3_3 h4n_s3_3 vss rppd w=2u l=2.2u
-xh4n_s3_3 h4n_s3_3 en_s3b vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
+xh4n_s3_3 h4n_s3_3 h4g_s3 vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4n_s3_4 outn gn s4n_s3_4 vdd sg13_lv_pmos w=28u l=0.13u ng=10
 xcb4n_s3_4 vdd s4n_s3_4 cap_cmim w=11u l=44u
 xr4n_s3_4 s4n_s3_4 h4n_s3_4 vss rppd w=2u l=2.2u
-xh4n_s3_4 h4n_s3_4 en_s3b vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
+xh4n_s3_4 h4n_s3_4 h4g_s3 vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 * R_L: about 55 ohm; R_L || r_o about 50 ohm a half, gain 2 gm1 N_G R_L'.
 * rppd 10 um wide (DR6: a narrow pair mismatches too much for IIP2).
 xrlp outp cmo vss rppd w=10u l=2.6u
