@@ -5,17 +5,20 @@
 //   2 low    3 mid (slice 2)            4 high (slices 2 and 3)
 // and the sequence is a procedure that steps one rung toward the requested
 // rung and then waits: W clocks after a step from 0 to 1, D clocks after any
-// other step, the moving slice's chg high for the first P of them. Reset puts
-// it on rung 1 with a wait of W, as if the core had just been turned on.
+// other step. A step between rungs 2, 3 and 4 moves a slice: its chg high,
+// then A clocks later the step itself, then B clocks later its chg low, and
+// only then the wait of D. Reset puts it on rung 1 with a wait of W, as if
+// the core had just been turned on.
 // Its outputs are the values that the block's outputs must show between
 // clock edges; the bench samples both at the falling edge.
 
 `timescale 1ns / 1ps
 
 module ctrl_ref #(
-  parameter int D = 81,
-  parameter int W = 160,
-  parameter int P = 3
+  parameter int A = 32,
+  parameter int B = 36,
+  parameter int D = 27,
+  parameter int W = 160
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -99,7 +102,7 @@ module ctrl_ref #(
   endtask
 
   // the sequence, started at each release of reset and stopped by reset
-  int from, goal;
+  int from, next, goal;
   task walk;
     repeat (W) @(posedge clk);           // reset turned the core on
     waiting = 1'b0;
@@ -109,16 +112,19 @@ module ctrl_ref #(
         @(posedge clk);
       end else begin
         from    = rung;
-        rung    = (goal > rung) ? rung + 1 : rung - 1;
+        next    = (goal > rung) ? rung + 1 : rung - 1;
         waiting = 1'b1;
-        if ((from == 2 && rung == 3) || (from == 3 && rung == 2)) chg_s2 = 1'b1;
-        if ((from == 3 && rung == 4) || (from == 4 && rung == 3)) chg_s3 = 1'b1;
+        if ((from == 2 && next == 3) || (from == 3 && next == 2)) chg_s2 = 1'b1;
+        if ((from == 3 && next == 4) || (from == 4 && next == 3)) chg_s3 = 1'b1;
         if (chg_s2 || chg_s3) begin
-          repeat (P) @(posedge clk);
+          repeat (A) @(posedge clk);
+          rung = next;
+          repeat (B) @(posedge clk);
           chg_s2 = 1'b0;
           chg_s3 = 1'b0;
-          repeat (D - P) @(posedge clk);
+          repeat (D) @(posedge clk);
         end else begin
+          rung = next;
           repeat ((from == 0) ? W : D) @(posedge clk);
         end
         waiting = 1'b0;

@@ -14,15 +14,20 @@
 //     some shorter than a clock, some with the request changing under them.
 // Counts printed at the end, one a line:
 //   checks        every check made: one comparison of the seven outputs with
-//                 the reference a clock, two invariants a clock (slice 3 only
-//                 with slice 2; en_core or en_byp), and at each move of an
-//                 enable: one move at a time, at least its wait after the last
-//                 move (W after en_core on or reset, D after any other move:
-//                 so at least D clocks between two slice moves), en_byp off
-//                 at least W clocks after en_core on, the moving slice's chg rising with it; at each
-//                 rise of chg: a move of that slice with it; at each fall: a
-//                 length of P clocks; at each reset assertion, each output bit
-//                 known and at its reset value;
+//                 the reference a clock, three invariants a clock (slice 3
+//                 only with slice 2; en_core or en_byp; never both chg high),
+//                 and at the start of each move (en_core or en_byp moving, or
+//                 a slice's chg rising): one start at a time, at least its
+//                 wait after the last move's end (W after en_core on or
+//                 reset, D after any other move, a slice move ending at its
+//                 chg's fall), no slice's chg high under a move of en_core or
+//                 en_byp, en_byp off at least W clocks after en_core on; at
+//                 each flip of a slice's en: that slice's chg high for exactly
+//                 A clocks before it and no other flip in that pulse, the
+//                 other enables still; at each fall of chg: one flip of that
+//                 slice's en exactly B clocks before it (one pulse a move);
+//                 at each reset assertion, each output bit known and at its
+//                 reset value;
 //   mismatches    the checks that failed, comparisons and invariants alike;
 //   reset_unknown output bits read as x or z ($isunknown, bit by bit) from the
 //                 first assertion of reset on: at the instant after each
@@ -33,9 +38,11 @@
 
 module ctrl_tb;
 
-  parameter int D = 81;                  // the block's defaults; -P overrides them for a trial
+  parameter int A = 32;                  // the block's defaults; -P overrides them for a trial
+  parameter int B = 36;
+  parameter int D = 27;
   parameter int W = 160;
-  parameter int P = 3;
+  localparam int MOVE = A + B + D;       // a slice move and its dwell
   localparam int N_REQ = 400;            // random requests
   localparam int HALF_PS = 18518;        // 27 MHz: 37.036 ns a period
   localparam int PERIOD_PS = 2 * HALF_PS;
@@ -47,7 +54,7 @@ module ctrl_tb;
 
   // the block
   logic en_s2, en_s3, chg_s2, chg_s3, en_core, en_byp, busy;
-  lna_ctrl #(.D(D), .W(W), .P(P)) dut (
+  lna_ctrl #(.A(A), .B(B), .D(D), .W(W)) dut (
     .clk(clk), .rst_n(rst_n), .mode(mode),
     .en_s2(en_s2), .en_s3(en_s3), .chg_s2(chg_s2), .chg_s3(chg_s3),
     .en_core(en_core), .en_byp(en_byp), .busy(busy));
@@ -56,7 +63,7 @@ module ctrl_tb;
   logic r_en_s2, r_en_s3, r_chg_s2, r_chg_s3, r_en_core, r_en_byp, r_busy;
   logic r_in_reset;
   int   r_taken, r_glitches;
-  ctrl_ref #(.D(D), .W(W), .P(P)) ref_model (
+  ctrl_ref #(.A(A), .B(B), .D(D), .W(W)) ref_model (
     .clk(clk), .rst_n(rst_n), .mode(mode),
     .en_s2(r_en_s2), .en_s3(r_en_s3), .chg_s2(r_chg_s2), .chg_s3(r_chg_s3),
     .en_core(r_en_core), .en_byp(r_en_byp), .busy(r_busy),
@@ -168,7 +175,7 @@ module ctrl_tb;
   // ---- the checks, on every falling edge of clk
   logic [6:0] p_out;                    // the block's outputs at the last sample
   bit   p_ok = 1'b0;                    // that sample was out of reset
-  int   last_move, last_wait, core_on, len2, len3;
+  int   last_end, last_wait, core_on, len2, len3, flips2, flips3, flip_at2, flip_at3;
 
   always @(negedge clk) if (started) begin
     n_clocks++;
@@ -185,13 +192,17 @@ module ctrl_tb;
     if (!(en_s3 === 1'b0 || en_s2 === 1'b1)) fail("slice 3 on without slice 2");
     checks++;
     if (!(en_core === 1'b1 || en_byp === 1'b1)) fail("en_core and en_byp both off");
+    checks++;
+    if (chg_s2 === 1'b1 && chg_s3 === 1'b1) fail("both slices' chg high");
 
     if (r_in_reset) begin
-      last_move = n_clocks;             // release: as if the core had just been turned on
+      last_end  = n_clocks;             // release: as if the core had just been turned on
       last_wait = W;
       core_on   = n_clocks;
       len2 = 0;
       len3 = 0;
+      flips2 = 0;
+      flips3 = 0;
       p_ok = 1'b0;
     end else begin
       if (p_ok) begin : moves
@@ -204,25 +215,51 @@ module ctrl_tb;
         rise3 = chg_s3 === 1'b1 && p_out[3] === 1'b0;
         fall2 = chg_s2 === 1'b0 && p_out[4] === 1'b1;
         fall3 = chg_s3 === 1'b0 && p_out[3] === 1'b1;
-        if (m2 || m3 || mc || mb) begin
+        if (mc || mb || rise2 || rise3) begin   // a move starts
           checks++;
-          if (int'(m2) + int'(m3) + int'(mc) + int'(mb) > 1) fail("two enables moved at once");
+          if (int'(mc) + int'(mb) + int'(rise2) + int'(rise3) > 1) fail("two moves started at once");
           checks++;
-          if (n_clocks - last_move < last_wait) fail("a move before the wait after the last move ended");
+          if (n_clocks - last_end < last_wait) fail("a move before the wait after the last move ended");
+        end
+        if (mc || mb) begin
+          checks++;
+          if (chg_s2 === 1'b1 || chg_s3 === 1'b1 || m2 || m3) fail("en_core or en_byp moved during a slice's move");
           if (mb && en_byp === 1'b0) begin
             checks++;
             if (n_clocks - core_on < W) fail("en_byp off less than W clocks after en_core on");
           end
           if (mc && en_core === 1'b1) core_on = n_clocks;
-          last_move = n_clocks;
+          last_end  = n_clocks;
           last_wait = (mc && en_core === 1'b1) ? W : D;
         end
-        if (m2) begin checks++; if (!rise2) fail("slice 2 moved without its pulse"); end
-        if (m3) begin checks++; if (!rise3) fail("slice 3 moved without its pulse"); end
-        if (rise2) begin checks++; if (!m2) fail("chg_s2 rose without a move of slice 2"); len2 = 0; end
-        if (rise3) begin checks++; if (!m3) fail("chg_s3 rose without a move of slice 3"); len3 = 0; end
-        if (fall2) begin checks++; if (len2 != P) fail("chg_s2 pulse of the wrong length"); end
-        if (fall3) begin checks++; if (len3 != P) fail("chg_s3 pulse of the wrong length"); end
+        if (rise2) begin len2 = 0; flips2 = 0; end
+        if (rise3) begin len3 = 0; flips3 = 0; end
+        if (m2) begin
+          checks++;
+          if (!(chg_s2 === 1'b1 && p_out[4] === 1'b1 && len2 == A && flips2 == 0 && !m3))
+            fail("slice 2's en flipped other than A clocks into its own pulse, alone");
+          flips2++;
+          flip_at2 = n_clocks;
+        end
+        if (m3) begin
+          checks++;
+          if (!(chg_s3 === 1'b1 && p_out[3] === 1'b1 && len3 == A && flips3 == 0 && !m2))
+            fail("slice 3's en flipped other than A clocks into its own pulse, alone");
+          flips3++;
+          flip_at3 = n_clocks;
+        end
+        if (fall2) begin
+          checks++;
+          if (!(flips2 == 1 && n_clocks - flip_at2 == B)) fail("chg_s2 fell other than B clocks after one flip of en_s2");
+          last_end  = n_clocks;
+          last_wait = D;
+        end
+        if (fall3) begin
+          checks++;
+          if (!(flips3 == 1 && n_clocks - flip_at3 == B)) fail("chg_s3 fell other than B clocks after one flip of en_s3");
+          last_end  = n_clocks;
+          last_wait = D;
+        end
       end
       if (chg_s2 === 1'b1) len2++;
       if (chg_s3 === 1'b1) len3++;
@@ -235,7 +272,7 @@ module ctrl_tb;
   initial begin
     int gap, r;
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
-    $display("ctrl_tb: seed %0d, D %0d, W %0d, P %0d clocks", seed, D, W, P);
+    $display("ctrl_tb: seed %0d, A %0d, B %0d, D %0d, W %0d clocks", seed, A, B, D, W);
 
     // reset at power-up, asserted between clock edges, the request high
     mode = 2'd0;
@@ -278,11 +315,11 @@ module ctrl_tb;
     for (int i = 0; i < N_REQ; i++) begin
       request(rnd(0, 3));
       r = rnd(0, 99);
-      if (r < 40)      gap = rnd(1, D);             // during a sequence
-      else if (r < 70) gap = rnd(D, 4 * D);         // a few moves later
+      if (r < 40)      gap = rnd(1, MOVE);          // during a sequence
+      else if (r < 70) gap = rnd(MOVE, 4 * MOVE);   // a few moves later
       else             gap = rnd(500, 900);         // settled
       if (rnd(0, 99) < 3) begin                     // a reset mid-sequence
-        free_delay(rnd(1, 2 * D) * PERIOD_PS);
+        free_delay(rnd(1, 2 * MOVE) * PERIOD_PS);
         // some shorter than a clock; half with the request changing under it
         reset_pulse(rnd(1000, 5 * PERIOD_PS), rnd(0, 1) ? rnd(0, 3) : -1);
       end
