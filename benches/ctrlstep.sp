@@ -5,9 +5,10 @@
 * walk's slice move, low -> mid (the mode word at mid), DR18's worst step.
 *
 * The run does not walk from reset: W, the bypass dwell and the move take
-* about 9 us, three times this run, at about a thousand points a microsecond
+* about 10 us, twice this run, at about a thousand points a microsecond
 * (the clock's breakpoints) with some 1,560 more transistors. It starts three
-* and a quarter clocks before the move's clock edge, in a low phase of the
+* and a quarter clocks before the move's first clock edge (chg_s2's rise), in
+* a low phase of the
 * clock, with every flip-flop's slave latch set by .ic to the state that the
 * same netlist has there in Icarus (benches/lna_ctrl_state.py, make gl), and
 * runs the move and its dwell. That works: the .ic holds the slave latches
@@ -24,8 +25,10 @@
 .csparam mode={mode}
 .param tclk={1/27e6}
 .param tedge=300p
-* the block's dwell after a move (D = 81 clocks, rtl/lna_ctrl.sv), for rfmeas
-.param dwell={81*tclk}
+* a slice move and the block's dwell after it, from chg's rise to the
+* earliest next move: A + B + D = 32 + 36 + 54 clocks (rtl/lna_ctrl.sv), for
+* rfmeas
+.param dwell={122*tclk}
 .csparam dwell={dwell}
 .csparam tclk={tclk}
 .csparam vsupply={vdd}

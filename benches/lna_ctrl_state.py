@@ -4,9 +4,9 @@ few clocks before its first slice move, from its gate-level netlist in Icarus.
     python3 benches/lna_ctrl_state.py GL.v NETLIST.spice STATE.inc
 
 ctrlstep runs the whole synthesised netlist on transistors for one step, the
-first move of the reset walk (low -> mid), without the 9 us of reset, W and the
-bypass dwell before it. So it starts from the state that the netlist has a
-few clocks before that move. That state comes from the same netlist in Icarus
+first move of the reset walk (low -> mid), without the 6.9 us of reset, W and
+the bypass dwell before it. So it starts from the state that the netlist has a
+few clocks before that move begins (chg_s2's rise). That state comes from the same netlist in Icarus
 (the kit's cell models), under the decks' stimulus: the 27 MHz clock with its
 first edge at half a period (edges crossing vdd/2 at mid-edge), rst_n released
 at TRST, the mode word at mid (01) throughout. The run's time 0 is the
@@ -17,8 +17,9 @@ Written to STATE.inc (for the deck's netlist):
 - .param (and .csparam) ref_t0 (T0), ref_release (rst_n's release, before
   the run: negative), ref_move (the move's clock edge), ref_first (the run's
   first rising clock crossing), ref_check_start and ref_check_end (the two
-  checks' times), ref_stop (the move's dwell and MARGIN after it), all in the
-  run's time;
+  checks' times), ref_stop (the move, its dwell and MARGIN after its start:
+  A + B + D clocks, read from rtl/lna_ctrl.sv, and MARGIN), all in the run's
+  time;
 - .ic of each flip-flop's storage node (the slave latch's node that its Q
   buffers: net5 of the kit's dfrbp/dfrbpq cells, checked in their .subckt)
   at its state at T0;
@@ -46,13 +47,24 @@ TCLK = 1e9 / 27e6          # ns: the decks' reference clock
 TEDGE = 0.3                # ns: the clock's edges (and rst_n's)
 TRST = 150.0               # ns: rst_n's release
 MODE = 1                   # the mode word: mid, so that the reset walk has one slice move
-LEAD = 3                   # clocks of the run before the move's clock edge
-DWELL = 81                 # clocks: the block's dwell after a move
-MARGIN = 100.0             # ns of the run beyond the dwell after the move
+LEAD = 3                   # clocks of the run before the move's first clock edge
+MARGIN = 100.0             # ns of the run beyond the move and its dwell
 LIMIT = 1000               # clocks of the reference without a move: a failure
 FLOPS = ("sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_dfrbpq_1", "sg13g2_dfrbpq_2")
 STORAGE = "net5"
 INSTANCE = "xctl"          # the deck's instance of lna_ctrl
+
+
+def move_clocks(rtl: Path) -> int:
+    """A + B + D of the block's parameters: a slice move and its dwell, in clocks."""
+    text = rtl.read_text()
+    value = {}
+    for name in ("A", "B", "D"):
+        found = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", text)
+        if not found:
+            raise SystemExit(f"lna_ctrl_state: no parameter {name} in {rtl}")
+        value[name] = int(found.group(1))
+    return value["A"] + value["B"] + value["D"]
 
 
 def check_storage(spice_lib: Path) -> None:
@@ -90,7 +102,7 @@ def flops(gl: Path, spice: Path, cells: dict) -> list[tuple[str, str, str]]:
 
 def reference(gl: Path, stdcell_v: list[Path], state: list[tuple[str, str, str]], tmp: Path):
     """Run the netlist in Icarus: the state at every quarter clock after a falling
-    edge, and the times of en_s2's rising edges."""
+    edge, and the times of chg_s2's rising edges (a slice 2 move's start)."""
     refs = ", ".join(f"dut.{q}{' ' if q.startswith(chr(92)) else ''}" for _, _, q in state)
     tb = tmp / "tb.v"
     tb.write_text(f"""`timescale 1ns / 1ps
@@ -112,7 +124,7 @@ module tb;
     $finish;
   end
   initial begin #({TRST + TEDGE / 2:.3f}); rst_n = 1'b1; end
-  always @(posedge en_s2) $display("E %0t", $realtime);
+  always @(posedge chg_s2) $display("E %0t", $realtime);
 endmodule
 """)
     vvp = tmp / "tb.vvp"
@@ -136,7 +148,7 @@ endmodule
         elif words[:1] == ["E"]:
             moves.append(float(words[1]) / 1e3)
     if not moves:
-        raise SystemExit(f"lna_ctrl_state: no rise of en_s2 in {LIMIT} clocks")
+        raise SystemExit(f"lna_ctrl_state: no rise of chg_s2 in {LIMIT} clocks")
     return samples, moves[0]
 
 
@@ -157,7 +169,7 @@ def main(argv: list[str]) -> int:
                                   state, Path(tmp))
     t0 = move - LEAD * TCLK - TCLK / 4
     at_t0 = [bits for when, bits in samples if abs(when - t0) < 0.01]
-    end = move + DWELL * TCLK + MARGIN
+    end = move + move_clocks(Path(__file__).resolve().parents[1] / "rtl/lna_ctrl.sv") * TCLK + MARGIN
     checks = [(when, bits) for when, bits in samples if when < end - 2 * TCLK]
     if len(at_t0) != 1 or not checks:
         raise SystemExit(f"lna_ctrl_state: no sample of the state at T0 = {t0:.3f} ns or near the end")

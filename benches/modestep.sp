@@ -3,7 +3,8 @@
 * through d_cosim, and drives the core through the kit's standard-cell buffers
 * on transistors (DR21). After reset the block walks to high (low -> mid ->
 * high); then mid, low, mid and high are requested in turn: six moves, one
-* slice each, each with its slice's Rb shunt pulse. No RF.
+* slice each, each in its slice's chg pulse (chg up, en flips, chg down). No
+* RF.
 .include ../cells/lna.spice
 .include fixtures.spice
 .param vdd=1.2
@@ -16,15 +17,17 @@
 .param tclk={1/27e6}
 .param tedge=300p
 .param trst=150n
-* the block's dwell after a move (D = 81 clocks, rtl/lna_ctrl.sv), for rfmeas
-.param dwell={81*tclk}
+* a slice move and the block's dwell after it, from chg's rise to the
+* earliest next move: A + B + D = 32 + 36 + 54 clocks (rtl/lna_ctrl.sv), for
+* rfmeas
+.param dwell={122*tclk}
 * the requests: high from the start (the reset walk: W = 160 clocks, en_byp
-* off, a dwell, slice 2 on, a dwell, slice 3 on, a dwell: done by about
-* 15.2 us); then mid, low, mid, high, each 3.5 us after the one before, so
-* after the block's last move for it (4-5 clocks after the request) and its
-* dwell. The mode word: 0 high, 1 mid, 2 low.
-.param treq1=15.5u
-.param tgap=3.5u
+* off, a dwell, slice 2's move and dwell, slice 3's move and dwell: done by
+* about 17.1 us); then mid, low, mid, high, each 5 us after the one before,
+* so after the block's last move for it (begun 4-5 clocks after the request)
+* and its dwell. The mode word: 0 high, 1 mid, 2 low.
+.param treq1=17.5u
+.param tgap=5u
 .param treq2={treq1 + tgap}
 .param treq3={treq1 + 2*tgap}
 .param treq4={treq1 + 3*tgap}

@@ -373,8 +373,12 @@ def startup(folder: Path) -> dict:
 # slice move the control block makes (DR18). The moves are read from the core's
 # enables, each a crossing of vdd/2 by en_s2 or en_s3, and held against the
 # moves that the requests ask for: from the reset state (both slices off),
-# slice 2 before slice 3 on the way up and after it on the way down. Each
-# move's span runs to the next move, or to the run's end. In its span, a
+# slice 2 before slice 3 on the way up and after it on the way down. A move
+# begins with its slice's chg pulse (the block raises chg_sN a number of
+# clocks before it flips en_sN, and drops it some clocks after): its start is
+# the last rise of that chg before the enable's crossing, and the enable must
+# cross inside the pulse. Each move's span runs from its start to the next
+# move's start, or to the run's end. In its span, a
 # move's excursion is the largest |vcm - vcm at the move|, its settling the
 # time from the move until vcm stays within MODESTEP_BAND of its value at the
 # span's end; a move whose vcm still leaves that band in the span's last
@@ -445,9 +449,10 @@ def _move_name(move) -> str:
 
 def modestep(folder: Path, prefix: str = "modestep") -> dict:
     """excursion_step<k>_mv and settle_step<k>_us of every move in order, their
-    worst, and request_to_mode_req<k>_us (request k to the block's last move for
-    it), their worst request_to_mode_us, and request_to_mode_reset_us (from
-    rst_n's release) when the run holds the release."""
+    worst, and request_to_mode_req<k>_us (request k to the end of the block's
+    last move for it: the fall of that move's chg), their worst
+    request_to_mode_us, and request_to_mode_reset_us (from rst_n's release)
+    when the run holds the release."""
     plan = _modestep_plan(folder, f"{prefix}_plan.raw")
     p = _plot(folder, f"{prefix}.raw")
     t, vcm = p.scale.real, p.get("vcm").real
@@ -465,6 +470,18 @@ def modestep(folder: Path, prefix: str = "modestep") -> dict:
 
     seen = sorted([(time, "en_s2", d) for time, d in _crossings(t, p.get("en2").real, level)] +
                   [(time, "en_s3", d) for time, d in _crossings(t, p.get("en3").real, level)])
+    pulses = {"en_s2": _crossings(t, p.get("chg2").real, level),
+              "en_s3": _crossings(t, p.get("chg3").real, level)}
+
+    def pulse_of(when, name):
+        """The start (chg's last rise before the enable's crossing) and the end
+        (chg's next fall, None when the run ends first) of the pulse of the move
+        whose enable crosses at when."""
+        rises = [c for c, d in pulses[name] if d > 0 and c < when]
+        falls = [c for c, d in pulses[name] if d < 0 and c > when]
+        if not rises or any(rises[-1] < c < when for c, d in pulses[name] if d < 0):
+            raise BenchError(f"{name} crosses at {when * 1e6:.4f} us outside its chg pulse")
+        return rises[-1], (falls[0] if falls else None)
     requests = plan["requests"]
     slices = (0, 0)
     moves, last = [], {}
@@ -476,13 +493,16 @@ def modestep(folder: Path, prefix: str = "modestep") -> dict:
             raise BenchError(f"request {k} ({MODE_NAMES[mode]} at {time * 1e6:.3f} us): the block "
                              f"made [{', '.join(map(_move_name, got))}], the request asks for "
                              f"[{', '.join(map(_move_name, want))}]: a move is missing, extra or out of order")
-        times = [when for when, _, _ in seen if time <= when < until]
+        spans = [pulse_of(when, name) for when, name, _ in seen if time <= when < until]
+        times = [start for start, _ in spans]
+        if any(start < time for start in times):
+            raise BenchError(f"request {k} at {time * 1e6:.3f} us: a move for it began before it")
         if k and moves and time < moves[-1] + dwell * (1 - 1e-9):
             raise BenchError(f"request {k} at {time * 1e6:.3f} us comes before the block has finished "
                              f"the one before (last move at {moves[-1] * 1e6:.3f} us, dwell {dwell * 1e6:.3f} us)")
         moves += times
-        if times:
-            last[k] = times[-1]
+        if spans:
+            last[k] = spans[-1][1]
         slices = MODE_SLICES[mode]
     early = [when for when, _, _ in seen if when < requests[0][0]]
     if early or not moves:
@@ -522,10 +542,12 @@ def modestep(folder: Path, prefix: str = "modestep") -> dict:
     for k in after:
         if k not in last:
             raise BenchError(f"request {k} asks for no move")
+        if last[k] is None:
+            raise BenchError(f"request {k}: the last move's chg pulse does not end in the run")
         out[f"request_to_mode_req{k}_us"] = (last[k] - requests[k][0]) * 1e6
     if after:
         out["request_to_mode_us"] = max(out[f"request_to_mode_req{k}_us"] for k in after)
-    if requests[0][0] >= 0 and 0 in last:
+    if requests[0][0] >= 0 and last.get(0) is not None:
         out["request_to_mode_reset_us"] = (last[0] - requests[0][0]) * 1e6
     return out
 

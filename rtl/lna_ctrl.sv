@@ -32,11 +32,13 @@ module lna_ctrl #(
   // ss_hot (doc/notes/modestep.md).
   parameter int A = 32,
   parameter int B = 36,
-  // Dwell after a move (after a slice's chg falls), in clocks: 27 = 1.0 us.
-  // The output common mode settled within 5 mV 0.2-0.3 us after chg's fall
-  // at tt and ss_hot on the schematic (doc/notes/modestep.md); three to five
-  // times that.
-  parameter int D = 27,
+  // Dwell after a move (after a slice's chg falls), in clocks: 54 = 2.0 us.
+  // The output common mode settled within 5 mV 0.2-0.3 us after chg's fall,
+  // 2.74-2.81 us after its rise, at tt and ss_hot (doc/notes/modestep.md);
+  // the mode-step bench holds each move's settling within three quarters of
+  // A + B + D (3.39 us with D = 54; D = 27 left 2.64 us, and tt's first step
+  // failed it at 2.74 us).
+  parameter int D = 54,
   // Wait after the core is turned on before the bypass path is turned off:
   // W * 37 ns = 5.9 us, longer than the 5 us bias settling row.
   parameter int W = 160

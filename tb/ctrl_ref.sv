@@ -17,7 +17,7 @@
 module ctrl_ref #(
   parameter int A = 32,
   parameter int B = 36,
-  parameter int D = 27,
+  parameter int D = 54,
   parameter int W = 160
 ) (
   input  logic       clk,

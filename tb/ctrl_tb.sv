@@ -40,7 +40,7 @@ module ctrl_tb;
 
   parameter int A = 32;                  // the block's defaults; -P overrides them for a trial
   parameter int B = 36;
-  parameter int D = 27;
+  parameter int D = 54;
   parameter int W = 160;
   localparam int MOVE = A + B + D;       // a slice move and its dwell
   localparam int N_REQ = 400;            // random requests

@@ -10,7 +10,9 @@ release with the request of high, then mid, low, mid, high), the transient
 (vcm at 0.51 V with a made-up transient after each move, en_s2 and en_s3 at
 1.2 V logic levels) and the operating point (both slices off). The moves as
 the control block makes them: the reset walk's slice 2 and slice 3 on, 3 us
-apart; then one move 0.17 us after each request.
+apart; then one move 0.17 us after each request. Each move begins with its
+slice's chg pulse (chg2, chg3), whose enable flips ENFLIP into it; the pulse
+lasts PULSE.
 """
 
 import numpy as np
@@ -31,6 +33,8 @@ REQUESTS = [(15.5e-6, 1), (19e-6, 2), (22.5e-6, 1), (26e-6, 0)]
 MOVES = [T[k] for k in (4565, 6065, 7835, 9585, 11335, 13085)]
 SLICE = ["en2", "en3", "en3", "en2", "en2", "en3"]      # on, on, off, off, on, on
 UP = [True, True, False, False, True, True]
+ENFLIP = 593 * STEP                                # about A = 32 clocks: the enable's flip in its pulse
+PULSE = 1259 * STEP                                # about A + B = 68 clocks: the pulse
 FIRST = np.exp(-STEP / 100e-9)                     # a 100 ns decay at the first point after a move
 
 
@@ -39,10 +43,18 @@ def write_raw(path, plotname, scale, vectors):
 
 
 def enables(moves=MOVES, slices=SLICE, up=UP):
-    levels = {"en2": np.zeros_like(T), "en3": np.zeros_like(T)}
+    """The enables and the chg pulses: each move's pulse from the move for
+    PULSE, its enable's flip ENFLIP into it."""
+    levels = {"en2": np.zeros_like(T), "en3": np.zeros_like(T), "chg2": np.zeros_like(T),
+              "chg3": np.zeros_like(T)}
     for move, name, rise in zip(moves, slices, up):
-        levels[name][T > move] = VDD if rise else 0.0
-        levels[name][T == move] = VDD / 2
+        flip = move + ENFLIP
+        levels[name][T > flip] = VDD if rise else 0.0
+        levels[name][np.isclose(T, flip, rtol=0, atol=STEP / 10)] = VDD / 2
+        chg = levels["chg" + name[2:]]
+        chg[(T > move) & (T < move + PULSE)] = VDD
+        chg[np.isclose(T, move, rtol=0, atol=STEP / 10)] = VDD / 2
+        chg[np.isclose(T, move + PULSE, rtol=0, atol=STEP / 10)] = VDD / 2
     return levels
 
 
@@ -76,15 +88,17 @@ def write(folder, vcm, t=T, en=None, name="modestep", **plan):
     n = len(t)
     write_plan(folder, f"{name}_plan.raw", **plan)
     write_raw(folder / f"{name}.raw", "Transient Analysis", ("time", "time", t),
-              {"vcm": vcm[:n], "en2": en["en2"][:n], "en3": en["en3"][:n]})
+              {"vcm": vcm[:n], "en2": en["en2"][:n], "en3": en["en3"][:n], "chg2": en["chg2"][:n],
+               "chg3": en["chg3"][:n]})
     write_op(folder, v_cmo=vcm[0])
 
 
 def test_decaying_steps(tmp_path):
     """A 40 mV jump decaying with 100 ns at each of the six moves: the excursion
     its first point 2 ns after the move; within 5 mV from 100 ns ln(8) = 208 ns,
-    the first point after it on the 2 ns grid. Each request's last move 170 ns
-    after it; the reset walk's 11.98 us after rst_n's release."""
+    the first point after it on the 2 ns grid. Each request's last move begins
+    170 ns after it and ends PULSE later; the reset walk's last move ends
+    11.98 us + PULSE after rst_n's release."""
     write(tmp_path, pulse(0.04, 100e-9))
     out = modestep(tmp_path)
     for k in range(1, 7):
@@ -94,9 +108,9 @@ def test_decaying_steps(tmp_path):
     assert out["excursion_max_mv"] == pytest.approx(40 * FIRST, rel=1e-6)
     assert out["settle_max_us"] == max(out[f"settle_step{k}_us"] for k in range(1, 7))
     for k, (time, _) in enumerate(REQUESTS, 1):
-        assert out[f"request_to_mode_req{k}_us"] == pytest.approx((MOVES[k + 1] - time) * 1e6)
-    assert out["request_to_mode_us"] == pytest.approx(0.17, abs=1e-9)
-    assert out["request_to_mode_reset_us"] == pytest.approx((MOVES[1] - RELEASE) * 1e6)
+        assert out[f"request_to_mode_req{k}_us"] == pytest.approx((MOVES[k + 1] + PULSE - time) * 1e6)
+    assert out["request_to_mode_us"] == pytest.approx(0.17 + PULSE * 1e6, abs=1e-9)
+    assert out["request_to_mode_reset_us"] == pytest.approx((MOVES[1] + PULSE - RELEASE) * 1e6)
 
 
 def test_final_value_is_the_spans_end(tmp_path):
@@ -262,3 +276,13 @@ def test_ctrlstep_short_run_gives_no_figure(tmp_path):
     write_ctrlstep(tmp_path, t_end=2.5e-6)
     with pytest.raises(BenchError, match="less than the block's dwell"):
         ctrlstep(tmp_path)
+
+
+def test_enable_outside_its_pulse_gives_no_figure(tmp_path):
+    """Slice 2's enable flips with its chg low throughout (the core's M4 and M5
+    would move together, DR18): no figure."""
+    en = enables()
+    en["chg2"][:] = 0.0
+    write(tmp_path, pulse(0.04, 100e-9), en=en)
+    with pytest.raises(BenchError, match="en_s2 crosses at .* outside its chg pulse"):
+        modestep(tmp_path)
