@@ -55,7 +55,7 @@ xr8 r7 vss vss rppd w=2u l=2.2u
 * modeset: the core's gain-mode controls as the control block drives them,
 * each a level at vdd through 1 kohm (the block's output stage): mode is the
 * number of slices on, 3 high (the default of every bench), 2 mid, 1 low;
-* the shunt pulses chg_s2 and chg_s3 held low. The levels follow vdd, as the
+* the move pulses chg_s2 and chg_s3 held low. The levels follow vdd, as the
 * block's supply does (the startup bench ramps it).
 .subckt modeset vdd en_s2 en_s3 chg_s2 chg_s3 vss mode=3
 e2 l2 vss vdd vss {mode > 1.5}

@@ -508,8 +508,8 @@ def pin_table() -> list:
         "outn": "RF output, negative; as outp",
         "en_s2": "gain mode: slice 2 on (logic level at vdd, 1 = on); high en_s2 = en_s3 = 1, mid en_s2 alone, low neither",
         "en_s3": "gain mode: slice 3 on, only with slice 2",
-        "chg_s2": "slice 2's Rb shunt, a pulse of about 100 ns at each move of slice 2 (DR18)",
-        "chg_s3": "slice 3's Rb shunt, as chg_s2",
+        "chg_s2": "slice 2's move: high from A clocks before each flip of en_s2 to B clocks after it, so that the core moves M6, M5 and M4 of the slice one at a time (DR18)",
+        "chg_s3": "slice 3's move, as chg_s2",
     }
     if ports != list(words):
         raise Missing(f"cells/lna.spice's lna has ports {ports}, the datasheet knows {list(words)}")
@@ -669,13 +669,15 @@ def ctrl_timing(run: Path, run_name: str) -> list:
     the times from a request (and from reset's release) to the block's last
     move for it, from that run's modestep folders."""
     tclk_us = 1e6 / 27e6
-    d, w, pulse = rtl_parameter("D"), rtl_parameter("W"), rtl_parameter("P")
-    L = [f"Dwell after each move D = {d} clocks ({d * tclk_us:.2f} µs), wait before the bypass path opens "
-         f"W = {w} clocks ({w * tclk_us:.2f} µs), shunt pulse {pulse} clocks ({pulse * tclk_us * 1e3:.0f} ns), "
-         "at 27 MHz (rtl/lna_ctrl.sv). From the mode-step bench of the signoff run in "
+    a, b, d, w = rtl_parameter("A"), rtl_parameter("B"), rtl_parameter("D"), rtl_parameter("W")
+    L = [f"A slice move: its chg rises, A = {a} clocks ({a * tclk_us:.2f} µs) later its enable flips, "
+         f"B = {b} clocks ({b * tclk_us:.2f} µs) later its chg falls; dwell after each move D = {d} clocks "
+         f"({d * tclk_us:.2f} µs); wait before the bypass path opens W = {w} clocks ({w * tclk_us:.2f} µs); "
+         "at 27 MHz (rtl/lna_ctrl.sv). Settling is timed from a move's start (chg's rise), the request "
+         "times to the end of the block's last move for it (chg's fall). From the mode-step bench of the signoff run in "
          f"`{run_name}` (the block's netlist driving the core):",
          "",
-         "| corner | worst settling after a move, µs | request to the last move, µs | reset's release to high mode, µs | worst CM excursion, mV |",
+         "| corner | worst settling after a move's start, µs | request to the end of its last move, µs | reset's release to high mode, µs | worst CM excursion, mV |",
          "|---|---|---|---|---|"]
     found = False
     for folder in sorted((run / "spec" / "modestep").glob("*")):
