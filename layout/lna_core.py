@@ -1,15 +1,19 @@
 # lna_core layout: cg_pair + ng_mirror + cs_pair of dilnac with the gain-mode
-# switches, drawn with the kit's PCells (SG13_dev) and straight wires. Run by `make layout`:
+# switches and their decoders, drawn with the kit's PCells (SG13_dev) and straight wires. Run by `make layout`:
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/lna_core.py -rd out=build/layout/lna_core.gds
 #
 # Floorplan, bottom to top (rows of devices, each with a band of horizontal
 # Metal3 buses above it; Metal2 jumpers rise from each device to its bus;
-# Metal4 trunks at the left (p half) and right (n half) join the rows):
+# Metal4 trunks at the left (p half, slice 2's decoder) and right (n half,
+# slice 3's) join the rows):
+#   RD  the decoders of slices 2 (left) and 3 (right): single-finger gates
+#       (en's and chg's inverters, a NAND to h4d, a NOR to h6d) and two rhigh
+#       (0.5 x 16.7 um, laid flat) to the headers' gates h4g and h6g
 #   R0  the six slices of M5's gate bias, each its Rb (rppd 0.5 x 37.4 um,
-#       five bends, laid flat) with its three switches at Rb's DC end (the
-#       pass switch a PMOS in a well of its own), p
-#       slices 3 2 1 at the left and n slices 1 2 3 at the right as their
-#       mirror image; the enables' two inverters between them
+#       five bends, laid flat) with its two switches at Rb's DC end (the
+#       pass switch a PMOS in a well of its own, the pull-down a 0.15 x 10 um
+#       NMOS), p slices 3 2 1 at the left and n slices 1 2 3 at the right as
+#       their mirror image
 #   R1  M1+- (16 instances in pairs p n n p ..., dummies at the ends)
 #   R2  M5+- (48 instances in fours p n n p ..., dummies at the ends; each
 #       four on one slice's gate, every slice's p and n fours side by side
@@ -145,14 +149,16 @@ class Row:
 
     def __init__(self, y0, nets, spans=None):
         """spans: the x extent of a net's bus where it need not run the full width (M5's gates, whose
-        wiring capacitance C5 puts on the pin); a p net's from the left edge, an n net's to the right."""
+        wiring capacitance C5 puts on the pin); a p net's from the left edge, an n net's to the right.
+        A tuple of nets shares one track, each net on its own span (the decoders' local nets)."""
         self.bus, self.all = {}, []
         self.y0 = y = y0
-        for net, width in nets:
-            self.bus.setdefault(net, (y, y + width))
-            self.all.append((net, y, y + width))
-            x1, x2 = (spans or {}).get(net, (XL, XR))
-            rect("Metal3", x1, y, x2, y + width)
+        for names, width in nets:
+            for net in (names if isinstance(names, tuple) else (names,)):
+                self.bus.setdefault(net, (y, y + width))
+                self.all.append((net, y, y + width))
+                x1, x2 = (spans or {}).get(net, (XL, XR))
+                rect("Metal3", x1, y, x2, y + width)
             y += width + BUS_SPACE
         self.top = y
 
@@ -273,6 +279,26 @@ def resistor(w, l, x, y, rot, ends, row, jx):
         cuts("Via1", x1, cy - 0.35, x2, cy + 0.35)
         row.jumper(net, x1, x2, cy - 0.35)
     return heads
+
+
+def rhigh(b, x, y, ends, row):
+    """An rhigh 0.5 x 16.7 um with b bends laid flat from x, its body's top at y, heads at its left (b
+    odd, one over the other) or one at each end (b even), each with a Metal1 pad out from the body, a
+    via and a jumper to its bus: ends[0] the upper left head, ends[1] the other. The lower left head's
+    pad reaches farther, so that both jumpers stand side by side."""
+    cell = pcell("rhigh", w="0.5u", l="16.7u", b=str(b))
+    t = place(cell, x, y, 3)
+    heads = sorted(shapes_of(cell, "Metal1", t), key=lambda h: (h.left, -h.bottom))
+    for k, (head, net) in enumerate(zip(heads, ends)):
+        if head.left > x:
+            x1, x2 = head.left, head.right + 1.4
+            vx = x2 - JW
+        else:
+            x1, x2 = head.left - (1.1 if k == 0 else 2.5), head.right
+            vx = x1
+        rect("Metal1", x1, head.bottom, x2, head.top)
+        cuts("Via1", vx, head.bottom, vx + JW, head.top)
+        row.jumper(net, vx, vx + JW, head.bottom)
 
 
 # ----------------------------------------------------------------------------
@@ -441,14 +467,13 @@ def local(cell, layer, rot=0, x=0.0, y=0.0):
 def rb_slice(f, row, half, s):
     """One slice's Rb and switches in frame f. Rb (rppd 0.5 x 37.4 um, five bends) lies flat from x = 0,
     its heads at the left: the upper one is the DC end b5, the lower one the gate g5. Above Rb's left
-    end, left to right: xsh (NMOS, g5 to b5, gate chg), xsb (PMOS 8 um, two fingers, b5 to vb5, gate en's
-    complement) with its ntap in its well at its right, xsd (NMOS, b5 to vss, gate en's complement) with
-    the NMOS' ptap; slice 1's gates are tied (pass on, pull and shunt off). Each NMOS's left strip and the
-    PMOS's middle strip are b5, joined under the switches to Rb's upper head; the NMOS's right strip, the
-    PMOS's outer strips (by a bar over it), every gate and the ntap have jumpers to the band."""
+    end, left to right: xsb (PMOS 8 um, two fingers, b5 to vb5, gate en's complement) with its ntap in
+    its well at its right, xsd (NMOS 0.15 / 10 um, b5 to vss, gate en's complement) with the NMOS'
+    ptap; slice 1's gates are tied (pass on, pull off). xsd's left strip and xsb's middle strip are b5,
+    joined under the switches to Rb's upper head; xsd's right strip, xsb's outer strips (by a bar over
+    it), every gate and the ntap have jumpers to the band."""
     g5, b5 = "g5%s_s%d" % (half, s), "xcs_b5%s_s%d" % (half, s)
-    gates = {"xsh": "vss", "xsb": "vss", "xsd": "vss"} if s == 1 else \
-        {"xsh": "chg_s%d" % s, "xsb": "en_s%db" % s, "xsd": "en_s%db" % s}
+    gates = {"xsb": "vss", "xsd": "vss"} if s == 1 else {"xsb": "en_s%db" % s, "xsd": "en_s%db" % s}
     rcell = pcell("rppd", w="0.5u", l="37.4u", b="5")
     f.place(rcell, 0.0, 4.1, 3)
     upper, lower = sorted(local(rcell, "Metal1", 3, 0.0, 4.1), key=lambda b: -b.center().y)
@@ -456,18 +481,18 @@ def rb_slice(f, row, half, s):
     f.rect("Metal1", -1.25, lower.bottom, lower.right, lower.top)
     f.cuts("Via1", -1.2, lower.bottom, -0.5, lower.top)
     f.jumper(row, g5, -1.2, -0.5, lower.bottom)
-    ncell = pcell("nmos", w="2u", l="0.13u", ng="1")
+    ncell = pcell("nmos", w="0.15u", l="10u", ng="1")
     pcell_sb = pcell("pmos", w="8u", l="0.13u", ng="2")
     ys = 6.6
-    pb = ys - 0.18
     bar = (4.9, 5.3)
-    # xsh at 2, xsb at 5 and its ntap at 7.3 (its well 0.31 past the tap), xsd at 10.5: the well 1.5 um
-    # from xsd's Activ (NW.d 0.31)
-    for name, x, out in [("xsh", 2.0, g5), ("xsb", 5.0, "vb5"), ("xsd", 10.5, "vss")]:
+    # xsb at 2 and its ntap at 4.3 (its well 0.31 past the tap), xsd at 7.5: the well 1.9 um from xsd's
+    # Activ (NW.d 0.31)
+    for name, x, out in [("xsb", 2.0, "vb5"), ("xsd", 7.5, "vss")]:
         cell = pcell_sb if name == "xsb" else ncell
         f.place(cell, x, ys)
         strips = local(cell, "Metal1", 0, x, ys)
         fingers = local(cell, "GatPoly", 0, x, ys)
+        pb = min(fg.bottom for fg in fingers)
         # gate: poly bar under the fingers, pad at the left, jumper up
         f.rect("GatPoly", x - 1.3, pb - 0.4, fingers[-1].right, pb)
         f.rect("GatPoly", x - 1.3, pb - 0.75, x - 0.6, pb)
@@ -488,7 +513,7 @@ def rb_slice(f, row, half, s):
             f.cuts("Via1", xm - JW / 2, top + 0.35, xm + JW / 2, top + 0.85)
             f.jumper(row, out, xm - JW / 2, xm + JW / 2, top + 0.35)
             # the ntap at its right (body vdd), its well around both
-            tx, ty = 7.3, ys + 1.5
+            tx, ty = x + 2.3, ys + 1.5
             f.place(pcell("ntap1", w="1u", l="1u"), tx, ty)
             f.rect("Metal1", tx + 0.08, ty + 0.03, tx + 0.92, ty + 0.97)
             f.cuts("Via1", tx + 0.15, ty + 0.1, tx + 0.85, ty + 0.9)
@@ -499,19 +524,20 @@ def rb_slice(f, row, half, s):
         # left strip (b5) down to the bar under the switches
         f.rect("Metal1", left.left, bar[0], left.right, left.bottom)
         # right strip up to a pad, a jumper up to its bus
+        px = right.left - 0.13
         f.rect("Metal1", right.left, right.top, right.right, ys + 3.0)
-        f.rect("Metal1", x + 0.45, ys + 2.3, x + 1.15, ys + 3.0)
-        f.cuts("Via1", x + 0.45, ys + 2.3, x + 1.15, ys + 3.0)
-        f.jumper(row, out, x + 0.45, x + 1.15, ys + 2.3)
+        f.rect("Metal1", px, ys + 2.3, px + 0.7, ys + 3.0)
+        f.cuts("Via1", px, ys + 2.3, px + 0.7, ys + 3.0)
+        f.jumper(row, out, px, px + 0.7, ys + 2.3)
     # b5: the bar, and Rb's upper head up to it
-    f.rect("Metal1", upper.left - 0.02, bar[0], 10.75, bar[1])
+    f.rect("Metal1", upper.left - 0.02, bar[0], 7.75, bar[1])
     f.rect("Metal1", upper.left - 0.02, upper.bottom, upper.right + 0.02, bar[1])
     f.label("Metal1", b5, 4.0, (bar[0] + bar[1]) / 2)
     # the NMOS' substrate tap, on xsd's vss pad
-    f.place(pcell("ptap1", w="1u", l="1u"), 12.1, ys + 0.5)
-    f.rect("Metal1", 12.18, ys + 0.53, 13.02, ys + 1.47)
-    f.rect("Metal1", 11.65, ys + 2.3, 13.02, ys + 3.0)
-    f.rect("Metal1", 12.18, ys + 1.4, 13.02, ys + 3.0)
+    f.place(pcell("ptap1", w="1u", l="1u"), px + 1.15, ys + 0.5)
+    f.rect("Metal1", px + 1.23, ys + 0.53, px + 2.07, ys + 1.47)
+    f.rect("Metal1", px + 0.7, ys + 2.3, px + 2.07, ys + 3.0)
+    f.rect("Metal1", px + 1.23, ys + 1.4, px + 2.07, ys + 3.0)
 
 
 # ----------------------------------------------------------------------------
@@ -519,13 +545,79 @@ def rb_slice(f, row, half, s):
 
 # Rows from the bottom; each row's devices sit 2.6 um above the band below
 # (the gate contacts reach 0.93 um under a device), its band 2.5 um above them.
-# R0: the six slices' Rb and switches, mirror images about the axis XC, the
-# inverters between them. Its band: the controls (digital, side by side),
-# then M5's gates, vb5 and the outputs shielded (C_N reaches the outputs and
-# the gates here).
-Y0 = 4.0
-CONTROLS = [("vss", 1.6), ("vdd", 0.8), ("en_s2", 0.6), ("en_s3", 0.6), ("chg_s2", 0.6), ("chg_s3", 0.6),
-            ("en_s2b", 0.6), ("en_s3b", 0.6)]
+# RD: the decoders of slices 2 (at the left of the axis) and 3 (at its right),
+# each a line of single-finger gates and its two rhigh laid flat: en's and
+# chg's inverters, the NAND to h4d and its rhigh to h4g, the NOR to h6d and
+# its rhigh to h6g. Its band: the rails and the four control pins, then a
+# track a kind of local net (each slice's on its own span), the trunks' nets
+# of slice 2 reaching the left edge and of slice 3 the right.
+YD = 4.0
+DEC_PITCH = 5.6
+
+
+def decoder_plan(n):
+    """Slice n's decoder, left to right: (kind, w, gate, source, drain) a MOS, ("rhigh", b, a, b) a
+    resistor. The NAND's NMOS and the NOR's PMOS stand in series through h4m and h6m."""
+    e, c, eb, cb = "en_s%d" % n, "chg_s%d" % n, "en_s%db" % n, "chg_s%db" % n
+    h4m, h4d, h4g, h6m, h6d, h6g = ("%s_s%d" % (k, n) for k in ("h4m", "h4d", "h4g", "h6m", "h6d", "h6g"))
+    return [("nmos", "2u", e, "vss", eb), ("pmos", "4u", e, "vdd", eb),          # xinvNn, xinvNp
+            ("nmos", "1u", c, "vss", cb), ("pmos", "2u", c, "vdd", cb),          # xicNn, xicNp
+            ("nmos", "1u", cb, "vss", h4m), ("nmos", "1u", e, h4m, h4d),         # xndNn2, xndNn1
+            ("pmos", "2u", e, "vdd", h4d), ("pmos", "2u", cb, "vdd", h4d),       # xndNp1, xndNp2
+            ("rhigh", 1, h4d, h4g),                                              # xrh4_sN
+            ("nmos", "1u", e, "vss", h6d), ("nmos", "1u", c, "vss", h6d),        # xnrNn1, xnrNn2
+            ("pmos", "2u", c, h6m, h6d), ("pmos", "2u", e, "vdd", h6m),          # xnrNp2, xnrNp1
+            ("rhigh", 2, h6d, h6g)]                                              # xrh6_sN
+
+
+def decoder_places(x0, plan):
+    """Each part's x and each net's jumpers' x extent. A MOS every DEC_PITCH; an rhigh 6.5 um past the
+    MOS before it, the next MOS 22.5 um past the rhigh (its body 17.4 um long with its implants)."""
+    xs, reach = [], {}
+    x = x0
+    for part in plan:
+        if part[0] == "rhigh":
+            x += 0.9
+            xs.append(x)
+            ends = [(part[2], x - 1.6, x - 0.7), (part[3], x - 3.0, x - 2.1) if part[1] % 2 else
+                    (part[3], x + 18.7, x + 19.5)]
+            x += 22.5
+        else:
+            xs.append(x)
+            ends = [(net, x - 3.0, x + 2.2) for net in part[2:]]
+            x += DEC_PITCH
+        for net, a, b in ends:
+            lo, hi = reach.get(net, (a, b))
+            reach[net] = (min(lo, a), max(hi, b))
+    return xs, reach
+
+
+DEC_X0 = {2: XL + 42.0, 3: XC + 8.0}
+DEC = {n: (decoder_plan(n),) + decoder_places(DEC_X0[n], decoder_plan(n)) for n in (2, 3)}
+RD_SPANS = {}
+for n, (plan, xs, reach) in DEC.items():
+    for net, (lo, hi) in reach.items():
+        if net in ("vss", "vdd", "en_s%d" % n, "chg_s%d" % n):
+            continue
+        trunked = net in ("en_s%db" % n, "h4g_s%d" % n, "h6g_s%d" % n)
+        RD_SPANS[net] = (XL if trunked and n == 2 else lo - 0.5, XR if trunked and n == 3 else hi + 0.5)
+DEC_TRACKS = [("en_s%db",), ("chg_s%db",), ("h4m_s%d", "h6m_s%d"), ("h4d_s%d", "h6d_s%d"), ("h4g_s%d",), ("h6g_s%d",)]
+RD = Row(YD + 4.0 + 2.5, [("vss", 1.6), ("vdd", 0.8), ("en_s2", 0.6), ("en_s3", 0.6), ("chg_s2", 0.6), ("chg_s3", 0.6)] +
+         [(tuple(k % n for k in kinds for n in (2, 3)), 0.6) for kinds in DEC_TRACKS], RD_SPANS)
+for n, (plan, xs, reach) in DEC.items():
+    for part, x in zip(plan, xs):
+        if part[0] == "rhigh":
+            rhigh(part[1], x, YD + 3.0, part[2:], RD)
+        else:
+            kind, w, g, src, d = part
+            body = "vss" if kind == "nmos" else "vdd"
+            mos_group(kind, x, YD, w, "0.13u", 1, 1, RD, g, src, d, body)
+
+# R0: the six slices' Rb and switches, mirror images about the axis XC. Its
+# band: the complements of the enables, then M5's gates, vb5 and the outputs
+# shielded (C_N reaches the outputs and the gates here).
+Y0 = RD.top + 2.6
+CONTROLS = [("vss", 1.6), ("vdd", 0.8), ("en_s2b", 0.6), ("en_s3b", 0.6)]
 G5 = [("g5%s_s%d" % (h, s), 0.8) for s in (1, 2, 3) for h in "pn"]
 # M5's gates and the outputs reach only as far as their devices and caps: each
 # half's gates to the axis, each output to the far half's C_N.
@@ -537,12 +629,6 @@ RB_PITCH = 41.5
 for s in (1, 2, 3):
     rb_slice(Frame(XC - 17.0 - 38.6 - (s - 1) * RB_PITCH, Y0, False), R0, "p", s)
     rb_slice(Frame(XC + 17.0 + 38.6 + (s - 1) * RB_PITCH, Y0, True), R0, "n", s)
-# the enables' inverters: en_s2 -> en_s2b at the left of the axis, en_s3 -> en_s3b at its right
-x = XC - 13.0
-for n in (2, 3):
-    mos_group("nmos", x, Y0 + 2.0, "10u", "0.13u", 2, 1, R0, "en_s%d" % n, "vss", "en_s%db" % n, "vss")
-    mos_group("pmos", x + 7.0, Y0 + 2.0, "20u", "0.13u", 4, 1, R0, "en_s%d" % n, "vdd", "en_s%db" % n, "vdd")
-    x += 15.0
 
 # R1: M1+- as pairs of instances, p n n p p n n p, dummies at the ends.
 Y1 = R0.top + 2.6
@@ -584,8 +670,11 @@ mos_group("nmos", M5_X[-1] + 4 * 2.34 + 3 * GAP + 6.0, Y2, "27u", "0.13u", 4, 1,
 Y3 = R2.top + 2.6
 R3 = Row(Y3 + HEADER_FW + 3.4, shielded([("outp", 2.0), ("outn", 2.0), ("vctl", 0.8), ("s6p", 1.2), ("s6n", 1.2),
                                            ("d3p", 0.8), ("d3n", 0.8), ("inp", 1.0), ("inn", 1.0), ("cmo", 1.0),
-                                           ("en_s2b", 0.6), ("en_s3b", 0.6)], ["vdd", "vss"]))
-HEADER_GATE = {1: "vss", 2: "en_s2b", 3: "en_s3b"}
+                                           ("en_s2b", 0.6), ("en_s3b", 0.6), ("h6g_s2", 0.6), ("h6g_s3", 0.6)],
+                                          ["vdd", "vss"]))
+# the headers' gates: slice 1's on vss, slices 2 and 3 on the decoders' slowed outputs
+M6_GATE = {1: "vss", 2: "h6g_s2", 3: "h6g_s3"}
+M4_GATE = {1: "vss", 2: "h4g_s2", 3: "h4g_s3"}
 
 
 def m6_slice(x, half, s):
@@ -599,7 +688,7 @@ def m6_slice(x, half, s):
     strips = shapes_of(cell, "Metal1", t)
     fingers = shapes_of(cell, "GatPoly", t)
     xr = max(st.right for st in strips) + 0.07
-    gate(hx, fingers, R3, HEADER_GATE[s])
+    gate(hx, fingers, R3, M6_GATE[s])
     evens = [st for k, st in enumerate(strips) if k % 2 == 0]
     odds = [st for k, st in enumerate(strips) if k % 2 == 1]
     hb1, hb2 = Y3 + HEADER_FW + 0.35, Y3 + HEADER_FW + 0.85
@@ -703,7 +792,7 @@ ROW4 = [E, F, A, F, E, B, E, F, C, F, E, B, E, F, A, F, E]
 SWAP = {A: B, B: A, C: D, D: C, E: F, F: E}
 ROW5 = [SWAP[u] for u in reversed(ROW4)]
 MIRROR_NETS = shielded([("outp", 2.0), ("outn", 2.0), ("gp", 1.0), ("gn", 1.0), ("d3p", 0.8), ("d3n", 0.8)], ["vdd"],
-                       first=2.0) + [("vss", 0.6), ("en_s2b", 0.6), ("en_s3b", 0.6), ("vdd", 1.0)]
+                       first=2.0) + [("vss", 0.6), ("h4g_s2", 0.6), ("h4g_s3", 0.6), ("vdd", 1.0)]
 ARRAY_X, ARRAY_Y = XC - 9.5 * TILE_X, R3.top + 2.0
 # M4's slices over the array (row, column): each slice's two pairs of p units
 # are mirrored about the middle column, one pair a row, and their spreads
@@ -733,19 +822,19 @@ for r, units in enumerate([ROW4, ROW5]):
             s = M4_SLICE.get((unit[0], r, c - 1), 1)
             key = unit[0] + ("_s%d" % s if unit[0].startswith("m4") else "")
             name = SOURCE[key].pop(0)
-            unit = unit + (HEADER_GATE[s], name % "s", name % "h")
+            unit = unit + (M4_GATE[s], name % "s", name % "h")
         mirror_unit(ARRAY_X + c * TILE_X, y0, row, unit)
     # vdd: a TopMetal1 bar across the row, over its vdd bus, joins the caps' top plates
     b1, b2 = row.bus["vdd"]
     rect("TopMetal1", XL + 1.0, b1 - 0.5, XR - 1.0, b2 + 0.5)
 assert not any(SOURCE.values()), SOURCE
 
-ROWS = [R0, R1, R2, R3] + mirror_rows
+ROWS = [RD, R0, R1, R2, R3] + mirror_rows
 
 # Trunks (Metal4): p half at the left, n half at the right; vdd and vss on both;
-# en_s2b at the left, en_s3b at the right.
-LEFT = ["vss", "vdd", "outp", "gp", "d3p", "inp", "g5p_s1", "g5p_s2", "g5p_s3", "en_s2b"]
-RIGHT = ["vss", "vdd", "outn", "gn", "d3n", "inn", "g5n_s1", "g5n_s2", "g5n_s3", "en_s3b"]
+# slice 2's decoder outputs (en_s2b, h6g_s2, h4g_s2) at the left, slice 3's at the right.
+LEFT = ["vss", "vdd", "outp", "gp", "d3p", "inp", "g5p_s1", "g5p_s2", "g5p_s3", "en_s2b", "h6g_s2", "h4g_s2"]
+RIGHT = ["vss", "vdd", "outn", "gn", "d3n", "inn", "g5n_s1", "g5n_s2", "g5n_s3", "en_s3b", "h6g_s3", "h4g_s3"]
 TRUNK_X = {}
 for k, net in enumerate(LEFT):
     TRUNK_X.setdefault(net, []).append(2.0 + 3.0 * k)
@@ -812,7 +901,7 @@ mim("58u", XC + 3.6, YCM, "cmo", "vss", R3, R3, XC - 0.6, XC + 32.0, YCM + 30.0)
 # Port labels on their Metal3 buses; M5's gates named as the schematic does
 for net, row in [("vdd", R3), ("vss", R1), ("inp", R1), ("inn", R1), ("vbcg", R1), ("vb5", R0), ("vctl", R3),
                  ("outp", R2), ("outn", R2), ("cmo", R3), ("s5p", R2), ("s5n", R2), ("s6p", R3), ("s6n", R3),
-                 ("en_s2", R0), ("en_s3", R0), ("chg_s2", R0), ("chg_s3", R0)]:
+                 ("en_s2", RD), ("en_s3", RD), ("chg_s2", RD), ("chg_s3", RD)]:
     b1, b2 = row.bus[net]
     label("Metal3", net, 30.0, (b1 + b2) / 2)
 for net, _ in G5:

@@ -7,7 +7,7 @@ schematic and cost a device per finger in every transient (DR13, DR15).
 This writes the same circuit with the schematic's instances, in the
 schematic's order and with its names (xcg.xm1p_1, net xcg.s2p_1, exactly
 as ngspice names them on the schematic; the top cell's own devices, the
-enables' inverters, as xinv2n), each instance the sum of the
+slices' decoders, as xinv2n and xrh4_s2), each instance the sum of the
 fingers that Magic found on its nets (w and ng as drawn), and with every
 capacitance Magic found between the nets. Dummies (every terminal on one
 rail) are dropped, as LVS drops them.
@@ -20,7 +20,10 @@ library takes its random draws from another branch of its subcircuit when
 as is given, so seed k would draw other mismatch than on the schematic
 (DR15). The kit's PCells draw the diffusion that its formula from w, ng,
 z1 and z2 assumes; the sums of Magic's per-finger areas were checked
-against that formula for each instance (below, within 1 %).
+against that formula for each instance (below, within 1 %). A finger
+narrower than a contact (xsd, 0.15 um) is drawn wider at its contacts, 0.3
+um, twice the formula's area: its 0.1 um2 more, about 0.1 fF, is left out
+and such groups are only counted.
 
     python3 layout/merge.py build/extracted/lna_core.spice build/pex/lna_core.spice
 """
@@ -30,7 +33,9 @@ from collections import defaultdict
 
 CELLS = "cells/"
 TOP = "lna_core"
-MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim")
+MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh", "cap_cmim")
+# a finger narrower than this is drawn 0.3 um wide at its contacts, which the formula does not hold
+NARROW = 0.3e-6
 
 
 def number(text):
@@ -78,7 +83,7 @@ def subcircuits(paths):
 
 def schematic():
     """The core's devices flattened one level, in netlist order: (name, nodes, model, params). The top
-    cell's own devices (the enables' inverters) stand as they are, its blocks' devices under their names."""
+    cell's own devices (the decoders) stand as they are, its blocks' devices under their names."""
     parts = subcircuits([CELLS + f for f in ("lna_core.spice", "cg_pair.spice", "ng_mirror.spice", "cs_pair.spice")])
     top = parts[TOP.lower()]
     flat = []
@@ -157,14 +162,18 @@ def main(source, target):
             used[key] += 1
             sizes = " ".join(f"{k}={fp[k]}" for k in ("w", "l", "b") if k in fp)
             lines.append(f"{name} {' '.join(nodes)} {model} {sizes}")
-    ratios = []
+    ratios, narrow = [], 0
     for key, found in fingers.items():
+        if all(number(fp["w"]) < NARROW for _, fp in found):
+            narrow += 1
+            continue
         drawn_area = sum(number(fp["ad"]) + number(fp["as"]) for _, fp in found)
         ratios.append(drawn_area / formula[key])
         if abs(ratios[-1] - 1) > 0.01:
             raise SystemExit(f"merge: the drawn diffusion of {key[0]} on {key[2]} ({drawn_area * 1e12:.2f} um2) is not "
                              f"the kit's formula's ({formula[key] * 1e12:.2f} um2)")
-    print(f"merge: drawn diffusion / the kit's formula, {len(ratios)} groups of fingers: {min(ratios):.4f} to {max(ratios):.4f}")
+    print(f"merge: drawn diffusion / the kit's formula, {len(ratios)} groups of fingers: {min(ratios):.4f} to {max(ratios):.4f}"
+          f"; {narrow} groups of fingers narrower than a contact not compared")
     left = [k for k, v in list(fingers.items()) + list(others.items()) if used[k] != len(v)]
     if left:
         raise SystemExit(f"merge: drawn devices that no schematic instance took: {left[:3]}")

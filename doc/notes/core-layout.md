@@ -190,3 +190,36 @@ schematic with the PMOS.)
 | failure | cause | fix |
 |---|---|---|
 | tests/faults/slice3_on_slice2_enable.patch no longer applied | its hunks held the NMOS pass switches on en_s3 | rewritten: slice 3's xsb and xsd, both on en_s3b, put on en_s2b in the schematic and in `rb_slice`; the other three patches' hunks moved to the script's new lines |
+
+## The slices' decoders drawn (DR18)
+
+The schematic of 7297730 made each switched slice's headers from (en, chg)
+and slowed them through rhigh: the Rb shunts xsh went, xsd became a weak
+0.15 / 10 um sink, M4's headers moved to h4g_sN and M6's to h6g_sN, and the
+top cell grew a decoder a slice (two inverters, a NAND, a NOR, two rhigh).
+Drawn as:
+
+- RD, a new row under R0: slice 2's decoder at the left of the axis, slice
+  3's at its right, each a line of single-finger gates (mos_group) with its
+  two rhigh laid flat (the kit's PCell, w 0.5 l 16.7 b 1 and 2; Magic and
+  signoff's extraction give the same w, l, b). Its band: the rails and the
+  four control pins (the ports' labels now here), then one track a kind of
+  local net, each slice's net on its own span (h4m and h6m share one, h4d
+  and h6d another), so twelve tracks for 22 nets;
+- trunks: en_s2b, h6g_s2, h4g_s2 at the left, slice 3's at the right; the
+  mirror rows' bands hold h4g_s2 and h4g_s3 where en_s2b and en_s3b stood,
+  R3's band both h6g beside the enables' complements (for the dummy loads);
+- R0: xsb at xsh's old place, xsd (10.7 um long) after it; R0's band lost
+  en_s2, en_s3, chg_s2, chg_s3. The RF rows are drawn as before, only
+  higher.
+
+Sign-off: `signoff run signoff/lna_core.toml` passes (DRC, LVS, core_gain
+17.18 dB at ss_hot, the planted fault caught by LVS) at first drawing;
+104,709 um2 (320 x 327 um). `make pex`: 274 instances from 1,886 drawn
+devices, 8,104 fF of wiring.
+
+| failure | cause | fix |
+|---|---|---|
+| `make pex`: merge.py stopped (KeyError 'b=1') | rhigh was not among its device kinds, so the decoder's resistors read as block instances | rhigh added |
+| `make pex`: merge.py, xsd's diffusion twice the kit's formula's | the PCell draws a finger narrower than a contact 0.3 um wide at its contacts; the merged instance, with no ad or as, simulates the formula's 0.1 um2 less (about 0.1 fF) | such groups are counted, not compared |
+| three fault patches' layout hunks no longer applied (or only with fuzz) | their context held the removed xsh and the mirror band's en_s2b, en_s3b | layout hunks regenerated on the new script; their cell hunks left to the schematic's side |
