@@ -6,7 +6,7 @@
 *
 * The run does not walk from reset: W, the bypass dwell and the move take
 * about 10 us, twice this run, at about a thousand points a microsecond
-* (the clock's breakpoints) with some 1,560 more transistors. It starts three
+* (the clock's breakpoints) with some 1,900 more transistors. It starts three
 * and a quarter clocks before the move's first clock edge (chg_s2's rise), in
 * a low phase of the
 * clock, with every flip-flop's slave latch set by .ic to the state that the

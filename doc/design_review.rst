@@ -266,31 +266,30 @@ not built yet stands on signoff/pending.
        the row fails, caught (doc/notes/slow-m5-trim.md)
    * - DR18: a slice step moves the output common mode by 0.3 V
      - serious
-     - a shunt switch of about 1 kohm across each slice's Rb, closed for
-       about 100 ns at each move
+     - the plan's fix, a shunt of about 1 kohm across each slice's Rb for
+       about 100 ns at each move, did not hold the row (319.9 mV at tt,
+       signoff run of 2b7349d): the headers and the gate were timed against
+       each other to a nanosecond. Fixed instead by a move in three states
+       of (en, chg): the control block raises chg, flips en A = 32 clocks
+       later and drops chg B = 36 clocks after, and lna_core's decoder turns
+       on the slice's M6, then M5 (through its Rb), then M4 (backwards on
+       the way down), so the CM loop only ever cuts I6 by one M6 and meets
+       every larger step by raising I6; the headers' gates through rhigh
+       (about 0.3 and 0.12 us), M5's pull-down a weak 0.15 / 10 um; the Rb
+       shunts removed (doc/notes/modestep.md, attempt 4)
      - the mode-step bench's excursion row, at most 50 mV at tt and ss_hot
        (``modestep``: the control block's synthesised netlist through
        d_cosim and the kit's buffers on transistors, its reset walk low ->
-       mid -> high, then mid, low, mid, high requested, each move with its
-       chg pulse; tests/test_modestep.py); ``ctrlstep``, the low -> mid step
+       mid -> high, then mid, low, mid, high requested, each move inside
+       its chg pulse; tests/test_modestep.py, which also fails an enable
+       that flips outside its pulse); ``ctrlstep``, the low -> mid step
        with the whole netlist on transistors at tt (stretch row)
-     - schematic: fails, 365.9 mV at tt and 362.1 mV at ss_hot, both at the
-       up-steps (without the shunt 325.8 and 309.0 mV); the shunt makes the
-       new slice's gate follow vb5, but vb5 sags from 0.505 to 0.21 V (tt)
-       as its MIM shares charge with the slice's C5 and comes back at the
-       replica amplifier's slew in 75-100 ns, while the headers switch in
-       2 ns; three attempts on copies of the deck, none in cells/: a
-       stiff vb5 alone 304 mV at tt; the headers on a starved inverter
-       and chg a clock after en on up-steps 39.2 mV at tt, 121 mV at
-       ss_hot; a rate resistor before the shunt 53 mV at tt, 75 mV at
-       ss_hot, the down-steps' M5 and header turn-offs moving by 1-2 ns
-       between the corners (doc/notes/modestep.md). With the slices' pass
-       switch a PMOS (doc/notes/pass-switch.md), signoff run of 2b7349d on
-       the extracted core: 319.9 mV at tt, 308.2 mV at ss_hot (the low ->
-       mid step; the down-steps 40-60 mV), unmet; on signoff/pending.
-       Driven by the control block (doc/notes/ctrl-cosim.md): the same,
-       319.9 mV at tt and 308.2 mV at ss_hot, ctrlstep 323.0 mV (clean-clone
-       CI run named in the README)
+     - before the fix: 319.9 mV at tt, 308.2 mV at ss_hot (signoff run of
+       2b7349d and the clean-clone CI run of 82c512e), after three attempts
+       at timing the shunt (doc/notes/modestep.md). With the fix, on the
+       extracted core with the control block driving it (``signoff sim
+       signoff/dilnac.toml modestep --corner tt``, then ``ss_hot``): 29.4
+       mV at tt and 30.7 mV at ss_hot, met; the schematic 23.9 and 23.8 mV
    * - DR19: the I6 budget ignored the I6/I4 rule
      - lesser
      - nominal I6 0.8-1.4 mA and I6/I4 at most 0.3 at every corner and

@@ -41,8 +41,8 @@ IIP3 (every corner) and IIP2 (the same draws). The datasheet is
 |---|---|---|
 | bias | cells/bias.spice | vdd vss vbcg vb5 vbp vcmref |
 | cg_pair | cells/cg_pair.spice | vdd vss inp inn vbcg gp gn |
-| ng_mirror | cells/ng_mirror.spice | vdd vss gp gn outp outn cmo en_s2b en_s3b |
-| cs_pair | cells/cs_pair.spice | vdd vss inp inn outp outn vb5 vctl s5p s5n s6p s6n en_s2 en_s3 en_s2b en_s3b chg_s2 chg_s3 |
+| ng_mirror | cells/ng_mirror.spice | vdd vss gp gn outp outn cmo en_s2b en_s3b h4g_s2 h4g_s3 |
+| cs_pair | cells/cs_pair.spice | vdd vss inp inn outp outn vb5 vctl s5p s5n s6p s6n en_s2b en_s3b h6g_s2 h6g_s3 |
 | cmfb | cells/cmfb.spice | vdd vss cmo vcmref vbp vctl |
 | lna_core (drawn) | cells/lna_core.spice, layout/lna_core.py | vdd vss inp inn vbcg vb5 vctl outp outn cmo s5p s5n s6p s6n en_s2 en_s3 chg_s2 chg_s3 |
 | lna (top) | cells/lna.spice | vdd vss inp inn outp outn en_s2 en_s3 chg_s2 chg_s3 |
@@ -65,14 +65,23 @@ switch:
 | mid | 1 | 0 | 2 |
 | low | 0 | 0 | 1 |
 
-en_s2 and en_s3 are logic levels at vdd (slice 3 only with slice 2); the
-core makes their complements (two inverters in lna_core). Every PMOS unit
-(M2, M3, each M4 unit, each M6 slice) has the same 300 µm header between
-its source resistor and vdd (about 10 Ω), always on for M2, M3 and slice 1,
-so N_PF and N_G keep their unit ratios. M5's slices each have their own C5,
-Rb and C_N, with their switches at Rb's DC end (vb5 when on, vss when off),
-none in the RF path; chg_s2 and chg_s3 close a shunt of about 1 kΩ across
-that slice's Rb for about 100 ns at each move (DR18). An off slice is
+en_s2 and en_s3 are logic levels at vdd (slice 3 only with slice 2). Every
+PMOS unit (M2, M3, each M4 unit, each M6 slice) has the same 300 µm header
+between its source resistor and vdd (about 10 Ω), always on for M2, M3 and
+slice 1, so N_PF and N_G keep their unit ratios. M5's slices each have their
+own C5, Rb and C_N, with their switches at Rb's DC end (vb5 when on, vss
+when off), none in the RF path. chg_s2 and chg_s3 mark a slice's move: the
+control block raises chg A clocks before it flips en and drops it B clocks
+after, and a decoder in lna_core (an inverter, a NOR and a NAND a slice)
+turns the three states into one current at a time: (en, chg) = (0, 1) M6's
+header on, (1, 1) M5 on through its Rb as well, (1, 0) M4's headers on as
+well; down, the same states backwards. The headers' gates come through
+rhigh resistors (M4's about 0.3 µs, M6's about 0.12 µs) and M5's gate
+through its Rb, on the way down into a weak pull-down, so the CM loop
+follows every step; the only current the loop must cut is a slice's M6,
+every larger step one it meets by raising I6 (DR18,
+doc/notes/modestep.md). With all-static controls (chg low) the decoder
+reduces to en and its complement. An off slice is
 replaced at the outputs by a dummy load of about its output resistance,
 which keeps the gain steps at the ratios of N_G (doc/notes/gain-step-ro.md).
 The control block (stage 7, `rtl/lna_ctrl.sv`) drives these four inputs
@@ -86,10 +95,10 @@ with the slices on, read from the enables (DR9).
 
 ### Control block
 
-`rtl/lna_ctrl.sv` (synthesisable SystemVerilog, 29 flip-flops on the kit's
+`rtl/lna_ctrl.sv` (synthesisable SystemVerilog, 32 flip-flops on the kit's
 standard cells at 1.2 V) takes the tuner's requested mode and moves the
-core's slices one at a time, with a dwell after each move and a shunt pulse
-on the moved slice's Rb, and will enter and leave bypass in a safe order.
+core's slices one at a time, each move in three steps with its chg pulse
+and a dwell after it, and will enter and leave bypass in a safe order.
 
 | port | direction | width | meaning |
 |---|---|---|---|
@@ -97,7 +106,7 @@ on the moved slice's Rb, and will enter and leave bypass in a safe order.
 | rst_n | in | 1 | reset, asserted low asynchronously, released synchronously |
 | mode | in | 2 | requested mode: 0 high, 1 mid, 2 low, 3 bypass; from another clock domain |
 | en_s2, en_s3 | out | 1 each | slice enables (high 11, mid 10, low 00) |
-| chg_s2, chg_s3 | out | 1 each | a pulse of 3 clocks (111 ns) at each move of that slice: its Rb shunt (DR18) |
+| chg_s2, chg_s3 | out | 1 each | that slice's move: high A = 32 clocks before its en flips and B = 36 clocks after (DR18) |
 | en_core | out | 1 | core and CM loop on (bypass, stage 8: drives nothing yet) |
 | en_byp | out | 1 | bypass path on (stage 8: drives nothing yet) |
 | busy | out | 1 | a mode change in progress |
@@ -107,10 +116,12 @@ Sequences:
   when the synchronised word reads the same on two consecutive clocks, so a
   word whose bits straddle an edge (01 → 10 read as 00 or 11) is never
   taken (DR20).
-- One slice a move toward the request (up: slice 2 then 3; down: 3 then 2),
-  a chg pulse with each move, then a dwell of D = 81 clocks (3.0 µs, about
-  twice the mode-step bench's settling at ss_hot); a new request retargets
-  the walk at the next move.
+- One slice a move toward the request (up: slice 2 then 3; down: 3 then 2).
+  A move: the slice's chg rises, A = 32 clocks (1.19 µs) later its en
+  flips, B = 36 clocks (1.33 µs) later chg falls, then a dwell of D = 54
+  clocks (2.0 µs; the output CM settles 0.2-0.3 µs after chg's fall); a
+  slice move with its dwell is 122 clocks (4.5 µs). A new request
+  retargets the walk at the next move; a move once begun is finished.
 - Into bypass: slices down to low, en_byp on, after the dwell en_core off;
   out of bypass: en_core on, W = 160 clocks (5.9 µs, more than the 5 µs
   settle row), en_byp off, then slices up. en_core and en_byp are never both
@@ -155,8 +166,8 @@ with 9.05 kΩ on each input pin, and the PGA's common-source input as load.
 | `cmloop` | AC, 1 kHz–10 GHz, the CM loop broken at the core's port vctl, Tian's method: T = (Tv·Ti − 1)/(Tv + Ti + 2) | phase_margin_deg, ugf_hz, dc_loop_gain_db, gain_margin_db (gain_margin_floor_db when the phase never reaches −180°) |
 | `startup` | transient, vdd 0 → the corner's supply in 1 µs, 20 µs from every node at 0 V; again with a 1 ms ramp | settle_us: last exit from ±1 % of final of the bias reference current, the output CM or M5's current of either half, from the ramp's start; the whole 20 µs when a final value of these or of M6's current of either half misses the operating point by more than 1 % (DR4, DR17); final_err_*_pct, each final value against the operating point; settle_slow_us for the 1 ms ramp; power_mw over the last µs, without the PGA load's supply |
 | `modes` | the three modes in one run (`alterparam mode`): each mode's operating-point check, AC 48–860 MHz in 4 MHz steps, then AC with the outputs shorted at RF (1 F between them) | per mode (high, mid, low): gain_min, s11_max, pin_cap_860, power; cg_flat (\|ρ\| in dB), cg_cs_phase (its angle) and cancel_860 (−20·log₁₀\|1 − ρ\|), ρ the CG path's short-circuit current over the CS path's at 860 MHz against 100 MHz (DR25), cg_alone_flat, cs_alone_flat; gain_step_hm_db and gain_step_ml_db at the frequency where each strays furthest from 20·log₁₀(3/2) and 20·log₁₀(2) |
-| `modestep` | transient, the control block's synthesised netlist in Icarus through d_cosim (27 MHz clock as a sine of vdd peak to peak, rst_n and the mode word through adc_bridges), its four slice controls through dac_bridges and the kit's sg13g2_buf_2 on transistors into the core; after reset the block walks low → mid → high, then mid, low, mid, high are requested 3.5 µs apart: six moves, each with its chg pulse (3 clocks); 29.5 µs, ngspice's own step (2 ns at most, the clock's edges breakpoints); the operating-point check on the transient's first point, the reset state (low mode) | excursion_step1..6_mv and excursion_max_mv: the output CM's largest move in each move's span (to the next move or the run's end), moves read from the enables' crossings of vdd/2; settle_step1..6_us and settle_max_us: until it stays within 5 mV of its value at the span's end (DR18); request_to_mode_req1..4_us and request_to_mode_us: from a request to the block's last move for it; request_to_mode_reset_us: from rst_n's release |
-| `ctrlstep` | transient at tt, the control block's whole synthesised netlist on transistors (Yosys write_spice onto the kit's cells' SPICE, about 1,560 transistors), the same buffers, the clock a pulse source with 300 ps edges (a sine stopped the transistor flip-flops' run), reltol 1e-3; one step, the reset walk's low → mid with the mode word at mid, started 3¼ clocks before the move from the flip-flops' state in Icarus (.ic, checked to hold and to follow the reference), 3.2 µs (DR21) | excursion_step1_mv, settle_step1_us, excursion_max_mv, settle_max_us as modestep's |
+| `modestep` | transient, the control block's synthesised netlist in Icarus through d_cosim (27 MHz clock as a sine of vdd peak to peak, rst_n and the mode word through adc_bridges), its four slice controls through dac_bridges and the kit's sg13g2_buf_2 on transistors into the core; after reset the block walks low → mid → high, then mid, low, mid, high are requested 5 µs apart: six moves, each in its chg pulse (A + B = 68 clocks); 37.5 µs, ngspice's own step (2 ns at most, the clock's edges breakpoints); the operating-point check on the transient's first point, the reset state (low mode) | excursion_step1..6_mv and excursion_max_mv: the output CM's largest move in each move's span (from its chg's rise to the next move's or the run's end), moves read from the enables' crossings of vdd/2, each inside its chg pulse; settle_step1..6_us and settle_max_us: until it stays within 5 mV of its value at the span's end (DR18); request_to_mode_req1..4_us and request_to_mode_us: from a request to the end of the block's last move for it (chg's fall); request_to_mode_reset_us: from rst_n's release |
+| `ctrlstep` | transient at tt, the control block's whole synthesised netlist on transistors (Yosys write_spice onto the kit's cells' SPICE, about 1,900 transistors), the same buffers, the clock a pulse source with 300 ps edges (a sine stopped the transistor flip-flops' run), reltol 1e-3; one step, the reset walk's low → mid with the mode word at mid, started 3¼ clocks before the move's chg rises from the flip-flops' state in Icarus (.ic, checked to hold and to follow the reference), the move and its dwell, 4.7 µs (DR21) | excursion_step1_mv, settle_step1_us, excursion_max_mv, settle_max_us as modestep's |
 | `iip2_tran` | command, one mismatch draw at the run's gain mode (`$SIGNOFF_MODE`, 3 when absent): transistor two-tone at 200/250 MHz (product at 450 MHz) on the full `lna` netlist, −50 and −40 dBm a tone, each level also with the input inverted (the product from the pair's even part), runs of 25 ns at a 30 ps step, window 5–25 ns, grounded-centre and floating 100 Ω source (`srcfloat`) in one ngspice run, so on one draw (DR10, DR11), every analysis started from the draw's own operating point (the model's op deck) | iip2_dbm (the worse source), iip2_grounded_dbm, iip2_floating_dbm, im2_slope_grounded, im2_slope_floating (outside 2 ± 0.2 the run fails), im2_dbc_grounded, im2_dbc_floating; then the model on the same draw (its block simulations' operating point must equal the run's, DR7): iip2_model_dbm, iip2_model_grounded_dbm, iip2_model_floating_dbm, iip2_error_db (the larger over the sources of \|model − transistor\|) |
 | `iip2` | command, one mismatch draw at the run's gain mode: the model's block simulations on the full `lna` netlist, then the model at 200/250 MHz, −50 and −40 dBm a tone, both sources | iip2_dbm (the worse source), iip2_grounded_dbm, iip2_floating_dbm, im2 slopes; each half's match = gm1(1−N_PF)Rs and cancel = gm5/(gm1·N_G); err_*_pct, the halves' differences in gm1, N_PF, N_G, gm5 and output conductance; ng_mismatch_pct |
 | `model` | command, one corner at the run's gain mode: the block simulations, the model's IIP3 at 450/455 MHz (−40, −35, −30 dBm), the twotone deck's −35 dBm run (`levels=1`, the run the twotone bench's iip3_dbm comes from) and the noise deck on the same netlist | iip3_model_dbm, iip3_tran_dbm, iip3_error_db = \|model − transistor\| (DR12); nf_model_db (the .noise contributions over the model's gain) and nf_bench_db; nfm_*: each device group's share of F − 1 through the model; gain_model_450_db |

@@ -44,6 +44,8 @@ the command bench ctrl_flow of signoff/dilnac.toml.
   core margin of 17.5 um, which holds the power ring. Die 125.1 x 125.1 um;
   29 flip-flops, 141 cells after synthesis; 36 % of the core filled after
   timing repair and the clock tree (9 clock buffers, 24 repair buffers).
+  With the three-step slice move (DR18): 32 flip-flops, 185 cells after
+  synthesis, 34 % filled (`make flow`, below).
   CORE_UTILIZATION = 35 had ended at 43 %.
 - Pins on the top and bottom edges only (PLACE_PINS_ARGS = -exclude left:*
   -exclude right:*): see the failure below.
@@ -73,6 +75,13 @@ the command bench ctrl_flow of signoff/dilnac.toml.
   final figures within 0.05 ns, or the script fails.
 
 ## Final run
+
+With the three-step slice move (A, B, D = 32, 36, 54), `make flow` (sh
+flow/ctrl_flow.sh; 1 min 29 s, 88 CPU-s user): route_violations 0,
+setup_slack_slow_ns 8.8874, hold_slack_slow_ns 0.3003, setup_slack_fast_ns
+9.1073, hold_slack_fast_ns 0.0953; RTL sha256
+f54c0c138295b74c41d6a355819102bad206b557b9468a012a71624907611f29. The
+figures below are of the block before that change.
 
 Command: `signoff sim signoff/dilnac.toml ctrl_flow`, which runs
 `sh flow/ctrl_flow.sh` from the project's root (all five rows met; an

@@ -77,3 +77,27 @@ The excursions are those of the bench with the enables from PWL levels
 (319.9 and 308.2 mV): the control block moves the slices as that bench did,
 and DR18's row stays unmet (doc/notes/modestep.md). The settling at ss_hot,
 1.51 us, is under half of the block's dwell D = 81 clocks = 3.0 us.
+
+## After the three-step slice move (DR18, doc/notes/modestep.md, attempt 4)
+
+The block now raises a slice's chg A = 32 clocks before it flips the
+slice's en and drops it B = 36 clocks after; D = 54. modestep's requests are
+5 us apart (37.5 us in all) and ctrlstep runs the reset walk's slice 2 move
+from 3 clocks before chg_s2 rises to 100 ns after its dwell (4.7 us).
+Figures on the extracted core, `signoff sim signoff/dilnac.toml modestep
+--corner tt` (then ss_hot) and `... ctrlstep --corner tt`:
+
+| bench | corner | excursion_max_mv | settle_max_us |
+|---|---|---|---|
+| modestep | tt | 29.4 | 2.69 |
+| modestep | ss_hot | 30.7 | 2.76 |
+| ctrlstep | tt | 29.5 | 2.69 |
+
+(from chg's rise; request_to_mode_us 2.71 at both corners, now to chg's
+fall.) The worst step is the reset walk's low -> mid, as before the fix.
+
+A failure met: ctrlstep on the schematic core (`--schematic`) stopped at
+3.94 us with "Timestep too small" at a node inside the reset synchroniser's
+flip-flop (xctl.x0.net12), on a clock edge where that flip-flop holds 1; the
+same deck on the extracted core, the sign-off's, ran to its end. The
+schematic variant is not run by the sign-off, and the cause is not found.
