@@ -80,6 +80,10 @@ module ctrl_tb;
   assign d_out = {en_s2, en_s3, chg_s2, chg_s3, en_core, en_byp, busy};
   assign r_out = {r_en_s2, r_en_s3, r_chg_s2, r_chg_s3, r_en_core, r_en_byp, r_busy};
 
+  function automatic logic chg_now_of(input int k);
+    return k ? chg_s3 : chg_s2;
+  endfunction
+
   task automatic fail(input string what);
     mismatches++;
     if (n_printed < 20) begin
@@ -175,7 +179,8 @@ module ctrl_tb;
   // ---- the checks, on every falling edge of clk
   logic [6:0] p_out;                    // the block's outputs at the last sample
   bit   p_ok = 1'b0;                    // that sample was out of reset
-  int   last_end, last_wait, core_on, len2, len3, flips2, flips3, flip_at2, flip_at3;
+  int   last_end, last_wait, core_on;
+  int   len [2], flips [2], flip_at [2];   // per switched slice: [0] slice 2, [1] slice 3
 
   always @(negedge clk) if (started) begin
     n_clocks++;
@@ -199,31 +204,34 @@ module ctrl_tb;
       last_end  = n_clocks;             // release: as if the core had just been turned on
       last_wait = W;
       core_on   = n_clocks;
-      len2 = 0;
-      len3 = 0;
-      flips2 = 0;
-      flips3 = 0;
+      len   = '{0, 0};
+      flips = '{0, 0};
       p_ok = 1'b0;
     end else begin
       if (p_ok) begin : moves
-        bit m2, m3, mc, mb, rise2, rise3, fall2, fall3;
-        m2 = en_s2 !== p_out[6];
-        m3 = en_s3 !== p_out[5];
+        bit mc, mb;
+        bit m [2], rise [2], fall [2];
+        logic [1:0] en_now, chg_now, en_was, chg_was;   // bit k: slice k + 2
+        en_now  = {en_s3, en_s2};
+        chg_now = {chg_s3, chg_s2};
+        en_was  = {p_out[5], p_out[6]};
+        chg_was = {p_out[3], p_out[4]};
+        for (int k = 0; k < 2; k++) begin
+          m[k]    = en_now[k] !== en_was[k];
+          rise[k] = chg_now[k] === 1'b1 && chg_was[k] === 1'b0;
+          fall[k] = chg_now[k] === 1'b0 && chg_was[k] === 1'b1;
+        end
         mc = en_core !== p_out[2];
         mb = en_byp !== p_out[1];
-        rise2 = chg_s2 === 1'b1 && p_out[4] === 1'b0;
-        rise3 = chg_s3 === 1'b1 && p_out[3] === 1'b0;
-        fall2 = chg_s2 === 1'b0 && p_out[4] === 1'b1;
-        fall3 = chg_s3 === 1'b0 && p_out[3] === 1'b1;
-        if (mc || mb || rise2 || rise3) begin   // a move starts
+        if (mc || mb || rise[0] || rise[1]) begin   // a move starts
           checks++;
-          if (int'(mc) + int'(mb) + int'(rise2) + int'(rise3) > 1) fail("two moves started at once");
+          if (int'(mc) + int'(mb) + int'(rise[0]) + int'(rise[1]) > 1) fail("two moves started at once");
           checks++;
           if (n_clocks - last_end < last_wait) fail("a move before the wait after the last move ended");
         end
         if (mc || mb) begin
           checks++;
-          if (chg_s2 === 1'b1 || chg_s3 === 1'b1 || m2 || m3) fail("en_core or en_byp moved during a slice's move");
+          if (chg_now !== 2'b00 || m[0] || m[1]) fail("en_core or en_byp moved during a slice's move");
           if (mb && en_byp === 1'b0) begin
             checks++;
             if (n_clocks - core_on < W) fail("en_byp off less than W clocks after en_core on");
@@ -232,37 +240,26 @@ module ctrl_tb;
           last_end  = n_clocks;
           last_wait = (mc && en_core === 1'b1) ? W : D;
         end
-        if (rise2) begin len2 = 0; flips2 = 0; end
-        if (rise3) begin len3 = 0; flips3 = 0; end
-        if (m2) begin
-          checks++;
-          if (!(chg_s2 === 1'b1 && p_out[4] === 1'b1 && len2 == A && flips2 == 0 && !m3))
-            fail("slice 2's en flipped other than A clocks into its own pulse, alone");
-          flips2++;
-          flip_at2 = n_clocks;
-        end
-        if (m3) begin
-          checks++;
-          if (!(chg_s3 === 1'b1 && p_out[3] === 1'b1 && len3 == A && flips3 == 0 && !m2))
-            fail("slice 3's en flipped other than A clocks into its own pulse, alone");
-          flips3++;
-          flip_at3 = n_clocks;
-        end
-        if (fall2) begin
-          checks++;
-          if (!(flips2 == 1 && n_clocks - flip_at2 == B)) fail("chg_s2 fell other than B clocks after one flip of en_s2");
-          last_end  = n_clocks;
-          last_wait = D;
-        end
-        if (fall3) begin
-          checks++;
-          if (!(flips3 == 1 && n_clocks - flip_at3 == B)) fail("chg_s3 fell other than B clocks after one flip of en_s3");
-          last_end  = n_clocks;
-          last_wait = D;
+        for (int k = 0; k < 2; k++) begin
+          if (rise[k]) begin len[k] = 0; flips[k] = 0; end
+          if (m[k]) begin
+            checks++;
+            if (!(chg_now[k] === 1'b1 && chg_was[k] === 1'b1 && len[k] == A && flips[k] == 0 && !m[1 - k]))
+              fail($sformatf("slice %0d's en flipped other than A clocks into its own pulse, alone", k + 2));
+            flips[k]++;
+            flip_at[k] = n_clocks;
+          end
+          if (fall[k]) begin
+            checks++;
+            if (!(flips[k] == 1 && n_clocks - flip_at[k] == B))
+              fail($sformatf("chg_s%0d fell other than B clocks after one flip of en_s%0d", k + 2, k + 2));
+            last_end  = n_clocks;
+            last_wait = D;
+          end
         end
       end
-      if (chg_s2 === 1'b1) len2++;
-      if (chg_s3 === 1'b1) len3++;
+      for (int k = 0; k < 2; k++)
+        if (chg_now_of(k) === 1'b1) len[k]++;
       p_ok = 1'b1;
     end
     p_out = d_out;
