@@ -222,4 +222,4 @@ devices, 8,104 fF of wiring.
 |---|---|---|
 | `make pex`: merge.py stopped (KeyError 'b=1') | rhigh was not among its device kinds, so the decoder's resistors read as block instances | rhigh added |
 | `make pex`: merge.py, xsd's diffusion twice the kit's formula's | the PCell draws a finger narrower than a contact 0.3 um wide at its contacts; the merged instance, with no ad or as, simulates the formula's 0.1 um2 less (about 0.1 fF) | such groups are counted, not compared |
-| three fault patches' layout hunks no longer applied (or only with fuzz) | their context held the removed xsh and the mirror band's en_s2b, en_s3b | layout hunks regenerated on the new script; their cell hunks left to the schematic's side |
+| three fault patches' layout hunks no longer applied (or only with fuzz) | their context held the removed xsh and the mirror band's en_s2b, en_s3b | layout hunks regenerated on the new script, and the cell hunks of slice3_on_slice2_enable and m4_unit_missing on the new cells |
