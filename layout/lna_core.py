@@ -904,9 +904,14 @@ for net, row in [("vdd", R3), ("vss", R1), ("inp", R1), ("inn", R1), ("vbcg", R1
                  ("en_s2", RD), ("en_s3", RD), ("chg_s2", RD), ("chg_s3", RD)]:
     b1, b2 = row.bus[net]
     label("Metal3", net, 30.0, (b1 + b2) / 2)
+# each on its own bus: a p net's runs from the left edge, an n net's to the
+# right edge (R2_SPANS). Without a label on its metal an n gate was named only
+# by LVS's matching, which cannot tell slices 2 and 3 apart when both are
+# wired alike (the planted fault slice3_on_slice2_enable), and the merge
+# then found no C5 on the gate's name.
 for net, _ in G5:
     b1, b2 = R2.bus[net]
-    label("Metal3", "xcs_" + net, 40.0, (b1 + b2) / 2)
+    label("Metal3", "xcs_" + net, 40.0 if "p_" in net else XR - 40.0, (b1 + b2) / 2)
 print("written", OUT, "size %.1f x %.1f um" % (top.dbbox().width(), top.dbbox().height()))
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 ly.write(OUT)
