@@ -67,7 +67,9 @@ xrunit 0 runit
 * ngspice to small steps; at tt 344 CPU-s against 689 at 1e-4, the excursion
 * 323.0 mV against 320.7 and the settling 1.217 us against 1.218 (a 5 ns
 * largest step alone: 619 CPU-s, the same figures; doc/notes/ctrl-cosim.md)
-.option method=gear reltol=1e-3
+* klu: ngspice's KLU solver, three times faster on this netlist of logic
+* and LNA (204 against 69 CPU-s over the first 0.4 us; doc/notes/bench-cpu.md)
+.option method=gear reltol=1e-3 klu
 .control
 * the run's plan, for rfmeas (ctrlstep_plan.raw): the clock, rst_n's release
 * (the request of mid, before the run), the block's dwell, vdd

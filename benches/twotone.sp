@@ -40,7 +40,8 @@ xrunit 0 runit
 * dB and 0.0008 at tt and ss_hot in 70 % of the time (40 ps: 0.0006 dB, but
 * 0.051 dB off a memoryless cubic's textbook IIP3, tests/test_twotone_bench.py,
 * against 0.027 dB at 30 ps and 0.010 at 20 ps; doc/notes/bench-cpu.md)
-.option method=gear reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-17
+* klu: ngspice's KLU solver, 9 % less CPU at tt (142 against 156 s)
+.option method=gear reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-17 klu
 .control
 .include opcheck.inc
 let ftone = v(fref)

@@ -210,8 +210,11 @@ xrunit 0 runit
 * -30 mV, the output -120 mV) met no current tolerance of 1e-12 A, neither by
 * Newton nor by gmin or source stepping, and met 1e-11 A at once; IIP2 moved
 * by 0.003 dB at most on nine other runs (reltol's 1e-6 of the mA branches
-* is above either)
-.option method=gear reltol=1e-6 abstol=1e-11 vntol=1e-6 itl1=100 itl2=2000 gminsteps=0
+* is above either); klu: ngspice's KLU solver, 19 % less CPU in these decks
+* (tt, two draws and the nominal) with the model's IIP2 within 0.001 dB; the
+* transistor benches keep the default solver, which the AC, noise and
+* start-up decks ran faster (doc/notes/bench-cpu.md)
+.option method=gear reltol=1e-6 abstol=1e-11 vntol=1e-6 itl1=100 itl2=2000 gminsteps=0 klu
 """
 
 
