@@ -210,11 +210,8 @@ xrunit 0 runit
 * -30 mV, the output -120 mV) met no current tolerance of 1e-12 A, neither by
 * Newton nor by gmin or source stepping, and met 1e-11 A at once; IIP2 moved
 * by 0.003 dB at most on nine other runs (reltol's 1e-6 of the mA branches
-* is above either); klu: ngspice's KLU solver, 19 % less CPU in these decks
-* (tt, two draws and the nominal) with the model's IIP2 within 0.001 dB; the
-* transistor benches keep the default solver, which the AC, noise and
-* start-up decks ran faster (doc/notes/bench-cpu.md)
-.option method=gear reltol=1e-6 abstol=1e-11 vntol=1e-6 itl1=100 itl2=2000 gminsteps=0 klu
+* is above either)
+.option method=gear reltol=1e-6 abstol=1e-11 vntol=1e-6 itl1=100 itl2=2000 gminsteps=0
 """
 
 
@@ -375,13 +372,22 @@ def operating_point(folder: Path, head: str) -> tuple[str, dict]:
     return "\n".join(lines) + "\n", volts
 
 
+# ngspice's KLU solver for the decks that start from the operating point's
+# nodesets (the main deck and the charge decks): 19 % less CPU (tt, two draws
+# and the nominal), the model's IIP2 within 0.001 dB. Not for blocks_op.sp,
+# which starts from the benches' few starting values: with it, ss_cold draw 21
+# found no operating point (the clean-clone CI run of 7a905d3;
+# doc/notes/bench-cpu.md)
+KLU = ".option klu\n"
+
+
 def _with_nodesets(text: str, nodesets: str) -> str:
     """The deck with the operating point's nodesets in place of the benches'
-    starting values (which seed blocks_op.sp alone)."""
+    starting values (which seed blocks_op.sp alone), and the KLU solver."""
     seeds = f".include {SEEDS}\n"
     if seeds not in text:
         raise ValueError("the block deck has no line for its nodesets")
-    return text.replace(seeds, nodesets)
+    return text.replace(seeds, nodesets + KLU)
 
 
 def own_operating_point(folder: Path, header: Path, netlist: Path,

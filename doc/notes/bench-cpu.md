@@ -357,3 +357,46 @@ control block's benches in. ngspice's CPU by bench, minutes: `iip2` 50.8,
 `ctrlstep` 4.8, `noise` 3.1, `modestep` 2.4, `cmloop` 2.0, `modes` 1.4,
 `startup` 1.2, `zin` 0.4, the faults' reruns 5.2; the control block's flow
 85 CPU-s (its own log, build/flow/flow.time).
+
+## The three-step slice move and a slower machine: ngspice's KLU solver where it pays
+
+**Symptom.** The clean-clone CI run of 4c3ba2f (the three-step slice move,
+DR18) took 176 CPU-minutes (user 169.6, system 6.3; 34 min 15 s on 8
+cores) against 150. The same code as 82c512e (the run of 4c0531f, docs
+only since) took 169 CPU-minutes on this machine against 132 in the run of
+82c512e, with other work running beside it; so most of the rise is the
+machine's. Eight copies of one deck at once cost 10 % more CPU each than two
+(27.3 against 24.8 s), so the parallel jobs explain little of it. Of the
+rest, ctrlstep went from about 6 to 12 CPU-minutes (the move and its
+dwell, 122 clocks, against 81 before) and modestep from 3.3 to 3.9 (wall
+time of the runs' folders, the runs of 4c0531f and 4c3ba2f).
+
+**Trials** (single decks copied from the run of 4c3ba2f, user CPU seconds,
+ngspice's default solver against `.option klu`):
+
+| deck | default | klu |
+|---|---|---|
+| ctrlstep, first 0.4 us | 204.4 | 68.7 |
+| the model's blocks.sp (iip2, tt draw 1) | 7.1 | 5.7 |
+| blocks_q0.sp | 1.23 | 1.01 |
+| twotone, tt | 155.8 | 141.6 |
+| zin, tt | 22.5 | 14.3 |
+| iip2_tran's transistor deck, tt draw 1 | 24.8 | 24.5 |
+| ac, tt | 8.1 | 19.3 |
+| noise, tt | 4.9 | 6.2 |
+| cmloop, tt | 10.3 | 19.1 |
+
+The model's IIP2 with klu in its block decks, `signoff sim
+signoff/dilnac.toml iip2 --corner tt --samples 2`: within 0.001 dB of the
+default solver's (the DC sweeps' currents differ at the pA level, at the
+decks' abstol); ngspice's CPU in that command 57 against 70.5 s.
+
+**Tried and taken back.** klu in the [spice] options of every bench (the
+clean-clone run of 30d5cee): the start-up bench's transient at ff_hot had
+taken 28 CPU-minutes, and four more start-up runs 10-25 minutes each, when
+the run was stopped; the AC and CM-loop decks also ran slower (above).
+`itl1=100` (gmin stepping kept) on single decks: ac at tt 7.9 -> 3.4 s, but
+ac at ss_cold 2.7 -> 6.5 s and a ss_cold draw 9.4 -> 16.1 s; not taken.
+
+**Taken.** klu in ctrlstep, the two-tone deck and the model's block decks
+only.
