@@ -399,4 +399,35 @@ the run was stopped; the AC and CM-loop decks also ran slower (above).
 ac at ss_cold 2.7 -> 6.5 s and a ss_cold draw 9.4 -> 16.1 s; not taken.
 
 **Taken.** klu in ctrlstep, the two-tone deck and the model's block decks
-only.
+only. The clean-clone CI run of 7a905d3: 158.5 CPU-minutes (user 151.5,
+system 7.1; 29 min 11 s on 8 cores); the benches' folders' wall time,
+minutes, against the run of 4c3ba2f: iip2 70.3 -> 60.0, iip2_tran 29.7 ->
+27.9, twotone 19.6 -> 17.3, ctrlstep 12.0 -> 8.7. That run failed one draw:
+the model's blocks_op.sp at ss_cold draw 21 found no operating point with
+klu (Newton without gmin stepping, from the benches' few starting values);
+klu is now in the decks that start from that operating point's nodesets
+only (the main and charge decks), and `signoff sim signoff/dilnac.toml iip2
+--corner ss_cold --samples 21` then gave every draw its figure.
+
+**Next, not built: full starting values.** The benches' nodeset.inc seeds
+six nets. Seeding every net of the lna netlist at the typical corner's
+operating point (as fractions of vdd, 358 nets, from the model's
+blocks_op.sp at tt) on single decks of the run of 4c3ba2f, user CPU
+seconds, six starting values against all:
+
+| deck | six | all |
+|---|---|---|
+| ac, tt | 10.6 | 1.3 |
+| noise, tt draw 1 | 14.2 | 1.4 |
+| cmloop, tt | 14.5 | 1.6 |
+| ac, ff_cold | 10.1 | 1.3 |
+| ac, ff_hot | 6.5 | 1.4 |
+| ac, ss_hot | 1.5 | 1.0 |
+| ac, ss_hot draw 1 | 1.4 | 1.8 |
+| ac, ss_cold | 2.0 | 24.3 |
+| ac, ss_cold draw 3 | 10.5 | 12.6 |
+
+The typical corner's values slow ss_cold's operating point tenfold; a set a
+corner (the deck cannot choose by corner: only vdd is a parameter, and
+ss_hot and ss_cold share it) or a set that holds at every corner is the
+next step for the CPU budget (signoff/pending, ci_cpu_budget).
