@@ -289,7 +289,10 @@ not built yet stands on signoff/pending.
        at timing the shunt (doc/notes/modestep.md). With the fix, on the
        extracted core with the control block driving it (``signoff sim
        signoff/dilnac.toml modestep --corner tt``, then ``ss_hot``): 29.4
-       mV at tt and 30.7 mV at ss_hot, met; the schematic 23.9 and 23.8 mV
+       mV at tt and 30.7 mV at ss_hot, met; the schematic 23.9 and 23.8 mV.
+       Clean-clone CI run of 91da20a: modestep 29.4 mV (tt) and 30.7 mV
+       (ss_hot), settling 2.69 and 2.76 us from chg's rise; ctrlstep 29.5 mV
+       at tt; met
    * - DR19: the I6 budget ignored the I6/I4 rule
      - lesser
      - nominal I6 0.8-1.4 mA and I6/I4 at most 0.3 at every corner and

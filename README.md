@@ -253,10 +253,10 @@ units' drains exchanged between the halves, which LVS must refuse).
 
 ## Results
 
-From the clean-clone `.ci/run` of commit 82c512e, 2026-12-24 (empty HOME;
+From the clean-clone `.ci/run` of commit 91da20a, 2026-12-24 (empty HOME;
 its `signoff run signoff/dilnac.toml` ends SIGNOFF OPEN, every failure on
 `signoff/pending`; the run that `doc/datasheet.md` names, from that clone's
-folder /tmp/ci3/build/signoff/dilnac): the worst value
+folder /tmp/ci8/build/signoff/dilnac): the worst value
 over the five corners of the locked limits (tt; ss_hot, ss_cold, ff_cold,
 ff_hot with their rppd and MIM corners), high mode unless named, with the
 benches' fixtures (100 Ω differential source, 1 µH Q = 30 chokes, a
@@ -268,35 +268,35 @@ transistor PGA load):
 | S11 (48–860 MHz), dB | ≤ −8 | −10.09 | ss_hot | extracted core | met |
 | band-average NF, dB | ≤ 4.5 | 3.59 | ss_hot | extracted core | met |
 | IIP3 (450/455 MHz), dBm | ≥ −10 | −1.91 | ss_hot | extracted core | met |
-| IIP2 (200/250 MHz, 40 draws a corner, worse source), dBm | ≥ +35 | +36.73 | ss_hot, draw 7 | model | met on all 200 draws |
-| IIP2 on transistors, 6 draws a corner, dBm | ≥ +35 | +42.16 | ss_hot, draw 2 | extracted core | met |
-| IIP2 on transistors, 16 draws at tt, dBm | ≥ +35 | +42.37 | tt, draw 11 | extracted core | met |
-| model IIP2 error, same draws, dB | ≤ 1.5 | 4.41 | ff_hot, draw 3 | model | open: 26 of 30 within 1.5 dB |
+| IIP2 (200/250 MHz, 40 draws a corner, worse source), dBm | ≥ +35 | +35.49 | ss_hot, draw 11 | model | met on all 200 draws |
+| IIP2 on transistors, 6 draws a corner, dBm | ≥ +35 | +43.19 | ff_hot, draw 5 | extracted core | met |
+| IIP2 on transistors, 16 draws at tt, dBm | ≥ +35 | +39.55 | tt, draw 11 | extracted core | met |
+| model IIP2 error, same draws, dB | ≤ 1.5 | 4.26 | ss_hot, draw 6 | model | open: 19 of 30 within 1.5 dB |
 | bias settling, µs | ≤ 5 | 4.54 | ss_hot | extracted core | met |
 | power at tt, mW | ≤ 40 | 20.7 | tt | extracted core | met |
 | least Re(Zin), 1 MHz–10 GHz, Ω | ≥ 0 | 0.70 | ss_hot (1 MHz, choke) | extracted core | met |
 | CM loop phase margin, deg | ≥ 45 | 73.6 | ss_cold | extracted core | met |
 | model IIP3 error, dB | ≤ 1.5 | 0.98 | ff_cold | model | met (0.78–0.98 dB) |
 | NF at tt (stretch), dB | ≤ 3.5 | 3.22 | tt | extracted core | met |
-| IIP2 (stretch), dBm | ≥ +40 | +36.73 | ss_hot | model | unmet, three attempts (doc/notes/iip2-margin.md) |
+| IIP2 (stretch), dBm | ≥ +40 | +35.49 | ss_hot | model | unmet, three attempts (doc/notes/iip2-margin.md) |
 | gain, S11, NF over 6 draws a corner (own rows) | as above | 15.25 / −9.84 / 3.62 | ss_cold / ss_hot / ss_hot | extracted core | met |
 | Zin dm / cm at 100 MHz, tt (own rows), Ω | 45–55 / 25–40 | 48.7 / 34.5 | tt | extracted core | met |
 | I6 of each half, nominal (own rows), mA | 0.8–1.4 | 0.94 / 1.30 | ss_cold / ff_hot | extracted core | met |
 | I6/I4 of each half, nominal (own rows) | ≤ 0.3 | 0.244 | ff_cold | extracted core | met |
-| N_G of the halves without mismatch (own row), % | ≤ 1 | 4.6e-6 | tt | model | met |
+| N_G of the halves without mismatch (own row), % | ≤ 1 | 4.4e-6 | tt | model | met |
 | S11 in mid / low (own rows), dB | ≤ −8 | −9.72 / −9.23 | ss_hot | extracted core | met |
 | gain step high − mid / mid − low (own rows), dB | 2.52–4.52 / 5.02–7.02 | 3.55–3.77 / 6.13–6.27 | five corners | extracted core | met |
 | NF in mid (own row) / low (printed), dB | ≤ 4.5 / – | 4.25 / 6.10 | ss_hot | extracted core | met / printed (stretch row against 4.5) |
 | CM loop margin in mid / low (own rows), deg | ≥ 45 | 72.4 / 68.8 | ss_cold / ff_cold | extracted core | met |
 | IIP3 in mid / low, tt and ss_hot (own rows), dBm | ≥ −10 | +1.09 / +4.68 | ss_hot | extracted core | met |
-| IIP2 in mid, 40 draws at tt (own row; stretch +40), dBm | ≥ +35 | +44.35 | tt, draw 26 | model | met, stretch met |
+| IIP2 in mid, 40 draws at tt (own row; stretch +40), dBm | ≥ +35 | +43.47 | tt, draw 26 | model | met, stretch met |
 | power high / mid / low at tt (own rows), mW | ≤ 40 | 20.7 / 16.1 / 11.4 | tt | extracted core | met |
 | CG path against CS path at 860 MHz, each mode (own rows, DR25) | \|ρ\| −3 to +2.8 dB; phase ±15°; cancelling ≥ 6 dB | 2.40 dB / −11.5° / 8.37 dB | ff_hot / ss_cold / ff_hot | extracted core | met |
 | operating-point rules failing in mid / low (own rows, DR9) | 0 | 0 / 0 | five corners | extracted core | met |
-| output CM excursion at a mode step, the control block driving (own row, DR18), mV | ≤ 50 | 319.9 | tt (low → mid) | extracted core | unmet, three attempts (doc/notes/modestep.md) |
-| the same step, the control block's netlist on transistors (stretch), mV | ≤ 50 | 323.0 | tt | extracted core | unmet (DR18) |
-| control block: checks / mismatches / unknown bits after reset | ≥ 1000 / 0 / 0 | 381371 / 0 / 0 | Icarus | RTL | met |
-| control block: routing violations; worst setup / hold slack, slow and fast, ns | 0; ≥ 0 | 0; 8.889 / 0.378 slow, 9.108 / 0.131 fast | OpenROAD | routed block | met |
+| output CM excursion at a mode step, the control block driving (own row, DR18), mV | ≤ 50 | 30.7 | ss_hot (low → mid; tt 29.4) | extracted core | met (320 mV before the three-step move, doc/notes/modestep.md) |
+| the same step, the control block's netlist on transistors (stretch), mV | ≤ 50 | 29.5 | tt | extracted core | met |
+| control block: checks / mismatches / unknown bits after reset | ≥ 1000 / 0 / 0 | 575083 / 0 / 0 | Icarus | RTL | met |
+| control block: routing violations; worst setup / hold slack, slow and fast, ns | 0; ≥ 0 | 0; 8.887 / 0.300 slow, 9.107 / 0.095 fast | OpenROAD | routed block | met |
 
 The planted faults were caught (m3_uncrossed and m4_unit_missing in
 schematic and layout, start_up_removed, slow_m5_trim,
@@ -312,18 +312,17 @@ and `doc/headroom.md` (`make headroom`: M1's room Vds1 − Vdsat1 on the
 schematic, 0.127 V at ss_hot to 0.508 V at ff_cold against the 0.1 V
 budget).
 
-CI time (DR21): the clean-clone `.ci/run` of 82c512e (empty HOME, `time`
-around it) took 21 min 26 s on 8 cores and 132 CPU-minutes (user 126.8,
-system 5.4), within the 150 CPU-minutes that a 2-core CI machine with 120
-minutes allows. The gain modes' switches had made every transistor run
-about 1.8 times dearer (173 CPU-minutes in the run of e232cd9); the cuts,
-each with its figures against the old ones in doc/notes/bench-cpu.md: the
-model's block simulations −41 % a draw, the two-tone deck at a 30 ps step,
-and iip2_tran started from each draw's own operating point, with a 5–25 ns
-window at a 30 ps step and two resets in place of nine. The control block
-adds about 9 CPU-minutes (its flow 1.4, the mode-step runs at tt and ss_hot
-with d_cosim 2.4, ctrlstep on transistors 4.8, the Icarus bench and its
-fault under 0.5).
+CI time (DR21): the clean-clone `.ci/run` of 91da20a (empty HOME, `time`
+around it) took 28 min 51 s on 8 cores and 157.4 CPU-minutes (user 150.3,
+system 7.1), over the 150 CPU-minutes that a 2-core CI machine with 120
+minutes allows (157 CPU-minutes over 2 cores would be about 80 minutes with both kept busy; not run on 2 cores);
+on signoff/pending as ci_cpu_budget. On this machine the code of 82c512e,
+measured at 132 CPU-minutes before, took 169; the three-step slice move
+made ctrlstep's run about half as long again (the move and its dwell, 122
+clocks); ngspice's KLU solver in ctrlstep, the two-tone deck and the
+model's main and charge decks took about 18 CPU-minutes off. Each cut and
+trial with its figures, and the next step (starting values for the
+operating point at each corner), is in doc/notes/bench-cpu.md.
 
 ## Set-up
 
