@@ -95,6 +95,9 @@ Figures on the extracted core, `signoff sim signoff/dilnac.toml modestep
 
 (from chg's rise; request_to_mode_us 2.71 at both corners, now to chg's
 fall.) The worst step is the reset walk's low -> mid, as before the fix.
+The clean-clone CI run of 91da20a (ctrlstep with ngspice's KLU solver by
+then) gave the same figures: modestep 29.4 mV at tt and 30.7 mV at ss_hot,
+ctrlstep 29.5 mV.
 
 A failure met: ctrlstep on the schematic core (`--schematic`) stopped at
 3.94 us with "Timestep too small" at a node inside the reset synchroniser's
