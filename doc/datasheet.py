@@ -100,6 +100,16 @@ def read_pending() -> dict:
     return out
 
 
+def unmet_locked(rows: list, own: set, pending_rows: dict) -> list:
+    """A paragraph naming each of the specification's binding rows that stands on
+    signoff/pending, with the pending list's reason (empty when there is none)."""
+    lines = [f"- The specification's row {r['name']} is not met: {pending_rows[r['name']][1]} "
+             f"(`signoff/pending`, {pending_rows[r['name']][0]})."
+             for r in rows
+             if r["name"] in pending_rows and r["name"] not in own and not r.get("stretch")]
+    return ["Not met (the specification's binding rows on `signoff/pending`):", "", *lines, ""] if lines else []
+
+
 def pending_row(key: str, name: str, rows: list) -> str | None:
     """The row that a pending key names (NAME:spec:ROW, or a row's own name), or None."""
     parts = key.split(":")
@@ -898,6 +908,7 @@ def main(argv=None) -> int:
         f"mismatch. Drawn in KLayout: {', '.join(drawn) or 'none'}; not drawn yet: {', '.join(schematic_only) or 'none'}.",
         *layout_words(),
         "",
+        *unmet_locked(rows, own, pending_rows),
         "### Pins (subcircuit `lna`, cells/lna.spice)",
         "",
         *pin_table(),

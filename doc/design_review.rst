@@ -162,6 +162,12 @@ not built yet stands on signoff/pending.
        seven misses (1.55-9.02 dB) are well-balanced draws where one
        source's transistor IIP2 lies above +55 dBm (all but ff_hot draw
        1); model_iip2 open (doc/notes/model-iip2.md)
+   * - IIP2 at ss_hot under +35 dBm outside the draws run on transistors
+     - serious
+     - none yet: three attempts (doc/notes/iip2-ss-hot.md)
+     - row iip2_transistors_ss_hot (12 draws); ``make mc SEED=7
+       CORNER=ss_hot``
+     - unmet: draw 11 +34.51 dBm, seed 70025 +29.64 dBm
    * - DR11: IIP2 shown only for a source grounded at its centre
      - serious
      - both sources, the worse result is the figure

@@ -66,12 +66,10 @@ stretch row.
 The stretch row stays on signoff/pending with its best figure, +35.11 dBm
 (ss_hot, attempt 1, the cells as they are). Two causes are seen and not
 mended: the supply, which alone costs 3.2 dB of ss_hot's gap on the M1
-path (m1-room.md), and the cancelling, which is furthest from 1 at the
-high-resistor corners (ss_hot 1.17, ff_hot 1.09: gm1 follows the
-constant-gm bias's rppd while gm5 follows M5's current, so with rppd at
-wcs M5 over-cancels M1 and the halves' mismatch of that residue sets IIP2).
-A bias that made gm5 follow gm1 rather than I1 would move I6 with the
-resistor corner again, against the I6 budget of this stage.
+path (m1-room.md), and the output stage's room. The cancelling
+gm5/(gm1 N_G) is furthest from 1 at the high-resistor corners (ss_hot
+1.17, ff_hot 1.09), but bringing it to 1.07 at ss_hot gains nothing
+(iip2-ss-hot.md, attempt 1), so it is not the lever.
 
 ## Other draws: `make mc SEED=7 CORNER=ss_hot`
 

@@ -125,8 +125,10 @@ the cells of attempt 1, before the 300 ohm degeneration) is not the cause:
 0.1 V more of it, ideal or built, buys nothing on any path (m1-room.md).
 Taken one at a time on the M1 path, ss_hot's supply costs 3.2 dB, its 85 C
 1.8 dB, its resistor corner 1.6 dB and its process 0.5 dB; the paths follow
-M4's room and the cancelling's distance from 1 (iip2-margin.md). The
-target stays on signoff/pending (iip2_sensitivity_ss_hot).
+M4's room (iip2-margin.md); the cancelling's distance from 1 is not the
+lever, and the mismatch that sets the worst draws at ss_hot is M1's
+(iip2-ss-hot.md). The target stays on signoff/pending
+(iip2_sensitivity_ss_hot).
 
 Over mismatch (signoff run of ec4a7de): the transistors give +40.2 to
 +61.3 dBm over 16 draws at tt and at least +41.5 dBm over six at ss_hot;
