@@ -322,14 +322,13 @@ and `doc/headroom.md` (`make headroom`: M1's room Vds1 − Vdsat1 on the
 schematic, 0.127 V at ss_hot to 0.508 V at ff_cold against the 0.1 V
 budget).
 
-CI time (DR21): the clean-clone `.ci/run` of 962ede6 (empty HOME, `time`
-around it) took 31 min 10 s on 8 cores and 161.9 CPU-minutes (user 154.7,
-system 7.2; for its last 15 minutes, while ctrlstep ran alone, design runs
-outside it shared the machine), over the 150 CPU-minutes that a 2-core CI
-machine with 120 minutes allows (162 CPU-minutes over 2 cores would be about
-81 minutes with both kept busy; not run on 2 cores); on signoff/pending as
-ci_cpu_budget. The row iip2_transistors_ss_hot added six transistor draws
-at ss_hot to the run of 91da20a (157.4 CPU-minutes). On this machine the code of 82c512e,
+CI time (DR21): the clean-clone `.ci/run` of 3c15a14 (empty HOME, `time`
+around it, the machine otherwise idle) took 28 min 29 s on 8 cores and
+161.1 CPU-minutes (user 153.9, system 7.2), over the 150 CPU-minutes that a
+2-core CI machine with 120 minutes allows (161 CPU-minutes over 2 cores
+would be about 81 minutes with both kept busy; not run on 2 cores); on
+signoff/pending as ci_cpu_budget. The row iip2_transistors_ss_hot added six
+transistor draws at ss_hot to the run of 91da20a (157.4 CPU-minutes). On this machine the code of 82c512e,
 measured at 132 CPU-minutes before, took 169; the three-step slice move
 made ctrlstep's run about half as long again (the move and its dwell, 122
 clocks); ngspice's KLU solver in ctrlstep, the two-tone deck and the
