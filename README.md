@@ -22,8 +22,9 @@ IIP3 (every corner) and IIP2 (the same draws). The datasheet is
 `doc/datasheet.md`.
 
 The specification's IIP2 row fails at ss_hot (ss, 1.08 V, 85 °C): on
-transistors draw 11 gives +34.51 dBm and seed 70025 (`make mc SEED=7
-CORNER=ss_hot`) +29.64 dBm against +35 dBm. `signoff run` finds the row
+transistors draw 11 gives +34.51 dBm (row iip2_transistors_ss_hot in the
+run under Results) and seed 70025 (`make mc SEED=7 CORNER=ss_hot`)
++29.64 dBm against +35 dBm. `signoff run` finds the row
 met only because the model's draws 1-40 read +35.49 dBm at worst, 0.49 dB
 over the limit and within the model's own error; the row stands unmet on
 `signoff/pending` (doc/notes/iip2-ss-hot.md: M1's mismatch, converted
