@@ -66,11 +66,11 @@ rc2 vss chg_s2 1k
 rc3 vss chg_s3 1k
 .ends modeset
 *
-* cunit: the unit bypass MIM of the core's mirrors (cap_cmim 11 x 44 um) at
+* cunit: the unit bypass MIM of the core's mirrors (cap_cmim 10.7 x 45.25 um) at
 * the run's corner, driven alone by 1 V AC, for the modes bench, which reads
 * each mirror unit's RF current from its source node (its resistor's and its
 * MIM's currents). Placed after runit, so the draws above hold.
 .subckt cunit vss
 vc top vss dc 0 ac 1
-xc top vss cap_cmim w=11u l=44u
+xc top vss cap_cmim w=10.7u l=45.25u
 .ends cunit

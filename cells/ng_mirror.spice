@@ -2,8 +2,9 @@
 .subckt ng_mirror vdd vss gp gn outp outn cmo en_s2b en_s3b h4g_s2 h4g_s3
 * Three slices a half, each four units like M2 (N_G = 12/4 = 3), each unit a
 * separate instance with its own mismatch draw; gain steps switch slices (DR9).
-* Each unit's source resistor is bypassed by 0.73 pF (an 11 x 44 um MIM, top plate
-* on vdd, drawn over the unit in the array: same area as 22 x 22 um), a zero at
+* Each unit's source resistor is bypassed by 0.73 pF (a 10.7 x 45.25 um MIM, top plate
+* on vdd, drawn over the unit in the array: the area of 22 x 22 um within 0.04 %; the
+* width keeps its Metal5 plate, wider than 10 um, 0.7 um from the next tile's, M5.f), a zero at
 * 1/(2 pi R Cb) = 0.75 GHz that cancels the gp pole (about 1.1 GHz: the
 * degenerated diodes' 5.5 mS against 0.9 pF) so the copied current stays flat
 * to 860 MHz; both track R. M2 stays fully degenerated, so the mirror's noise
@@ -17,100 +18,100 @@
 * gate still on gp (DR25). The dummy loads below stay on en_s2b and en_s3b.
 * M4p: I4 = N_G I1, about 4.8 mA into outp.
 xm4p_s1_1 outp gp s4p_s1_1 vdd sg13_lv_pmos w=28u l=0.13u ng=10
-xcb4p_s1_1 vdd s4p_s1_1 cap_cmim w=11u l=44u
+xcb4p_s1_1 vdd s4p_s1_1 cap_cmim w=10.7u l=45.25u
 xr4p_s1_1 s4p_s1_1 h4p_s1_1 vss rppd w=2u l=2.2u
 xh4p_s1_1 h4p_s1_1 vss vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4p_s1_2 outp gp s4p_s1_2 vdd sg13_lv_pmos w=28u l=0.13u ng=10
-xcb4p_s1_2 vdd s4p_s1_2 cap_cmim w=11u l=44u
+xcb4p_s1_2 vdd s4p_s1_2 cap_cmim w=10.7u l=45.25u
 xr4p_s1_2 s4p_s1_2 h4p_s1_2 vss rppd w=2u l=2.2u
 xh4p_s1_2 h4p_s1_2 vss vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4p_s1_3 outp gp s4p_s1_3 vdd sg13_lv_pmos w=28u l=0.13u ng=10
-xcb4p_s1_3 vdd s4p_s1_3 cap_cmim w=11u l=44u
+xcb4p_s1_3 vdd s4p_s1_3 cap_cmim w=10.7u l=45.25u
 xr4p_s1_3 s4p_s1_3 h4p_s1_3 vss rppd w=2u l=2.2u
 xh4p_s1_3 h4p_s1_3 vss vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4p_s1_4 outp gp s4p_s1_4 vdd sg13_lv_pmos w=28u l=0.13u ng=10
-xcb4p_s1_4 vdd s4p_s1_4 cap_cmim w=11u l=44u
+xcb4p_s1_4 vdd s4p_s1_4 cap_cmim w=10.7u l=45.25u
 xr4p_s1_4 s4p_s1_4 h4p_s1_4 vss rppd w=2u l=2.2u
 xh4p_s1_4 h4p_s1_4 vss vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4p_s2_1 outp gp s4p_s2_1 vdd sg13_lv_pmos w=28u l=0.13u ng=10
-xcb4p_s2_1 vdd s4p_s2_1 cap_cmim w=11u l=44u
+xcb4p_s2_1 vdd s4p_s2_1 cap_cmim w=10.7u l=45.25u
 xr4p_s2_1 s4p_s2_1 h4p_s2_1 vss rppd w=2u l=2.2u
 xh4p_s2_1 h4p_s2_1 h4g_s2 vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4p_s2_2 outp gp s4p_s2_2 vdd sg13_lv_pmos w=28u l=0.13u ng=10
-xcb4p_s2_2 vdd s4p_s2_2 cap_cmim w=11u l=44u
+xcb4p_s2_2 vdd s4p_s2_2 cap_cmim w=10.7u l=45.25u
 xr4p_s2_2 s4p_s2_2 h4p_s2_2 vss rppd w=2u l=2.2u
 xh4p_s2_2 h4p_s2_2 h4g_s2 vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4p_s2_3 outp gp s4p_s2_3 vdd sg13_lv_pmos w=28u l=0.13u ng=10
-xcb4p_s2_3 vdd s4p_s2_3 cap_cmim w=11u l=44u
+xcb4p_s2_3 vdd s4p_s2_3 cap_cmim w=10.7u l=45.25u
 xr4p_s2_3 s4p_s2_3 h4p_s2_3 vss rppd w=2u l=2.2u
 xh4p_s2_3 h4p_s2_3 h4g_s2 vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4p_s2_4 outp gp s4p_s2_4 vdd sg13_lv_pmos w=28u l=0.13u ng=10
-xcb4p_s2_4 vdd s4p_s2_4 cap_cmim w=11u l=44u
+xcb4p_s2_4 vdd s4p_s2_4 cap_cmim w=10.7u l=45.25u
 xr4p_s2_4 s4p_s2_4 h4p_s2_4 vss rppd w=2u l=2.2u
 xh4p_s2_4 h4p_s2_4 h4g_s2 vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4p_s3_1 outp gp s4p_s3_1 vdd sg13_lv_pmos w=28u l=0.13u ng=10
-xcb4p_s3_1 vdd s4p_s3_1 cap_cmim w=11u l=44u
+xcb4p_s3_1 vdd s4p_s3_1 cap_cmim w=10.7u l=45.25u
 xr4p_s3_1 s4p_s3_1 h4p_s3_1 vss rppd w=2u l=2.2u
 xh4p_s3_1 h4p_s3_1 h4g_s3 vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4p_s3_2 outp gp s4p_s3_2 vdd sg13_lv_pmos w=28u l=0.13u ng=10
-xcb4p_s3_2 vdd s4p_s3_2 cap_cmim w=11u l=44u
+xcb4p_s3_2 vdd s4p_s3_2 cap_cmim w=10.7u l=45.25u
 xr4p_s3_2 s4p_s3_2 h4p_s3_2 vss rppd w=2u l=2.2u
 xh4p_s3_2 h4p_s3_2 h4g_s3 vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4p_s3_3 outp gp s4p_s3_3 vdd sg13_lv_pmos w=28u l=0.13u ng=10
-xcb4p_s3_3 vdd s4p_s3_3 cap_cmim w=11u l=44u
+xcb4p_s3_3 vdd s4p_s3_3 cap_cmim w=10.7u l=45.25u
 xr4p_s3_3 s4p_s3_3 h4p_s3_3 vss rppd w=2u l=2.2u
 xh4p_s3_3 h4p_s3_3 h4g_s3 vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4p_s3_4 outp gp s4p_s3_4 vdd sg13_lv_pmos w=28u l=0.13u ng=10
-xcb4p_s3_4 vdd s4p_s3_4 cap_cmim w=11u l=44u
+xcb4p_s3_4 vdd s4p_s3_4 cap_cmim w=10.7u l=45.25u
 xr4p_s3_4 s4p_s3_4 h4p_s3_4 vss rppd w=2u l=2.2u
 xh4p_s3_4 h4p_s3_4 h4g_s3 vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 * M4n: I4 = N_G I1, about 4.8 mA into outn.
 xm4n_s1_1 outn gn s4n_s1_1 vdd sg13_lv_pmos w=28u l=0.13u ng=10
-xcb4n_s1_1 vdd s4n_s1_1 cap_cmim w=11u l=44u
+xcb4n_s1_1 vdd s4n_s1_1 cap_cmim w=10.7u l=45.25u
 xr4n_s1_1 s4n_s1_1 h4n_s1_1 vss rppd w=2u l=2.2u
 xh4n_s1_1 h4n_s1_1 vss vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4n_s1_2 outn gn s4n_s1_2 vdd sg13_lv_pmos w=28u l=0.13u ng=10
-xcb4n_s1_2 vdd s4n_s1_2 cap_cmim w=11u l=44u
+xcb4n_s1_2 vdd s4n_s1_2 cap_cmim w=10.7u l=45.25u
 xr4n_s1_2 s4n_s1_2 h4n_s1_2 vss rppd w=2u l=2.2u
 xh4n_s1_2 h4n_s1_2 vss vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4n_s1_3 outn gn s4n_s1_3 vdd sg13_lv_pmos w=28u l=0.13u ng=10
-xcb4n_s1_3 vdd s4n_s1_3 cap_cmim w=11u l=44u
+xcb4n_s1_3 vdd s4n_s1_3 cap_cmim w=10.7u l=45.25u
 xr4n_s1_3 s4n_s1_3 h4n_s1_3 vss rppd w=2u l=2.2u
 xh4n_s1_3 h4n_s1_3 vss vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4n_s1_4 outn gn s4n_s1_4 vdd sg13_lv_pmos w=28u l=0.13u ng=10
-xcb4n_s1_4 vdd s4n_s1_4 cap_cmim w=11u l=44u
+xcb4n_s1_4 vdd s4n_s1_4 cap_cmim w=10.7u l=45.25u
 xr4n_s1_4 s4n_s1_4 h4n_s1_4 vss rppd w=2u l=2.2u
 xh4n_s1_4 h4n_s1_4 vss vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4n_s2_1 outn gn s4n_s2_1 vdd sg13_lv_pmos w=28u l=0.13u ng=10
-xcb4n_s2_1 vdd s4n_s2_1 cap_cmim w=11u l=44u
+xcb4n_s2_1 vdd s4n_s2_1 cap_cmim w=10.7u l=45.25u
 xr4n_s2_1 s4n_s2_1 h4n_s2_1 vss rppd w=2u l=2.2u
 xh4n_s2_1 h4n_s2_1 h4g_s2 vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4n_s2_2 outn gn s4n_s2_2 vdd sg13_lv_pmos w=28u l=0.13u ng=10
-xcb4n_s2_2 vdd s4n_s2_2 cap_cmim w=11u l=44u
+xcb4n_s2_2 vdd s4n_s2_2 cap_cmim w=10.7u l=45.25u
 xr4n_s2_2 s4n_s2_2 h4n_s2_2 vss rppd w=2u l=2.2u
 xh4n_s2_2 h4n_s2_2 h4g_s2 vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4n_s2_3 outn gn s4n_s2_3 vdd sg13_lv_pmos w=28u l=0.13u ng=10
-xcb4n_s2_3 vdd s4n_s2_3 cap_cmim w=11u l=44u
+xcb4n_s2_3 vdd s4n_s2_3 cap_cmim w=10.7u l=45.25u
 xr4n_s2_3 s4n_s2_3 h4n_s2_3 vss rppd w=2u l=2.2u
 xh4n_s2_3 h4n_s2_3 h4g_s2 vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4n_s2_4 outn gn s4n_s2_4 vdd sg13_lv_pmos w=28u l=0.13u ng=10
-xcb4n_s2_4 vdd s4n_s2_4 cap_cmim w=11u l=44u
+xcb4n_s2_4 vdd s4n_s2_4 cap_cmim w=10.7u l=45.25u
 xr4n_s2_4 s4n_s2_4 h4n_s2_4 vss rppd w=2u l=2.2u
 xh4n_s2_4 h4n_s2_4 h4g_s2 vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4n_s3_1 outn gn s4n_s3_1 vdd sg13_lv_pmos w=28u l=0.13u ng=10
-xcb4n_s3_1 vdd s4n_s3_1 cap_cmim w=11u l=44u
+xcb4n_s3_1 vdd s4n_s3_1 cap_cmim w=10.7u l=45.25u
 xr4n_s3_1 s4n_s3_1 h4n_s3_1 vss rppd w=2u l=2.2u
 xh4n_s3_1 h4n_s3_1 h4g_s3 vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4n_s3_2 outn gn s4n_s3_2 vdd sg13_lv_pmos w=28u l=0.13u ng=10
-xcb4n_s3_2 vdd s4n_s3_2 cap_cmim w=11u l=44u
+xcb4n_s3_2 vdd s4n_s3_2 cap_cmim w=10.7u l=45.25u
 xr4n_s3_2 s4n_s3_2 h4n_s3_2 vss rppd w=2u l=2.2u
 xh4n_s3_2 h4n_s3_2 h4g_s3 vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4n_s3_3 outn gn s4n_s3_3 vdd sg13_lv_pmos w=28u l=0.13u ng=10
-xcb4n_s3_3 vdd s4n_s3_3 cap_cmim w=11u l=44u
+xcb4n_s3_3 vdd s4n_s3_3 cap_cmim w=10.7u l=45.25u
 xr4n_s3_3 s4n_s3_3 h4n_s3_3 vss rppd w=2u l=2.2u
 xh4n_s3_3 h4n_s3_3 h4g_s3 vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 xm4n_s3_4 outn gn s4n_s3_4 vdd sg13_lv_pmos w=28u l=0.13u ng=10
-xcb4n_s3_4 vdd s4n_s3_4 cap_cmim w=11u l=44u
+xcb4n_s3_4 vdd s4n_s3_4 cap_cmim w=10.7u l=45.25u
 xr4n_s3_4 s4n_s3_4 h4n_s3_4 vss rppd w=2u l=2.2u
 xh4n_s3_4 h4n_s3_4 h4g_s3 vdd vdd sg13_lv_pmos w=300u l=0.13u ng=20
 * R_L: about 55 ohm; R_L || r_o about 50 ohm a half, gain 2 gm1 N_G R_L'.

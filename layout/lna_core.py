@@ -24,7 +24,7 @@
 #       common-centroid array (row R5 is row R4 turned by 180 degrees with
 #       p and n exchanged, its band too), one dummy at each end of each row. Each unit is
 #       a tile: its PMOS and its rppd source resistor under the row's band,
-#       its bypass MIM (11 x 44 um) over it, its header (300 um PMOS) above
+#       its bypass MIM (10.7 x 45.25 um) over it, its header (300 um PMOS) above
 #       the band, the resistor's foot hN rising through the band to it.
 #       Each M4 slice's four units (and so its p and n halves) have the
 #       array's centre as centroid.
@@ -423,10 +423,12 @@ def mirror_unit(x0, y0, row, unit):
     label("Metal1", unit[5], high.center().x, (sb1 + sb2) / 2)
     label("Metal1", unit[6], low.center().x, low.center().y)
     if cap:
-        # bypass MIM over the tile: bottom plate (Metal5) on the source node, top plate (TopMetal1) on vdd
+        # bypass MIM over the tile: bottom plate (Metal5) on the source node, top plate (TopMetal1) on vdd.
+        # 10.7 um wide: its bottom plate (0.6 um round the MIM, 11.9 um) is wider than 10 um, so it keeps
+        # 0.6 um from the next tile's (M5.f); 12.6 - 11.9 = 0.7 um. 45.25 um long for the schematic's area.
         xc = x + 1.6
         via("Metal1", "Metal5", xc, sb1 - 0.05, xc + 0.8, sb2 + 0.05)
-        place(pcell("cmim", w="11u", l="44u"), x0 + 0.8, y0 + 0.8)
+        place(pcell("cmim", w="10.7u", l="45.25u"), x0 + 0.8, y0 + 0.8)
 
 
 # ----------------------------------------------------------------------------

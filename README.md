@@ -248,7 +248,7 @@ tile with its rppd source resistor beside it, its bypass MIM over it and
 its header above the row's buses. Each row has a band of Metal3 buses above
 it; Metal4 trunks at the left (p half) and right (n half) join the rows;
 C5 (one a slice), C_N and C_cm lie over the lower rows and drop onto their
-buses. 96,507 µm², 320 × 302 µm (signoff run of signoff/lna_core.toml).
+buses. 104,709 µm², 320 × 327 µm (signoff run of signoff/lna_core.toml).
 
 `make pex` runs `signoff extract` (Magic, a device a finger) and
 `layout/merge.py`, which merges the fingers back into the schematic's
@@ -259,6 +259,19 @@ the extracted core (DR15, tests/test_extracted_draws.py) and the benches'
 probes hold on both. `signoff/lna_core.toml` (kind analog) holds the core's
 DRC, LVS, the row on the core alone and the planted layout fault (two mirror
 units' drains exchanged between the halves, which LVS must refuse).
+
+The kit's KLayout deck, as `signoff run` runs it, reports none of the
+wide-line space rules (M1.e, M1.f and Mn.e, Mn.f: the space beside a line
+wider than 0.3, 0.39 or 10 µm over a long parallel run): it measures the
+space between a metal and that metal's own wide part. It passes the
+planted case `tests/faults/mim_plates_close.patch` (the mirror array's
+bypass MIMs 11 µm wide, so that 16 pairs of Metal5 plates 12.2 µm wide
+stand 0.4 µm apart, under M5.f's 0.6 µm). Standing in, the test
+`tests/test_wide_space.py` runs `tests/wide_space.py` (KLayout, the rule
+values read from the kit's rule table) for these rules on Metal1 to Metal5
+of the core and on the planted copy, which it must refuse; the row
+`drc_wide_space` of `signoff/pending` keeps the deck's gap open. The bypass
+MIMs are 10.7 × 45.25 µm, their plates 0.7 µm apart.
 
 ## Results
 

@@ -18,9 +18,13 @@ The first pass failed as below; each was mended in the script.
 
 The bypass capacitors of the mirror units (0.73 pF) were 22 x 22 um in the
 schematic; in the array each unit is a tile 12.6 um wide with its MIM over it,
-so they are 11 x 44 um (the same area, the perimeter 25 % longer; the cmim
-model gives the same capacitance within 0.1 %), and their top plate is on
-vdd (the schematic now names the top plate first, as LVS does).
+so they are 10.7 x 45.25 um (the area within 0.04 %, the perimeter 27 %
+longer; the cmim model's capacitance is its area's), and their top plate is on
+vdd (the schematic now names the top plate first, as LVS does). The width
+is set by the Metal5 bottom plate, 0.6 um round the MIM: 11.9 um, wider than
+10 um, so M5.f asks 0.6 um to the next tile's plate, and 12.6 - 11.9 leaves
+0.7 um. The kit's deck as signoff runs it does not report M5.f (README,
+Layout); tests/test_wide_space.py checks it.
 
 After the fixes: `signoff run signoff/lna_core.toml` passes DRC (the kit's
 deck, no density or antenna rules: the note of the run says so) and LVS
