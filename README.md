@@ -336,13 +336,15 @@ and `doc/headroom.md` (`make headroom`: M1's room Vds1 − Vdsat1 on the
 schematic, 0.127 V at ss_hot to 0.508 V at ff_cold against the 0.1 V
 budget).
 
-CI time (DR21): the clean-clone `.ci/run` of 3c15a14 (empty HOME, `time`
-around it, the machine otherwise idle) took 28 min 29 s on 8 cores and
-161.1 CPU-minutes (user 153.9, system 7.2), over the 150 CPU-minutes that a
-2-core CI machine with 120 minutes allows (161 CPU-minutes over 2 cores
-would be about 81 minutes with both kept busy; not run on 2 cores); on
-signoff/pending as ci_cpu_budget. The row iip2_transistors_ss_hot added six
-transistor draws at ss_hot to the run of 91da20a (157.4 CPU-minutes). On this machine the code of 82c512e,
+CI time (DR21): the clean-clone `.ci/run` of b632b3f (empty HOME, `time`
+around it, the machine otherwise idle) took 30 min 52 s on 8 cores and
+169.3 CPU-minutes (user 161.9, system 7.4), over the 150 CPU-minutes that a
+2-core CI machine with 120 minutes allows (169 CPU-minutes over 2 cores
+would be about 85 minutes with both kept busy; not run on 2 cores); on
+signoff/pending as ci_cpu_budget. The run of 3c15a14, without the
+wide-space test (about 8 CPU-seconds), took 161.1 CPU-minutes. The row
+iip2_transistors_ss_hot added six transistor draws at ss_hot to the run of
+91da20a (157.4 CPU-minutes). On this machine the code of 82c512e,
 measured at 132 CPU-minutes before, took 169; the three-step slice move
 made ctrlstep's run about half as long again (the move and its dwell, 122
 clocks); ngspice's KLU solver in ctrlstep, the two-tone deck and the
