@@ -1,9 +1,9 @@
 """The core's metals keep the kit's wide-line spaces (M1.e, M1.f, Mn.e, Mn.f).
 
 The kit's KLayout deck, as `signoff run signoff/lna_core.toml` runs it,
-reports none of these rules on the core, even where plates wider than
-10 um stood 0.4 um apart; tests/wide_space.py stands in for those eight
-rules (on Metal1 to Metal5, ten checks) and no others. Needs
+reported none of these on the core or on the planted case below, whose
+Metal5 plates wider than 10 um stand 0.4 um apart; tests/wide_space.py
+stands in for these ten rules (M1.e, M1.f, M2.e to M5.f) and no others. Needs
 build/layout/lna_core.gds (make layout); without it the test fails.
 
 The planted case tests/faults/mim_plates_close.patch (a deliberate test

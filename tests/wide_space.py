@@ -3,11 +3,11 @@
 # of more than L, is at least S. Values from the kit's DRC rule table
 # (sg13g2_tech_default.json under PDK_ROOT).
 #
-# The kit's KLayout deck, as signoff runs it, reports none of these on the
-# core: it takes the space between the layer and the layer's own wide part
-# (met.sep(wide)), which counted no pair of plates 0.4 um apart whose
-# plates were 12.2 um wide. This script stands in for those eight rules and
-# no others.
+# The kit's KLayout deck, as signoff runs it, takes the space between the
+# layer and the layer's own wide part (met.sep(wide)); it reported none of
+# these on the core or on the planted case tests/faults/mim_plates_close.patch
+# (Metal5 plates 12.2 um wide, 0.4 um apart). This script stands in for
+# these ten rules (M1.e, M1.f, M2.e to M5.f) and no others.
 #
 # A line is wider than W where it survives an opening by W / 2 (shrunk by
 # W / 2, grown back), as in the kit's deck. Every pair of facing edges
@@ -69,7 +69,7 @@ for n, (ln, dt) in sorted(LAYERS.items()):
         pairs = metal.space_check(um(space), False, pya.Metrics.Projection, None, um(run) + 1, None)
         places = []
         for pair in pairs.each():
-            on_wide = max(pya.Edges([e]).__and__(wide_edges).length() for e in (pair.first, pair.second))
+            on_wide = max((pya.Edges([e]) & wide_edges).length() for e in (pair.first, pair.second))
             if on_wide > um(run):
                 c = pair.bbox().center()
                 places.append("(%.3f, %.3f)" % (c.x * dbu, c.y * dbu))

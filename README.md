@@ -260,10 +260,10 @@ probes hold on both. `signoff/lna_core.toml` (kind analog) holds the core's
 DRC, LVS, the row on the core alone and the planted layout fault (two mirror
 units' drains exchanged between the halves, which LVS must refuse).
 
-The kit's KLayout deck, as `signoff run` runs it, reports none of the
-wide-line space rules (M1.e, M1.f and Mn.e, Mn.f: the space beside a line
-wider than 0.3, 0.39 or 10 µm over a long parallel run): it measures the
-space between a metal and that metal's own wide part. It passes the
+The kit's KLayout deck, as `signoff run` runs it, measures the wide-line
+space rules (M1.e, M1.f and Mn.e, Mn.f: the space beside a line wider than
+0.3, 0.39 or 10 µm over a long parallel run) between a metal and that
+metal's own wide part, and reported none on the core or on the
 planted case `tests/faults/mim_plates_close.patch` (the mirror array's
 bypass MIMs 11 µm wide, so that 16 pairs of Metal5 plates 12.2 µm wide
 stand 0.4 µm apart, under M5.f's 0.6 µm). Standing in, the test
