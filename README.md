@@ -336,13 +336,14 @@ and `doc/headroom.md` (`make headroom`: M1's room Vds1 − Vdsat1 on the
 schematic, 0.127 V at ss_hot to 0.508 V at ff_cold against the 0.1 V
 budget).
 
-CI time (DR21): the clean-clone `.ci/run` of b632b3f (empty HOME, `time`
-around it, the machine otherwise idle) took 30 min 52 s on 8 cores and
-169.3 CPU-minutes (user 161.9, system 7.4), over the 150 CPU-minutes that a
-2-core CI machine with 120 minutes allows (169 CPU-minutes over 2 cores
-would be about 85 minutes with both kept busy; not run on 2 cores); on
-signoff/pending as ci_cpu_budget. The run of 3c15a14, without the
-wide-space test (about 8 CPU-seconds), took 161.1 CPU-minutes. The row
+CI time (DR21): the clean-clone `.ci/run` of aa08bdd (empty HOME, `time`
+around it, the machine otherwise idle) took 29 min 56 s on 8 cores and
+159.3 CPU-minutes (user 152.2, system 7.1), over the 150 CPU-minutes that a
+2-core CI machine with 120 minutes allows (159 CPU-minutes over 2 cores
+would be about 80 minutes with both kept busy; not run on 2 cores); on
+signoff/pending as ci_cpu_budget. Runs of the same benches vary: b632b3f's
+took 169.3 CPU-minutes, 3c15a14's (without the wide-space test, about 8
+CPU-seconds) 161.1. The row
 iip2_transistors_ss_hot added six transistor draws at ss_hot to the run of
 91da20a (157.4 CPU-minutes). On this machine the code of 82c512e,
 measured at 132 CPU-minutes before, took 169; the three-step slice move
